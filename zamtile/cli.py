@@ -1,0 +1,133 @@
+# ----------------------------------------------------------------------
+# cli.py    zamtile command line
+# ----------------------------------------------------------------------
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+import zamtile
+from zamtile.errors import ParameterError, ToolError
+
+DEFAULTS = {
+    "pair":   {"device": "nmos", "w": 1.0, "l": 0.5, "fingers": 4, "pattern": "ABBA", "dummies": 1,
+               "guard": "ring"},
+    "mirror": {"device": "nmos", "w": 1.0, "l": 1.0, "ratio": "1:1", "fingers": 1, "pattern": "ABBA",
+               "dummies": 1, "guard": "ring", "cascode_w": None, "cascode_l": None},
+    "guard":  {"kind": "ptap", "width": 0.5, "box": "10,10", "net": "b", "around": None},
+}
+
+
+class _Parser(argparse.ArgumentParser):
+    """Bad flags stop with one line and status 2."""
+
+    def error(self, message):
+        print(f"zamtile: {message}", file=sys.stderr)
+        raise SystemExit(2)
+
+
+def _parser():
+    parser = _Parser(prog="zamtile", description="Matched layout primitives for SKY130.")
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=_Parser)
+
+    prim = commands.add_parser("prim", help="draw one primitive")
+    kinds = prim.add_subparsers(dest="primitive", required=True, parser_class=_Parser)
+    for kind, defaults in DEFAULTS.items():
+        sub = kinds.add_parser(kind, help=f"draw a {kind}",
+                               formatter_class=argparse.ArgumentDefaultsHelpFormatter)
+        sub.add_argument("--kit", default="sky130", help="process kit")
+        for option, default in defaults.items():
+            sub.add_argument("--" + option.replace("_", "-"), dest=option, default=default,
+                             help=_help(kind, option))
+        sub.add_argument("-o", "--output", default=None,
+                         help="FILE.gds; FILE.sch, FILE.spice and FILE.json go beside it "
+                              "(default build/KIT/PRIMITIVE.gds)")
+
+    case = commands.add_parser("case", help="draw a primitive case from its parameter file")
+    case.add_argument("file", help="TOML file with primitive, kit and parameters")
+    case.add_argument("-o", "--output", default=None, help="FILE.gds (default build/KIT/NAME.gds)")
+    return parser
+
+
+def _help(kind, option):
+    words = {
+        "device": "nmos or pmos",
+        "w": "width of one finger, um",
+        "l": "channel length, um",
+        "fingers": "fingers per device" if kind == "pair" else "fingers per unit",
+        "pattern": "ABAB, ABBA or two-row" if kind == "pair" else "ABBA or ABAB",
+        "dummies": "dummy units at each row end",
+        "guard": "ring or none",
+        "ratio": "units of A and B, as m:n",
+        "cascode_w": "cascode width of one finger, um (wide-swing cascode)",
+        "cascode_l": "cascode channel length, um",
+        "kind": "ptap or ntap",
+        "width": "ring width, um",
+        "box": "inner size as W,H in um",
+        "net": "net name of the ring",
+        "around": "case file of a primitive to enclose (in place of --box)",
+    }
+    return words[option]
+
+
+def build(kind, options, output=None, name=None):
+    kit = zamtile.kit(options.pop("kit", "sky130"))
+    if output is None:
+        output = Path("build") / kit.name / f"{name or kind}.gds"
+    output = Path(output)
+    if output.suffix != ".gds":
+        raise ParameterError("output", str(output), "a path ending in .gds")
+    zamtile.primitives.writable_folder(output)
+    function = getattr(zamtile, kind)
+    if options.get("around"):
+        inner_kind, inner_options = read_case(options["around"])
+        inner_options.setdefault("kit", kit.name)
+        if inner_options["kit"] != kit.name:
+            raise ParameterError("around", options["around"], f"a case on kit {kit.name}")
+        inner_options.pop("kit")
+        options["around"] = getattr(zamtile, inner_kind)(kit, name=Path(options["around"]).stem,
+                                                          **inner_options)
+    primitive = function(kit, name=output.stem, **options)
+    return primitive.write(output)
+
+
+def read_case(path):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ParameterError("file", str(path), f"a readable TOML case file ({error})") from None
+    kind = data.pop("primitive", None)
+    if kind not in DEFAULTS:
+        raise ParameterError("primitive", kind, ", ".join(DEFAULTS))
+    unknown = set(data) - set(DEFAULTS[kind]) - {"kit"}
+    if unknown:
+        raise ParameterError("parameter", sorted(unknown)[0], ", ".join(["kit", *DEFAULTS[kind]]))
+    return kind, data
+
+
+def main(argv=None):
+    arguments = _parser().parse_args(argv)
+    try:
+        if arguments.command == "prim":
+            options = {key: value for key, value in vars(arguments).items()
+                       if key not in ("command", "primitive", "output")}
+            written = build(arguments.primitive, options, arguments.output)
+        else:
+            kind, options = read_case(arguments.file)
+            if options.get("around"):
+                options["around"] = str(Path(arguments.file).parent / options["around"])
+            written = build(kind, options, arguments.output, name=Path(arguments.file).stem)
+    except ParameterError as error:
+        print(f"zamtile: {error}", file=sys.stderr)
+        return 2
+    except ToolError as error:
+        print(f"zamtile: {error}", file=sys.stderr)
+        return 1
+    for path in written.values():
+        print(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

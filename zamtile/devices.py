@@ -1,0 +1,155 @@
+# ----------------------------------------------------------------------
+# devices.py    Magic device cells, generated in batch and cached
+# ----------------------------------------------------------------------
+
+import hashlib
+import json
+import os
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from zamtile.errors import ToolError
+
+MAGIC_STEPS = 20000
+
+
+@dataclass(frozen=True)
+class DeviceSpec:
+    kind: str
+    w: float
+    l: float
+    nf: int
+
+    def parameters(self, kit):
+        device = kit.device(self.kind)
+        values = {"w": _number(self.w), "l": _number(self.l), "nf": str(self.nf)}
+        values.update({key: str(value) for key, value in kit.generator_options.items()})
+        return device["generator"], values
+
+    def key(self, kit):
+        generator, values = self.parameters(kit)
+        text = json.dumps([generator, values], sort_keys=True)
+        return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+    def cell_name(self, kit):
+        model = kit.device(self.kind)["model"].split("__")[-1]
+        return f"zt_{model}_w{_number(self.w)}_l{_number(self.l)}_nf{self.nf}".replace(".", "p")
+
+
+@dataclass
+class DeviceCell:
+    """A generated device, read back with its terminals in um."""
+
+    spec: DeviceSpec
+    layout: db.Layout
+    cell: db.Cell
+    stripes: list       # metal 1 boxes over source and drain, left to right
+    gate_pads: list     # metal 1 boxes over the gate contacts
+    diff: db.DBox
+    extents: dict       # layer name -> bounding DBox
+
+
+def _number(value):
+    text = f"{value:.4f}".rstrip("0").rstrip(".")
+    return text or "0"
+
+
+def cache_folder(kit):
+    root = Path(os.environ.get("ZAMTILE_CACHE", "build/cache"))
+    return root / kit.name
+
+
+def generate(kit, specs):
+    """Draws every spec that the cache lacks, in one Magic process."""
+    folder = cache_folder(kit)
+    folder.mkdir(parents=True, exist_ok=True)
+    missing = {}
+    for spec in specs:
+        key = spec.key(kit)
+        if not (folder / f"{key}.gds").exists():
+            missing[key] = spec
+    if not missing:
+        return
+
+    if shutil.which("magic") is None:
+        raise ToolError("magic is not on PATH")
+
+    with tempfile.TemporaryDirectory(prefix="zamtile-magic-") as work:
+        script = []
+        for index, (key, spec) in enumerate(sorted(missing.items())):
+            generator, values = spec.parameters(kit)
+            words = " ".join(f"{name} {value}" for name, value in values.items())
+            script += [
+                f"load zt_top_{key}",
+                "box 0 0 0 0",
+                f"magic::gencell {generator} zt_dev{index} {words}",
+                "select top cell",
+                f"gds write {work}/{key}.gds",
+            ]
+        script.append("quit -noprompt")
+        Path(work, "generate.tcl").write_text("\n".join(script) + "\n")
+
+        command = ["magic", "-dnull", "-noconsole", "-rcfile", kit.path(kit.magicrc), "generate.tcl"]
+        result = subprocess.run(command, cwd=work, capture_output=True, text=True,
+                                stdin=subprocess.DEVNULL)
+        for key in missing:
+            produced = Path(work, f"{key}.gds")
+            if result.returncode != 0 or not produced.exists() or produced.stat().st_size == 0:
+                tail = "\n".join((result.stdout + result.stderr).splitlines()[-15:])
+                raise ToolError(f"magic did not draw {missing[key]}:\n{tail}")
+
+        # move in only once every device is drawn, so a failed call leaves no part of the cache
+        for key in missing:
+            partial = folder / f".{key}.gds.part"
+            shutil.copyfile(Path(work, f"{key}.gds"), partial)
+            os.replace(partial, folder / f"{key}.gds")
+
+
+def load(kit, spec):
+    path = cache_folder(kit) / f"{spec.key(kit)}.gds"
+    source = db.Layout()
+    source.read(str(path))
+    tops = [cell for cell in source.top_cells()]
+    if len(tops) != 1:
+        raise ToolError(f"{path} holds {len(tops)} top cells, expected one")
+    top = tops[0]
+    top.flatten(True)
+
+    layout = db.Layout()
+    layout.dbu = kit.dbu
+    cell = layout.create_cell(spec.cell_name(kit))
+    cell.copy_shapes(top)
+
+    # put the diffusion centre on the origin so every placement is relative to the channel
+    diff = _region(layout, cell, kit, "diff").bbox()
+    if diff.empty():
+        raise ToolError(f"{path} has no diffusion")
+    cell.transform(db.Trans(-diff.center().x, -diff.center().y))
+
+    extents = {}
+    for name in kit.layers:
+        box = _region(layout, cell, kit, name).bbox()
+        if not box.empty():
+            extents[name] = box.to_dtype(kit.dbu)
+    diff_box = extents["diff"]
+
+    metal = [polygon.bbox().to_dtype(kit.dbu) for polygon in _region(layout, cell, kit, "m1").each()]
+    stripes = sorted((box for box in metal if box.height() > diff_box.height() / 2), key=lambda box: box.left)
+    gate_pads = sorted((box for box in metal if box.top < diff_box.bottom), key=lambda box: box.left)
+    if len(stripes) != spec.nf + 1 or len(gate_pads) == 0:
+        raise ToolError(f"{spec} drew {len(stripes)} contact stripes and {len(gate_pads)} gate pads")
+
+    return DeviceCell(spec, layout, cell, stripes, gate_pads, diff_box, extents)
+
+
+def _region(layout, cell, kit, name):
+    layer, datatype = kit.layer(name)
+    index = layout.find_layer(layer, datatype)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()

@@ -1,0 +1,90 @@
+# ----------------------------------------------------------------------
+# schematic.py    xschem schematics of primitives, and netlisting
+# ----------------------------------------------------------------------
+
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from zamtile.errors import ToolError
+
+HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+PITCH = 200
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    w: float       # total width, as the kit's symbol takes it
+    l: float
+    nf: int
+
+
+def symbol_pins(kit, kind):
+    """Pin name -> (x, y) of a kit symbol, read from the .sym file."""
+    root = Path(kit.path(kit.xschemrc)).parent
+    text = (root / kit.device(kind)["symbol"]).read_text()
+    pins = {}
+    for match in re.finditer(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)", text, re.MULTILINE):
+        x0, y0, x1, y1 = (float(value) for value in match.groups()[:4])
+        pins[match.group(5)] = ((x0 + x1) / 2, (y0 + y1) / 2)
+    if set(pins) != {"D", "G", "S", "B"}:
+        raise ToolError(f"symbol {kit.device(kind)['symbol']} has pins {sorted(pins)}")
+    return pins
+
+
+def write(kit, path, devices, ports):
+    lines = [HEADER.rstrip("\n")]
+    for index, device in enumerate(devices):
+        model = kit.device(device.kind)
+        pins = symbol_pins(kit, device.kind)
+        x = (index % 8) * PITCH
+        y = (index // 8) * PITCH
+        attributes = (f"name={device.name} L={_number(device.l)} W={_number(device.w)} nf={device.nf} "
+                      f"mult=1 model={model['symbol_model']} spiceprefix=X")
+        lines.append(f"C {{{model['symbol']}}} {x} {y} 0 0 {{{attributes}}}")
+        nets = {"D": device.drain, "G": device.gate, "S": device.source, "B": device.body}
+        for pin, (dx, dy) in pins.items():
+            flip = 1 if dx < 0 else 0
+            lines.append(f"C {{lab_pin.sym}} {_number(x + dx)} {_number(y + dy)} 0 {flip} "
+                         f"{{name=l{index}{pin} lab={nets[pin]}}}")
+    for index, port in enumerate(ports):
+        lines.append(f"C {{iopin.sym}} -200 {index * 20} 0 1 {{name=p{index} lab={port}}}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def netlist(kit, schematic):
+    """Netlists a schematic with xschem into a .spice file beside it, as a subcircuit."""
+    if shutil.which("xschem") is None:
+        raise ToolError("xschem is not on PATH")
+    schematic = Path(schematic).resolve()
+    output = schematic.with_suffix(".spice")
+    if output.exists():
+        output.unlink()
+    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", kit.path(kit.xschemrc),
+               "--tcl", "set top_is_subckt 1; set lvs_netlist 1",
+               "-o", str(schematic.parent), str(schematic)]
+    result = subprocess.run(command, cwd=schematic.parent, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    if result.returncode != 0 or not output.exists():
+        raise ToolError(f"xschem did not netlist {schematic.name}: {result.stderr.strip()[-400:]}")
+    text = output.read_text()
+    if f".subckt {schematic.stem}" not in text:
+        raise ToolError(f"xschem wrote no subcircuit {schematic.stem} in {output.name}")
+
+    # the schematic's absolute path would make equal calls write unequal netlists
+    kept = [line for line in text.splitlines() if not line.startswith("** sch_path:")]
+    output.write_text("\n".join(kept) + "\n")
+    return output
+
+
+def _number(value):
+    text = f"{value:.4f}".rstrip("0").rstrip(".")
+    return text or "0"
