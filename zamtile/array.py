@@ -34,6 +34,7 @@ class Placed:
     x: float
     y: float
     side: str = ""
+    box: tuple = ()
 
 
 @dataclass
@@ -113,7 +114,9 @@ def draw(kit, layout, cell, rows, nets, body, tap=None, well=None, ring_width=0.
             side = ""
             if unit.group == DUMMY:
                 side = "left" if slot < len(row.units) / 2 else "right"
-            result.units.append(Placed(unit.group, row_index, slot, x, centre_y, side))
+            diff = device.diff.moved(x, centre_y)
+            result.units.append(Placed(unit.group, row_index, slot, x, centre_y, side,
+                                       (diff.left, diff.bottom, diff.right, diff.top)))
 
             stripes = [box.moved(x, centre_y) for box in device.stripes]
             gate_pads = [box.moved(x, centre_y) for box in device.gate_pads]

@@ -139,8 +139,12 @@ def load(kit, spec):
     diff_box = extents["diff"]
 
     metal = [polygon.bbox().to_dtype(kit.dbu) for polygon in _region(layout, cell, kit, "m1").each()]
-    stripes = sorted((box for box in metal if box.height() > diff_box.height() / 2), key=lambda box: box.left)
+    middle = diff_box.center().y
+    stripes = sorted((box for box in metal if box.bottom < middle < box.top), key=lambda box: box.left)
     gate_pads = sorted((box for box in metal if box.top < diff_box.bottom), key=lambda box: box.left)
+    above = [box for box in metal if box.bottom > diff_box.top]
+    if above:
+        raise ToolError(f"{spec} has gate contacts above the channel, which the rows cannot route")
     if len(stripes) != spec.nf + 1 or len(gate_pads) == 0:
         raise ToolError(f"{spec} drew {len(stripes)} contact stripes and {len(gate_pads)} gate pads")
 

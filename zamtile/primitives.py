@@ -19,6 +19,7 @@ MIRROR_PATTERNS = ("ABBA", "ABAB")
 GUARDS          = ("ring", "none")
 TAPS            = ("ptap", "ntap")
 PAIR_UNIT_FINGERS = 2
+RING_WIDTH        = 0.5
 
 
 @dataclass
@@ -34,10 +35,12 @@ class Primitive:
     intent: dict = field(default_factory=dict)
 
     def place(self, top, x, y):
-        """Copies the primitive into top's layout and places it with its origin at (x, y) um."""
-        target = top.layout()
-        copy = target.create_cell(self.cell.name)
-        copy.copy_tree(self.cell)
+        """Places the primitive in top with its origin at (x, y) um.
+
+        Cells already in top's layout under the same name are reused, so two primitives that share
+        a device cell, or one primitive placed twice, write one copy of it.
+        """
+        copy = _copy_cell(self.cell, top.layout())
         top.insert(db.CellInstArray(copy.cell_index(), db.Trans(self.kit.um(x), self.kit.um(y))))
         return copy
 
@@ -66,6 +69,20 @@ class Primitive:
         self.name = name
         self.cell.name = name
         self.intent["cell"] = name
+
+
+def _copy_cell(cell, target):
+    twin = target.cell(cell.name)
+    if twin is not None:
+        return twin
+    twin = target.create_cell(cell.name)
+    for instance in cell.each_inst():
+        child = _copy_cell(instance.cell, target)
+        array = instance.cell_inst.dup()
+        array.cell_index = child.cell_index()
+        twin.insert(array)
+    twin.copy_shapes(cell)
+    return twin
 
 
 def writable_folder(path):
@@ -140,10 +157,9 @@ def symmetric_order(counts):
     odd = [name for name, count in counts.items() if count % 2]
     if len(odd) > 1:
         return None
-    half = {name: count // 2 for name, count in counts.items()}
-    left = spread(half)
-    middle = odd
-    return left + middle + left[::-1]
+    half = spread({name: count // 2 for name, count in counts.items()})
+    candidates = [left + odd + left[::-1] for left in (half, half[::-1])]
+    return min(candidates, key=lambda order: sum(a == b for a, b in zip(order, order[1:])))
 
 
 def spread(counts):
@@ -181,7 +197,8 @@ def pair(kit, w, l, fingers=4, device="nmos", pattern="ABBA", dummies=1, guard="
     dummies = _count("dummies", dummies, least=0)
     guard = _choice("guard", guard, GUARDS)
 
-    units = fingers // PAIR_UNIT_FINGERS
+    unit_fingers = _unit_fingers(kit, device, PAIR_UNIT_FINGERS, l)
+    units = fingers // unit_fingers
     if pattern == "ABAB":
         orders = [["A", "B"] * units]
     elif pattern == "ABBA":
@@ -189,9 +206,9 @@ def pair(kit, w, l, fingers=4, device="nmos", pattern="ABBA", dummies=1, guard="
     else:
         orders = [["A", "B", "B", "A"] * (units // 4), ["B", "A", "A", "B"] * (units // 4)]
 
-    spec = devices.DeviceSpec(device, w, l, PAIR_UNIT_FINGERS)
+    spec = devices.DeviceSpec(device, w, l, unit_fingers)
     nets = {"A": ("s", "da", "ga"), "B": ("s", "db", "gb")}
-    rows = [Row(spec, [_unit(group, nets, PAIR_UNIT_FINGERS) for group in _with_dummies(order, dummies)])
+    rows = [Row(spec, [_unit(group, nets, unit_fingers) for group in _with_dummies(order, dummies)])
             for order in orders]
     schematic_devices = [
         schematic.Device("MA", device, "da", "ga", "s", "b", w * fingers, l, fingers),
@@ -225,13 +242,18 @@ def mirror(kit, w, l, ratio="1:1", fingers=1, device="nmos", pattern="ABBA", dum
         cascode_l = _size(kit, device, "cascode_l", cascode_l, "min_l")
 
     # odd counts on both sides cannot mirror about the centre, so such units are halved
-    counts, unit_fingers, split = {"A": first, "B": second}, fingers, None
-    if pattern == "ABBA" and first % 2 and second % 2:
-        if fingers % 2:
+    shortest = min(l, cascode_l) if cascode else l
+    unit_fingers = _unit_fingers(kit, device, fingers, shortest)
+    per_unit = fingers // unit_fingers
+    counts = {"A": first * per_unit, "B": second * per_unit}
+    if pattern == "ABBA" and counts["A"] % 2 and counts["B"] % 2:
+        if unit_fingers % 2:
             raise ParameterError("fingers", fingers,
                                  f"an even number for pattern ABBA with ratio {first}:{second}")
-        counts = {"A": 2 * first, "B": 2 * second}
-        unit_fingers = fingers // 2
+        counts = {"A": 2 * counts["A"], "B": 2 * counts["B"]}
+        unit_fingers //= 2
+    split = None
+    if unit_fingers != fingers:
         split = {"units": counts, "fingers_per_unit": unit_fingers}
     order = symmetric_order(counts) if pattern == "ABBA" else spread(counts)
 
@@ -334,6 +356,11 @@ def guard(kit, kind="ptap", width=0.5, box=(10.0, 10.0), around=None, net="b", n
 # Shared drawing
 # --------------------------------------------------------------------
 
+def _placement(placed):
+    return {"row": placed.row, "slot": placed.slot, "x": round(placed.x, 4), "y": round(placed.y, 4),
+            "box": [round(value, 4) for value in placed.box]}
+
+
 def _lift_labels(kit, child, parent, origin):
     """Copies a placed child's port labels into the parent, where sign-off reads them."""
     shift = db.Trans(kit.um(origin[0]), kit.um(origin[1]))
@@ -345,6 +372,13 @@ def _lift_labels(kit, child, parent, origin):
         for shape in child.shapes(index).each():
             if shape.is_text():
                 parent.shapes(index).insert(shape.text.transformed(shift))
+
+
+def _unit_fingers(kit, device, fingers, length):
+    """Fingers of one drawn unit: one where the generator would alternate the gate contacts."""
+    if fingers > 1 and length < kit.device(device)["shared_contact_l"] - 1e-9:
+        return 1
+    return fingers
 
 
 def _unit(group, nets, fingers, suffix=""):
@@ -363,7 +397,8 @@ def _build(kit, kind, name, parameters, rows, net_order, ports, schematic_device
     cell = layout.create_cell(name)
     model = kit.device(device)
     tap = model["tap"] if guard_kind == "ring" else None
-    drawn = array.draw(kit, layout, cell, rows, net_order, "b", tap=tap, well=model["well"])
+    drawn = array.draw(kit, layout, cell, rows, net_order, "b", tap=tap, well=model["well"],
+                       ring_width=RING_WIDTH)
 
     # port labels on the first track of each net, the body on the ring
     pen = Drawing(kit, layout, cell)
@@ -374,10 +409,6 @@ def _build(kit, kind, name, parameters, rows, net_order, ports, schematic_device
         elif port in drawn.tracks:
             pen.label("m2", port, 0.3, min(drawn.tracks[port]))
 
-    for row in rows:
-        for unit in row.units:
-            if unit.group == DUMMY:
-                continue
     dummy_devices = []
     for index, placed in enumerate(unit for unit in drawn.units if unit.group == DUMMY):
         spec = rows[placed.row].spec
@@ -392,13 +423,11 @@ def _build(kit, kind, name, parameters, rows, net_order, ports, schematic_device
         group = groups.setdefault(placed.group, {"device": device, "w": spec.w, "l": spec.l,
                                                  "fingers_per_unit": spec.nf,
                                                  "common_centroid": promises[placed.group], "units": []})
-        group["units"].append({"row": placed.row, "slot": placed.slot, "x": round(placed.x, 4),
-                               "y": round(placed.y, 4)})
-    dummies = [{"row": unit.row, "slot": unit.slot, "side": unit.side, "x": round(unit.x, 4),
-                "y": round(unit.y, 4)} for unit in drawn.units if unit.group == DUMMY]
+        group["units"].append(_placement(placed))
+    dummies = [dict(_placement(unit), side=unit.side) for unit in drawn.units if unit.group == DUMMY]
     intent = {"primitive": kind, "cell": name, "kit": kit.name, "parameters": parameters,
               "groups": groups, "dummies": dummies,
               "ring": ({"kind": tap, "outer": [round(value, 4) for value in drawn.ring],
-                        "width": 0.5} if drawn.ring else None),
+                        "width": RING_WIDTH} if drawn.ring else None),
               "split": split, "ports": ports}
     return Primitive(kit, kind, name, parameters, layout, cell, schematic_devices + dummy_devices, ports, intent)

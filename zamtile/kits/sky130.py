@@ -109,6 +109,7 @@ DEVICES = {
         "tap":       "ptap",
         "min_w":     0.42,
         "min_l":     0.15,
+        "shared_contact_l": 0.26,
     },
     "pmos": {
         "model":     "sky130_fd_pr__pfet_01v8",
@@ -120,6 +121,7 @@ DEVICES = {
         "tap":       "ntap",
         "min_w":     0.42,
         "min_l":     0.15,
+        "shared_contact_l": 0.26,
     },
 }
 
@@ -132,5 +134,7 @@ TAPS = {
 MAGICRC  = "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 XSCHEMRC = "$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc"
 
-# generator options: gate contacts below the channel, metal 1 over every contact
+# Generator options: gate contacts below the channel, metal 1 over every contact. Below
+# shared_contact_l the generator alternates gate contacts above and below a multi-finger
+# device, so such units are drawn one finger each.
 GENERATOR_OPTIONS = {"guard": 0, "botc": 1, "topc": 0, "full_metal": 1}

@@ -1,0 +1,20 @@
+# ----------------------------------------------------------------------
+# conftest.py    shared fixtures
+# ----------------------------------------------------------------------
+
+import pytest
+
+import zamtile
+
+
+@pytest.fixture(scope="session")
+def sky130():
+    return zamtile.kit("sky130")
+
+
+@pytest.fixture(autouse=True)
+def cache(tmp_path_factory, monkeypatch):
+    """Every test shares one device cache outside the project's build folder."""
+    folder = tmp_path_factory.getbasetemp() / "cache"
+    monkeypatch.setenv("ZAMTILE_CACHE", str(folder))
+    return folder

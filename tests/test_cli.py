@@ -1,0 +1,136 @@
+# ----------------------------------------------------------------------
+# test_cli.py    command line: equal files, bad input, help
+# ----------------------------------------------------------------------
+
+import subprocess
+import sys
+
+import pytest
+
+import zamtile
+from zamtile import cli
+
+SUFFIXES = (".gds", ".sch", ".spice", ".json")
+
+
+def run(*arguments):
+    return subprocess.run([sys.executable, "-m", "zamtile.cli", *arguments], capture_output=True, text=True)
+
+
+def test_api_and_command_line_write_equal_files(sky130, tmp_path):
+    primitive = zamtile.mirror(sky130, w=2, l=1, ratio="1:4", dummies=1, name="mirror")
+    primitive.write(tmp_path / "api" / "mirror.gds")
+
+    result = run("prim", "mirror", "--kit", "sky130", "--ratio", "1:4", "--w", "2", "--l", "1",
+                 "--dummies", "1", "-o", str(tmp_path / "cli" / "mirror.gds"))
+    assert result.returncode == 0, result.stderr
+
+    for suffix in SUFFIXES:
+        api = (tmp_path / "api" / f"mirror{suffix}").read_bytes()
+        command = (tmp_path / "cli" / f"mirror{suffix}").read_bytes()
+        assert api == command, suffix
+
+
+def test_pair_defaults_match(sky130, tmp_path):
+    zamtile.pair(sky130, w=1, l=0.5, name="pair").write(tmp_path / "api" / "pair.gds")
+    result = run("prim", "pair", "-o", str(tmp_path / "cli" / "pair.gds"))
+    assert result.returncode == 0, result.stderr
+    for suffix in SUFFIXES:
+        assert (tmp_path / "api" / f"pair{suffix}").read_bytes() == (tmp_path / "cli" / f"pair{suffix}").read_bytes()
+
+
+BAD = [
+    (["prim", "pair", "--kit", "nokit"], "kit", "sky130"),
+    (["prim", "pair", "--w", "0"], "w", "positive"),
+    (["prim", "pair", "--w", "-1"], "w", "positive"),
+    (["prim", "mirror", "--l", "-0.5"], "l", "positive"),
+    (["prim", "pair", "--w", "0.415"], "w", "at least 0.42"),
+    (["prim", "pair", "--l", "0.145"], "l", "at least 0.15"),
+    (["prim", "pair", "--l", "0.152"], "l", "multiple of 0.005"),
+    (["prim", "pair", "--w", "wide"], "w", "positive number"),
+    (["prim", "pair", "--fingers", "6", "--pattern", "ABBA"], "fingers", "multiple of 4"),
+    (["prim", "pair", "--fingers", "12", "--pattern", "two-row"], "fingers", "multiple of 8"),
+    (["prim", "pair", "--fingers", "3", "--pattern", "ABAB"], "fingers", "multiple of 2"),
+    (["prim", "pair", "--fingers", "0"], "fingers", "whole number"),
+    (["prim", "pair", "--pattern", "AABB"], "pattern", "ABAB, ABBA, two-row"),
+    (["prim", "pair", "--device", "npn"], "device", "nmos, pmos"),
+    (["prim", "pair", "--dummies", "-1"], "dummies", "whole number of at least 0"),
+    (["prim", "pair", "--guard", "moat"], "guard", "ring, none"),
+    (["prim", "mirror", "--ratio", "1:0"], "ratio", "m:n"),
+    (["prim", "mirror", "--ratio", "a:b"], "ratio", "m:n"),
+    (["prim", "mirror", "--ratio", "3"], "ratio", "m:n"),
+    (["prim", "mirror", "--ratio", "1:3", "--fingers", "1"], "fingers", "even number for pattern ABBA"),
+    (["prim", "mirror", "--cascode-w", "2"], "cascode_l", "both cascode sizes"),
+    (["prim", "guard", "--width", "0.405"], "width", "at least 0.41"),
+    (["prim", "guard", "--box", "10,-1"], "box", "two positive numbers"),
+    (["prim", "guard", "--kind", "ntub"], "kind", "ptap, ntap"),
+]
+
+
+@pytest.mark.parametrize("arguments, parameter, allowed", BAD)
+def test_bad_input_stops_with_one_line(tmp_path, arguments, parameter, allowed):
+    output = tmp_path / "out" / "cell.gds"
+    result = run(*arguments, "-o", str(output))
+    assert result.returncode == 2
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1, result.stderr
+    assert lines[0].startswith(f"zamtile: {parameter}:"), lines[0]
+    assert allowed in lines[0]
+    assert not output.parent.exists() or not any(output.parent.iterdir())
+
+
+def test_sizes_at_the_kit_minimum_pass(tmp_path):
+    result = run("prim", "pair", "--w", "0.42", "--l", "0.15", "-o", str(tmp_path / "pair.gds"))
+    assert result.returncode == 0, result.stderr
+    result = run("prim", "guard", "--width", "0.41", "-o", str(tmp_path / "guard.gds"))
+    assert result.returncode == 0, result.stderr
+
+
+def test_unwritable_output_folder(tmp_path):
+    blocker = tmp_path / "file"
+    blocker.write_text("not a folder\n")
+    result = run("prim", "pair", "-o", str(blocker / "pair.gds"))
+    assert result.returncode == 2
+    assert result.stderr.startswith("zamtile: output:")
+    assert len(result.stderr.strip().splitlines()) == 1
+
+
+def test_output_must_be_gds(tmp_path):
+    result = run("prim", "pair", "-o", str(tmp_path / "pair.oas"))
+    assert result.returncode == 2
+    assert result.stderr.startswith("zamtile: output:")
+    assert not any(tmp_path.iterdir())
+
+
+def test_unknown_kit_from_python():
+    with pytest.raises(zamtile.ParameterError) as raised:
+        zamtile.kit("nokit")
+    assert "sky130" in str(raised.value)
+
+
+@pytest.mark.parametrize("kind", sorted(cli.DEFAULTS))
+def test_help_lists_every_flag_with_default(kind):
+    result = run("prim", kind, "--help")
+    assert result.returncode == 0
+    text = " ".join(result.stdout.split())
+    for option, default in cli.DEFAULTS[kind].items():
+        flag = "--" + option.replace("_", "-")
+        assert flag in text
+        assert f"(default: {default})" in text, flag
+    assert "--kit" in text and "(default: sky130)" in text
+
+
+def test_garbled_case_file_fails(tmp_path):
+    case = tmp_path / "broken.toml"
+    case.write_text('primitive = "pair"\nw = \n')
+    result = run("case", str(case), "-o", str(tmp_path / "out" / "broken.gds"))
+    assert result.returncode == 2
+    assert result.stderr.startswith("zamtile: file:")
+
+
+def test_case_with_unknown_parameter_fails(tmp_path):
+    case = tmp_path / "extra.toml"
+    case.write_text('primitive = "pair"\nwidth = 2\n')
+    result = run("case", str(case), "-o", str(tmp_path / "out" / "extra.gds"))
+    assert result.returncode == 2
+    assert result.stderr.startswith("zamtile: parameter:")
