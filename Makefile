@@ -32,7 +32,7 @@ $(VENV)/.ready: pyproject.toml
 
 build: $(CASES)
 
-build/%.gds: tests/cases/%.toml $(SOURCES) $(VENV)/.ready
+build/%.gds: tests/cases/%.toml $(wildcard tests/cases/*/*.toml) $(SOURCES) $(VENV)/.ready
 	$(ZAMTILE) case $< -o $@ > /dev/null
 
 # --------------------------------------------------------------------

@@ -1,0 +1,70 @@
+# zamtile
+
+zamtile is a Python library of matched analog layout primitives (pairs, mirrors, capacitor arrays, switches and guard rings) for the open SKY130 and SG13G2 kits, and a low-noise switched-capacitor charge amplifier for capacitive MEMS accelerometers built only from those primitives. This release holds the pair, mirror and guard ring on SKY130. The amplifier, the front end, the capacitor array, the switch and the SG13G2 kit are open items in `signoff/pending`.
+
+## 1 Commands
+
+Two commands do the whole set-up on a fresh machine, the Python environment in `.venv` included.
+
+| Command        | Does                                                                         |
+|----------------|------------------------------------------------------------------------------|
+| `make signoff` | builds every case and runs `signoff run signoff/$(BLOCK)_$(KIT).toml` (KIT=sky130 BLOCK=csa by default) |
+| `make check`   | builds every case, runs pytest, runs `signoff run` on every configuration and prints `signoff/pending` |
+
+`make check` is the test command, and `.ci/run` calls it. `make bench` prints the time to build the input pair from a cold and from a warm device cache.
+
+## 2 Tools
+
+The project needs these tools on the machine: Magic, xschem, netgen, ngspice, KLayout with its Python module, and `signoff`, the sign-off command of this machine. The kits are read from `$PDK_ROOT` as installed.
+
+`signoff` judges DRC, LVS, extraction and the specification rows. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and is not a sign-off.
+
+The LVS of every cell on both kits is signoff's own, in which Magic extracts the layout and netgen compares it with the xschem netlist. The kit's KLayout LVS deck for SG13G2 is not run, because signoff's LVS already judges every SG13G2 cell.
+
+## 3 Python interface
+
+A call checks its parameters, draws the device cells with Magic, places them with klayout.db and returns a primitive, which draws itself into a layout and can be placed in another cell.
+
+```python
+import zamtile
+
+kit = zamtile.kit("sky130")
+pair = zamtile.pair(kit, w=15, l=0.5, fingers=32, device="pmos", pattern="ABBA", guard="ring")
+pair.write("build/pair.gds")        # pair.gds, pair.sch, pair.spice, pair.json
+pair.place(top, 0, 0)               # top is a klayout.db.Cell
+```
+
+In the primitive interface `w` is the width of one finger, as Magic's generators take it. In the schematics and netlists `W` is the total width, as the kit's symbols define it. A parameter outside its allowed values raises `zamtile.ParameterError`, whose one-line message names the parameter and the allowed values. An unknown kit name raises it with the list of known kits.
+
+## 4 Command line
+
+The command line takes the same parameters as the Python calls. `zamtile prim KIND --help` lists every flag with its default.
+
+```
+zamtile prim mirror --kit sky130 --ratio 1:4 --w 2 --l 1 --dummies 1 -o build/mirror.gds
+zamtile prim pair   --kit sky130 --device pmos --w 15 --l 0.5 --fingers 32 --pattern ABBA
+zamtile prim guard  --kit sky130 --kind ntap --width 0.5 --box 20,12
+zamtile case tests/cases/sky130/pair_input.toml
+```
+
+A command writes FILE.gds (one top cell), FILE.sch (xschem), FILE.spice (netlisted by xschem from FILE.sch) and FILE.json (the intent record). Without `-o` the files go to `build/KIT/PRIMITIVE.*`. Bad input stops with one line on stderr, exit status 2 and no file written.
+
+## 5 Primitives
+
+Table 1 lists the primitives of this release.
+
+Table 1. Primitives.
+
+| Primitive | Parameters                                                       | Ports                  |
+|-----------|------------------------------------------------------------------|------------------------|
+| pair      | device, w, l, fingers (per device), pattern (ABAB, ABBA, two-row), dummies, guard | da, db, ga, gb, s, b |
+| mirror    | device, w, l, ratio m:n, fingers (per unit), pattern (ABBA, ABAB), dummies, guard, cascode_w, cascode_l | in, out, s, b (and vc with a cascode) |
+| guard     | kind (ptap, ntap), width, box or around, net                     | net, and the enclosed primitive's ports |
+
+A pair's finger count is a multiple of 2 for ABAB, 4 for ABBA and 8 for two-row. A mirror places diode A and output B in units of equal size, in a row that is mirror-symmetric about its centre for ABBA. Where both counts are odd, every unit is split into two half units, and the intent record holds the split. With cascode sizes, the mirror becomes a wide-swing cascode mirror: the cascode row sits above the mirror row, A's and B's gates are tied to `in` at the cascode's drain, and the cascodes take their gate from `vc`.
+
+Below a gate length of 0.26 um Magic's generator alternates the gate contacts above and below a multi-finger device, so units are then drawn one finger each. Dummies are whole devices at each row end with gate, source and drain tied to the body `b`, so LVS drops them as shorted dummies. A ring is the body contact of the primitive and carries `b`. A mirror or pair drawn with `guard="none"` leaves the body to the cell that places it. An n-tap guard ring sits in an n-well of its own width, so it can enclose NMOS as well as PMOS.
+
+## 6 Layout
+
+Magic draws each device cell in batch with the kit's `gencell`, one process for all devices of a call, and caches it under `build/cache/KIT` by a hash of generator and parameters. klayout.db places the unit cells on a common pitch, row by row. Every row has a gate channel below it and a source and drain channel above it, both on metal 2, reached by metal 1 stripes and stubs. Nets that appear in more than one row are joined by metal 1 spines at the right of the array. Between rows a tap bar joined to the ring keeps every diffusion within the latch-up distance of a tap.
