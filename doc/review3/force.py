@@ -122,9 +122,9 @@ for kit in KITS:
             print(f"  {kit:8}{vdd:6.2f}{mass:8.2f}{exact:24.4f}{linear:16.4f}")
 print()
 
-# reviewer's figure
+# figure of the case
 
-print("Reviewer's figure, sense counted as no force and gaps left out")
+print("Figure of the case, sense taken as force-free and gaps left out")
 print(f"  {'kit':8}{'vdd':>6}{'vf for zero force (V)':>24}")
 for kit in KITS:
     level = levels(kit, KITS[kit]["supplies"][0])

@@ -1,0 +1,90 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst    findings of the design review and their state
+.. ----------------------------------------------------------------------
+
+Design review
+=============
+
+1 Findings of the first review
+------------------------------
+
+The plan of the first release was reviewed before design work, and every finding was fixed in the architecture before layout started. No limit, corner or row was eased. Table 1 keeps each finding with its fix, the test or run that must show the fix, and its state in this project. A state of open names the part of the design that will carry the covering test, and that part stands in ``signoff/pending``.
+
+Table 1. Findings and their state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 26 24 20 18
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+     - State
+   * - DR-1
+     - high
+     - The input pair at W = 120 um, L = 0.5 um and 57 uA reads 7.6 nV/rtHz at ss_hot by itself, and short sinks at the 0.2 V floor add more than half again, mostly flicker, so the amplifier reads 14 to 22 nV/rtHz against 8. Eq. 5 reads 20 % low against .noise.
+     - Size from .noise at ss_hot with flicker, keep Eq. 5 as the cross-check, 110 uA a side at W = 480 um, long-channel sinks at low gm/Id, target 7 nV/rtHz.
+     - spec:input_noise at every corner on the extracted fcota, and sizing.py against .noise within 20 % at tt and ss_hot
+     - open: fcota and sizing.py are not built (csa_sky130:spec:input_noise, zamtile:sizing)
+   * - DR-2
+     - high
+     - 57 uA a side, 30 uA a branch and 50 uA of bias leave no room in 300 uA, and even 80 uA a side misses the noise row while lifting the output floor.
+     - Bias 20 uA or less, cascode branches 10 to 20 uA, the pair at least 100 uA a side, about 270 uA in all.
+     - spec:supply_current at ff_cold and spec:input_noise at ss_hot on one sizing
+     - open: fcota is not built (csa_sky130:spec:supply_current)
+   * - DR-3
+     - high
+     - A folding node at 0.1 V leaves the sink's gds at 208 uS at ss_hot and the gain at 53 dB.
+     - Bias the folding node at 0.3 V or more at ss_hot with 3 dB of gain margin, and state every stack device's Vdsat and the output range at every corner.
+     - spec:dc_gain at every corner, and vfold_v printed by the ac bench
+     - open: fcota and its ac bench are not built (csa_sky130:spec:dc_gain)
+   * - DR-4
+     - high
+     - Tying out to inn at vref in clear and drive puts M4 and M6 in triode, and autozero lands vha near the output floor. A servo from out to inn in the ac bench measures the gain at vref.
+     - Reset inn to vref and CF's output plate to vcm through their own switches, and hold out at vcm in the ac and noise benches.
+     - cv bench at every corner prints vha - vcm and the Vds - Vdsat of M4 and M6
+     - open: csa and its cv bench are not built (csa_sky130:spec:charge_gain)
+   * - DR-5
+     - high
+     - Switches passing levels near vcm reach 571 kOhm a um on SKY130 and 167 kOhm on SG13G2 at ss, -40 C and low supply, and the charge gain is 22 % off. No CI corner was slow and cold.
+     - Electrodes swing between vsn and vsp only, every switch is sized at ss, -40 C and low supply for seven time constants, and ss_cold is a corner of both configurations.
+     - spec:charge_gain at ss_cold on both kits
+     - in part: ss_cold is a corner of signoff/csa_sky130.toml and signoff lists it with the locked corners. The charge_gain row waits for csa (csa_sky130:spec:charge_gain)
+   * - DR-6
+     - high
+     - Cutting nf alone at fixed total W leaves gm1 and the noise unchanged, the patch touched only the schematic, and an odd ABBA finger count after the cut crashed the build.
+     - The schematic holds total W and the layout passes W/nf to Magic, the patch cuts nf and W to a quarter, every fault rebuilds netlist and layout, and the finger count stays a multiple of 8.
+     - faults:pair_fingers fails spec:input_noise, and a pytest that the drawn gate area equals W L of the netlist
+     - in part: tests/test_primitives.py::test_drawn_gate_area_equals_netlist passes on four primitives, the input pair among them, and the pair refuses a finger count that its pattern cannot centroid (tests/test_cli.py::test_bad_input_stops_with_one_line). The fault waits for fcota (zamtile:fault:pair_fingers)
+   * - DR-7
+     - medium
+     - caparray --units 1,1,4 --centroid cannot put two single units both at the centre.
+     - Split every count into point-symmetric half units (1,1,4 drawn as 2,2,8) and keep the split in the intent record.
+     - pytest on that command with 0 nm offset for every capacitor, DRC and LVS clean in signoff
+     - open: caparray is not built (zamtile:prim:caparray:sky130). The mirror already splits odd unit counts the same way (tests/test_primitives.py::test_mirror_split_of_odd_counts)
+   * - DR-8
+     - medium
+     - A 7 by 4 caparray with a dummy ring has 18 dummies and 8 row ends, so a check of the row ends alone passes a missing inner dummy.
+     - The check compares every dummy position of the intent with the drawing on all four sides, and the planted fault deletes an inner top-row dummy.
+     - faults:dummy_removed, and a pytest case for each side of the ring
+     - open: the layout check is not built (zamtile:check, zamtile:fault:dummy_removed). Intent records already list every dummy position with its side
+   * - DR-9
+     - medium
+     - Model loading alone takes about 6 minutes of a SKY130 run on 2 cores, before DRC, LVS, extraction or fault rebuilds.
+     - doc/ci.rst holds a measured row for each bench, sample set, fault and pytest group, mismatch runs at tt only, and sizing sweeps are cached in make.
+     - make check timed on 2 cores, with its rows in doc/ci.rst
+     - in part: doc/ci.rst holds measured rows for every step that exists. Benches, samples and faults get theirs when they are built
+   * - DR-10
+     - high
+     - gm1 of about 2.5 mS puts the unity-gain frequency near 200 MHz at ff_cold, and a folding-node pole near 190 MHz costs the phase margin.
+     - A compensation MIM caparray of about 4.5 pF at the output, the PMOS mirror at L = 1.5 um, and the pair's drains shared between fingers.
+     - spec:phase_margin and spec:unity_gain_frequency at every corner, extracted
+     - open: fcota is not built (csa_sky130:spec:phase_margin). The cascode mirror case already draws M7 to M10 at L = 1.5 um and the input pair shares each drain between two fingers
+   * - DR-11
+     - high
+     - On SG13G2 at ss_hot the plain folded cascode reaches only 53.5 to 55.5 dB against 60 dB.
+     - Gain-boost the cascodes with small auxiliary amplifiers sharing the 40 uA that the supply row leaves.
+     - spec:dc_gain and spec:supply_current at every SG13G2 corner, extracted
+     - open: SG13G2 is not built (csa_sg13g2)
