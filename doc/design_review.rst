@@ -88,3 +88,27 @@ Table 1. Findings and their state.
      - Gain-boost the cascodes with small auxiliary amplifiers sharing the 40 uA that the supply row leaves.
      - spec:dc_gain and spec:supply_current at every SG13G2 corner, extracted
      - open: SG13G2 is not built (csa_sg13g2)
+
+2 Cases of the second review
+----------------------------
+
+A second reading of the plan raised two cases against the front end, without simulation. Each was checked with the shortest calculation or single-gate ngspice run that shows it, and doc/review3/README.rst holds the commands and figures. The front end is not built, so each case ends in a rule that csa must follow, and the row csa_sky130:spec:charge_gain in ``signoff/pending`` names both. Table 2 gives the result of each.
+
+Table 2. Cases of the second review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 30 36
+
+   * - ID
+     - Case
+     - Finding
+     - Rule for csa
+   * - RV-1
+     - Holding the mass at vref in clear and autozero leaves a static force, so the zero-force vf sits near the rail and the feedback range is used up.
+     - Held in kind, not in size. Sense also holds the mass at vref with the electrodes swapped and pushes back, so the static force is 20 % to 25 % of full scale (zero force at vf = 1.13 V on SKY130 at 1.8 V, not 1.74 V). Holding both electrodes at vcm in clear cancels it only when autozero and sense are equally long.
+     - While the mass is at vref, the electrodes spend equal time, gaps included, at (vsp, vsn) and at (vsn, vsp) in every cycle, and pass only vsp and vsn. Drive sits at (vsp, vsn), so that zero force falls at vf = vcm.
+   * - RV-2
+     - Plain transmission gates do not conduct at vcm at ss, -40 C and low supply, and no reasonable width cures them.
+     - Held for a 1 um gate (343 kOhm at vcm and 1.21 MOhm at 0.875 V on SKY130, 169 kOhm on SG13G2), wrong for the rest. Gates at vsp and vsn stay below 9 kOhm a um. Seven time constants of 2 pF need 56 um on SKY130 and 8 um on SG13G2, adding at most 5.4 % of the load, so no bootstrapped switch is needed.
+     - Every switch that passes vcm, the output or vf is sized at ss_cold for the highest on-resistance over the levels it passes, which on SKY130 lies up to 150 mV above vcm, and is simulated at exactly its drawn W and finger count.
