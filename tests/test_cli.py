@@ -48,6 +48,9 @@ BAD = [
     (["prim", "pair", "--l", "0.145"], "l", "at least 0.15"),
     (["prim", "pair", "--l", "0.152"], "l", "multiple of 0.005"),
     (["prim", "pair", "--w", "wide"], "w", "positive number"),
+    (["prim", "pair", "--w", "inf"], "w", "positive number"),
+    (["prim", "pair", "--l", "nan"], "l", "positive number"),
+    (["prim", "pair", "--fingers", "4.5"], "fingers", "whole number"),
     (["prim", "pair", "--fingers", "6", "--pattern", "ABBA"], "fingers", "multiple of 4"),
     (["prim", "pair", "--fingers", "12", "--pattern", "two-row"], "fingers", "multiple of 8"),
     (["prim", "pair", "--fingers", "3", "--pattern", "ABAB"], "fingers", "multiple of 2"),
@@ -76,7 +79,7 @@ def test_bad_input_stops_with_one_line(tmp_path, arguments, parameter, allowed):
     assert len(lines) == 1, result.stderr
     assert lines[0].startswith(f"zamtile: {parameter}:"), lines[0]
     assert allowed in lines[0]
-    assert not output.parent.exists() or not any(output.parent.iterdir())
+    assert not output.parent.exists()
 
 
 def test_sizes_at_the_kit_minimum_pass(tmp_path):
@@ -116,7 +119,8 @@ def test_help_lists_every_flag_with_default(kind):
     for option, default in cli.DEFAULTS[kind].items():
         flag = "--" + option.replace("_", "-")
         assert flag in text
-        assert f"(default: {default})" in text, flag
+        shown = "none" if default is None else default
+        assert f"(default: {shown}" in text, flag
     assert "--kit" in text and "(default: sky130)" in text
 
 

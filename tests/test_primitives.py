@@ -203,3 +203,29 @@ def test_guard_net_may_not_repeat_a_port(sky130):
     inner = zamtile.mirror(sky130, w=2, l=1, ratio="1:4", name="inner")
     with pytest.raises(zamtile.ParameterError):
         zamtile.guard(sky130, kind="ntap", around=inner, net="b")
+
+
+class _Extents:
+    def __init__(self, widths):
+        self.extents = {name: db.DBox(0, 0, width, 1) for name, width in widths.items()}
+
+
+@pytest.mark.parametrize("widths, expected", [
+    ({"diff": 2.0, "m1": 1.5}, 2.27),
+    ({"diff": 1.5, "m1": 2.5}, 2.64),
+])
+def test_pitch_takes_the_widest_layer(sky130, widths, expected):
+    from zamtile.array import _pitch
+    assert _pitch(sky130, _Extents(widths)) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("length, cascode_length", [(0.15, 1.0), (1.0, 0.15)])
+def test_short_channel_in_either_row_makes_single_finger_units(sky130, length, cascode_length):
+    intent = zamtile.mirror(sky130, w=1, l=length, ratio="1:1", fingers=2, cascode_w=1,
+                            cascode_l=cascode_length).intent
+    assert intent["split"] == {"units": {"A": 2, "B": 2}, "fingers_per_unit": 1}
+
+
+def test_long_channels_keep_shared_drains(sky130):
+    intent = zamtile.mirror(sky130, w=1, l=1, ratio="1:1", fingers=4, cascode_w=1, cascode_l=0.5).intent
+    assert intent["split"] == {"units": {"A": 2, "B": 2}, "fingers_per_unit": 2}

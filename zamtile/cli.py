@@ -19,6 +19,15 @@ DEFAULTS = {
 }
 
 
+class _Formatter(argparse.ArgumentDefaultsHelpFormatter):
+    """Appends the default, except where the help text names it already."""
+
+    def _get_help_string(self, action):
+        if action.default is None:
+            return action.help
+        return super()._get_help_string(action)
+
+
 class _Parser(argparse.ArgumentParser):
     """Bad flags stop with one line and status 2."""
 
@@ -35,14 +44,14 @@ def _parser():
     kinds = prim.add_subparsers(dest="primitive", required=True, parser_class=_Parser)
     for kind, defaults in DEFAULTS.items():
         sub = kinds.add_parser(kind, help=f"draw a {kind}",
-                               formatter_class=argparse.ArgumentDefaultsHelpFormatter)
+                               formatter_class=_Formatter)
         sub.add_argument("--kit", default="sky130", help="process kit")
         for option, default in defaults.items():
             sub.add_argument("--" + option.replace("_", "-"), dest=option, default=default,
                              help=_help(kind, option))
         sub.add_argument("-o", "--output", default=None,
-                         help="FILE.gds; FILE.sch, FILE.spice and FILE.json go beside it "
-                              "(default build/KIT/PRIMITIVE.gds)")
+                         help="FILE.gds, with FILE.sch, FILE.spice and FILE.json beside it "
+                              "(default: build/KIT/PRIMITIVE.gds)")
 
     case = commands.add_parser("case", help="draw a primitive case from its parameter file")
     case.add_argument("file", help="TOML file with primitive, kit and parameters")
@@ -60,13 +69,14 @@ def _help(kind, option):
         "dummies": "dummy units at each row end",
         "guard": "ring or none",
         "ratio": "units of A and B, as m:n",
-        "cascode_w": "cascode width of one finger, um (wide-swing cascode)",
-        "cascode_l": "cascode channel length, um",
+        "cascode_w": "cascode width of one finger, um, for a wide-swing cascode mirror "
+                     "(default: none, a plain mirror)",
+        "cascode_l": "cascode channel length, um (default: none, a plain mirror)",
         "kind": "ptap or ntap",
         "width": "ring width, um",
         "box": "inner size as W,H in um",
         "net": "net name of the ring",
-        "around": "case file of a primitive to enclose (in place of --box)",
+        "around": "case file of a primitive to enclose, in place of --box (default: none)",
     }
     return words[option]
 
@@ -78,7 +88,7 @@ def build(kind, options, output=None, name=None):
     output = Path(output)
     if output.suffix != ".gds":
         raise ParameterError("output", str(output), "a path ending in .gds")
-    zamtile.primitives.writable_folder(output)
+    zamtile.primitives.writable_folder(output, create=False)
     function = getattr(zamtile, kind)
     if options.get("around"):
         inner_kind, inner_options = read_case(options["around"])

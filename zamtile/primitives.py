@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import json
+import math
 import os
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -85,14 +86,20 @@ def _copy_cell(cell, target):
     return twin
 
 
-def writable_folder(path):
+def writable_folder(path, create=True):
+    """The folder of path, made if create is set; refused if it cannot be written."""
     folder = Path(path).parent
-    try:
-        folder.mkdir(parents=True, exist_ok=True)
-    except OSError:
-        raise ParameterError("output", str(path), "a file in a folder that can be written") from None
-    if not folder.is_dir() or not os.access(folder, os.W_OK):
-        raise ParameterError("output", str(path), "a file in a folder that can be written")
+    allowed = "a file in a folder that can be written"
+    existing = folder
+    while not existing.exists() and existing != existing.parent:
+        existing = existing.parent
+    if not existing.is_dir() or not os.access(existing, os.W_OK):
+        raise ParameterError("output", str(path), allowed)
+    if create:
+        try:
+            folder.mkdir(parents=True, exist_ok=True)
+        except OSError:
+            raise ParameterError("output", str(path), allowed) from None
     return folder
 
 
@@ -106,7 +113,7 @@ def _size(kit, device, name, value, least_key):
     except (TypeError, ValueError):
         raise ParameterError(name, value, "a positive number in um") from None
     least = kit.device(device)[least_key]
-    if not value > 0:
+    if not (math.isfinite(value) and value > 0):
         raise ParameterError(name, value, "a positive number in um")
     if value < least - 1e-9:
         raise ParameterError(name, value, f"at least {least} um on {kit.name}")
@@ -116,18 +123,14 @@ def _size(kit, device, name, value, least_key):
 
 
 def _count(name, value, least=1):
-    if isinstance(value, bool) or not isinstance(value, (int, str)):
-        if not (isinstance(value, float) and value.is_integer()):
-            raise ParameterError(name, value, f"a whole number of at least {least}")
-    try:
-        number = int(value)
-    except (TypeError, ValueError):
-        raise ParameterError(name, value, f"a whole number of at least {least}") from None
-    if str(number) != str(value).strip() and not isinstance(value, (int, float)):
-        raise ParameterError(name, value, f"a whole number of at least {least}")
-    if number < least:
-        raise ParameterError(name, value, f"a whole number of at least {least}")
-    return number
+    allowed = f"a whole number of at least {least}"
+    if isinstance(value, float) and value.is_integer():
+        value = int(value)
+    elif isinstance(value, str) and value.strip().lstrip("-").isdigit():
+        value = int(value)
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise ParameterError(name, value, allowed)
+    return value
 
 
 def _choice(name, value, allowed):
