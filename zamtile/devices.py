@@ -113,7 +113,10 @@ def generate(kit, specs):
 def load(kit, spec):
     path = cache_folder(kit) / f"{spec.key(kit)}.gds"
     source = db.Layout()
-    source.read(str(path))
+    try:
+        source.read(str(path))
+    except RuntimeError as error:
+        raise ToolError(f"cached device {path} cannot be read: {error}") from None
     tops = [cell for cell in source.top_cells()]
     if len(tops) != 1:
         raise ToolError(f"{path} holds {len(tops)} top cells, expected one")
