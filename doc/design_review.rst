@@ -8,7 +8,7 @@ Design review
 1 Findings of the first review
 ------------------------------
 
-The plan of the first release was reviewed before design work, and every finding was fixed in the architecture before layout started. No limit, corner or row was eased. Table 1 keeps each finding with its fix, the test or run that must show the fix, and its state in this project. A state of open names the part of the design that will carry the covering test, and that part stands in ``signoff/pending``.
+The plan of the first release was reviewed before design work, and every finding was fixed in the architecture before layout started. No limit, corner or row was eased. The findings and their figures are those of "Design review of the first release", Section 1, Tables 1 and 1a. Table 1 keeps each finding with its fix, the test or run that must show the fix, and its state in this project. A state of open names the part of the design that will carry the covering test, and that part stands in ``signoff/pending``.
 
 Table 1. Findings and their state.
 
