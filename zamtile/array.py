@@ -40,6 +40,7 @@ class Placed:
 @dataclass
 class ArrayResult:
     units: list = field(default_factory=list)
+    tracks: dict = field(default_factory=dict)     # net -> heights of its metal 2 tracks
     ring: tuple = None
     bbox: tuple = None
 
@@ -74,7 +75,7 @@ def draw(kit, layout, cell, rows, nets, body, tap=None, well=None, ring_width=0.
 
     # rows bottom to top
     result = ArrayResult()
-    tracks = {}           # net -> list of track heights
+    tracks = result.tracks
     bars = []
     y = 0.0
     widths = [_pitch(kit, device_cells[row.spec.key(kit)][0]) * len(row.units) for row in rows]
@@ -86,12 +87,9 @@ def draw(kit, layout, cell, rows, nets, body, tap=None, well=None, ring_width=0.
         drain_nets = [net for net in nets if any(net in unit.terminals for unit in row.units
                                                  if unit.group != DUMMY)]
 
-        pad_bottom = min(box.bottom for box in device.gate_pads)
         low = min(box.bottom for box in device.extents.values())
-        gate_y = {net: 0.0 for net in gate_nets}
         first_gate = y + track_width / 2
-        for index, net in enumerate(reversed(gate_nets)):
-            gate_y[net] = first_gate + index * track_pitch
+        gate_y = {net: first_gate + index * track_pitch for index, net in enumerate(reversed(gate_nets))}
         top_gate = first_gate + (len(gate_nets) - 1) * track_pitch
         centre_y = _grid(top_gate + track_width / 2 + clearance - low, grid)
 
@@ -132,9 +130,8 @@ def draw(kit, layout, cell, rows, nets, body, tap=None, well=None, ring_width=0.
             else:
                 for stripe, net in zip(stripes, unit.terminals):
                     track = drain_y[net]
-                    centre = stripe.center().x
                     pen.box("m1", stripe.left, stripe.top - 0.1, stripe.right, track)
-                    pen.via1(centre, track)
+                    pen.via1(stripe.center().x, track)
 
             track = gate_y[unit.gate]
             pen.box("m1", gate_x - stripe_width / 2, track, gate_x + stripe_width / 2, pad_low + 0.1)
@@ -192,7 +189,6 @@ def draw(kit, layout, cell, rows, nets, body, tap=None, well=None, ring_width=0.
         grow = kit.rule("enclosure", "nwell_tap")
         pen.box(well, content[0] - grow, content[1] - grow, content[2] + grow, content[3] + grow)
     result.bbox = content
-    result.tracks = tracks
     return result
 
 
