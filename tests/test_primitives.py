@@ -190,6 +190,23 @@ def test_primitives_sharing_a_device_cell_write_one_copy(sky130, tmp_path):
     assert placed == alone
 
 
+def test_another_primitive_under_a_placed_name_is_refused(sky130):
+    layout = db.Layout()
+    layout.dbu = sky130.dbu
+    top = layout.create_cell("top")
+    zamtile.pair(sky130, w=1, l=0.5, fingers=4, name="pair").place(top, 0, 0)
+    with pytest.raises(zamtile.ParameterError, match="name"):
+        zamtile.pair(sky130, w=2, l=0.5, fingers=4, name="pair").place(top, 0, 40)
+    with pytest.raises(zamtile.ParameterError, match="name"):
+        zamtile.pair(sky130, w=1, l=0.5, fingers=4, name="top").place(top, 0, 80)
+
+
+@pytest.mark.parametrize("value", ["--3", "4.5", "four", "", True])
+def test_garbled_counts_are_refused(sky130, value):
+    with pytest.raises(zamtile.ParameterError, match="fingers"):
+        zamtile.pair(sky130, w=1, l=0.5, fingers=value)
+
+
 def test_guard_around_lifts_labels(sky130):
     inner = zamtile.mirror(sky130, w=2, l=1, ratio="1:4", name="inner")
     ring = zamtile.guard(sky130, kind="ntap", around=inner, net="moat", name="outer")

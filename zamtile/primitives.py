@@ -5,6 +5,7 @@
 import json
 import math
 import os
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -39,9 +40,19 @@ class Primitive:
         """Places the primitive in top with its origin at (x, y) um.
 
         Cells already in top's layout under the same name are reused, so two primitives that share
-        a device cell, or one primitive placed twice, write one copy of it.
+        a device cell, or one primitive placed twice, write one copy of it. A different primitive
+        under a name already placed is refused, because it would silently become the first one.
         """
-        copy = _copy_cell(self.cell, top.layout())
+        target = top.layout()
+        key = f"zamtile.cell.{self.cell.name}"
+        record = json.dumps(self.intent.get("parameters", {}), sort_keys=True)
+        placed = target.meta_info_value(key)
+        if placed is None and target.cell(self.cell.name) is not None:
+            raise ParameterError("name", self.cell.name, "a cell name not yet used in the target layout")
+        if placed is not None and placed != record:
+            raise ParameterError("name", self.cell.name, "a name not yet given to another primitive here")
+        target.add_meta_info(db.LayoutMetaInfo(key, record))
+        copy = _copy_cell(self.cell, target)
         top.insert(db.CellInstArray(copy.cell_index(), db.Trans(self.kit.um(x), self.kit.um(y))))
         return copy
 
@@ -126,7 +137,7 @@ def _count(name, value, least=1):
     allowed = f"a whole number of at least {least}"
     if isinstance(value, float) and value.is_integer():
         value = int(value)
-    elif isinstance(value, str) and value.strip().lstrip("-").isdigit():
+    elif isinstance(value, str) and re.fullmatch(r"\s*-?\d+\s*", value):
         value = int(value)
     if isinstance(value, bool) or not isinstance(value, int) or value < least:
         raise ParameterError(name, value, allowed)
@@ -244,11 +255,12 @@ def mirror(kit, w, l, ratio="1:1", fingers=1, device="nmos", pattern="ABBA", dum
         cascode_w = _size(kit, device, "cascode_w", cascode_w, "min_w")
         cascode_l = _size(kit, device, "cascode_l", cascode_l, "min_l")
 
-    # odd counts on both sides cannot mirror about the centre, so such units are halved
     shortest = min(l, cascode_l) if cascode else l
     unit_fingers = _unit_fingers(kit, device, fingers, shortest)
     per_unit = fingers // unit_fingers
     counts = {"A": first * per_unit, "B": second * per_unit}
+
+    # odd counts on both sides cannot mirror about the centre, so such units are halved
     if pattern == "ABBA" and counts["A"] % 2 and counts["B"] % 2:
         if unit_fingers % 2:
             raise ParameterError("fingers", fingers,

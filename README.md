@@ -34,7 +34,7 @@ pair.write("build/pair.gds")        # pair.gds, pair.sch, pair.spice, pair.json
 pair.place(top, 0, 0)               # top is a klayout.db.Cell
 ```
 
-In the primitive interface `w` is the width of one finger, as Magic's generators take it. In the schematics and netlists `W` is the total width, as the kit's symbols define it. A parameter outside its allowed values raises `zamtile.ParameterError`, whose one-line message names the parameter and the allowed values. An unknown kit name raises it with the list of known kits.
+In the primitive interface `w` is the width of one finger, as Magic's generators take it. In the schematics and netlists `W` is the total width, as the kit's symbols define it. A parameter outside its allowed values raises `zamtile.ParameterError`, whose one-line message names the parameter and the allowed values. An unknown kit name raises it with the list of known kits. Placing one primitive twice, or two primitives that share a device cell, writes each cell once. A different primitive under a cell name already placed in that layout is refused, so every primitive of a block must have its own name.
 
 ## 4 Command line
 
