@@ -5,11 +5,18 @@
 import pytest
 
 import zamtile
+from zamtile.kits import KNOWN
 
 
 @pytest.fixture(scope="session")
 def sky130():
     return zamtile.kit("sky130")
+
+
+@pytest.fixture(scope="session", params=KNOWN)
+def kit(request):
+    """Each kit of the library in turn."""
+    return zamtile.kit(request.param)
 
 
 @pytest.fixture(autouse=True)

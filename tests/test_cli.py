@@ -17,11 +17,11 @@ def run(*arguments):
     return subprocess.run([sys.executable, "-m", "zamtile.cli", *arguments], capture_output=True, text=True)
 
 
-def test_api_and_command_line_write_equal_files(sky130, tmp_path):
-    primitive = zamtile.mirror(sky130, w=2, l=1, ratio="1:4", dummies=1, name="mirror")
+def test_api_and_command_line_write_equal_files(kit, tmp_path):
+    primitive = zamtile.mirror(kit, w=2, l=1, ratio="1:4", dummies=1, name="mirror")
     primitive.write(tmp_path / "api" / "mirror.gds")
 
-    result = run("prim", "mirror", "--kit", "sky130", "--ratio", "1:4", "--w", "2", "--l", "1",
+    result = run("prim", "mirror", "--kit", kit.name, "--ratio", "1:4", "--w", "2", "--l", "1",
                  "--dummies", "1", "-o", str(tmp_path / "cli" / "mirror.gds"))
     assert result.returncode == 0, result.stderr
 
@@ -29,6 +29,27 @@ def test_api_and_command_line_write_equal_files(sky130, tmp_path):
         api = (tmp_path / "api" / f"mirror{suffix}").read_bytes()
         command = (tmp_path / "cli" / f"mirror{suffix}").read_bytes()
         assert api == command, suffix
+
+
+def test_request_pair_on_sg13g2(tmp_path):
+    kit = zamtile.kit("sg13g2")
+    zamtile.pair(kit, w=4, l=0.5, fingers=8, pattern="ABBA", guard="ring", name="pair").write(tmp_path / "api" / "pair.gds")
+    result = run("prim", "pair", "--kit", "sg13g2", "--w", "4", "--l", "0.5", "--fingers", "8", "--pattern", "ABBA",
+                 "--guard", "ring", "-o", str(tmp_path / "cli" / "pair.gds"))
+    assert result.returncode == 0, result.stderr
+    for suffix in SUFFIXES:
+        assert (tmp_path / "api" / f"pair{suffix}").read_bytes() == (tmp_path / "cli" / f"pair{suffix}").read_bytes()
+    assert "sg13_lv_nmos" in (tmp_path / "cli" / "pair.spice").read_text()
+
+
+def test_python_m_zamtile_runs_the_command_line(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "zamtile", "prim", "guard", "--kit", "sg13g2",
+                             "-o", str(tmp_path / "guard.gds")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "guard.gds").exists()
+    result = subprocess.run([sys.executable, "-m", "zamtile", "prim", "pair", "--kit", "nokit"],
+                            capture_output=True, text=True)
+    assert result.returncode == 2
 
 
 def test_pair_defaults_match(sky130, tmp_path):
@@ -46,7 +67,7 @@ BAD = [
     (["prim", "mirror", "--l", "-0.5"], "l", "positive"),
     (["prim", "pair", "--w", "0.415"], "w", "at least 0.42"),
     (["prim", "pair", "--l", "0.145"], "l", "at least 0.15"),
-    (["prim", "pair", "--l", "0.152"], "l", "multiple of 0.005"),
+    (["prim", "pair", "--l", "0.152"], "l", "multiple of 0.005 um on sky130"),
     (["prim", "pair", "--w", "wide"], "w", "positive number"),
     (["prim", "pair", "--w", "inf"], "w", "positive number"),
     (["prim", "pair", "--l", "nan"], "l", "positive number"),
@@ -67,6 +88,21 @@ BAD = [
     (["prim", "guard", "--width", "0.405"], "width", "at least 0.41"),
     (["prim", "guard", "--box", "10,-1"], "box", "two positive numbers"),
     (["prim", "guard", "--kind", "ntub"], "kind", "ptap, ntap"),
+    (["prim", "pair", "--kit", "sg13g2", "--w", "0.145"], "w", "at least 0.15"),
+    (["prim", "pair", "--kit", "sg13g2", "--l", "0.125"], "l", "at least 0.13"),
+    (["prim", "pair", "--kit", "sg13g2", "--w", "0.255"], "w", "multiple of 0.01 um on sg13g2"),
+    (["prim", "pair", "--kit", "sg13g2", "--w", "1.705"], "w", "multiple of 0.01 um on sg13g2"),
+    (["prim", "pair", "--kit", "sg13g2", "--l", "0.175"], "l", "multiple of 0.01 um on sg13g2"),
+    (["prim", "mirror", "--kit", "sg13g2", "--w", "1", "--cascode-w", "0.155", "--cascode-l", "1"],
+     "cascode_w", "multiple of 0.01 um on sg13g2"),
+    (["prim", "guard", "--width", "0.5025"], "width", "multiple of 0.005 um"),
+    (["prim", "guard", "--width", "inf"], "width", "at least 0.41"),
+    (["prim", "guard", "--box", "10,10.0025"], "box", "multiple of 0.005 um"),
+    (["prim", "pair", "--kit", "sg13g2", "--w", "40", "--fingers", "2", "--pattern", "ABAB"], "w",
+     "within 20 um of a tap"),
+    (["prim", "pair", "--kit", "sky130", "--w", "30", "--fingers", "2", "--pattern", "ABAB"], "w",
+     "within 15 um of a tap"),
+    (["prim", "guard", "--kit", "sg13g2", "--width", "0.295"], "width", "at least 0.30"),
 ]
 
 
@@ -82,10 +118,21 @@ def test_bad_input_stops_with_one_line(tmp_path, arguments, parameter, allowed):
     assert not output.parent.exists()
 
 
-def test_sizes_at_the_kit_minimum_pass(tmp_path):
-    result = run("prim", "pair", "--w", "0.42", "--l", "0.15", "-o", str(tmp_path / "pair.gds"))
+@pytest.mark.parametrize("arguments", [
+    ["--kit", "sky130", "--w", "0.42", "--l", "0.15"],
+    ["--kit", "sg13g2", "--w", "0.15", "--l", "0.13"],
+    ["--kit", "sg13g2", "--w", "0.26", "--l", "0.13"],
+    ["--kit", "sg13g2", "--w", "0.31", "--l", "0.13"],
+    ["--kit", "sky130", "--w", "0.425", "--l", "0.155"],
+])
+def test_sizes_at_the_kit_minimum_pass(tmp_path, arguments):
+    result = run("prim", "pair", *arguments, "-o", str(tmp_path / "pair.gds"))
     assert result.returncode == 0, result.stderr
-    result = run("prim", "guard", "--width", "0.41", "-o", str(tmp_path / "guard.gds"))
+
+
+@pytest.mark.parametrize("kit, width", [("sky130", "0.41"), ("sg13g2", "0.3")])
+def test_guard_at_the_least_width_passes(tmp_path, kit, width):
+    result = run("prim", "guard", "--kit", kit, "--width", width, "-o", str(tmp_path / "guard.gds"))
     assert result.returncode == 0, result.stderr
 
 
@@ -103,12 +150,6 @@ def test_output_must_be_gds(tmp_path):
     assert result.returncode == 2
     assert result.stderr.startswith("zamtile: output:")
     assert not any(tmp_path.iterdir())
-
-
-def test_unknown_kit_from_python():
-    with pytest.raises(zamtile.ParameterError) as raised:
-        zamtile.kit("nokit")
-    assert "sky130" in str(raised.value)
 
 
 @pytest.mark.parametrize("kind", sorted(cli.DEFAULTS))

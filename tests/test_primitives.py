@@ -23,12 +23,14 @@ def gate_region(kit, path):
 
 
 def netlist_devices(path):
-    """Instance name -> (W, L, nf) from an xschem netlist."""
+    """Instance name -> (W, L, fingers) in um from an xschem netlist of either kit."""
     found = {}
     for line in path.read_text().splitlines():
-        if line.startswith("X"):
-            values = dict(re.findall(r"(\w+)=(\S+)", line))
-            found[line.split()[0][1:]] = (float(values["W"]), float(values["L"]), int(values["nf"]))
+        if line[:1] in ("X", "M"):
+            values = {key.lower(): value for key, value in re.findall(r"(\w+)=(\S+)", line)}
+            fingers = values.get("nf", values.get("ng"))
+            width, length = (float(values[key].removesuffix("u")) for key in ("w", "l"))
+            found[line.split()[0][1:]] = (width, length, int(fingers))
     return found
 
 
@@ -43,25 +45,27 @@ def group_area(kit, gates, units):
 @pytest.mark.parametrize("build", [
     lambda kit: zamtile.pair(kit, w=15, l=0.5, fingers=32, device="pmos", pattern="ABBA", name="pair"),
     lambda kit: zamtile.pair(kit, w=1, l=0.5, fingers=8, pattern="two-row", name="pair"),
+    lambda kit: zamtile.pair(kit, w=8, l=0.5, fingers=8, device="pmos", dummies=0, guard="none", name="pair"),
     lambda kit: zamtile.mirror(kit, w=2, l=1, ratio="1:4", name="mirror"),
     lambda kit: zamtile.mirror(kit, w=3, l=1.5, ratio="1:1", fingers=4, device="pmos",
                                cascode_w=10, cascode_l=1, name="mirror"),
 ])
-def test_drawn_gate_area_equals_netlist(sky130, tmp_path, build):
-    written = build(sky130).write(tmp_path / "cell.gds")
-    gates = gate_region(sky130, written["gds"])
+def test_drawn_gate_area_equals_netlist(kit, tmp_path, build):
+    written = build(kit).write(tmp_path / "cell.gds")
+    gates = gate_region(kit, written["gds"])
     intent = json.loads(written["json"].read_text())
     netlist = netlist_devices(written["spice"])
+    assert netlist, "no device read from the netlist"
 
     for group, record in intent["groups"].items():
         width, length, fingers = netlist["M" + group]
-        drawn = group_area(sky130, gates, record["units"])
+        drawn = group_area(kit, gates, record["units"])
         assert drawn == pytest.approx(width * length, rel=1e-6), group
         assert fingers == record["fingers_per_unit"] * len(record["units"])
 
     dummies = [name for name in netlist if name.startswith("MD")]
     assert len(dummies) == len(intent["dummies"])
-    dummy_area = group_area(sky130, gates, intent["dummies"])
+    dummy_area = group_area(kit, gates, intent["dummies"])
     assert dummy_area == pytest.approx(sum(netlist[name][0] * netlist[name][1] for name in dummies), rel=1e-6)
 
 
@@ -135,10 +139,10 @@ def test_spread_keeps_counts():
     assert "AA" not in "".join(order)
 
 
-def test_second_call_reads_cache(sky130, tmp_path, monkeypatch, cache):
-    first = zamtile.pair(sky130, w=2.5, l=0.35, fingers=4, name="pair").write(tmp_path / "one" / "pair.gds")
+def test_second_call_reads_cache(kit, tmp_path, monkeypatch, cache):
+    first = zamtile.pair(kit, w=2.5, l=0.35, fingers=4, name="pair").write(tmp_path / "one" / "pair.gds")
     spec = devices.DeviceSpec("nmos", 2.5, 0.35, 2)
-    assert (cache / "sky130" / f"{spec.key(sky130)}.gds").exists()
+    assert (cache / kit.name / f"{spec.key(kit)}.gds").exists()
 
     original = subprocess.run
 
@@ -147,7 +151,7 @@ def test_second_call_reads_cache(sky130, tmp_path, monkeypatch, cache):
         return original(command, *arguments, **options)
 
     monkeypatch.setattr(subprocess, "run", refuse_magic)
-    second = zamtile.pair(sky130, w=2.5, l=0.35, fingers=4, name="pair").write(tmp_path / "two" / "pair.gds")
+    second = zamtile.pair(kit, w=2.5, l=0.35, fingers=4, name="pair").write(tmp_path / "two" / "pair.gds")
     assert first["gds"].read_bytes() == second["gds"].read_bytes()
 
 

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from zamtile import devices
-from zamtile.drawing import Drawing
+from zamtile.drawing import SIDES, Drawing
 
 DUMMY = "dummy"
 
@@ -24,6 +24,7 @@ class Unit:
 class Row:
     spec: devices.DeviceSpec
     units: list
+    width_parameter: str = "w"      # the call's parameter that sets this row's finger width
 
 
 @dataclass
@@ -41,7 +42,9 @@ class Placed:
 class ArrayResult:
     units: list = field(default_factory=list)
     tracks: dict = field(default_factory=dict)     # net -> heights of its metal 2 tracks
-    ring: tuple = None
+    ring: tuple = None                              # outer edge of the tap ring or strips
+    closed: bool = True                             # a closed ring, or strips open on the right
+    reach: list = field(default_factory=list)       # farthest diffusion from a tap, each row
     bbox: tuple = None
 
 
@@ -50,8 +53,12 @@ def unit_terminals(nf, source, drain):
     return [source if index % 2 == 0 else drain for index in range(nf + 1)]
 
 
-def draw(kit, layout, cell, rows, nets, body, tap=None, well=None, ring_width=0.5):
-    """Places and routes the rows bottom to top; nets orders the tracks of every channel."""
+def draw(kit, layout, cell, rows, nets, body, tap, well=None, closed=True, ring_width=0.5):
+    """Places and routes the rows bottom to top; nets orders the tracks of every channel.
+
+    The body is tapped by a closed ring, or with closed unset by strips below, above and
+    left of the rows, and by a tap bar between rows.
+    """
     pen = Drawing(kit, layout, cell)
     track_width = kit.rule("track_width")
     track_pitch = kit.rule("track_pitch")
@@ -77,6 +84,7 @@ def draw(kit, layout, cell, rows, nets, body, tap=None, well=None, ring_width=0.
     result = ArrayResult()
     tracks = result.tracks
     bars = []
+    diffs = []
     y = 0.0
     widths = [_pitch(kit, device_cells[row.spec.key(kit)][0]) * len(row.units) for row in rows]
     array_width = max(widths)
@@ -102,7 +110,7 @@ def draw(kit, layout, cell, rows, nets, body, tap=None, well=None, ring_width=0.
 
         # one implant over the whole row, so no narrow gap is left between units
         implant = kit.device(row.spec.kind)["implant"]
-        if implant in device.extents:
+        if implant and implant in device.extents:
             extent = device.extents[implant]
             pen.box(implant, row_left + pitch / 2 + extent.left, centre_y + extent.bottom,
                     row_left + pitch * (len(row.units) - 0.5) + extent.right, centre_y + extent.top)
@@ -122,7 +130,11 @@ def draw(kit, layout, cell, rows, nets, body, tap=None, well=None, ring_width=0.
             pad_low = min(box.bottom for box in gate_pads)
             pad_high = max(box.top for box in gate_pads)
             if len(gate_pads) > 1:
-                pen.box("m1", gate_pads[0].left, pad_low, gate_pads[-1].right, pad_high)
+                # a narrow device's source and drain pads come close above the gate pads, so
+                # the bar joining the gate pads drops below them to keep the metal 1 space
+                bar_top = min(pad_high, min(box.bottom for box in stripes) - kit.rule("space", "m1"))
+                pad_low = min(pad_low, bar_top - (pad_high - pad_low))
+                pen.box("m1", gate_pads[0].left, pad_low, gate_pads[-1].right, bar_top)
 
             if unit.group == DUMMY:
                 # gate, source and drain of a dummy in one metal 1 plate
@@ -139,17 +151,18 @@ def draw(kit, layout, cell, rows, nets, body, tap=None, well=None, ring_width=0.
 
         for net, track in list(gate_y.items()) + list(drain_y.items()):
             tracks.setdefault(net, []).append(track)
+        diffs.append((centre_y + device.diff.bottom, centre_y + device.diff.top))
         y = first_drain + (len(drain_nets) - 1) * track_pitch + track_width / 2 + clearance
 
         # a tap bar between rows keeps every diffusion within the latch-up distance of a tap
-        if tap and row_index < len(rows) - 1:
+        if row_index < len(rows) - 1:
             bars.append(y)
             y += ring_width + clearance
 
     # tracks, and spines on the right joining each net's tracks
     array_right = array_width + clearance
     array_left = 0.0
-    ring_nets = {body} if tap else set()
+    ring_nets = {body}
     spine_x = {}
     column = array_right
     for net in nets:
@@ -158,12 +171,18 @@ def draw(kit, layout, cell, rows, nets, body, tap=None, well=None, ring_width=0.
             column += track_pitch
     content_right = column
 
-    if tap:
-        ring_left = array_left - clearance - ring_width
-        ring_bottom = -clearance - ring_width
-        ring_right = content_right + clearance + ring_width
-        ring_top = y + ring_width
-        result.ring = (ring_left, ring_bottom, ring_right, ring_top)
+    ring_left = array_left - clearance - ring_width
+    ring_bottom = -clearance - ring_width
+    ring_right = content_right + clearance + ring_width
+    ring_top = y + ring_width
+    result.ring = (ring_left, ring_bottom, ring_right, ring_top)
+    result.closed = closed
+
+    # the middle of each row's diffusion, or the point of it nearest the middle between its taps
+    lines = [ring_bottom + ring_width / 2] + [bar + ring_width / 2 for bar in bars] + [ring_top - ring_width / 2]
+    for (low, high), below, above in zip(diffs, lines, lines[1:]):
+        worst = min(max((below + above) / 2, low), high)
+        result.reach.append(min(worst - below, above - worst))
 
     for net, levels in tracks.items():
         right = spine_x.get(net, array_width) + track_width / 2
@@ -180,11 +199,12 @@ def draw(kit, layout, cell, rows, nets, body, tap=None, well=None, ring_width=0.
             for level in levels:
                 pen.via1(spine_x[net], level)
 
-    if tap:
-        pen.ring(tap, *result.ring, ring_width)
-        for bar in bars:
-            pen.bar(tap, result.ring[0] + ring_width, bar, result.ring[2] - ring_width, bar + ring_width)
-    content = (result.ring if tap else (array_left, 0.0, content_right, y))
+    sides = SIDES if closed else ("bottom", "top", "left")
+    pen.ring(tap, *result.ring, ring_width, sides)
+    # bars stop short of the spines, where a metal 1 bar would cross them
+    for bar in bars:
+        pen.bar(tap, ring_left + ring_width, bar, array_width + clearance / 2, bar + ring_width)
+    content = result.ring
     if well:
         grow = kit.rule("enclosure", "nwell_tap")
         pen.box(well, content[0] - grow, content[1] - grow, content[2] + grow, content[3] + grow)

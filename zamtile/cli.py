@@ -37,7 +37,7 @@ class _Parser(argparse.ArgumentParser):
 
 
 def _parser():
-    parser = _Parser(prog="zamtile", description="Matched layout primitives for SKY130.")
+    parser = _Parser(prog="zamtile", description="Matched layout primitives for SKY130 and SG13G2.")
     commands = parser.add_subparsers(dest="command", required=True, parser_class=_Parser)
 
     prim = commands.add_parser("prim", help="draw one primitive")
@@ -45,7 +45,7 @@ def _parser():
     for kind, defaults in DEFAULTS.items():
         sub = kinds.add_parser(kind, help=f"draw a {kind}",
                                formatter_class=_Formatter)
-        sub.add_argument("--kit", default="sky130", help="process kit")
+        sub.add_argument("--kit", default="sky130", help="process kit, " + " or ".join(zamtile.kits.KNOWN))
         for option, default in defaults.items():
             sub.add_argument("--" + option.replace("_", "-"), dest=option, default=default,
                              help=_help(kind, option))

@@ -96,7 +96,7 @@ def generate(kit, specs):
 
         command = ["magic", "-dnull", "-noconsole", "-rcfile", kit.path(kit.magicrc), "generate.tcl"]
         result = subprocess.run(command, cwd=work, capture_output=True, text=True,
-                                stdin=subprocess.DEVNULL)
+                                stdin=subprocess.DEVNULL, env=kit.environment())
         for key in missing:
             produced = Path(work, f"{key}.gds")
             if result.returncode != 0 or not produced.exists() or produced.stat().st_size == 0:
@@ -128,11 +128,13 @@ def load(kit, spec):
     cell = layout.create_cell(spec.cell_name(kit))
     cell.copy_shapes(top)
 
-    # put the diffusion centre on the origin so every placement is relative to the channel
+    # put the diffusion centre on the origin so every placement is relative to the channel,
+    # moving by whole grid steps only so that no shape leaves the manufacturing grid
     diff = _region(layout, cell, kit, "diff").bbox()
     if diff.empty():
         raise ToolError(f"{path} has no diffusion")
-    cell.transform(db.Trans(-diff.center().x, -diff.center().y))
+    step = kit.um(kit.rule("grid"))
+    cell.transform(db.Trans(-round(diff.center().x / step) * step, -round(diff.center().y / step) * step))
 
     extents = {}
     for name in kit.layers:

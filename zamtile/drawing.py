@@ -6,6 +6,7 @@ import math
 
 import klayout.db as db
 
+SIDES = ("bottom", "top", "left", "right")
 
 class Drawing:
     def __init__(self, kit, layout, cell):
@@ -40,52 +41,78 @@ class Drawing:
         self.square("m1", x, y, pad)
         self.square("m2", x, y, pad)
 
-    def ring(self, tap, left, bottom, right, top, width):
-        """A closed tap ring, outer edge on the given box, contacted up to metal 1."""
+    def implant(self, name, left, bottom, right, top):
+        """An implant box, where the kit draws one for this device or tap."""
+        if name:
+            self.box(name, left, bottom, right, top)
+
+    def ring(self, tap, left, bottom, right, top, width, sides=SIDES):
+        """A tap ring, outer edge on the given box, contacted up to metal 1.
+
+        With fewer sides the ring is open: bottom, top and left alone make the strips of a
+        primitive drawn without a guard ring.
+        """
         kit = self.kit
+        stack = kit.rule("tap_stack")
         inner = (left + width, bottom + width, right - width, top - width)
-        for layer in ("tap", "li", "m1"):
-            self._annulus(layer, (left, bottom, right, top), inner)
+        for layer in ["tap"] + [metal for _, metal in stack]:
+            self._annulus(layer, (left, bottom, right, top), inner, sides)
 
-        implant = kit.taps[tap]["implant"]
         grow = kit.rule("enclosure", "implant_tap")
-        self._annulus(implant, (left - grow, bottom - grow, right + grow, top + grow),
-                      (inner[0] + grow, inner[1] + grow, inner[2] - grow, inner[3] - grow))
+        implant = kit.taps[tap]["implant"]
+        if implant:
+            self._annulus(implant, (left - grow, bottom - grow, right + grow, top + grow),
+                          (inner[0] + grow, inner[1] + grow, inner[2] - grow, inner[3] - grow), sides)
 
+        # contact centres on the grid, so that every contact edge is on it too
+        grid = kit.rule("grid")
         middle = width / 2
-        self._contacts("licon", left + middle, bottom + middle, right - middle, top - middle, width)
-        self._contacts("mcon", left + middle, bottom + middle, right - middle, top - middle, width)
+        line = [_grid(value, grid) for value in (left + middle, bottom + middle, right - middle, top - middle)]
+        for cut, _ in stack:
+            self._contacts(cut, *line, width, sides)
 
     def bar(self, tap, left, bottom, right, top):
-        """A tap bar joined to a ring at both ends, contacted up to local interconnect only."""
-        grow = self.kit.rule("enclosure", "implant_tap")
-        for layer in ("tap", "li"):
-            self.box(layer, left, bottom, right, top)
-        self.box(self.kit.taps[tap]["implant"], left - grow, bottom - grow, right + grow, top + grow)
-        size = self.kit.rule("contact", "licon")
-        pitch = self.kit.rule("ring_contact_pitch")
-        middle = (bottom + top) / 2
-        count = int(math.floor((right - left - 2 * size) / pitch)) + 1
-        first = left + ((right - left) - (count - 1) * pitch) / 2
-        for step in range(count):
-            self.square("licon", _grid(first + step * pitch, self.kit.rule("grid")), middle, size)
+        """A tap bar joined to the left side of a ring, contacted up to the kit's bar metal."""
+        kit = self.kit
+        grow = kit.rule("enclosure", "implant_tap")
+        self.box("tap", left, bottom, right, top)
+        self.implant(kit.taps[tap]["implant"], left - grow, bottom - grow, right + grow, top + grow)
+        pitch = kit.rule("ring_contact_pitch")
+        middle = _grid((bottom + top) / 2, kit.rule("grid"))
+        for cut, metal in kit.rule("tap_stack"):
+            self.box(metal, left, bottom, right, top)
+            size = kit.rule("contact", cut)
+            count = int(math.floor((right - left - 2 * size) / pitch)) + 1
+            first = left + ((right - left) - (count - 1) * pitch) / 2
+            for step in range(count):
+                self.square(cut, _grid(first + step * pitch, kit.rule("grid")), middle, size)
+            if metal == kit.rule("bar_metal"):
+                break
 
-    def _annulus(self, name, outer, inner):
+    def _annulus(self, name, outer, inner, sides=SIDES):
         left, bottom, right, top = outer
         in_left, in_bottom, in_right, in_top = inner
-        self.box(name, left, bottom, right, in_bottom)
-        self.box(name, left, in_top, right, top)
-        self.box(name, left, in_bottom, in_left, in_top)
-        self.box(name, in_right, in_bottom, right, in_top)
+        boxes = {
+            "bottom": (left, bottom, right, in_bottom),
+            "top":    (left, in_top, right, top),
+            "left":   (left, in_bottom, in_left, in_top),
+            "right":  (in_right, in_bottom, right, in_top),
+        }
+        for side in sides:
+            self.box(name, *boxes[side])
 
-    def _contacts(self, name, left, bottom, right, top, width):
+    def _contacts(self, name, left, bottom, right, top, width, sides=SIDES):
         """Contacts along the centre line of a ring, none within a ring width of a corner."""
         size = self.kit.rule("contact", name)
         pitch = self.kit.rule("ring_contact_pitch")
-        for start, end, fixed, horizontal in (
-            (left, right, bottom, True), (left, right, top, True),
-            (bottom + width, top - width, left, False), (bottom + width, top - width, right, False),
-        ):
+        lines = {
+            "bottom": (left, right, bottom, True),
+            "top":    (left, right, top, True),
+            "left":   (bottom + width, top - width, left, False),
+            "right":  (bottom + width, top - width, right, False),
+        }
+        for side in sides:
+            start, end, fixed, horizontal = lines[side]
             count = int(math.floor((end - start - size) / pitch)) + 1
             if count <= 0:
                 continue

@@ -35,6 +35,7 @@ class Primitive:
     devices: list
     ports: list
     intent: dict = field(default_factory=dict)
+    substrate: str = None       # the port tied to the substrate, if any
 
     def place(self, top, x, y):
         """Places the primitive in top with its origin at (x, y) um.
@@ -128,9 +129,14 @@ def _size(kit, device, name, value, least_key):
         raise ParameterError(name, value, "a positive number in um")
     if value < least - 1e-9:
         raise ParameterError(name, value, f"at least {least} um on {kit.name}")
-    if abs(value / kit.rule("grid") - round(value / kit.rule("grid"))) > 1e-6:
-        raise ParameterError(name, value, f"a multiple of {kit.rule('grid')} um")
+    step = kit.device(device)["size_step"]
+    if not _on_step(value, step):
+        raise ParameterError(name, value, f"a multiple of {step} um on {kit.name}")
     return value
+
+
+def _on_step(value, step):
+    return abs(value / step - round(value / step)) <= 1e-6
 
 
 def _count(name, value, least=1):
@@ -279,7 +285,7 @@ def mirror(kit, w, l, ratio="1:1", fingers=1, device="nmos", pattern="ABBA", dum
         cascode_spec = devices.DeviceSpec(device, cascode_w, cascode_l, unit_fingers)
         rows = [Row(spec, [_unit(group, nets, unit_fingers) for group in _with_dummies(order, dummies)]),
                 Row(cascode_spec, [_unit(group, cascode_nets, unit_fingers, suffix="C")
-                                   for group in _with_dummies(order, dummies)])]
+                                   for group in _with_dummies(order, dummies)], "cascode_w")]
         net_order = ["s", "xa", "xb", "in", "out", "vc", "b"]
         ports = ["in", "out", "vc", "s", "b"]
     else:
@@ -311,13 +317,16 @@ def mirror(kit, w, l, ratio="1:1", fingers=1, device="nmos", pattern="ABBA", dum
 def guard(kit, kind="ptap", width=0.5, box=(10.0, 10.0), around=None, net="b", name="guard"):
     """A closed tap ring around an empty box of box[0] by box[1] um, or around a primitive."""
     kind = _choice("kind", kind, TAPS)
-    least = kit.rule("contact", "licon") + 2 * kit.rule("enclosure", "tap_licon")
+    cut = kit.rule("tap_stack")[0][0]
+    least = kit.rule("contact", cut) + 2 * kit.rule("enclosure", f"tap_{cut}")
+    grid = kit.rule("grid")
+    allowed = f"a number of at least {least:.2f} um, a multiple of {grid} um"
     try:
         width = float(width)
     except (TypeError, ValueError):
-        raise ParameterError("width", width, f"a number of at least {least:.2f} um") from None
-    if not width >= least - 1e-9:
-        raise ParameterError("width", width, f"a number of at least {least:.2f} um")
+        raise ParameterError("width", width, allowed) from None
+    if not (math.isfinite(width) and width >= least - 1e-9 and _on_step(width, grid)):
+        raise ParameterError("width", width, allowed)
     if not isinstance(net, str) or not net.isidentifier():
         raise ParameterError("net", net, "a net name of letters, digits and underscores")
 
@@ -327,25 +336,36 @@ def guard(kit, kind="ptap", width=0.5, box=(10.0, 10.0), around=None, net="b", n
     pen = Drawing(kit, layout, cell)
     inner_devices, ports, groups, dummies, inner_intent = [], [net], {}, [], None
     if around is not None:
-        if net in around.ports:
+        # a p-tap ring and a body in the substrate are one net in silicon
+        shared = around.substrate if kind == "ptap" else None
+        if shared and net != shared:
+            raise ParameterError("net", net, f"{shared}, the enclosed primitive's substrate port, "
+                                             f"which a p-tap ring shares")
+        if not shared and net in around.ports:
             raise ParameterError("net", net, "a name that is not a port of the enclosed primitive")
         inside = around.cell.dbbox()
         clearance = kit.rule("clearance")
+        well = kit.taps[kind]["well"]
+        if well and _has_layer(kit, around, well):
+            # the ring's well is on another net than the enclosed one, so they keep the wider spacing
+            clearance = max(clearance, kit.rule("well_space") + kit.rule("enclosure", "nwell_tap"))
         origin = (-inside.left + clearance, -inside.bottom + clearance)
         around.place(cell, *origin)
         _lift_labels(kit, around.cell, cell, origin)
         box = (inside.width() + 2 * clearance, inside.height() + 2 * clearance)
         inner_devices = around.devices
-        ports = around.ports + [net]
+        ports = around.ports + ([] if shared else [net])
         inner_intent = dict(around.intent, offset=[round(value, 4) for value in origin])
     elif isinstance(box, str):
         box = box.split(",")
+    allowed = f"two positive numbers in um, as 10,10, each a multiple of {grid} um"
     try:
         inside = tuple(float(value) for value in box)
     except (TypeError, ValueError):
-        raise ParameterError("box", box, "two positive numbers in um, as 10,10") from None
-    if len(inside) != 2 or not all(value > 0 for value in inside):
-        raise ParameterError("box", box, "two positive numbers in um, as 10,10")
+        raise ParameterError("box", box, allowed) from None
+    if len(inside) != 2 or not all(math.isfinite(value) and value > 0 and _on_step(value, grid)
+                                   for value in inside):
+        raise ParameterError("box", box, allowed)
 
     # an n-tap ring sits in a well of its own width, so it can guard NMOS as well as PMOS
     outer = (-width, -width, inside[0] + width, inside[1] + width)
@@ -364,7 +384,8 @@ def guard(kit, kind="ptap", width=0.5, box=(10.0, 10.0), around=None, net="b", n
     intent = {"primitive": "guard", "cell": name, "kit": kit.name, "parameters": parameters,
               "groups": groups, "dummies": dummies, "ports": ports, "inner": inner_intent,
               "ring": {"kind": kind, "outer": [round(value, 4) for value in outer], "width": width}}
-    return Primitive(kit, "guard", name, parameters, layout, cell, inner_devices, ports, intent)
+    substrate = net if kind == "ptap" else (around.substrate if around is not None else None)
+    return Primitive(kit, "guard", name, parameters, layout, cell, inner_devices, ports, intent, substrate)
 
 
 # --------------------------------------------------------------------
@@ -376,17 +397,35 @@ def _placement(placed):
             "box": [round(value, 4) for value in placed.box]}
 
 
+def _has_layer(kit, primitive, name):
+    index = primitive.layout.find_layer(*kit.layer(name))
+    return index is not None and not db.Region(primitive.cell.begin_shapes_rec(index)).is_empty()
+
+
 def _lift_labels(kit, child, parent, origin):
     """Copies a placed child's port labels into the parent, where sign-off reads them."""
     shift = db.Trans(kit.um(origin[0]), kit.um(origin[1]))
     layout = parent.layout()
-    for name in ("li_label", "m1_label", "m2_label"):
+    for name in (name for name in kit.layers if name.endswith("_label")):
         index = layout.find_layer(*kit.layer(name))
         if index is None:
             continue
         for shape in child.shapes(index).each():
             if shape.is_text():
                 parent.shapes(index).insert(shape.text.transformed(shift))
+
+
+def _check_latchup(kit, rows, reach):
+    """Refuses a finger so wide that the middle of its diffusion is out of a tap's reach."""
+    limit = kit.rule("latchup")
+    distance, row = max(zip(reach, rows), key=lambda pair: pair[0])
+    if distance > limit:
+        # the taps below a row stay put and those above move with its top, so the
+        # farthest point moves by half of any change in width
+        widest = math.floor((row.spec.w - 2 * (distance - limit)) * 100 + 1e-6) / 100
+        raise ParameterError(row.width_parameter, row.spec.w,
+                             f"at most {widest:g} um here, which keeps every diffusion within "
+                             f"{limit:g} um of a tap on {kit.name}")
 
 
 def _unit_fingers(kit, device, fingers, length):
@@ -411,16 +450,17 @@ def _build(kit, kind, name, parameters, rows, net_order, ports, schematic_device
     layout.dbu = kit.dbu
     cell = layout.create_cell(name)
     model = kit.device(device)
-    tap = model["tap"] if guard_kind == "ring" else None
-    drawn = array.draw(kit, layout, cell, rows, net_order, "b", tap=tap, well=model["well"],
-                       ring_width=RING_WIDTH)
+    tap = model["tap"]
+    drawn = array.draw(kit, layout, cell, rows, net_order, "b", tap, well=model["well"],
+                       closed=guard_kind == "ring", ring_width=RING_WIDTH)
+    _check_latchup(kit, rows, drawn.reach)
 
-    # port labels on the first track of each net, the body on the ring
+    # port labels on the first track of each net, the body on the ring or strips
     pen = Drawing(kit, layout, cell)
     for port in ports:
-        if port == "b" and drawn.ring:
+        if port == "b":
             ring = drawn.ring
-            pen.label("m1", "b", ring[0] + 0.25, ring[1] + 0.25)
+            pen.label("m1", "b", ring[0] + RING_WIDTH / 2, ring[1] + RING_WIDTH / 2)
         elif port in drawn.tracks:
             pen.label("m2", port, 0.3, min(drawn.tracks[port]))
 
@@ -440,9 +480,12 @@ def _build(kit, kind, name, parameters, rows, net_order, ports, schematic_device
                                                  "common_centroid": promises[placed.group], "units": []})
         group["units"].append(_placement(placed))
     dummies = [dict(_placement(unit), side=unit.side) for unit in drawn.units if unit.group == DUMMY]
+    taps = {"kind": tap, "outer": [round(value, 4) for value in drawn.ring], "width": RING_WIDTH}
     intent = {"primitive": kind, "cell": name, "kit": kit.name, "parameters": parameters,
               "groups": groups, "dummies": dummies,
-              "ring": ({"kind": tap, "outer": [round(value, 4) for value in drawn.ring],
-                        "width": RING_WIDTH} if drawn.ring else None),
+              "ring": taps if drawn.closed else None,
+              "strips": None if drawn.closed else dict(taps, sides=["bottom", "top", "left"]),
               "split": split, "ports": ports}
-    return Primitive(kit, kind, name, parameters, layout, cell, schematic_devices + dummy_devices, ports, intent)
+    substrate = "b" if model["well"] is None else None
+    return Primitive(kit, kind, name, parameters, layout, cell, schematic_devices + dummy_devices, ports, intent,
+                     substrate)

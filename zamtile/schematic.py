@@ -47,8 +47,9 @@ def write(kit, path, devices, ports):
         pins = symbol_pins(kit, device.kind)
         x = (index % 8) * PITCH
         y = (index // 8) * PITCH
-        attributes = (f"name={device.name} L={_number(device.l)} W={_number(device.w)} nf={device.nf} "
-                      f"mult=1 model={model['symbol_model']} spiceprefix=X")
+        sizes = kit.symbol_attributes.format(l=_number(device.l), w=_number(device.w), nf=device.nf,
+                                             model=model["symbol_model"])
+        attributes = f"name={device.name} {sizes}"
         lines.append(f"C {{{model['symbol']}}} {x} {y} 0 0 {{{attributes}}}")
         nets = {"D": device.drain, "G": device.gate, "S": device.source, "B": device.body}
         for pin, (dx, dy) in pins.items():
@@ -72,7 +73,7 @@ def netlist(kit, schematic):
                "--tcl", "set top_is_subckt 1; set lvs_netlist 1",
                "-o", str(schematic.parent), str(schematic)]
     result = subprocess.run(command, cwd=schematic.parent, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL)
+                            stdin=subprocess.DEVNULL, env=kit.environment())
     if result.returncode != 0 or not output.exists():
         raise ToolError(f"xschem did not netlist {schematic.name}: {result.stderr.strip()[-400:]}")
     text = output.read_text()

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 
 from zamtile.errors import ParameterError
 
-KNOWN = ("sky130",)
+KNOWN = ("sky130", "sg13g2")
 
 
 @dataclass(frozen=True)
@@ -25,10 +25,13 @@ class Kit:
     taps: dict = field(repr=False)
     magicrc: str = field(repr=False)
     xschemrc: str = field(repr=False)
+    layer_properties: str = field(repr=False)
+    symbol_attributes: str = field(repr=False)
     generator_options: dict = field(repr=False)
 
     def layer(self, name):
-        return self.layers[name]
+        """GDS layer and datatype."""
+        return self.layers[name][:2]
 
     def rule(self, *path):
         value = self.rules
@@ -46,6 +49,10 @@ class Kit:
         if not root:
             raise ParameterError("PDK_ROOT", root, "the folder that holds " + self.pdk)
         return template.replace("$PDK_ROOT", root)
+
+    def environment(self):
+        """The process environment for the kit's tools, which read PDK to find their files."""
+        return dict(os.environ, PDK=self.pdk)
 
     def um(self, value):
         """um to database units, on the manufacturing grid."""
@@ -69,5 +76,7 @@ def kit(name):
         taps=module.TAPS,
         magicrc=module.MAGICRC,
         xschemrc=module.XSCHEMRC,
+        layer_properties=module.LAYER_PROPERTIES,
+        symbol_attributes=module.SYMBOL_ATTRIBUTES,
         generator_options=module.GENERATOR_OPTIONS,
     )

@@ -9,30 +9,26 @@ SUPPLY  = 1.8
 DBU     = 0.001
 
 # --------------------------------------------------------------------
-# GDS layers
+# GDS layers, with the kit's own name of each
 # --------------------------------------------------------------------
 
 LAYERS = {
-    "nwell":  (64, 20),
-    "diff":   (65, 20),
-    "tap":    (65, 44),
-    "poly":   (66, 20),
-    "licon":  (66, 44),
-    "li":     (67, 20),
-    "mcon":   (67, 44),
-    "m1":     (68, 20),
-    "via1":   (68, 44),
-    "m2":     (69, 20),
-    "via2":   (69, 44),
-    "m3":     (70, 20),
-    "nsdm":   (93, 44),
-    "psdm":   (94, 20),
-    "npc":    (95, 20),
-    "li_label": (67, 5),
-    "m1_label": (68, 5),
-    "m2_label": (69, 5),
-    "m1_pin":   (68, 16),
-    "m2_pin":   (69, 16),
+    "nwell":    (64, 20, "nwell.drawing"),
+    "diff":     (65, 20, "diff.drawing"),
+    "tap":      (65, 44, "tap.drawing"),
+    "poly":     (66, 20, "poly.drawing"),
+    "licon":    (66, 44, "licon1.drawing"),
+    "li":       (67, 20, "li1.drawing"),
+    "mcon":     (67, 44, "mcon.drawing"),
+    "m1":       (68, 20, "met1.drawing"),
+    "via1":     (68, 44, "via.drawing"),
+    "m2":       (69, 20, "met2.drawing"),
+    "nsdm":     (93, 44, "nsdm.drawing"),
+    "psdm":     (94, 20, "psdm.drawing"),
+    "npc":      (95, 20, "npc.drawing"),
+    "li_label": (67, 5,  "li1.label"),
+    "m1_label": (68, 5,  "met1.label"),
+    "m2_label": (69, 5,  "met2.label"),
 }
 
 # Gate area is poly over diffusion on these two layers.
@@ -56,16 +52,6 @@ RULES = {
         "mcon":  0.19,
         "via1":  0.17,
     },
-    "width": {
-        "li":   0.17,
-        "m1":   0.14,
-        "m2":   0.14,
-        "tap":  0.15,
-    },
-    "min_area": {
-        "m1": 0.083,
-        "m2": 0.0676,
-    },
     "contact": {
         "licon": 0.17,
         "mcon":  0.17,
@@ -73,24 +59,29 @@ RULES = {
     },
     # enclosure of a contact by the layer below and above it
     "enclosure": {
-        "tap_licon":  0.12,
-        "li_licon":   0.08,
-        "li_mcon":    0.0,
-        "m1_mcon":    0.06,
-        "m1_via1":    0.085,
-        "m2_via1":    0.085,
-        "nwell_tap":  0.18,
-        "nwell_diff": 0.18,
+        "tap_licon":   0.12,
+        "li_licon":    0.08,
+        "li_mcon":     0.0,
+        "m1_mcon":     0.06,
+        "m1_via1":     0.085,
+        "m2_via1":     0.085,
+        "nwell_tap":   0.18,
         "implant_tap": 0.125,
     },
+    # contacts from a tap up to metal 1, each with the layer it lands on
+    "tap_stack":          (("licon", "li"), ("mcon", "m1")),
+    # tap bars between rows stop at local interconnect, below the metal 1 spines
+    "bar_metal":          "li",
+    # every diffusion within this distance of a tap contact (LU.2, LU.3)
+    "latchup":            15.0,
+    # wells on different nets, as a guard ring's well and the well it encloses (nwell.2a)
+    "well_space":         1.27,
     # one pitch for every tap-ring contact, well above every contact's spacing
     "ring_contact_pitch": 0.5,
     "track_width":        0.5,
     "track_pitch":        1.0,
     "stripe_width":       0.23,
     "clearance":          1.0,
-    "min_w":              0.42,
-    "min_l":              0.15,
     "grid":               0.005,
 }
 
@@ -109,6 +100,7 @@ DEVICES = {
         "tap":       "ptap",
         "min_w":     0.42,
         "min_l":     0.15,
+        "size_step": 0.005,
         "shared_contact_l": 0.26,
     },
     "pmos": {
@@ -121,9 +113,13 @@ DEVICES = {
         "tap":       "ntap",
         "min_w":     0.42,
         "min_l":     0.15,
+        "size_step": 0.005,
         "shared_contact_l": 0.26,
     },
 }
+
+# xschem symbol attributes: W is the total width
+SYMBOL_ATTRIBUTES = "L={l} W={w} nf={nf} mult=1 model={model} spiceprefix=X"
 
 # implant of each tap kind, and the well it sits in
 TAPS = {
@@ -133,6 +129,7 @@ TAPS = {
 
 MAGICRC  = "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 XSCHEMRC = "$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc"
+LAYER_PROPERTIES = "$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 # Generator options: gate contacts below the channel, metal 1 over every contact. Below
 # shared_contact_l the generator alternates gate contacts above and below a multi-finger

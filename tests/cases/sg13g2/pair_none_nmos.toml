@@ -1,0 +1,13 @@
+# ----------------------------------------------------------------------
+# pair_none_nmos.toml    NMOS pair without a guard ring or dummies
+# ----------------------------------------------------------------------
+
+primitive = "pair"
+kit       = "sg13g2"
+device    = "nmos"
+w         = 1.5
+l         = 0.25
+fingers   = 2
+pattern   = "ABAB"
+dummies   = 0
+guard     = "none"

@@ -1,0 +1,129 @@
+# ----------------------------------------------------------------------
+# sg13g2.py    SG13G2 layers, rules and device names
+# ----------------------------------------------------------------------
+
+NAME    = "sg13g2"
+SIGNOFF = "ihp-sg13g2"
+PDK     = "ihp-sg13g2"
+SUPPLY  = 1.2
+DBU     = 0.001
+
+# --------------------------------------------------------------------
+# GDS layers, with the kit's own name of each
+# --------------------------------------------------------------------
+
+# Taps and devices share Activ; the implant and the well tell them apart.
+LAYERS = {
+    "nwell":    (31, 0,  "NWell.drawing"),
+    "diff":     (1, 0,   "Activ.drawing"),
+    "tap":      (1, 0,   "Activ.drawing"),
+    "poly":     (5, 0,   "GatPoly.drawing"),
+    "cont":     (6, 0,   "Cont.drawing"),
+    "m1":       (8, 0,   "Metal1.drawing"),
+    "via1":     (19, 0,  "Via1.drawing"),
+    "m2":       (10, 0,  "Metal2.drawing"),
+    "psd":      (14, 0,  "pSD.drawing"),
+    "m1_label": (8, 25,  "Metal1.text"),
+    "m2_label": (10, 25, "Metal2.text"),
+}
+
+# Gate area is poly over diffusion on these two layers.
+GATE = ("poly", "diff")
+
+# --------------------------------------------------------------------
+# Drawing rules (um)
+# --------------------------------------------------------------------
+
+RULES = {
+    # spacing of one layer to itself
+    "space": {
+        "diff": 0.21,
+        "tap":  0.21,
+        "poly": 0.18,
+        "cont": 0.18,
+        "m1":   0.18,
+        "via1": 0.22,
+        "m2":   0.21,
+    },
+    "contact": {
+        "cont": 0.16,
+        "via1": 0.19,
+    },
+    # enclosure of a contact by the layer below and above it
+    "enclosure": {
+        "tap_cont":    0.07,
+        "m1_cont":     0.05,
+        "m1_via1":     0.05,
+        "m2_via1":     0.05,
+        "nwell_tap":   0.24,
+        "implant_tap": 0.18,
+    },
+    # contacts from a tap up to metal 1, each with the layer it lands on
+    "tap_stack":          (("cont", "m1"),),
+    # no layer lies between Activ and Metal1, so tap bars carry Metal1 short of the spines
+    "bar_metal":          "m1",
+    # every diffusion within this distance of a tap (LU.a, LU.b)
+    "latchup":            20.0,
+    # wells on different nets, as a guard ring's well and the well it encloses (NW.b1)
+    "well_space":         1.8,
+    "ring_contact_pitch": 0.5,
+    "track_width":        0.5,
+    "track_pitch":        1.0,
+    "stripe_width":       0.26,
+    "clearance":          1.0,
+    "grid":               0.005,
+}
+
+# --------------------------------------------------------------------
+# Devices, generators and symbols
+# --------------------------------------------------------------------
+
+# Magic draws these devices on a 10 nm grid and rounds a finer w or l, so sizes take 10 nm
+# steps. The step also keeps fingers under 0.3 um clear of the kit's trap of contactless
+# devices (signoff help drawn).
+DEVICES = {
+    "nmos": {
+        "model":     "sg13_lv_nmos",
+        "generator": "sg13g2::sg13_lv_nmos",
+        "symbol":    "sg13g2_pr/sg13_lv_nmos.sym",
+        "symbol_model": "sg13_lv_nmos",
+        "well":      None,
+        "implant":   None,
+        "tap":       "ptap",
+        "min_w":     0.15,
+        "min_l":     0.13,
+        "size_step": 0.01,
+        "shared_contact_l": 0.0,
+    },
+    "pmos": {
+        "model":     "sg13_lv_pmos",
+        "generator": "sg13g2::sg13_lv_pmos",
+        "symbol":    "sg13g2_pr/sg13_lv_pmos.sym",
+        "symbol_model": "sg13_lv_pmos",
+        "well":      "nwell",
+        "implant":   "psd",
+        "tap":       "ntap",
+        "min_w":     0.15,
+        "min_l":     0.13,
+        "size_step": 0.01,
+        "shared_contact_l": 0.0,
+    },
+}
+
+# xschem symbol attributes: w is the total width, ng the finger count
+SYMBOL_ATTRIBUTES = "l={l}u w={w}u ng={nf} m=1 model={model} spiceprefix=X"
+
+# implant of each tap kind, and the well it sits in; Activ outside pSD is n-type
+TAPS = {
+    "ptap": {"implant": "psd", "well": None},
+    "ntap": {"implant": None, "well": "nwell"},
+}
+
+MAGICRC  = "$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+XSCHEMRC = "$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc"
+LAYER_PROPERTIES = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+
+# Generator options: gate contacts below the channel, Metal1 over every contact, no Via1
+# or Metal2 inside the device (the rows route on Metal2), no port labels.
+GENERATOR_OPTIONS = {"guard": 0, "botc": 1, "topc": 0, "full_metal": 1,
+                     "viasrc": 0, "viadrn": 0, "viagate": 0, "doports": 0}

@@ -1,6 +1,6 @@
 # zamtile
 
-zamtile is a Python library of matched analog layout primitives (pairs, mirrors, capacitor arrays, switches and guard rings) for the open SKY130 and SG13G2 kits, and a low-noise switched-capacitor charge amplifier for capacitive MEMS accelerometers built only from those primitives. This release holds the pair, mirror and guard ring on SKY130. The amplifier, the front end, the capacitor array, the switch and the SG13G2 kit are open items in `signoff/pending`.
+zamtile is a Python library of matched analog layout primitives (pairs, mirrors, capacitor arrays, switches and guard rings) for the open SKY130 and SG13G2 kits, and a low-noise switched-capacitor charge amplifier for capacitive MEMS accelerometers built only from those primitives. This release holds the pair, mirror and guard ring on both kits. The amplifier, the front end, the capacitor array and the switch are open items in `signoff/pending`.
 
 ## 1 Commands
 
@@ -32,9 +32,13 @@ kit = zamtile.kit("sky130")
 pair = zamtile.pair(kit, w=15, l=0.5, fingers=32, device="pmos", pattern="ABBA", guard="ring")
 pair.write("build/pair.gds")        # pair.gds, pair.sch, pair.spice, pair.json
 pair.place(top, 0, 0)               # top is a klayout.db.Cell
+
+k = zamtile.kit("sg13g2")
+p = zamtile.pair(k, w=4, l=0.5, fingers=8, pattern="ABBA", guard="ring")
+p.write("build/sg13g2/pair.gds")
 ```
 
-In the primitive interface `w` is the width of one finger, as Magic's generators take it. In the schematics and netlists `W` is the total width, as the kit's symbols define it. A parameter outside its allowed values raises `zamtile.ParameterError`, whose one-line message names the parameter and the allowed values. An unknown kit name raises it with the list of known kits. Placing one primitive twice, or two primitives that share a device cell, writes each cell once. A different primitive under a cell name already placed in that layout is refused, so every primitive of a block must have its own name.
+In the primitive interface `w` is the width of one finger, as Magic's generators take it. In the schematics and netlists the width is the total width, as the kit's symbols define it (`W` with `nf` fingers on SKY130, `w` with `ng` fingers on SG13G2). A parameter outside its allowed values raises `zamtile.ParameterError`, whose one-line message names the parameter and the allowed values. An unknown kit name raises it with the list of known kits. Placing one primitive twice, or two primitives that share a device cell, writes each cell once. A different primitive under a cell name already placed in that layout is refused, so every primitive of a block must have its own name.
 
 ## 4 Command line
 
@@ -44,7 +48,8 @@ The command line takes the same parameters as the Python calls. `zamtile prim KI
 zamtile prim mirror --kit sky130 --ratio 1:4 --w 2 --l 1 --dummies 1 -o build/mirror.gds
 zamtile prim pair   --kit sky130 --device pmos --w 15 --l 0.5 --fingers 32 --pattern ABBA
 zamtile prim guard  --kit sky130 --kind ntap --width 0.5 --box 20,12
-zamtile case tests/cases/sky130/pair_input.toml
+zamtile prim pair   --kit sg13g2 --w 4 --l 0.5 --fingers 8 --pattern ABBA --guard ring
+zamtile case tests/cases/sg13g2/pair_input.toml
 ```
 
 A command writes FILE.gds (one top cell), FILE.sch (xschem), FILE.spice (netlisted by xschem from FILE.sch) and FILE.json (the intent record). Without `-o` the files go to `build/KIT/PRIMITIVE.*`. Bad input stops with one line on stderr, exit status 2 and no file written.
@@ -63,8 +68,23 @@ Table 1. Primitives.
 
 A pair's finger count is a multiple of 2 for ABAB, 4 for ABBA and 8 for two-row. A mirror places diode A and output B in units of equal size, in a row that is mirror-symmetric about its centre for ABBA. Where both counts are odd, every unit is split into two half units, and the intent record holds the split. With cascode sizes, the mirror becomes a wide-swing cascode mirror: the cascode row sits above the mirror row, A's and B's gates are tied to `in` at the cascode's drain, and the cascodes take their gate from `vc`.
 
-Below a gate length of 0.26 um Magic's generator alternates the gate contacts above and below a multi-finger device, so units are then drawn one finger each. Dummies are whole devices at each row end with gate, source and drain tied to the body `b`, so LVS drops them as shorted dummies. A ring is the body contact of the primitive and carries `b`. A mirror or pair drawn with `guard="none"` leaves the body to the cell that places it. An n-tap guard ring sits in an n-well of its own width, so it can enclose NMOS as well as PMOS.
+Dummies are whole devices at each row end with gate, source and drain tied to the body `b`, so LVS drops them as shorted dummies. A ring is the body contact of the primitive and carries `b`. A pair or mirror drawn with `guard="none"` has no closed ring, but its body is still tapped: tap strips below, above and to the left of the rows, and a tap bar between rows, carry `b` and its label, so the cell is DRC and LVS clean on its own and can be enclosed by a guard ring of the cell that places it. An n-tap guard ring sits in an n-well of its own width, so it can enclose NMOS as well as PMOS.
+
+Table 2 gives the sizes that each kit accepts. A finger so wide that the middle of its diffusion would lie beyond the kit's latch-up distance from the taps above and below its row is refused, and the message gives the widest finger that the primitive can take. With one gate track and the source and drain tracks of a pair this is about 20 um on SKY130 and 30 um on SG13G2.
+
+Table 2. Sizes accepted on each kit.
+
+| Item                          | SKY130                          | SG13G2                            |
+|-------------------------------|---------------------------------|-----------------------------------|
+| Devices                       | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 | sg13_lv_nmos, sg13_lv_pmos |
+| Least finger width w          | 0.42 um                         | 0.15 um, on a 10 nm step below 0.3 um |
+| Least gate length l           | 0.15 um                         | 0.13 um                           |
+| Grid                          | 5 nm                            | 5 nm                              |
+| Latch-up distance to a tap    | 15 um (LU.2, LU.3)              | 20 um (LU.a, LU.b)                |
+| Least guard ring width        | 0.41 um                         | 0.30 um                           |
+
+On SKY130, below a gate length of 0.26 um Magic's generator alternates the gate contacts above and below a multi-finger device, so units are then drawn one finger each. On SG13G2 a finger narrower than 0.3 um must lie on a 10 nm step, because the kit's devices lose their contacts otherwise (the IHP traps of `signoff help drawn`).
 
 ## 6 Layout
 
-Magic draws each device cell in batch with the kit's `gencell`, one process for all devices of a call, and caches it under `build/cache/KIT` by a hash of generator and parameters. klayout.db places the unit cells on a common pitch, row by row. Every row has a gate channel below it and a source and drain channel above it, both on metal 2, reached by metal 1 stripes and stubs. Nets that appear in more than one row are joined by metal 1 spines at the right of the array. Between rows a tap bar joined to the ring keeps every diffusion within the latch-up distance of a tap.
+Magic draws each device cell in batch with the kit's `gencell`, one process for all devices of a call, and caches it under `build/cache/KIT` by a hash of generator and parameters. klayout.db places the unit cells on a common pitch, row by row. Every row has a gate channel below it and a source and drain channel above it, both on metal 2, reached by metal 1 stripes and stubs. Nets that appear in more than one row are joined by metal 1 spines at the right of the array. Between rows a tap bar joined to the ring keeps every diffusion within the latch-up distance of a tap. On SKY130 the bar is contacted up to local interconnect, which passes under the spines. SG13G2 has no layer between Activ and Metal1, so its bars carry Metal1 only as far as the array and reach the ring under the spines in Activ alone. The drawing code takes every layer, rule and contact stack from the kit file (zamtile/kits/sky130.py, zamtile/kits/sg13g2.py), and a test compares each layer number with the kit's own KLayout layer table.
