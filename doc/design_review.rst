@@ -57,7 +57,7 @@ Table 1. Findings and their state.
      - Cutting nf alone at fixed total W leaves gm1 and the noise unchanged, the patch touched only the schematic, and an odd ABBA finger count after the cut crashed the build.
      - The schematic holds total W and the layout passes W/nf to Magic, the patch cuts nf and W to a quarter, every fault rebuilds netlist and layout, and the finger count stays a multiple of 8.
      - faults:pair_fingers fails spec:input_noise, and a pytest that the drawn gate area equals W L of the netlist
-     - in part: tests/test_primitives.py::test_drawn_gate_area_equals_netlist passes on four primitives, the input pair among them, and the pair refuses a finger count that its pattern cannot centroid (tests/test_cli.py::test_bad_input_stops_with_one_line). The fault waits for fcota (zamtile:fault:pair_fingers)
+     - in part: tests/test_primitives.py::test_drawn_gate_area_equals_netlist passes on five primitives on each kit, the input pair among them, and the pair refuses a finger count that its pattern cannot centroid (tests/test_cli.py::test_bad_input_stops_with_one_line). The fault waits for fcota (zamtile:fault:pair_fingers)
    * - DR-7
      - medium
      - caparray --units 1,1,4 --centroid cannot put two single units both at the centre.

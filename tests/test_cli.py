@@ -67,7 +67,9 @@ BAD = [
     (["prim", "mirror", "--l", "-0.5"], "l", "positive"),
     (["prim", "pair", "--w", "0.415"], "w", "at least 0.42"),
     (["prim", "pair", "--l", "0.145"], "l", "at least 0.15"),
-    (["prim", "pair", "--l", "0.152"], "l", "multiple of 0.005 um on sky130"),
+    (["prim", "pair", "--l", "0.152"], "l", "multiple of 0.01 um on sky130"),
+    (["prim", "pair", "--l", "0.175"], "l", "multiple of 0.01 um on sky130"),
+    (["prim", "pair", "--w", "0.425"], "w", "multiple of 0.01 um on sky130"),
     (["prim", "pair", "--w", "wide"], "w", "positive number"),
     (["prim", "pair", "--w", "inf"], "w", "positive number"),
     (["prim", "pair", "--l", "nan"], "l", "positive number"),
@@ -86,7 +88,13 @@ BAD = [
     (["prim", "mirror", "--ratio", "1:3", "--fingers", "1"], "fingers", "even number for pattern ABBA"),
     (["prim", "mirror", "--cascode-w", "2"], "cascode_l", "both cascode sizes"),
     (["prim", "guard", "--width", "0.405"], "width", "at least 0.41"),
-    (["prim", "guard", "--box", "10,-1"], "box", "two positive numbers"),
+    (["prim", "guard", "--box", "10,-1"], "box", "each at least 0.63 um"),
+    (["prim", "guard", "--box", "0.625,10"], "box", "each at least 0.63 um"),
+    (["prim", "guard", "--kind", "ntap", "--box", "10,1.625"], "box", "each at least 1.63 um"),
+    (["prim", "guard", "--kit", "sg13g2", "--box", "0.855,10"], "box", "each at least 0.86 um"),
+    (["prim", "guard", "--kit", "sg13g2", "--kind", "ntap", "--box", "1.095,10"], "box", "each at least 1.1 um"),
+    (["prim", "guard", "--box", "10"], "box", "two numbers"),
+    (["prim", "guard", "--box", "10,wide"], "box", "two numbers"),
     (["prim", "guard", "--kind", "ntub"], "kind", "ptap, ntap"),
     (["prim", "pair", "--kit", "sg13g2", "--w", "0.145"], "w", "at least 0.15"),
     (["prim", "pair", "--kit", "sg13g2", "--l", "0.125"], "l", "at least 0.13"),
@@ -97,12 +105,13 @@ BAD = [
      "cascode_w", "multiple of 0.01 um on sg13g2"),
     (["prim", "guard", "--width", "0.5025"], "width", "multiple of 0.005 um"),
     (["prim", "guard", "--width", "inf"], "width", "at least 0.41"),
+    (["prim", "guard", "--kind", "ntap", "--width", "0.475"], "width", "at least 0.48"),
     (["prim", "guard", "--box", "10,10.0025"], "box", "multiple of 0.005 um"),
     (["prim", "pair", "--kit", "sg13g2", "--w", "40", "--fingers", "2", "--pattern", "ABAB"], "w",
      "within 20 um of a tap"),
     (["prim", "pair", "--kit", "sky130", "--w", "30", "--fingers", "2", "--pattern", "ABAB"], "w",
      "within 15 um of a tap"),
-    (["prim", "guard", "--kit", "sg13g2", "--width", "0.295"], "width", "at least 0.30"),
+    (["prim", "guard", "--kit", "sg13g2", "--width", "0.295"], "width", "at least 0.3 um"),
 ]
 
 
@@ -123,16 +132,30 @@ def test_bad_input_stops_with_one_line(tmp_path, arguments, parameter, allowed):
     ["--kit", "sg13g2", "--w", "0.15", "--l", "0.13"],
     ["--kit", "sg13g2", "--w", "0.26", "--l", "0.13"],
     ["--kit", "sg13g2", "--w", "0.31", "--l", "0.13"],
-    ["--kit", "sky130", "--w", "0.425", "--l", "0.155"],
+    ["--kit", "sky130", "--w", "0.43", "--l", "0.16"],
 ])
 def test_sizes_at_the_kit_minimum_pass(tmp_path, arguments):
     result = run("prim", "pair", *arguments, "-o", str(tmp_path / "pair.gds"))
     assert result.returncode == 0, result.stderr
 
 
-@pytest.mark.parametrize("kit, width", [("sky130", "0.41"), ("sg13g2", "0.3")])
-def test_guard_at_the_least_width_passes(tmp_path, kit, width):
-    result = run("prim", "guard", "--kit", kit, "--width", width, "-o", str(tmp_path / "guard.gds"))
+@pytest.mark.parametrize("kit, kind, width", [("sky130", "ptap", "0.41"), ("sky130", "ntap", "0.48"),
+                                              ("sg13g2", "ptap", "0.3"), ("sg13g2", "ntap", "0.3")])
+def test_guard_at_the_least_width_passes(tmp_path, kit, kind, width):
+    result = run("prim", "guard", "--kit", kit, "--kind", kind, "--width", width, "-o", str(tmp_path / "guard.gds"))
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("kit, kind, box", [("sky130", "ptap", "0.63,0.63"), ("sky130", "ntap", "1.63,1.63"),
+                                            ("sg13g2", "ptap", "0.86,0.86"), ("sg13g2", "ntap", "1.1,1.1")])
+def test_guard_around_the_least_box_passes(tmp_path, kit, kind, box):
+    result = run("prim", "guard", "--kit", kit, "--kind", kind, "--box", box, "-o", str(tmp_path / "guard.gds"))
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("kind", sorted(cli.DEFAULTS))
+def test_defaults_build(tmp_path, kit, kind):
+    result = run("prim", kind, "--kit", kit.name, "-o", str(tmp_path / f"{kind}.gds"))
     assert result.returncode == 0, result.stderr
 
 

@@ -56,7 +56,6 @@ def test_kit_files_name_the_same_roles(kit):
     for cut, metal in kit.rule("tap_stack"):
         assert cut in kit.layers and metal in kit.layers
         assert kit.rule("contact", cut) > 0
-    assert kit.rule("bar_metal") in [metal for _, metal in kit.rule("tap_stack")]
     for name in kit.rule("space"):
         assert name in kit.layers
 

@@ -13,7 +13,7 @@ from zamtile.errors import ParameterError, ToolError
 DEFAULTS = {
     "pair":   {"device": "nmos", "w": 1.0, "l": 0.5, "fingers": 4, "pattern": "ABBA", "dummies": 1,
                "guard": "ring"},
-    "mirror": {"device": "nmos", "w": 1.0, "l": 1.0, "ratio": "1:1", "fingers": 1, "pattern": "ABBA",
+    "mirror": {"device": "nmos", "w": 1.0, "l": 1.0, "ratio": "1:1", "fingers": 2, "pattern": "ABBA",
                "dummies": 1, "guard": "ring", "cascode_w": None, "cascode_l": None},
     "guard":  {"kind": "ptap", "width": 0.5, "box": "10,10", "net": "b", "around": None},
 }

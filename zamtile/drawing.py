@@ -8,6 +8,7 @@ import klayout.db as db
 
 SIDES = ("bottom", "top", "left", "right")
 
+
 class Drawing:
     def __init__(self, kit, layout, cell):
         self.kit = kit
@@ -72,7 +73,7 @@ class Drawing:
             self._contacts(cut, *line, width, sides)
 
     def bar(self, tap, left, bottom, right, top):
-        """A tap bar joined to the left side of a ring, contacted up to the kit's bar metal."""
+        """A tap bar joined to the left side of a ring, contacted up to metal 1."""
         kit = self.kit
         grow = kit.rule("enclosure", "implant_tap")
         self.box("tap", left, bottom, right, top)
@@ -86,8 +87,6 @@ class Drawing:
             first = left + ((right - left) - (count - 1) * pitch) / 2
             for step in range(count):
                 self.square(cut, _grid(first + step * pitch, kit.rule("grid")), middle, size)
-            if metal == kit.rule("bar_metal"):
-                break
 
     def _annulus(self, name, outer, inner, sides=SIDES):
         left, bottom, right, top = outer

@@ -242,7 +242,7 @@ def pair(kit, w, l, fingers=4, device="nmos", pattern="ABBA", dummies=1, guard="
                   {"A": common, "B": common}, split=None)
 
 
-def mirror(kit, w, l, ratio="1:1", fingers=1, device="nmos", pattern="ABBA", dummies=1, guard="ring",
+def mirror(kit, w, l, ratio="1:1", fingers=2, device="nmos", pattern="ABBA", dummies=1, guard="ring",
            cascode_w=None, cascode_l=None, name="mirror"):
     """Current mirror, diode A and output B in equal units, optionally with a wide-swing cascode."""
     device = _choice("device", device, sorted(kit.devices))
@@ -319,8 +319,10 @@ def guard(kit, kind="ptap", width=0.5, box=(10.0, 10.0), around=None, net="b", n
     kind = _choice("kind", kind, TAPS)
     cut = kit.rule("tap_stack")[0][0]
     least = kit.rule("contact", cut) + 2 * kit.rule("enclosure", f"tap_{cut}")
+    if kit.taps[kind]["well"]:
+        least = max(least, kit.rule("well_width") - 2 * kit.rule("enclosure", "nwell_tap"))
     grid = kit.rule("grid")
-    allowed = f"a number of at least {least:.2f} um, a multiple of {grid} um"
+    allowed = f"a number of at least {least:g} um, a multiple of {grid} um"
     try:
         width = float(width)
     except (TypeError, ValueError):
@@ -356,16 +358,18 @@ def guard(kit, kind="ptap", width=0.5, box=(10.0, 10.0), around=None, net="b", n
         inner_devices = around.devices
         ports = around.ports + ([] if shared else [net])
         inner_intent = dict(around.intent, offset=[round(value, 4) for value in origin])
-    elif isinstance(box, str):
+    given = box
+    if isinstance(box, str):
         box = box.split(",")
-    allowed = f"two positive numbers in um, as 10,10, each a multiple of {grid} um"
+    smallest = _least_box(kit, kind)
+    allowed = f"two numbers in um, as 10,10, each at least {smallest:g} um and a multiple of {grid} um"
     try:
         inside = tuple(float(value) for value in box)
     except (TypeError, ValueError):
-        raise ParameterError("box", box, allowed) from None
-    if len(inside) != 2 or not all(math.isfinite(value) and value > 0 and _on_step(value, grid)
+        raise ParameterError("box", given, allowed) from None
+    if len(inside) != 2 or not all(math.isfinite(value) and value >= smallest - 1e-9 and _on_step(value, grid)
                                    for value in inside):
-        raise ParameterError("box", box, allowed)
+        raise ParameterError("box", given, allowed)
 
     # an n-tap ring sits in a well of its own width, so it can guard NMOS as well as PMOS
     outer = (-width, -width, inside[0] + width, inside[1] + width)
@@ -395,6 +399,19 @@ def guard(kit, kind="ptap", width=0.5, box=(10.0, 10.0), around=None, net="b", n
 def _placement(placed):
     return {"row": placed.row, "slot": placed.slot, "x": round(placed.x, 4), "y": round(placed.y, 4),
             "box": [round(value, 4) for value in placed.box]}
+
+
+def _least_box(kit, kind):
+    """The narrowest opening of a ring that leaves no notch or small hole in any of its layers."""
+    holes = kit.rule("hole")
+    layers = [(name, kit.rule("space", name), 0.0) for name in
+              ["tap"] + [name for step in kit.rule("tap_stack") for name in step]]
+    implant, well = kit.taps[kind]["implant"], kit.taps[kind]["well"]
+    if implant:
+        layers.append((implant, kit.rule("implant_space"), kit.rule("enclosure", "implant_tap")))
+    if well:
+        layers.append((well, kit.rule("well_notch"), kit.rule("enclosure", "nwell_tap")))
+    return max(max(space, math.sqrt(holes.get(name, 0.0))) + 2 * grow for name, space, grow in layers)
 
 
 def _has_layer(kit, primitive, name):

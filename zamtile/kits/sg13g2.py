@@ -60,10 +60,15 @@ RULES = {
     },
     # contacts from a tap up to metal 1, each with the layer it lands on
     "tap_stack":          (("cont", "m1"),),
-    # no layer lies between Activ and Metal1, so tap bars carry Metal1 short of the spines
-    "bar_metal":          "m1",
     # every diffusion within this distance of a tap (LU.a, LU.b)
     "latchup":            20.0,
+    # narrowest well (NW.a)
+    "well_width":         0.62,
+    # well notch on one net (NW.b), and implant spacing (pSD.b)
+    "well_notch":         0.62,
+    "implant_space":      0.31,
+    # least area enclosed by a ring of each layer (Act.e, pSD.l)
+    "hole":               {"tap": 0.15, "psd": 0.25},
     # wells on different nets, as a guard ring's well and the well it encloses (NW.b1)
     "well_space":         1.8,
     "ring_contact_pitch": 0.5,

@@ -70,10 +70,15 @@ RULES = {
     },
     # contacts from a tap up to metal 1, each with the layer it lands on
     "tap_stack":          (("licon", "li"), ("mcon", "m1")),
-    # tap bars between rows stop at local interconnect, below the metal 1 spines
-    "bar_metal":          "li",
     # every diffusion within this distance of a tap contact (LU.2, LU.3)
     "latchup":            15.0,
+    # narrowest well (nwell.1)
+    "well_width":         0.84,
+    # well notch on one net (nwell.2a), and implant spacing (nsd.2, psd.2)
+    "well_notch":         1.27,
+    "implant_space":      0.38,
+    # least area enclosed by a ring of each layer, where the kit sets one
+    "hole":               {},
     # wells on different nets, as a guard ring's well and the well it encloses (nwell.2a)
     "well_space":         1.27,
     # one pitch for every tap-ring contact, well above every contact's spacing
@@ -89,6 +94,7 @@ RULES = {
 # Devices, generators and symbols
 # --------------------------------------------------------------------
 
+# Magic draws these devices on a 10 nm grid and rounds a finer w or l, so sizes take 10 nm steps.
 DEVICES = {
     "nmos": {
         "model":     "sky130_fd_pr__nfet_01v8",
@@ -100,7 +106,7 @@ DEVICES = {
         "tap":       "ptap",
         "min_w":     0.42,
         "min_l":     0.15,
-        "size_step": 0.005,
+        "size_step": 0.01,
         "shared_contact_l": 0.26,
     },
     "pmos": {
@@ -113,7 +119,7 @@ DEVICES = {
         "tap":       "ntap",
         "min_w":     0.42,
         "min_l":     0.15,
-        "size_step": 0.005,
+        "size_step": 0.01,
         "shared_contact_l": 0.26,
     },
 }

@@ -8,4 +8,5 @@ device    = "nmos"
 ratio     = "1:4"
 w         = 2
 l         = 1
+fingers   = 1
 dummies   = 1
