@@ -112,3 +112,61 @@ Table 2. Cases of the second review.
      - Plain transmission gates do not conduct at vcm at ss, -40 C and low supply, and no reasonable width cures them.
      - Held for a 1 um gate (343 kOhm at vcm and 1.21 MOhm at 0.875 V on SKY130, 169 kOhm on SG13G2), wrong for the rest. Gates at vsp and vsn stay below 9 kOhm a um. Seven time constants of 2 pF need 56 um on SKY130 and 8 um on SG13G2, adding at most 5.4 % of the load, so no bootstrapped switch is needed.
      - Every switch that passes vcm, the output or vf is sized at ss_cold for the highest on-resistance over the levels it passes, which on SKY130 lies up to 150 mV above vcm, and is simulated at exactly its drawn W and finger count.
+
+3 Random draws of primitive parameters
+--------------------------------------
+
+Random parameter sets were drawn for every primitive on both kits, built with ``zamtile prim`` and judged by ``signoff run --only drc,lvs,pex``. Each finding below was reproduced by the command given, and each is mended in the library and covered by a case that signoff judges or by a pytest. The first finding came from two draws on SKY130 (seeds 1222 and 771) at commit 15bcc34, the others from draws on both kits while the SG13G2 kit was added. Table 3 lists them.
+
+Table 3. Findings of the random draws.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covering test or case
+   * - RD-1
+     - A pair or mirror with ``guard="none"`` left its body untapped: DRC nwell.4, LU.2 and LU.3, LVS with the well off port b, and no labelled shape for b without dummies (``zamtile prim pair --kit sky130 --device pmos --w 8 --l 0.15 --fingers 6 --pattern ABAB --dummies 1 --guard none``).
+     - Without a ring the body is tapped by strips below, above and left of the rows and by the bars between rows, and b is labelled on them.
+     - cases pair_none_nmos, pair_none_pmos (both kits) and pair_none_dummies (SKY130); tests/test_taps.py::test_no_guard_draws_open_strips_with_a_labelled_body
+   * - RD-2
+     - Magic's generators round w and l to 10 nm, so a size on a 5 nm step failed LVS by more than 1 % (``zamtile prim pair --kit sky130 --w 1 --l 0.175 --fingers 4``).
+     - Both kits take w and l in 10 nm steps and refuse finer sizes.
+     - tests/test_cli.py::test_bad_input_stops_with_one_line (l = 0.175 and w = 0.425 on SKY130, w = 1.705 and l = 0.175 on SG13G2)
+   * - RD-3
+     - On SG13G2 a finger under 0.24 um puts the source and drain pads 0.145 um above the gate pads, and the metal 1 bar joining the gate pads broke M1.b (``zamtile prim pair --kit sg13g2 --w 0.15 --l 0.3 --fingers 4``).
+     - The bar joining the gate pads drops below them, one metal 1 space clear of the source and drain pads.
+     - case pair_narrow (SG13G2, w = 0.15 um, l = 0.3 um)
+   * - RD-4
+     - On SG13G2 a tap bar ran on under the spines without contacts for more than 6 um (LU.d, LU.d1) (``zamtile prim pair --kit sg13g2 --w 1 --l 0.5 --fingers 8 --pattern two-row --guard none``).
+     - Every bar is contacted up to metal 1 along its whole length and stops short of the spines.
+     - cases pair_two_row_minimum (SKY130) and mirror_cascode (both kits); tests/test_taps.py::test_a_bar_lies_between_rows
+   * - RD-5
+     - A ring width on an odd 5 nm step put the ring's contacts off the 5 nm grid (``zamtile prim guard --kit sky130 --kind ntap --width 0.505``).
+     - Contact centre lines are placed on the grid, devices are moved by whole grid steps, and ring widths and boxes off the grid are refused.
+     - tests/test_cli.py::test_bad_input_stops_with_one_line (width 0.5025, box 10,10.0025)
+   * - RD-6
+     - A p-tap ring on a net of its own around an NMOS body shorted both nets through the substrate (LVS and extraction).
+     - Around a primitive whose body is in the substrate, a p-tap ring must carry that body's port b.
+     - case guard_ptap_nmos (both kits); tests/test_taps.py::test_ptap_ring_around_a_substrate_body_carries_the_body
+   * - RD-7
+     - An n-tap ring around a primitive with its own well broke the spacing of wells on different nets (nwell.2a on SKY130, NW.b1 and NBL.d on SG13G2).
+     - The ring keeps the kit's spacing of wells on different nets from the enclosed well.
+     - case guard_ntap_pmos (both kits); tests/test_taps.py::test_ntap_ring_around_a_well_keeps_the_well_spacing
+   * - RD-8
+     - An n-tap ring from 0.41 to 0.475 um wide on SKY130 gave a well narrower than 0.84 um (nwell.1).
+     - The least n-tap ring width follows the least well width, 0.48 um on SKY130.
+     - tests/test_cli.py::test_guard_at_the_least_width_passes and test_bad_input_stops_with_one_line (0.475)
+   * - RD-9
+     - A ring around a narrow box left a notch in its well (nwell.2a, box 1.4 um wide with an n-tap ring on SKY130) or too small a hole in its implant (pSD.l on SG13G2).
+     - The box must be wide enough for every layer of the ring, its implant and its well, 0.63 um (p-tap) and 1.63 um (n-tap) on SKY130, 0.86 um and 1.1 um on SG13G2.
+     - cases guard_box_ptap_least and guard_box_ntap_least (both kits, DRC); tests/test_cli.py::test_guard_around_the_least_box_passes
+   * - RD-10
+     - On SG13G2 Magic's generator draws the gate contacts of a 0.16 um finger 0.178 um from the source and drain pads, corner to corner, against the metal 1 space of 0.18 um (``zamtile prim pair --kit sg13g2 --device pmos --w 0.16 --l 7.02 --fingers 38 --pattern ABAB --dummies 3``).
+     - A device whose own metal 1 breaks the kit's space is refused, naming the width parameter of its row. Of the finger widths from 0.15 um to 0.35 um at lengths of 0.13, 0.3, 1 and 7.02 um, only 0.16 um at 0.3 um and longer is refused.
+     - tests/test_primitives.py::test_metal_space_inside_a_device and test_device_with_metal_too_close_is_refused
+
+A ring around an empty box holds no device, and signoff's LVS refuses such a cell. That item stays open as a ``tool:`` row of ``signoff/pending``, and tests/test_taps.py::test_bare_ring_is_one_closed_net stands in for it.

@@ -101,6 +101,7 @@ BAD = [
     (["prim", "pair", "--kit", "sg13g2", "--w", "0.255"], "w", "multiple of 0.01 um on sg13g2"),
     (["prim", "pair", "--kit", "sg13g2", "--w", "1.705"], "w", "multiple of 0.01 um on sg13g2"),
     (["prim", "pair", "--kit", "sg13g2", "--l", "0.175"], "l", "multiple of 0.01 um on sg13g2"),
+    (["prim", "pair", "--kit", "sg13g2", "--w", "0.16", "--l", "1"], "w", "metal 1 space inside the device"),
     (["prim", "mirror", "--kit", "sg13g2", "--w", "1", "--cascode-w", "0.155", "--cascode-l", "1"],
      "cascode_w", "multiple of 0.01 um on sg13g2"),
     (["prim", "guard", "--width", "0.5025"], "width", "multiple of 0.005 um"),

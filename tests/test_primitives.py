@@ -250,3 +250,28 @@ def test_short_channel_in_either_row_makes_single_finger_units(sky130, length, c
 def test_long_channels_keep_shared_drains(sky130):
     intent = zamtile.mirror(sky130, w=1, l=1, ratio="1:1", fingers=4, cascode_w=1, cascode_l=0.5).intent
     assert intent["split"] == {"units": {"A": 2, "B": 2}, "fingers_per_unit": 2}
+
+
+class _Device:
+    def __init__(self, kit, gap):
+        self.layout = db.Layout()
+        self.layout.dbu = kit.dbu
+        self.cell = self.layout.create_cell("device")
+        metal = self.layout.layer(*kit.layer("m1"))
+        self.cell.shapes(metal).insert(db.Box(0, 0, 300, 160))
+        self.cell.shapes(metal).insert(db.Box(300 + kit.um(gap), 0, 600 + kit.um(gap), 160))
+
+
+@pytest.mark.parametrize("margin, too_close", [(-0.005, True), (0.0, False)])
+def test_metal_space_inside_a_device(kit, margin, too_close):
+    device = _Device(kit, kit.rule("space", "m1") + margin)
+    assert devices.metal_too_close(kit, device) is too_close
+
+
+def test_device_with_metal_too_close_is_refused():
+    kit = zamtile.kit("sg13g2")
+    with pytest.raises(zamtile.ParameterError) as raised:
+        zamtile.mirror(kit, w=1, l=1, ratio="1:2", cascode_w=0.16, cascode_l=1)
+    assert raised.value.parameter == "cascode_w"
+    for width in (0.15, 0.17):
+        zamtile.pair(kit, w=width, l=1, fingers=4)

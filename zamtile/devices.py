@@ -156,6 +156,12 @@ def load(kit, spec):
     return DeviceCell(spec, layout, cell, stripes, gate_pads, diff_box, extents)
 
 
+def metal_too_close(kit, device):
+    """True where the generator drew two metal 1 shapes of the device closer than the kit allows."""
+    metal = _region(device.layout, device.cell, kit, "m1")
+    return not metal.space_check(kit.um(kit.rule("space", "m1"))).is_empty()
+
+
 def _region(layout, cell, kit, name):
     layer, datatype = kit.layer(name)
     index = layout.find_layer(layer, datatype)

@@ -85,7 +85,7 @@ Table 2. Sizes accepted on each kit.
 | Least n-tap ring width        | 0.48 um (nwell.1)               | 0.30 um                           |
 | Step of ring width and box    | 5 nm                            | 5 nm                              |
 
-Magic's generators draw w and l on a 10 nm grid and round a finer size, which would leave layout and schematic apart, so both kits take sizes in 10 nm steps. On SG13G2 this also keeps every finger narrower than 0.3 um clear of the kit's trap of devices without contacts (`signoff help drawn`). On SKY130, below a gate length of 0.26 um Magic's generator alternates the gate contacts above and below a multi-finger device, so units are then drawn one finger each.
+Magic's generators draw w and l on a 10 nm grid and round a finer size, which would leave layout and schematic apart, so both kits take sizes in 10 nm steps. On SG13G2 this also keeps every finger narrower than 0.3 um clear of the kit's trap of devices without contacts (`signoff help drawn`). A device whose own metal 1 breaks the kit's spacing as Magic draws it is refused too; on SG13G2 this is a finger of 0.16 um at a length of 0.3 um or more. On SKY130, below a gate length of 0.26 um Magic's generator alternates the gate contacts above and below a multi-finger device, so units are then drawn one finger each.
 
 ## 6 Layout
 
