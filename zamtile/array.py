@@ -45,6 +45,7 @@ class ArrayResult:
     ring: tuple = None                              # outer edge of the tap ring or strips
     closed: bool = True                             # a closed ring, or strips open on the right
     reach: list = field(default_factory=list)       # farthest diffusion from a tap, each row
+    devices: dict = field(default_factory=dict)     # device cell of each row, by cache key
     bbox: tuple = None
 
 
@@ -81,7 +82,7 @@ def draw(kit, layout, cell, rows, nets, body, tap, well=None, closed=True, ring_
         device_cells[key] = (device, target)
 
     # rows bottom to top
-    result = ArrayResult()
+    result = ArrayResult(devices=cells)
     tracks = result.tracks
     bars = []
     diffs = []

@@ -462,13 +462,6 @@ def _unit(group, nets, fingers, suffix=""):
 def _build(kit, kind, name, parameters, rows, net_order, ports, schematic_devices, device, guard_kind,
            promises, split):
     devices.generate(kit, sorted({row.spec for row in rows}, key=lambda spec: spec.key(kit)))
-    for row in rows:
-        # the SG13G2 generator puts the gate contacts of a 0.16 um finger too close to its source
-        # and drain, and no routing can mend that, so such a device is refused
-        if devices.metal_too_close(kit, devices.load(kit, row.spec)):
-            raise ParameterError(row.width_parameter, row.spec.w,
-                                 f"a finger width at which Magic's generator on {kit.name} keeps "
-                                 f"the metal 1 space inside the device")
 
     layout = db.Layout()
     layout.dbu = kit.dbu
@@ -477,6 +470,13 @@ def _build(kit, kind, name, parameters, rows, net_order, ports, schematic_device
     tap = model["tap"]
     drawn = array.draw(kit, layout, cell, rows, net_order, "b", tap, well=model["well"],
                        closed=guard_kind == "ring", ring_width=RING_WIDTH)
+    for row in rows:
+        # the SG13G2 generator puts the gate contacts of a 0.16 um finger too close to its source
+        # and drain, and no routing can mend that, so such a device is refused
+        if devices.metal_too_close(kit, drawn.devices[row.spec.key(kit)]):
+            raise ParameterError(row.width_parameter, row.spec.w,
+                                 f"a finger width at which Magic's generator on {kit.name} keeps "
+                                 f"the metal 1 space inside the device")
     _check_latchup(kit, rows, drawn.reach)
 
     # port labels on the first track of each net, the body on the ring or strips
