@@ -7,13 +7,15 @@ BLOCK  ?= csa
 PYTHON ?= python3
 
 VENV    := .venv
-ZAMTILE := $(VENV)/bin/zamtile
+# run from the project folder, so that a copy of the project runs its own source and not
+# the one that the editable install points to
+ZAMTILE := $(VENV)/bin/python -m zamtile
 SOURCES := $(wildcard zamtile/*.py zamtile/kits/*.py)
 CASES   := $(patsubst tests/cases/%.toml,build/%.gds,$(wildcard tests/cases/*/*.toml))
 CONFIGS := $(wildcard signoff/csa_*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup build signoff check test bench pending clean
+.PHONY: setup build signoff check check-layout test bench pending clean
 
 # --------------------------------------------------------------------
 # Python environment
@@ -42,6 +44,9 @@ build/%.gds: tests/cases/%.toml $(wildcard tests/cases/*/*.toml) $(SOURCES) $(VE
 signoff: build
 	signoff run signoff/$(BLOCK)_$(KIT).toml
 
+check-layout: build
+	$(ZAMTILE) check $(CASES)
+
 test: $(VENV)/.ready
 	$(VENV)/bin/python -m pytest -q
 
@@ -49,7 +54,7 @@ pending:
 	@echo "signoff/pending:"
 	@grep -v '^#' signoff/pending
 
-check: build test
+check: build check-layout test
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@$(MAKE) --no-print-directory pending
 

@@ -63,13 +63,13 @@ Table 1. Findings and their state.
      - caparray --units 1,1,4 --centroid cannot put two single units both at the centre.
      - Split every count into point-symmetric half units (1,1,4 drawn as 2,2,8) and keep the split in the intent record.
      - pytest on that command with 0 nm offset for every capacitor, DRC and LVS clean in signoff
-     - open: caparray is not built (zamtile:prim:caparray:sky130). The mirror already splits odd unit counts the same way (tests/test_primitives.py::test_mirror_split_of_odd_counts)
+     - covered: tests/test_caparray.py::test_request_array_is_split_into_half_units runs the request's command on both kits and finds the 2,2,8 split, every capacitor centred on the array centre and the half unit repeated in the netlist, and test_request_array_passes_the_layout_check reads 0 nm with ``zamtile check``. The case caparray_request is DRC, LVS and extraction clean on both kits in signoff
    * - DR-8
      - medium
      - A 7 by 4 caparray with a dummy ring has 18 dummies and 8 row ends, so a check of the row ends alone passes a missing inner dummy.
      - The check compares every dummy position of the intent with the drawing on all four sides, and the planted fault deletes an inner top-row dummy.
      - faults:dummy_removed, and a pytest case for each side of the ring
-     - open: the layout check is not built (zamtile:check, zamtile:fault:dummy_removed). Intent records already list every dummy position with its side
+     - covered: tests/test_check.py::test_dummy_ring_of_a_capacitor_array removes one dummy on each of the four sides, and the fault dummy_removed of both signoff configurations leaves out an inner top-row dummy of caparray_cc (the 7 by 4 array) and caparray_request, which ``zamtile check`` reports as "dummy"
    * - DR-9
      - medium
      - Model loading alone takes about 6 minutes of a SKY130 run on 2 cores, before DRC, LVS, extraction or fault rebuilds.

@@ -113,6 +113,14 @@ BAD = [
     (["prim", "pair", "--kit", "sky130", "--w", "30", "--fingers", "2", "--pattern", "ABAB"], "w",
      "within 15 um of a tap"),
     (["prim", "guard", "--kit", "sg13g2", "--width", "0.295"], "width", "at least 0.3 um"),
+    (["prim", "caparray", "--kit", "nokit"], "kit", "sky130"),
+    (["prim", "caparray", "--units", "1,0"], "units", "whole numbers of at least 1"),
+    (["prim", "caparray", "--units", "1,x"], "units", "whole numbers of at least 1"),
+    (["prim", "caparray", "--units", "2.5"], "units", "whole numbers of at least 1"),
+    (["prim", "caparray", "--w", "1.99"], "w", "from 2 to 30 um on sky130"),
+    (["prim", "caparray", "--kit", "sg13g2", "--l", "30.01"], "l", "from 2 to 30 um on sg13g2"),
+    (["prim", "caparray", "--w", "5.005"], "w", "multiple of 0.01 um"),
+    (["prim", "caparray", "--dummies", "3"], "dummies", "rings from 0 to 2"),
 ]
 
 

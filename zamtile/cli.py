@@ -16,6 +16,7 @@ DEFAULTS = {
     "mirror": {"device": "nmos", "w": 1.0, "l": 1.0, "ratio": "1:1", "fingers": 2, "pattern": "ABBA",
                "dummies": 1, "guard": "ring", "cascode_w": None, "cascode_l": None},
     "guard":  {"kind": "ptap", "width": 0.5, "box": "10,10", "net": "b", "around": None},
+    "caparray": {"units": "1,1", "w": 5.0, "l": 5.0, "centroid": True, "dummies": 1},
 }
 
 
@@ -47,8 +48,9 @@ def _parser():
                                formatter_class=_Formatter)
         sub.add_argument("--kit", default="sky130", help="process kit, " + " or ".join(zamtile.kits.KNOWN))
         for option, default in defaults.items():
+            flag = {"action": argparse.BooleanOptionalAction} if isinstance(default, bool) else {}
             sub.add_argument("--" + option.replace("_", "-"), dest=option, default=default,
-                             help=_help(kind, option))
+                             help=_help(kind, option), **flag)
         sub.add_argument("-o", "--output", default=None,
                          help="FILE.gds, with FILE.sch, FILE.spice and FILE.json beside it "
                               "(default: build/KIT/PRIMITIVE.gds)")
@@ -56,17 +58,22 @@ def _parser():
     case = commands.add_parser("case", help="draw a primitive case from its parameter file")
     case.add_argument("file", help="TOML file with primitive, kit and parameters")
     case.add_argument("-o", "--output", default=None, help="FILE.gds (default build/KIT/NAME.gds)")
+
+    layout_check = commands.add_parser("check", help="check centroids, dummies and guard rings of built cells")
+    layout_check.add_argument("files", nargs="+", metavar="FILE.gds",
+                              help="a built cell, with its intent record FILE.json beside it")
     return parser
 
 
 def _help(kind, option):
     words = {
         "device": "nmos or pmos",
-        "w": "width of one finger, um",
-        "l": "channel length, um",
+        "w": "unit width, um" if kind == "caparray" else "width of one finger, um",
+        "l": "unit length, um" if kind == "caparray" else "channel length, um",
         "fingers": "fingers per device" if kind == "pair" else "fingers per unit",
         "pattern": "ABAB, ABBA or two-row" if kind == "pair" else "ABBA or ABAB",
-        "dummies": "dummy units at each row end",
+        "dummies": "rings of dummy units around the array" if kind == "caparray"
+                   else "dummy units at each row end",
         "guard": "ring or none",
         "ratio": "units of A and B, as m:n",
         "cascode_w": "cascode width of one finger, um, for a wide-swing cascode mirror "
@@ -77,6 +84,8 @@ def _help(kind, option):
         "box": "inner size as W,H in um",
         "net": "net name of the ring",
         "around": "case file of a primitive to enclose, in place of --box (default: none)",
+        "units": "unit count of each capacitor, as 1,1,4",
+        "centroid": "every capacitor point-symmetric about the array centre",
     }
     return words[option]
 
@@ -118,6 +127,9 @@ def read_case(path):
 
 def main(argv=None):
     arguments = _parser().parse_args(argv)
+    if arguments.command == "check":
+        from zamtile.check import run
+        return run(arguments.files)
     try:
         if arguments.command == "prim":
             options = {key: value for key, value in vars(arguments).items()

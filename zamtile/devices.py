@@ -32,13 +32,29 @@ class DeviceSpec:
         return device["generator"], values
 
     def key(self, kit):
-        generator, values = self.parameters(kit)
-        text = json.dumps([generator, values], sort_keys=True)
-        return hashlib.sha256(text.encode()).hexdigest()[:16]
+        return _key(*self.parameters(kit))
 
     def cell_name(self, kit):
         model = kit.device(self.kind)["model"].split("__")[-1]
         return f"zt_{model}_w{_number(self.w)}_l{_number(self.l)}_nf{self.nf}".replace(".", "p")
+
+
+@dataclass(frozen=True)
+class CapacitorSpec:
+    w: float
+    l: float
+
+    def parameters(self, kit):
+        values = {"w": _number(self.w), "l": _number(self.l)}
+        values.update({key: str(value) for key, value in kit.capacitor["options"].items()})
+        return kit.capacitor["generator"], values
+
+    def key(self, kit):
+        return _key(*self.parameters(kit))
+
+    def cell_name(self, kit):
+        model = kit.capacitor["model"].split("__")[-1]
+        return f"zt_{model}_w{_number(self.w)}_l{_number(self.l)}".replace(".", "p")
 
 
 @dataclass
@@ -52,6 +68,24 @@ class DeviceCell:
     gate_pads: list     # metal 1 boxes over the gate contacts
     diff: db.DBox
     extents: dict       # layer name -> bounding DBox
+
+
+@dataclass
+class CapacitorCell:
+    """A generated MIM unit, read back with its plates in um, the MIM centre on the origin."""
+
+    spec: CapacitorSpec
+    layout: db.Layout
+    cell: db.Cell
+    mim: db.DBox
+    bottom: db.DBox     # bottom plate metal
+    top: db.DBox        # top plate metal over the MIM
+    extents: dict       # layer name -> bounding DBox
+
+
+def _key(generator, values):
+    text = json.dumps([generator, values], sort_keys=True)
+    return hashlib.sha256(text.encode()).hexdigest()[:16]
 
 
 def _number(value):
@@ -110,7 +144,8 @@ def generate(kit, specs):
             os.replace(partial, folder / f"{key}.gds")
 
 
-def load(kit, spec):
+def _read(kit, spec, centre_layer):
+    """The cached cell of spec, flattened, with the centre of centre_layer moved to the origin."""
     path = cache_folder(kit) / f"{spec.key(kit)}.gds"
     source = db.Layout()
     try:
@@ -128,19 +163,30 @@ def load(kit, spec):
     cell = layout.create_cell(spec.cell_name(kit))
     cell.copy_shapes(top)
 
-    # put the diffusion centre on the origin so every placement is relative to the channel,
-    # moving by whole grid steps only so that no shape leaves the manufacturing grid
-    diff = _region(layout, cell, kit, "diff").bbox()
-    if diff.empty():
-        raise ToolError(f"{path} has no diffusion")
+    # generator labels would name every unit's nets alike in the array
+    for index in layout.layer_indexes():
+        texts = [shape for shape in cell.shapes(index).each() if shape.is_text()]
+        for shape in texts:
+            cell.shapes(index).erase(shape)
+
+    # moving by whole grid steps only, so that no shape leaves the manufacturing grid
+    centre = _region(layout, cell, kit, centre_layer).bbox()
+    if centre.empty():
+        raise ToolError(f"{path} has no {centre_layer} shape")
     step = kit.um(kit.rule("grid"))
-    cell.transform(db.Trans(-round(diff.center().x / step) * step, -round(diff.center().y / step) * step))
+    cell.transform(db.Trans(-round(centre.center().x / step) * step, -round(centre.center().y / step) * step))
 
     extents = {}
     for name in kit.layers:
         box = _region(layout, cell, kit, name).bbox()
         if not box.empty():
             extents[name] = box.to_dtype(kit.dbu)
+    return layout, cell, extents
+
+
+def load(kit, spec):
+    # the diffusion centre on the origin, so every placement is relative to the channel
+    layout, cell, extents = _read(kit, spec, "diff")
     diff_box = extents["diff"]
 
     metal = [polygon.bbox().to_dtype(kit.dbu) for polygon in _region(layout, cell, kit, "m1").each()]
@@ -154,6 +200,21 @@ def load(kit, spec):
         raise ToolError(f"{spec} drew {len(stripes)} contact stripes and {len(gate_pads)} gate pads")
 
     return DeviceCell(spec, layout, cell, stripes, gate_pads, diff_box, extents)
+
+
+def load_capacitor(kit, spec):
+    layout, cell, extents = _read(kit, spec, "mim")
+    capacitor = kit.capacitor
+    for name in (capacitor["bottom"], capacitor["top"]):
+        if name not in extents:
+            raise ToolError(f"{spec} has no {name} plate")
+    bottom = extents[capacitor["bottom"]]
+    mim = extents["mim"]
+    plates = [polygon.bbox().to_dtype(kit.dbu) for polygon in _region(layout, cell, kit, capacitor["top"]).each()]
+    over = [box for box in plates if box.overlaps(mim)]
+    if len(over) != 1 or not bottom.contains(mim.p1) or not bottom.contains(mim.p2):
+        raise ToolError(f"{spec} does not hold one top plate over its MIM and a bottom plate under it")
+    return CapacitorCell(spec, layout, cell, mim, bottom, over[0], extents)
 
 
 def metal_too_close(kit, device):

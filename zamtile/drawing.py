@@ -42,6 +42,13 @@ class Drawing:
         self.square("m1", x, y, pad)
         self.square("m2", x, y, pad)
 
+    def via(self, cut, below, above, x, y):
+        """One cut between two metals, with a square pad on each."""
+        size = self.kit.rule("contact", cut)
+        self.square(cut, x, y, size)
+        for metal in (below, above):
+            self.square(metal, x, y, size + 2 * self.kit.rule("enclosure", f"{metal}_{cut}"))
+
     def implant(self, name, left, bottom, right, top):
         """An implant box, where the kit draws one for this device or tap."""
         if name:

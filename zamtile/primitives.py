@@ -239,7 +239,7 @@ def pair(kit, w, l, fingers=4, device="nmos", pattern="ABBA", dummies=1, guard="
     common = pattern in ("ABBA", "two-row")
     return _build(kit, "pair", name, parameters, rows, ["s", "da", "db", "ga", "gb", "b"],
                   ["da", "db", "ga", "gb", "s", "b"], schematic_devices, device, guard,
-                  {"A": common, "B": common}, split=None)
+                  {"A": common, "B": common}, split=None, matched=[["A", "B"]])
 
 
 def mirror(kit, w, l, ratio="1:1", fingers=2, device="nmos", pattern="ABBA", dummies=1, guard="ring",
@@ -308,10 +308,12 @@ def mirror(kit, w, l, ratio="1:1", fingers=2, device="nmos", pattern="ABBA", dum
                       pattern=pattern, dummies=dummies, guard=guard, cascode_w=cascode_w, cascode_l=cascode_l)
     common = pattern == "ABBA"
     promises = {"A": common, "B": common}
+    matched = [["A", "B"]]
     if cascode:
         promises.update({"AC": common, "BC": common})
+        matched.append(["AC", "BC"])
     return _build(kit, "mirror", name, parameters, rows, net_order, ports, schematic_devices, device, guard,
-                  promises, split=split)
+                  promises, split=split, matched=matched)
 
 
 def guard(kit, kind="ptap", width=0.5, box=(10.0, 10.0), around=None, net="b", name="guard"):
@@ -386,7 +388,7 @@ def guard(kit, kind="ptap", width=0.5, box=(10.0, 10.0), around=None, net="b", n
     parameters = dict(kit=kit.name, kind=kind, width=width, box=[round(value, 4) for value in inside], net=net,
                       around=around.name if around is not None else None)
     intent = {"primitive": "guard", "cell": name, "kit": kit.name, "parameters": parameters,
-              "groups": groups, "dummies": dummies, "ports": ports, "inner": inner_intent,
+              "groups": groups, "matched": [], "dummies": dummies, "ports": ports, "inner": inner_intent,
               "ring": {"kind": kind, "outer": [round(value, 4) for value in outer], "width": width}}
     substrate = net if kind == "ptap" else (around.substrate if around is not None else None)
     return Primitive(kit, "guard", name, parameters, layout, cell, inner_devices, ports, intent, substrate)
@@ -460,7 +462,7 @@ def _unit(group, nets, fingers, suffix=""):
 
 
 def _build(kit, kind, name, parameters, rows, net_order, ports, schematic_devices, device, guard_kind,
-           promises, split):
+           promises, split, matched):
     devices.generate(kit, sorted({row.spec for row in rows}, key=lambda spec: spec.key(kit)))
 
     layout = db.Layout()
@@ -506,7 +508,7 @@ def _build(kit, kind, name, parameters, rows, net_order, ports, schematic_device
     dummies = [dict(_placement(unit), side=unit.side) for unit in drawn.units if unit.group == DUMMY]
     taps = {"kind": tap, "outer": [round(value, 4) for value in drawn.ring], "width": RING_WIDTH}
     intent = {"primitive": kind, "cell": name, "kit": kit.name, "parameters": parameters,
-              "groups": groups, "dummies": dummies,
+              "groups": groups, "matched": matched, "dummies": dummies,
               "ring": taps if drawn.closed else None,
               "strips": None if drawn.closed else dict(taps, sides=["bottom", "top", "left"]),
               "split": split, "ports": ports}

@@ -27,31 +27,51 @@ class Device:
     nf: int
 
 
-def symbol_pins(kit, kind):
+@dataclass
+class Capacitor:
+    name: str
+    top: str
+    bottom: str
+    w: float
+    l: float
+
+
+def symbol_pins(kit, symbol, expected):
     """Pin name -> (x, y) of a kit symbol, read from the .sym file."""
     root = Path(kit.path(kit.xschemrc)).parent
-    text = (root / kit.device(kind)["symbol"]).read_text()
+    text = (root / symbol).read_text()
     pins = {}
     for match in re.finditer(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)", text, re.MULTILINE):
         x0, y0, x1, y1 = (float(value) for value in match.groups()[:4])
         pins[match.group(5)] = ((x0 + x1) / 2, (y0 + y1) / 2)
-    if set(pins) != {"D", "G", "S", "B"}:
-        raise ToolError(f"symbol {kit.device(kind)['symbol']} has pins {sorted(pins)}")
+    if set(pins) != set(expected):
+        raise ToolError(f"symbol {symbol} has pins {sorted(pins)}")
     return pins
+
+
+def _instance(kit, device):
+    """Symbol, attributes and pin nets of one device or capacitor."""
+    if isinstance(device, Capacitor):
+        capacitor = kit.capacitor
+        sizes = capacitor["attributes"].format(w=_number(device.w), l=_number(device.l))
+        # the kits' MIM symbols put the top plate on c0, which LVS takes first
+        return capacitor["symbol"], sizes, {"c0": device.top, "c1": device.bottom}
+    model = kit.device(device.kind)
+    sizes = kit.symbol_attributes.format(l=_number(device.l), w=_number(device.w), nf=device.nf,
+                                         model=model["symbol_model"])
+    nets = {"D": device.drain, "G": device.gate, "S": device.source, "B": device.body}
+    return model["symbol"], sizes, nets
 
 
 def write(kit, path, devices, ports):
     lines = [HEADER.rstrip("\n")]
     for index, device in enumerate(devices):
-        model = kit.device(device.kind)
-        pins = symbol_pins(kit, device.kind)
+        symbol, sizes, nets = _instance(kit, device)
+        pins = symbol_pins(kit, symbol, nets)
         x = (index % 8) * PITCH
         y = (index // 8) * PITCH
-        sizes = kit.symbol_attributes.format(l=_number(device.l), w=_number(device.w), nf=device.nf,
-                                             model=model["symbol_model"])
         attributes = f"name={device.name} {sizes}"
-        lines.append(f"C {{{model['symbol']}}} {x} {y} 0 0 {{{attributes}}}")
-        nets = {"D": device.drain, "G": device.gate, "S": device.source, "B": device.body}
+        lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{{attributes}}}")
         for pin, (dx, dy) in pins.items():
             flip = 1 if dx < 0 else 0
             lines.append(f"C {{lab_pin.sym}} {_number(x + dx)} {_number(y + dy)} 0 {flip} "

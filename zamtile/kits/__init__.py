@@ -28,6 +28,7 @@ class Kit:
     layer_properties: str = field(repr=False)
     symbol_attributes: str = field(repr=False)
     generator_options: dict = field(repr=False)
+    capacitor: dict = field(repr=False)
 
     def layer(self, name):
         """GDS layer and datatype."""
@@ -79,4 +80,5 @@ def kit(name):
         layer_properties=module.LAYER_PROPERTIES,
         symbol_attributes=module.SYMBOL_ATTRIBUTES,
         generator_options=module.GENERATOR_OPTIONS,
+        capacitor=module.CAPACITOR,
     )

@@ -22,9 +22,19 @@ LAYERS = {
     "m1":       (8, 0,   "Metal1.drawing"),
     "via1":     (19, 0,  "Via1.drawing"),
     "m2":       (10, 0,  "Metal2.drawing"),
+    "via2":     (29, 0,  "Via2.drawing"),
+    "m3":       (30, 0,  "Metal3.drawing"),
+    "via3":     (49, 0,  "Via3.drawing"),
+    "m4":       (50, 0,  "Metal4.drawing"),
+    "via4":     (66, 0,  "Via4.drawing"),
+    "m5":       (67, 0,  "Metal5.drawing"),
+    "topvia1":  (125, 0, "TopVia1.drawing"),
+    "tm1":      (126, 0, "TopMetal1.drawing"),
+    "mim":      (36, 0,  "MIM.drawing"),
     "psd":      (14, 0,  "pSD.drawing"),
     "m1_label": (8, 25,  "Metal1.text"),
     "m2_label": (10, 25, "Metal2.text"),
+    "m4_label": (50, 25, "Metal4.text"),
 }
 
 # Gate area is poly over diffusion on these two layers.
@@ -44,10 +54,22 @@ RULES = {
         "m1":   0.18,
         "via1": 0.22,
         "m2":   0.21,
+        "via2": 0.22,
+        "m3":   0.21,
+        "via3": 0.22,
+        "m4":   0.21,
+        "via4": 0.22,
+        "m5":   0.21,
+        "topvia1": 0.42,
+        "tm1":  1.64,
     },
     "contact": {
         "cont": 0.16,
         "via1": 0.19,
+        "via2": 0.19,
+        "via3": 0.19,
+        "via4": 0.19,
+        "topvia1": 0.42,
     },
     # enclosure of a contact by the layer below and above it
     "enclosure": {
@@ -55,6 +77,12 @@ RULES = {
         "m1_cont":     0.05,
         "m1_via1":     0.05,
         "m2_via1":     0.05,
+        "m3_via3":     0.05,
+        "m4_via3":     0.05,
+        "m4_via4":     0.05,
+        "m5_via4":     0.05,
+        "m5_topvia1":  0.1,
+        "tm1_topvia1": 0.42,
         "nwell_tap":   0.24,
         "implant_tap": 0.18,
     },
@@ -113,6 +141,40 @@ DEVICES = {
         "size_step": 0.01,
         "shared_contact_l": 0.0,
     },
+}
+
+# --------------------------------------------------------------------
+# MIM capacitor and the metals that reach its plates
+# --------------------------------------------------------------------
+
+# Plates on Metal5 (bottom) and TopMetal1 (top). Tracks run on Metal4 under the channels
+# between unit rows, and spines on Metal3 join them. Plates wider than 10 um keep 0.6 um
+# between them (M5.f), and TopMetal1 keeps 0.6 um from any MIM it does not cover (MIM.e).
+# A 'guard 1' turns a cap_cmim into a cap_rfcmim, so the generator gets no guard option.
+CAPACITOR = {
+    "model":      "cap_cmim",
+    "generator":  "sg13g2::cap_cmim",
+    "options":    {},
+    "symbol":     "sg13g2_pr/cap_cmim.sym",
+    "attributes": "w={w}u l={l}u m=1 model=cap_cmim spiceprefix=X",
+    "min":        2.0,
+    "max":        30.0,
+    "size_step":  0.01,
+    "area_cap":   1.5,      # fF/um2, as the kit's symbol computes C
+    "edge_cap":   0.04,     # fF/um of perimeter
+    "bottom":     "m5",
+    "top":        "tm1",
+    "top_via":    "topvia1",
+    "track":      "m4",
+    "track_via":  "via4",
+    "spine":      "m3",
+    "spine_via":  "via3",
+    "mim_space":  0.6,      # MIM.b
+    "keepout":    0.0,      # from MIM to unrelated Metal5
+    "top_keepout": 0.6,     # from MIM to unrelated TopMetal1 (MIM.e)
+    "plate_space": {"m5": 0.6, "tm1": 1.64},
+    "width":      {"m5": 0.5, "tm1": 1.64},
+    "pad":        0.62,
 }
 
 # xschem symbol attributes: w is the total width, ng the finger count

@@ -23,6 +23,11 @@ LAYERS = {
     "m1":       (68, 20, "met1.drawing"),
     "via1":     (68, 44, "via.drawing"),
     "m2":       (69, 20, "met2.drawing"),
+    "via2":     (69, 44, "via2.drawing"),
+    "m3":       (70, 20, "met3.drawing"),
+    "via3":     (70, 44, "via3.drawing"),
+    "m4":       (71, 20, "met4.drawing"),
+    "mim":      (89, 44, "capm.drawing"),
     "nsdm":     (93, 44, "nsdm.drawing"),
     "psdm":     (94, 20, "psdm.drawing"),
     "npc":      (95, 20, "npc.drawing"),
@@ -51,11 +56,17 @@ RULES = {
         "licon": 0.17,
         "mcon":  0.19,
         "via1":  0.17,
+        "via2":  0.2,
+        "m3":    0.3,
+        "via3":  0.2,
+        "m4":    0.3,
     },
     "contact": {
         "licon": 0.17,
         "mcon":  0.17,
         "via1":  0.15,
+        "via2":  0.2,
+        "via3":  0.2,
     },
     # enclosure of a contact by the layer below and above it
     "enclosure": {
@@ -65,6 +76,10 @@ RULES = {
         "m1_mcon":     0.06,
         "m1_via1":     0.085,
         "m2_via1":     0.085,
+        "m2_via2":     0.085,
+        "m3_via2":     0.065,
+        "m3_via3":     0.09,
+        "m4_via3":     0.065,
         "nwell_tap":   0.18,
         "implant_tap": 0.125,
     },
@@ -122,6 +137,40 @@ DEVICES = {
         "size_step": 0.01,
         "shared_contact_l": 0.26,
     },
+}
+
+# --------------------------------------------------------------------
+# MIM capacitor and the metals that reach its plates
+# --------------------------------------------------------------------
+
+# Plates on metal 3 (bottom) and metal 4 (top). Tracks run on metal 2 in the channels
+# between unit rows, and spines on metal 1 join them. Magic keeps every metal 3 shape that
+# is not the capm's own bottom plate 1.34 um from the capm (capm.11), the neighbouring
+# units' plates too, and metal wider than 3 um keeps 0.4 um (m3.3cd, m4.5b).
+CAPACITOR = {
+    "model":      "sky130_fd_pr__cap_mim_m3_1",
+    "generator":  "sky130::sky130_fd_pr__cap_mim_m3_1",
+    "options":    {},
+    "symbol":     "sky130_fd_pr/cap_mim_m3_1.sym",
+    "attributes": "W={w} L={l} MF=1 model=cap_mim_m3_1 spiceprefix=X",
+    "min":        2.0,
+    "max":        30.0,
+    "size_step":  0.01,
+    "area_cap":   2.0,      # fF/um2, as the kit's symbol computes C
+    "edge_cap":   0.19,     # fF/um of perimeter
+    "bottom":     "m3",
+    "top":        "m4",
+    "top_via":    "via3",
+    "track":      "m2",
+    "track_via":  "via2",
+    "spine":      "m1",
+    "spine_via":  "via1",
+    "mim_space":  1.48,     # between the capm of two units (capm.2b)
+    "keepout":    1.34,     # from capm to unrelated metal 3 (capm.11)
+    "top_keepout": 0.0,     # from capm to unrelated metal 4
+    "plate_space": {"m3": 0.4, "m4": 0.4},
+    "width":      {"m3": 0.5, "m4": 0.5},
+    "pad":        0.6,
 }
 
 # xschem symbol attributes: W is the total width

@@ -1,0 +1,11 @@
+# ----------------------------------------------------------------------
+# caparray_request.toml    the request's 1,1,4 array, centroid
+# ----------------------------------------------------------------------
+
+primitive = "caparray"
+kit       = "sky130"
+units     = [1, 1, 4]
+w         = 5
+l         = 5
+centroid  = true
+dummies   = 1
