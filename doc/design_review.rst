@@ -75,7 +75,7 @@ Table 1. Findings and their state.
      - Model loading alone takes about 6 minutes of a SKY130 run on 2 cores, before DRC, LVS, extraction or fault rebuilds.
      - doc/ci.rst holds a measured row for each bench, sample set, fault and pytest group, mismatch runs at tt only, and sizing sweeps are cached in make.
      - make check timed on 2 cores, with its rows in doc/ci.rst
-     - in part: doc/ci.rst holds measured rows for every step that exists. Benches, samples and faults get theirs when they are built
+     - in part: doc/ci.rst holds measured rows for every step that exists, the two planted layout faults included. Benches and samples get theirs when they are built
    * - DR-10
      - high
      - gm1 of about 2.5 mS puts the unity-gain frequency near 200 MHz at ff_cold, and a folding-node pole near 190 MHz costs the phase margin.
