@@ -14,8 +14,10 @@ SOURCES := $(wildcard zamtile/*.py zamtile/kits/*.py)
 CASES   := $(patsubst tests/cases/%.toml,build/%.gds,$(wildcard tests/cases/*/*.toml))
 CONFIGS := $(wildcard signoff/csa_*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+WORKERS ?= 2
+TABLES  := $(foreach device,nfet pfet,$(foreach corner,tt ss_hot,build/tables/sky130/$(device)_$(corner).csv))
 
-.PHONY: setup build signoff check check-layout test bench pending clean
+.PHONY: setup build tables netlists signoff check check-layout test bench pending clean
 
 # --------------------------------------------------------------------
 # Python environment
@@ -38,23 +40,51 @@ build/%.gds: tests/cases/%.toml $(wildcard tests/cases/*/*.toml) $(SOURCES) $(VE
 	$(ZAMTILE) case $< -o $@ > /dev/null
 
 # --------------------------------------------------------------------
+# Device tables
+# --------------------------------------------------------------------
+
+tables: $(TABLES)
+
+# the environment is order-only, so that a new install does not start the sweeps again
+$(TABLES) &: zamtile/sweeps.py | $(VENV)/.ready
+	$(VENV)/bin/python -m zamtile.sweeps build/tables/sky130 --workers $(WORKERS)
+
+# --------------------------------------------------------------------
+# Amplifier schematic and testbenches
+# --------------------------------------------------------------------
+
+NETLISTS := $(patsubst xschem/sky130/%.sch,build/xschem/sky130/%.spice,$(wildcard xschem/sky130/*.sch))
+
+netlists: $(NETLISTS)
+
+xschem/sky130/fcota.sch: zamtile/fcota.py zamtile/schematic.py | $(VENV)/.ready
+	$(VENV)/bin/python -m zamtile.fcota $@
+
+# the cell is netlisted as a subcircuit, a testbench as a deck
+build/xschem/sky130/%.spice: xschem/sky130/%.sch xschem/sky130/fcota.sch xschem/sky130/fcota.sym
+	mkdir -p $(@D)
+	cd xschem/sky130 && PDK=sky130A xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
+		--tcl "set top_is_subckt $(if $(filter fcota,$*),1,0)" -o $(CURDIR)/$(@D) $*.sch
+	test -s $@
+
+# --------------------------------------------------------------------
 # Sign-off and checks
 # --------------------------------------------------------------------
 
-signoff: build
+signoff: build netlists
 	signoff run signoff/$(BLOCK)_$(KIT).toml
 
 check-layout: build
 	$(ZAMTILE) check $(CASES)
 
-test: $(VENV)/.ready
+test: $(VENV)/.ready tables
 	$(VENV)/bin/python -m pytest -q
 
 pending:
 	@echo "signoff/pending:"
 	@grep -v '^#' signoff/pending
 
-check: build check-layout test
+check: build netlists check-layout test
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@$(MAKE) --no-print-directory pending
 

@@ -1,0 +1,274 @@
+# ----------------------------------------------------------------------
+# sweeps.py    gm/Id and noise tables from ngspice sweeps
+# ----------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import shutil
+import subprocess
+import sys
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from dataclasses import dataclass
+from pathlib import Path
+
+from zamtile.errors import ToolError
+
+DEVICES   = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+LENGTHS   = (0.15, 0.3, 0.5, 1, 1.5, 2, 4, 8)      # um
+DRAINS    = (0.6, 0.3)                            # |Vds|, V
+WIDTH     = 10                                    # total width, um
+FINGERS   = 2
+FIRST     = 0.20                                  # first |Vgs|, V
+STEP      = 0.01                                  # V
+FREQUENCY = "1meg"
+LIBRARY   = "sky130A/libs.tech/ngspice/sky130.lib.spice"
+COLUMNS   = ("l", "vds", "vgs", "id", "gm", "gds", "gm_id", "id_w", "vdsat", "cgg", "sid", "sid_thermal")
+UNITS     = ("um", "V", "V", "A", "S", "S", "1/V", "A/um", "V", "F", "A^2/Hz", "A^2/Hz")
+THERMAL   = ("id", "rd", "rs", "rg", "rbps", "rbpd", "rbpb", "rbsb", "rbdb")
+
+
+@dataclass(frozen=True)
+class Corner:
+    process: str
+    celsius: float
+    supply: float
+
+
+CORNERS = {"tt": Corner("tt", 27, 1.8), "ss_hot": Corner("ss", 125, 1.62)}
+
+
+@dataclass(frozen=True)
+class Run:
+    device: str
+    corner: str
+    length: float
+
+    @property
+    def name(self):
+        return f"{self.device}_{self.corner}_l{self.length:g}"
+
+    @property
+    def gates(self):
+        supply = CORNERS[self.corner].supply
+        count = round((supply - FIRST) / STEP) + 1
+        return [f"{FIRST + index * STEP:.2f}" for index in range(count)]
+
+
+def runs():
+    return [Run(device, corner, length) for device in DEVICES for corner in CORNERS for length in LENGTHS]
+
+
+# --------------------------------------------------------------------
+# Decks
+# --------------------------------------------------------------------
+
+def geometry(width, fingers):
+    """Drain and source area and perimeter by the formula of the kit symbol's template."""
+    finger = width / fingers
+    drains = (fingers + 1) // 2
+    sources = (fingers + 2) // 2
+    return {"ad": drains * finger * 0.29, "as": sources * finger * 0.29,
+            "pd": 2 * drains * (finger + 0.29), "ps": 2 * sources * (finger + 0.29),
+            "nrd": 0.29 / width, "nrs": 0.29 / width}
+
+
+def deck(run, pdk_root):
+    corner = CORNERS[run.corner]
+    model = DEVICES[run.device]
+    probe = f"@m.xm1.m{model}"
+    sign = "-" if run.device == "pfet" else ""
+    shape = " ".join(f"{key}={value:.6g}" for key, value in geometry(WIDTH, FINGERS).items())
+    thermal = " + ".join(f"onoise.m.xm1.m{model}.{source}^2" for source in THERMAL)
+
+    # The pfet hangs from the supply, so both bias sources are negative to the rail. The drain
+    # current noise is read as the voltage of a 1 ohm CCVS on the drain's 0 V source, and the
+    # summary count of 1 on the noise line makes ngspice keep each noise source of the device.
+    lines = [
+        f"* {run.name}: {model}, W = {WIDTH} um, L = {run.length:g} um, nf = {FINGERS}",
+        f".lib {pdk_root}/{LIBRARY} {corner.process}",
+        f".temp {corner.celsius:g}",
+        "",
+        f"VDD rail 0 dc {corner.supply if run.device == 'pfet' else 0:g}",
+        f"XM1 d g rail rail {model} L={run.length:g} W={WIDTH:g} nf={FINGERS} {shape} "
+        "sa=0 sb=0 sd=0 mult=1 m=1",
+        f"VG g rail dc {sign}{FIRST:.2f} ac 1",
+        f"VD feed rail dc {sign}{DRAINS[0]:g}",
+        "VS feed d dc 0",
+        "HS sense 0 VS 1",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"foreach vds {' '.join(f'{value:g}' for value in DRAINS)}",
+        f"  alter VD dc = {sign}$vds",
+        f"  foreach vgs {' '.join(run.gates)}",
+        f"    alter VG dc = {sign}$vgs",
+        "    op",
+        f"    let id = abs({probe}[id])",
+        f"    let gm = {probe}[gm]",
+        f"    let gds = {probe}[gds]",
+        f"    let vdsat = abs({probe}[vdsat])",
+        f"    let cgg = {probe}[cgg]",
+        f"    let vgsm = abs({probe}[vgs])",
+        f"    let vdsm = abs({probe}[vds])",
+        '    echo "OP $vgs $vds $&vgsm $&vdsm $&id $&gm $&gds $&vdsat $&cgg"',
+        "    destroy all",
+        f"    noise v(sense) VG lin 1 {FREQUENCY} {FREQUENCY} 1",
+        "    let sid = onoise_spectrum^2",
+        f"    let sth = {thermal}",
+        '    echo "NOISE $vgs $vds $&sid $&sth"',
+        "    destroy all",
+        "  end",
+        "end",
+        'echo "DONE"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# --------------------------------------------------------------------
+# Runs
+# --------------------------------------------------------------------
+
+def simulate(run, folder, pdk_root):
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # ngspice reads .spiceinit from its working folder, and the kit's models need its settings
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / "sweep.cir").write_text(deck(run, pdk_root))
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "sweep.cir"], cwd=folder, env=environment,
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise ToolError(f"{run.name}: ngspice is not installed") from None
+    log = folder / "ngspice.log"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ToolError(f"{run.name}: ngspice exited with status {result.returncode}, see {log}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if "error" in line.lower() or "aborted" in line.lower():
+            raise ToolError(f"{run.name}: ngspice: {line.strip()}")
+    return parse(run, result.stdout)
+
+
+def _numbers(run, line, count):
+    fields = line.split()[1:]
+    if len(fields) != count:
+        raise ToolError(f"{run.name}: expected {count} figures in {line!r}")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise ToolError(f"{run.name}: unparsable figure in {line!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise ToolError(f"{run.name}: figure not finite in {line!r}")
+    return values
+
+
+def parse(run, output):
+    lines = [line for line in output.splitlines() if line.split()[:1] in (["OP"], ["NOISE"], ["DONE"])]
+    if not lines or lines[-1].strip() != "DONE":
+        raise ToolError(f"{run.name}: ngspice stopped before the end of the sweep")
+    lines = lines[:-1]
+    expected = [(vds, vgs) for vds in DRAINS for vgs in run.gates]
+    if len(lines) != 2 * len(expected):
+        raise ToolError(f"{run.name}: {len(lines) // 2} points of {len(expected)}")
+
+    rows = []
+    for index, (vds, vgs) in enumerate(expected):
+        op, noise = lines[2 * index], lines[2 * index + 1]
+        if not op.startswith("OP") or not noise.startswith("NOISE"):
+            raise ToolError(f"{run.name}: output out of order at vds {vds:g}, vgs {vgs}")
+        gate, drain, vgs_model, vds_model, current, gm, gds, vdsat, cgg = _numbers(run, op, 9)
+        gate_noise, drain_noise, sid, thermal = _numbers(run, noise, 4)
+        if (gate, drain) != (gate_noise, drain_noise) or (gate, drain) != (float(vgs), vds):
+            raise ToolError(f"{run.name}: point mismatch at vds {vds:g}, vgs {vgs}")
+
+        # a wrong bias or instance path shows as a device voltage far from the one applied
+        if abs(vgs_model - gate) > 1e-3 or abs(vds_model - drain) > 1e-3:
+            raise ToolError(f"{run.name}: device sees vgs {vgs_model:g}, vds {vds_model:g} "
+                            f"at vgs {gate:g}, vds {drain:g}")
+        if current <= 0 or gm <= 0 or sid <= 0 or not 0 < thermal <= sid * (1 + 1e-5):
+            raise ToolError(f"{run.name}: nonpositive current, gm or noise at vds {vds:g}, vgs {vgs}")
+        rows.append((run.length, drain, gate, current, gm, gds, gm / current, current / WIDTH,
+                     vdsat, cgg, sid, thermal))
+    return rows
+
+
+# --------------------------------------------------------------------
+# Tables
+# --------------------------------------------------------------------
+
+def write_table(path, device, corner, rows):
+    settings = CORNERS[corner]
+    header = [
+        "# generated by zamtile/sweeps.py, do not edit",
+        f"# {DEVICES[device]}, corner {corner} ({settings.process}, {settings.celsius:g} C, "
+        f"{settings.supply:g} V), W = {WIDTH} um, nf = {FINGERS}, noise at 1 MHz",
+        "# units: " + ", ".join(f"{name} {unit}" for name, unit in zip(COLUMNS, UNITS)),
+        ",".join(COLUMNS),
+    ]
+    body = [",".join(f"{value:.6g}" for value in row) for row in rows]
+    path.write_text("\n".join(header + body) + "\n")
+
+
+def build(output, workers):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root or not (Path(pdk_root) / LIBRARY).is_file():
+        raise ToolError(f"no model library at $PDK_ROOT/{LIBRARY}")
+    if shutil.which("ngspice") is None:
+        raise ToolError("ngspice is not installed")
+    output.mkdir(parents=True, exist_ok=True)
+    planned = runs()
+
+    # the first failed run stops the sweep, and runs not yet started are dropped
+    results = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(simulate, run, output / "runs" / run.name, pdk_root): run for run in planned}
+        done, pending = wait(futures, return_when=FIRST_EXCEPTION)
+        for future in pending:
+            future.cancel()
+        for future in done:
+            if future.exception() is not None:
+                raise future.exception()
+            results[futures[future]] = future.result()
+    missing = [run.name for run in planned if run not in results]
+    if missing:
+        raise ToolError(f"runs without a result: {', '.join(missing)}")
+
+    # every table is written under a temporary name and moved in only when all are written
+    written = []
+    for device in DEVICES:
+        for corner in CORNERS:
+            rows = [row for run in planned if (run.device, run.corner) == (device, corner)
+                    for row in results[run]]
+            part = output / f".{device}_{corner}.csv.part"
+            write_table(part, device, corner, rows)
+            written.append((part, output / f"{device}_{corner}.csv"))
+    for part, path in written:
+        os.replace(part, path)
+    return [path for _, path in written]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m zamtile.sweeps",
+                                     description="gm/Id and noise tables of the SKY130 1.8 V devices")
+    parser.add_argument("output", type=Path, help="table folder, with one run folder each under runs/")
+    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once (default 2)")
+    arguments = parser.parse_args(argv)
+    if arguments.workers < 1:
+        parser.error("--workers must be 1 or more")
+    try:
+        paths = build(arguments.output, arguments.workers)
+    except ToolError as error:
+        print(f"sweeps: {error}", file=sys.stderr)
+        return 1
+    print(f"{len(runs())} runs")
+    for path in paths:
+        print(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
