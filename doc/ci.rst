@@ -42,7 +42,25 @@ dummy_removed, check                        0.2          ``zamtile check`` on pa
 
 The build of the SKY130 input pair alone, from ``make bench`` at commit d16d746, takes 0.52 s from a cold device cache and 0.09 s from a warm one.
 
-2 Steps not measured yet
+2 Amplifier schematic and device tables
+---------------------------------------
+
+Commit 61ca137 added the device tables, the fcota schematic and its three testbenches. Table 3 gives their steps on two cores and the whole ``.ci/run`` at that commit, which now runs the sweeps once on a clean clone. The sweeps load the kit's models 32 times, and that is nearly all of their time.
+
+Table 3. Measured time of the amplifier steps, two cores, at commit 61ca137.
+
+==========================================  ===========  ====================================================
+Step                                        Time (s)     Command
+==========================================  ===========  ====================================================
+Device tables, 32 ngspice runs              238          ``taskset -c 0,1 make tables``
+ac testbench, four corners                  3.0          ``signoff sim signoff/csa_sky130.toml ac --schematic``
+noise testbench, four corners               2.6          ``signoff sim signoff/csa_sky130.toml noise --schematic``
+op testbench, four corners                  2.9          ``signoff sim signoff/csa_sky130.toml op --schematic``
+Specification rows of SKY130, 12 runs       6.2          ``signoff run signoff/csa_sky130.toml --only spec``
+Whole ``.ci/run``                           407          ``taskset -c 0,1 bash .ci/run`` on a clean clone
+==========================================  ===========  ====================================================
+
+3 Steps not measured yet
 ------------------------
 
-No bench or mismatch sample set exists yet, so neither signoff run simulates anything. Their rows of the first budget (about 40 minutes for both signoff runs) still stand, and each gets a measured row here when it is built.
+No mismatch sample set and no testbench of csa or of the SG13G2 amplifier exists yet. Their rows of the first budget still stand, and each gets a measured row here when it is built.
