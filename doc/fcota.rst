@@ -25,7 +25,7 @@ out      output     single-ended output
 ibias    input      10 uA reference current, sunk by the amplifier
 =======  =========  ===================================================
 
-The bias network holds no resistor. The 10 uA at ibias flows into the diode MB0, whose gate drives the sinks M3 and M4 (13 times MB0's width at L = 8 um, so 130 uA each) and the two 5 uA branches MB1 and MB6. MB1 pulls the current of the PMOS diode MB2, which sets the tail through M0 and the vcn branch through MB4. The vcn diode MB3 runs at 2.5 times the sinks' current density at their length, so its overdrive tracks theirs over the corners, and the folding nodes sit from 0.33 V to 0.55 V (Table 4). The vcp diode MB5 is a narrow PMOS pulled by MB6, which leaves the mirror devices M7 and M8 their saturation voltage at the slow corners.
+The bias network holds no resistor. The 10 uA at ibias flows into the diode MB0, whose gate drives the sinks M3 and M4 (13 times MB0's width at L = 8 um, so 130 uA each) and the two 5 uA branches MB1 and MB6. MB1 pulls the current of the PMOS diode MB2, which sets the tail through M0 and the vcn branch through MB4. The vcn diode MB3 runs at 2.5 times the sinks' current density at their length, so its overdrive tracks theirs over the corners, and the folding nodes sit from 0.33 V to 0.55 V (Table 5). The vcp diode MB5 is a narrow PMOS pulled by MB6, which leaves the mirror devices M7 and M8 their saturation voltage at the slow corners.
 
 2 Sizing
 --------
@@ -53,14 +53,29 @@ MB5        pmos  0.5        3       1         1          vcp diode
 
 CC is larger than the 4.5 pF of architecture Table 6, because the MIM capacitance moves by 11.5 % with the cap corner: low capacitance at ff_cold costs phase margin and high capacitance at ss_hot costs unity-gain frequency, and 7.36 pF meets both rows. The caparray case caparray_cc still holds the 4.5 pF of Table 6 and must grow to 19 um units when the layout of fcota is drawn.
 
-The sizing of Eq. 5 and the comparisons of .noise against it are not built yet (zamtile:sizing in ``signoff/pending``). The device tables that the sizing will read are made by ``make tables`` (zamtile/sweeps.py): nfet_01v8 and pfet_01v8 at tt and ss_hot, eight lengths from 0.15 um to 8 um. They give 3.42 nV/rtHz at 1 MHz at ss_hot for one 480 um pair device at 110 uA, which agrees with "Design review of the first release", Section 2, Table 2 (3.4 nV/rtHz).
+The noise sizing is zamtile/sizing.py. It reads the device tables that ``make tables`` makes once (zamtile/sweeps.py: nfet_01v8 and pfet_01v8 at tt and ss_hot, eight lengths from 0.15 um to 8 um, drain noise at 1 MHz with flicker), finds the operating points of the pair, the sinks and the mirror from their current densities, and adds their drain noise currents referred to the input. For a target of 7 nV/rtHz at ss_hot within 300 uA it picks the schematic's tail of 220 uA. It does not write the schematic yet, which zamtile/fcota.py writes from the same sizes (zamtile:sizing in ``signoff/pending``). Table 3 gives its figures, from ``python -m zamtile.sizing build/tables/sky130`` and tests/test_sizing.py, against the .noise of the whole schematic in Table 5.
+
+Table 3. Sizing figures at the schematic's currents (tail 220 uA, sinks 130 uA).
+
+======  ======  =========  =====  ==========  ==========================
+Corner  Device  gm (mS)    gm/Id  Vdsat (mV)  Role
+======  ======  =========  =====  ==========  ==========================
+tt      M1      1.830      16.6   76          input device, 110 uA
+tt      M3      0.668      5.1    317         sink, 130 uA
+tt      M7      0.255      12.8   130         mirror, 20 uA
+ss_hot  M1      1.572      14.3   93          input device
+ss_hot  M3      0.505      3.9    419         sink
+ss_hot  M7      0.209      10.5   155         mirror
+======  ======  =========  =====  ==========  ==========================
+
+The tables predict 5.71 nV/rtHz at tt and 6.98 nV/rtHz at ss_hot, 1.2 % above and 2.0 % below .noise of the whole schematic (5.64 and 7.12 nV/rtHz). Plain Eq. 5 reads 4.26 and 5.21 nV/rtHz at the same points, 0.756 and 0.732 of .noise, because it has no flicker term and takes the channel noise at 2/3. The gm of the input device from the tables (1.830 mS at tt) agrees with an ngspice sweep of sixteen drawn units at 110 uA (1.831 mS) to 0.1 %. One pair device of 480 um at 110 uA reads 3.42 nV/rtHz at ss_hot in the tables, as in "Design review of the first release", Section 2, Table 2 (3.4 nV/rtHz).
 
 3 Testbenches
 -------------
 
-The testbenches are xschem schematics (xschem/sky130/ac.sch, noise.sch and op.sch) that ``make netlists`` turns into ngspice decks under build/xschem/sky130, each with its control script in a code block. In each, inp sits at vref = 0.30 V, and a servo (a transconductor into 1 F with 1 TOhm, driving inn through a unity-gain source) holds out at vcm = vdd/2 at DC, and its loop gain at 10 Hz is below 0.001. The reference current comes from vdd, so the supply current includes it. The servo, the load and the sources are elements of the testbenches only. Table 3 lists what each prints.
+The testbenches are xschem schematics (xschem/sky130/ac.sch, noise.sch and op.sch) that ``make netlists`` turns into ngspice decks under build/xschem/sky130, each with its control script in a code block. In each, inp sits at vref = 0.30 V, and a servo (a transconductor into 1 F with 1 TOhm, driving inn through a unity-gain source) holds out at vcm = vdd/2 at DC, and its loop gain at 10 Hz is below 0.001. The reference current comes from vdd, so the supply current includes it. The servo, the load and the sources are elements of the testbenches only. Table 4 lists what each prints.
 
-Table 3. Testbench figures.
+Table 4. Testbench figures.
 
 ========  =========================================  ==========================================
 Bench     Figure                                     Measured as
@@ -75,9 +90,9 @@ op        idd_ua                                     current from the vdd source
 4 Schematic-level figures
 -------------------------
 
-Table 4 gives each row at each corner of signoff/csa_sky130.toml, from ``signoff run signoff/csa_sky130.toml`` at commit 61ca137 (build/signoff/csa_sky130/spec/values.csv). Every row is met at every corner on the schematic. The rows stay in ``signoff/pending`` until fcota has a layout, because the specification holds the extracted layout to them.
+Table 5 gives each row at each corner of signoff/csa_sky130.toml, from ``signoff run signoff/csa_sky130.toml`` at commit 61ca137 (build/signoff/csa_sky130/spec/values.csv). Every row is met at every corner on the schematic. The rows stay in ``signoff/pending`` until fcota has a layout, because the specification holds the extracted layout to them.
 
-Table 4. Figures of the schematic, cload = 2 pF.
+Table 5. Figures of the schematic, cload = 2 pF.
 
 =====================  =======  =======  =======  =======  =======  ===================
 Row                    tt       ss_hot   ff_cold  ss_cold  Limit    Worst margin
