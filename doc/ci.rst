@@ -25,7 +25,7 @@ signoff SG13G2 (DRC, LVS, PEX, faults)      23.9         ``signoff run signoff/c
 Whole ``.ci/run``                           114.2        ``taskset -c 0,1 bash .ci/run``
 ==========================================  ===========  ====================================================
 
-The two planted faults take most of the growth of each signoff run. Table 2 gives their share, from ``signoff run CONFIG --only faults`` and from the steps of one fault repeated by hand in a copy of the clone (``patch -p1``, ``make build``, ``zamtile check``).
+The two planted faults take most of the growth of each signoff run. Table 2 gives their share, from ``signoff run CONFIG --only faults`` and from the steps of each fault run one at a time in a copy of the clone (``patch -p1``, ``make build``, ``zamtile check``).
 
 Table 2. Measured time of the planted faults, two cores, at commit df0cc27.
 

@@ -117,7 +117,7 @@ def test_garbled_table_fails(built, tmp_path):
 
 
 def test_density_past_the_table_fails(built):
-    with pytest.raises(TableError, match=r"M1 at 41.67 uA/um is outside the table at l 0.5"):
+    with pytest.raises(TableError, match=r"M1 at l 0.5: .*id/W 41.67 uA/um is outside the table"):
         sizing.operating_points(built, "tt", {"tail": 40000, "sink": 20100})
 
 

@@ -92,6 +92,20 @@ def test_point_between_rows_in_gm_id(table):
     assert found["sid"] == pytest.approx(4.2e-24)
 
 
+def test_point_between_rows_in_current_density(table):
+    # 0.5 uA/um lies half way between 0.3 and 0.7 uA/um at l = 1 um
+    found = tables.point(table, 1, id_w=0.5e-6)
+    assert found["vgs"] == pytest.approx(0.65)
+    assert found["gm_id"] == pytest.approx(12.5)
+    assert found["sid"] == pytest.approx(4e-24)
+
+
+@pytest.mark.parametrize("density", [0.09e-6, 0.71e-6])
+def test_current_density_past_the_table_fails(table, density):
+    with pytest.raises(TableError, match="outside the table, 0.1 to 0.7 uA/um"):
+        tables.point(table, 1, id_w=density)
+
+
 def test_point_on_a_row_and_at_both_ends(table):
     assert tables.point(table, 1, gm_id=15)["vgs"] == pytest.approx(0.6)
     assert tables.point(table, 1, gm_id=20)["vgs"] == pytest.approx(0.5)
@@ -116,7 +130,7 @@ def test_vgs_past_the_sweep_fails(table, vgs):
         tables.point(table, 1, vgs=vgs)
 
 
-@pytest.mark.parametrize("given", [{}, {"gm_id": 12, "vgs": 0.6}])
+@pytest.mark.parametrize("given", [{}, {"gm_id": 12, "vgs": 0.6}, {"vgs": 0.6, "id_w": 3e-7}])
 def test_exactly_one_of_gm_id_and_vgs(table, given):
     with pytest.raises(TableError, match="exactly one"):
         tables.point(table, 1, **given)

@@ -154,8 +154,8 @@ def caparray(kit, units=(1, 1), w=5.0, l=5.0, centroid=True, dummies=1, name="ca
     placed = _draw(kit, layout, cell, unit, rows, columns, grid, dummies, nets)
 
     schematic_devices = []
-    for group in names:
-        for index in range(drawn[names.index(group)]):
+    for group, count in zip(names, drawn):
+        for index in range(count):
             schematic_devices.append(schematic.Capacitor(f"{group}_{index}", *nets[group], unit_w, unit_l))
     dummy_places = [place for place in placed if place["group"] is None]
     for index, _ in enumerate(dummy_places):
@@ -241,7 +241,7 @@ def _draw(kit, layout, cell, unit, rows, columns, grid, rings, nets):
                 side = ("bottom" if row < rings else "top" if row >= rows + rings
                         else "left" if column < rings else "right")
             places.append({"group": group, "row": row, "slot": column, "side": side})
-    names = sorted(nets, key=lambda name: int(name[1:]))
+    names = list(nets)
     row_nets = []
     for row in range(all_rows):
         present = {place["group"] for place in places if place["row"] == row}

@@ -17,7 +17,6 @@ KELVIN    = 273.15
 CORNERS   = {"tt": 27.0, "ss_hot": 125.0}       # temperature, C
 DRAIN     = 0.6                                 # |Vds| of every device, V
 TABLE_W   = 10.0                                # um, the width of the swept device
-SEARCHES  = 40                                  # bisection steps in vgs
 
 # roles of the devices that set the noise, one half of the amplifier
 ROLES     = {"pair": "M1", "sink": "M3", "mirror": "M7"}
@@ -84,25 +83,11 @@ def load(tables_folder, corner):
 
 
 def _search(table, name, l, density):
-    """The row at which the current density id/W equals density, by bisection in vgs."""
-    length = tables._match(l, table.lengths, "l", table.path)
-    drain = tables._match(DRAIN, table.drains(length), "vds", table.path)
-    sweep = table.sweeps[(length, drain)]
-    if any(high["id_w"] <= low["id_w"] for low, high in zip(sweep, sweep[1:])):
-        raise TableError(f"{table.path}: id/W does not rise with vgs at l {length:g}, vds {drain:g}")
-    low, high = sweep[0], sweep[-1]
-    if not low["id_w"] <= density <= high["id_w"]:
-        raise TableError(f"{table.path}: {name} at {density * 1e6:.4g} uA/um is outside the table at "
-                         f"l {length:g}, {low['id_w'] * 1e6:.4g} to {high['id_w'] * 1e6:.4g} uA/um")
-
-    bottom, top = low["vgs"], high["vgs"]
-    for _ in range(SEARCHES):
-        middle = (bottom + top) / 2
-        if tables.point(table, length, vgs=middle, vds=drain)["id_w"] < density:
-            bottom = middle
-        else:
-            top = middle
-    return tables.point(table, length, vgs=(bottom + top) / 2, vds=drain)
+    """The row at which the current density id/W equals density."""
+    try:
+        return tables.point(table, l, id_w=density, vds=DRAIN)
+    except TableError as error:
+        raise TableError(f"{name} at l {l:g}: {error}") from None
 
 
 def _points(loaded, currents):

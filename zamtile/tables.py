@@ -121,16 +121,30 @@ def _at_gm_id(sweep, gm_id, path):
             return _between(low, high, (low["gm_id"] - gm_id) / (low["gm_id"] - high["gm_id"]))
 
 
-def point(table, l, gm_id=None, vgs=None, vds=None):
-    """The row at channel length l, interpolated in gm/Id or in vgs, at the largest vds unless one is given."""
-    if (gm_id is None) == (vgs is None):
-        raise TableError("give exactly one of gm_id and vgs")
+def _at_density(sweep, density, path):
+    if any(high["id_w"] <= low["id_w"] for low, high in zip(sweep, sweep[1:])):
+        raise TableError(f"{path}: id/W does not rise with vgs")
+    first, last = sweep[0]["id_w"], sweep[-1]["id_w"]
+    if not first <= density <= last:
+        raise TableError(f"{path}: id/W {density * 1e6:.4g} uA/um is outside the table, "
+                         f"{first * 1e6:.4g} to {last * 1e6:.4g} uA/um")
+    for low, high in zip(sweep, sweep[1:]):
+        if density <= high["id_w"]:
+            return _between(low, high, (density - low["id_w"]) / (high["id_w"] - low["id_w"]))
+
+
+def point(table, l, gm_id=None, vgs=None, id_w=None, vds=None):
+    """The row at channel length l, interpolated in gm/Id, vgs or id/W, at the largest vds unless one is given."""
+    if sum(value is not None for value in (gm_id, vgs, id_w)) != 1:
+        raise TableError("give exactly one of gm_id, vgs and id_w")
     length = _match(l, table.lengths, "l", table.path)
     drains = table.drains(length)
     drain = drains[-1] if vds is None else _match(vds, drains, "vds", table.path)
     sweep = table.sweeps[(length, drain)]
     if vgs is not None:
         row = _at_gate(sweep, vgs, table.path)
+    elif id_w is not None:
+        row = _at_density(sweep, id_w, table.path)
     else:
         row = _at_gm_id(sweep, gm_id, table.path)
     row.update(l=length, vds=drain)

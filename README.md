@@ -11,7 +11,7 @@ Two commands do the whole set-up on a fresh machine, the Python environment in `
 | `make signoff` | builds every case and runs `signoff run signoff/$(BLOCK)_$(KIT).toml` (KIT=sky130 BLOCK=csa by default) |
 | `make check-layout` | builds every case and runs `zamtile check` on each (Section 7)           |
 | `make netlists` | writes xschem/sky130/fcota.sch from zamtile/fcota.py and netlists it and its testbenches into build/xschem/sky130 |
-| `make tables`  | sweeps nfet_01v8 and pfet_01v8 at tt and ss_hot in ngspice once, into build/tables/sky130 (about 4 minutes on two cores) |
+| `make tables`  | sweeps nfet_01v8 and pfet_01v8 at tt and ss_hot in ngspice once, into build/tables/sky130 (238 s on two cores, doc/ci.rst Table 3) |
 | `make check`   | builds every case and netlist, runs the layout check, the tables and pytest, runs `signoff run` on every configuration and prints `signoff/pending` |
 
 `make check` is the test command, and `.ci/run` calls it. `make bench` prints the time to build the input pair from a cold and from a warm device cache.
