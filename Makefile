@@ -17,7 +17,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 WORKERS ?= 2
 TABLES  := $(foreach device,nfet pfet,$(foreach corner,tt ss_hot,build/tables/sky130/$(device)_$(corner).csv))
 
-.PHONY: setup build tables netlists signoff check check-layout test bench pending clean
+.PHONY: setup build tables sizing study netlists signoff check check-layout test bench pending clean
 
 # --------------------------------------------------------------------
 # Python environment
@@ -57,8 +57,16 @@ NETLISTS := $(patsubst xschem/sky130/%.sch,build/xschem/sky130/%.spice,$(wildcar
 
 netlists: $(NETLISTS)
 
-xschem/sky130/fcota.sch: zamtile/fcota.py zamtile/schematic.py | $(VENV)/.ready
-	$(VENV)/bin/python -m zamtile.fcota $@
+# The sizing rewrites the committed schematic only when asked, because its trim runs ngspice.
+# tests/test_fcota.py sizes it again and fails if the two differ.
+sizing: tables
+	$(VENV)/bin/python -m zamtile.sizing build/tables/sky130 --write xschem/sky130/fcota.sch --work build/sizing
+
+# operating points at tt and ss_hot, and the output range at every corner
+study: build/xschem/sky130/fcota.spice | $(VENV)/.ready
+	mkdir -p build/study
+	$(VENV)/bin/python -m zamtile.study $< --output build/study/sky130 --workers $(WORKERS) > build/study/sky130.txt
+	cat build/study/sky130.txt
 
 # the cell is netlisted as a subcircuit, a testbench as a deck
 build/xschem/sky130/%.spice: xschem/sky130/%.sch xschem/sky130/fcota.sch xschem/sky130/fcota.sym

@@ -11,7 +11,8 @@ from pathlib import Path
 
 import pytest
 
-from zamtile import fcota, sizing
+from zamtile import fcota, sizing, study, tables
+from zamtile.fcota import Size
 from zamtile.sizing import Point, SizingError
 from zamtile.tables import TableError
 
@@ -127,9 +128,8 @@ def test_mirror_without_current_fails(built):
 
 
 def test_length_not_in_table_is_refused(built, monkeypatch):
-    devices = [row[:7] + (1.2,) + row[8:] if row[0] == "M7" else row for row in fcota.DEVICES]
-    monkeypatch.setattr(fcota, "DEVICES", devices)
-    with pytest.raises(TableError, match=r"l 1.2 is not in the table"):
+    monkeypatch.setitem(sizing.BY_GM_ID, "M7", (12.75, 0.8, 3, 1, "cascode"))
+    with pytest.raises(TableError, match=r"M7 at l 0.8: .*l 0.8 is not in the table"):
         sizing.operating_points(built, "tt")
 
 
@@ -156,11 +156,11 @@ def test_schematic_tail_meets_seven_nanovolts(built):
 
 
 def test_target_past_the_budget_is_refused(built):
-    best = sizing.size(built, target_nv=100.0, steps=[230])
+    best = sizing.size(built, target_nv=100.0, steps=[220])
     assert best.total <= 300
     figure = best.noise[best.worst]
     with pytest.raises(SizingError, match=rf"target {figure - 0.01:g} nV/rtHz is not met within 300 uA; "
-                                          rf"best is {figure:.3f} nV/rtHz at ss_hot, tail 230 uA"):
+                                          rf"best is {figure:.3f} nV/rtHz at ss_hot, tail 220 uA"):
         sizing.size(built, target_nv=figure - 0.01)
     with pytest.raises(SizingError, match="target 1 nV/rtHz is not met"):
         sizing.size(built, target_nv=1.0)
@@ -169,6 +169,101 @@ def test_target_past_the_budget_is_refused(built):
 def test_budget_below_every_step_is_refused(built):
     with pytest.raises(SizingError, match="no tail step fits the budget of 250 uA"):
         sizing.size(built, budget_ua=250.0)
+
+
+# --------------------------------------------------------------------
+# Widths
+# --------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def tt(built):
+    return sizing.load(built, "tt")
+
+
+def test_tail_width_by_hand(tt):
+    # 220 uA at the density where gm/Id = 13.05 at L = 1 um, over 8 instances of 4 fingers,
+    # each finger rounded to 0.5 um
+    row = tables.point(tt["pmos"], 1.0, gm_id=13.05, vds=0.6)
+    finger = 220e-6 / row["id_w"] / 32
+    assert 13.25 <= finger < 13.75, finger
+    assert sizing.widths(tt, 220)["M0"] == Size(54.0, 1.0, 4, 8)
+
+
+def test_sinks_and_bias_branches_mirror_the_reference(tt):
+    sizes = sizing.widths(tt, 220)
+    reference = sizes["MB0"]
+    assert sizes["M3"] == Size(reference.w * 13, reference.l, 13, 1)
+    assert sizes["MB1"].w == sizes["MB6"].w == reference.w / 2
+    assert sizes["MB3"].w == pytest.approx(reference.w / 2 / 2.5)
+
+
+def test_sinks_grow_by_one_finger_for_20_ua_of_tail(tt):
+    assert sizing.widths(tt, 240)["M3"].fingers == sizing.widths(tt, 220)["M3"].fingers + 1
+
+
+def test_sink_between_reference_fingers_is_refused(tt):
+    with pytest.raises(SizingError, match=r"a sink of 135 uA is not a whole number of 10 uA reference fingers"):
+        sizing.widths(tt, 230)
+
+
+def test_finger_under_the_grid_is_refused(tt, monkeypatch):
+    monkeypatch.setitem(sizing.BY_GM_ID, "M7", (12.75, 1.0, 3, 1, "reference"))
+    monkeypatch.setitem(sizing.BY_GM_ID, "MB5", (3.45, 3.0, 40, 1, "branch"))
+    with pytest.raises(SizingError, match="MB5 would be narrower than 0.5 um a finger at 5 uA"):
+        sizing.widths(tt, 220)
+
+
+def test_widths_give_the_topology_in_order(tt):
+    assert list(sizing.widths(tt, 220)) == [name for name, *_ in fcota.TOPOLOGY]
+
+
+# --------------------------------------------------------------------
+# Trim of the tail reference, on a model of the tail current
+# --------------------------------------------------------------------
+
+def fake_tail(monkeypatch, current):
+    """study.operating_point replaced by current(MB2 width) in uA; no simulator runs."""
+    widths = {}
+
+    def written(path, sizes, capacitor, generator):
+        widths["MB2"] = sizes["MB2"].w
+        return Path(path)
+
+    def point(netlist, corner, folder, root):
+        tail = study.Device("M0", current(widths["MB2"]) * 1e-6, 1e-3, 1.0, 0.5, 0.1)
+        return study.OperatingPoint(corner.name, 0.0, {}, {"M0": tail})
+
+    monkeypatch.setattr(sizing.fcota, "write", written)
+    monkeypatch.setattr(sizing.schematic, "netlist", lambda kit, path: path)
+    monkeypatch.setattr(sizing.study, "operating_point", point)
+
+
+def test_trim_narrows_the_reference_until_the_tail_is_met(tt, monkeypatch, tmp_path):
+    # the tail current falls as the diode widens, as in the mirror
+    fake_tail(monkeypatch, lambda width: 220 * 8.76 / width)
+    sizes, history = sizing.trim(sizing.widths(tt, 220), 220, tmp_path, pdk_root="unused")
+    assert sizes["MB2"] == sizes["MB4"]
+    assert abs(history[-1][1] / 220 - 1) <= 0.005
+    assert history[0][0] == 9.82 and history[-1][0] == pytest.approx(8.76, abs=0.05)
+
+
+def test_trim_that_cannot_meet_the_tail_fails(tt, monkeypatch, tmp_path):
+    fake_tail(monkeypatch, lambda width: 100.0)
+    with pytest.raises(SizingError, match=r"the tail does not reach 220 uA within 0.5% at tt \(9.82 um: 100.0 uA"):
+        sizing.trim(sizing.widths(tt, 220), 220, tmp_path, pdk_root="unused")
+
+
+def test_trim_just_inside_the_tolerance_stops(tt, monkeypatch, tmp_path):
+    fake_tail(monkeypatch, lambda width: 220 * 1.0049)
+    _, history = sizing.trim(sizing.widths(tt, 220), 220, tmp_path, pdk_root="unused")
+    assert len(history) == 1
+
+
+def test_trim_just_past_the_tolerance_goes_on(tt, monkeypatch, tmp_path):
+    currents = iter([220 * 1.0051, 220.0])
+    fake_tail(monkeypatch, lambda width: next(currents))
+    _, history = sizing.trim(sizing.widths(tt, 220), 220, tmp_path, pdk_root="unused")
+    assert len(history) == 2
 
 
 # --------------------------------------------------------------------
@@ -197,7 +292,9 @@ def test_command_line_prints_the_table(built, capsys):
     assert sizing.main([str(built)]) == 0
     printed = capsys.readouterr().out
     for device in ("M1", "M3", "M7"):
-        assert printed.count(device) == 2
+        assert len(re.findall(rf"^(tt|ss_hot) +{device} ", printed, re.MULTILINE)) == 2
+    for device, *_ in fcota.TOPOLOGY:
+        assert re.search(rf"^{device} +\S+ +\S+ +\d+ +\d+ ", printed, re.MULTILINE), device
     assert "tail 220 uA, sink 130 uA, 285 uA in all" in printed
 
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# sizing.py    fcota noise sizing from the device tables
+# sizing.py    fcota sizing from the device tables, into its schematic
 # ----------------------------------------------------------------------
 
 import argparse
@@ -8,7 +8,10 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from zamtile import fcota, tables
+import zamtile
+from zamtile import fcota, schematic, study, tables
+from zamtile.errors import ToolError
+from zamtile.fcota import Size, Units
 from zamtile.tables import TableError
 
 BOLTZMANN = 1.380649e-23        # J/K
@@ -22,10 +25,43 @@ TABLE_W   = 10.0                                # um, the width of the swept dev
 ROLES     = {"pair": "M1", "sink": "M3", "mirror": "M7"}
 SCHEMATIC = {"tail": 220.0, "sink": 130.0}      # uA, doc/fcota.rst
 
-# tail steps of size(), in uA
-STEPS     = tuple(range(200, 281, 10))
+# Tail steps of size(), in uA. A step of 20 uA moves each sink by 10 uA, so every sink stays a
+# whole number of fingers of the reference diode MB0.
+STEPS     = tuple(range(200, 281, 20))
+REFERENCE = 10.0                                # uA sunk at ibias
+BRANCH    = 5.0                                 # uA in each of the three bias branches
 CASCODE   = 20.0                                # uA in each cascode branch
-BIAS      = 25.0                                # uA of reference and bias branches
+BIAS      = REFERENCE + 3 * BRANCH              # uA of reference and bias branches
+
+# --------------------------------------------------------------------
+# Design choices
+# --------------------------------------------------------------------
+
+# The SKY130 models take at most 100 um of total width in one instance, so the tail and the
+# pair are repeated instances of one unit, never one instance with m=. The pair's unit is that
+# of the primitive case pair_input (15 um fingers, two a unit).
+PAIR      = Size(30.0, 0.5, 2, 16)
+CC        = Units(19.0, 19.0, 10)               # 7.36 pF of cap_mim_m3_1
+GRID      = 0.5                                 # um, finger step of the devices sized by gm/Id
+VCN_RATIO = 2.5                                 # MB3's current density over the sinks'
+
+# Devices sized by their gm/Id at tt: gm/Id, L (um), fingers, instances, branch. The figures are
+# those at which the first sizing met every amplifier row at the four corners in ngspice.
+BY_GM_ID = {
+    "MB0": (5.15,  8.0, 1, 1, "reference"),
+    "MB5": (3.45,  3.0, 1, 1, "branch"),
+    "M0":  (13.05, 1.0, 4, 8, "tail"),
+    "M5":  (19.0,  1.0, 6, 1, "cascode"),
+    "M6":  (19.0,  1.0, 6, 1, "cascode"),
+    "M7":  (12.75, 1.0, 3, 1, "cascode"),
+    "M8":  (12.75, 1.0, 3, 1, "cascode"),
+    "M9":  (13.75, 1.0, 8, 1, "cascode"),
+    "M10": (13.75, 1.0, 8, 1, "cascode"),
+}
+
+# MB2 and MB4 are trimmed in ngspice until the tail carries its current at tt within this
+TRIM_TOLERANCE = 0.005
+TRIM_ROUNDS    = 8
 
 
 class SizingError(ValueError):
@@ -57,19 +93,13 @@ class Sizing:
     eq5: dict                   # corner -> nV/rtHz
     worst: str
     points: dict                # corner -> role -> Point
+    sizes: dict                 # device -> fcota.Size
+    trim: list = None           # (MB2 width, tail current) of each ngspice round
 
 
 # --------------------------------------------------------------------
-# Operating points
+# Widths
 # --------------------------------------------------------------------
-
-def _device(name):
-    for row in fcota.DEVICES:
-        if row[0] == name:
-            _, kind, _, _, _, _, w, l, _, count = row
-            return kind, w * count, l
-    raise KeyError(name)
-
 
 def load(tables_folder, corner):
     """The nfet and pfet tables of one corner."""
@@ -82,6 +112,93 @@ def load(tables_folder, corner):
             for kind, prefix in (("nmos", "nfet"), ("pmos", "pfet"))}
 
 
+def branches(tail, cascode=CASCODE):
+    """Intended current of each branch in uA."""
+    return {"reference": REFERENCE, "branch": BRANCH, "tail": tail, "cascode": cascode,
+            "sink": tail / 2 + cascode}
+
+
+def _rounded(value, step):
+    return round(round(value / step) * step, 6)
+
+
+def _by_gm_id(table, name, gm_id, l, fingers, count, current):
+    try:
+        row = tables.point(table, l, gm_id=gm_id, vds=DRAIN)
+    except TableError as error:
+        raise TableError(f"{name} at l {l:g}: {error}") from None
+    finger = _rounded(current * 1e-6 / row["id_w"] / (fingers * count), GRID)
+    if finger < GRID:
+        raise SizingError(f"{name} would be narrower than {GRID:g} um a finger at {current:g} uA")
+    return Size(_rounded(finger * fingers, 0.01), l, fingers, count)
+
+
+def widths(tt, tail, cascode=CASCODE):
+    """Every device size at a tail current, before MB2 and MB4 are trimmed; tt holds the tt tables."""
+    currents = branches(tail, cascode)
+    kinds = fcota.kinds()
+    sizes = {}
+    for name, (gm_id, l, fingers, count, branch) in BY_GM_ID.items():
+        sizes[name] = _by_gm_id(tt[kinds[name]], name, gm_id, l, fingers, count, currents[branch])
+
+    # the sinks and the bias branches mirror the reference diode at its length
+    reference = sizes["MB0"]
+    fingers = currents["sink"] / REFERENCE
+    if fingers < 1 or abs(fingers - round(fingers)) > 1e-9:
+        raise SizingError(f"a sink of {currents['sink']:g} uA is not a whole number of "
+                          f"{REFERENCE:g} uA reference fingers")
+    for name in ("M3", "M4"):
+        sizes[name] = Size(_rounded(reference.w * round(fingers), 0.01), reference.l, round(fingers), 1)
+    for name in ("MB1", "MB6"):
+        sizes[name] = Size(_rounded(reference.w * BRANCH / REFERENCE, 0.01), reference.l, 1, 1)
+    sizes["MB3"] = Size(_rounded(reference.w * BRANCH / REFERENCE / VCN_RATIO, 0.01), reference.l, 1, 1)
+    sizes["M1"] = sizes["M2"] = PAIR
+
+    # the tail reference starts at the tail's own density
+    tail_size = sizes["M0"]
+    start = _rounded(tail_size.total * BRANCH / tail, 0.01)
+    sizes["MB2"] = sizes["MB4"] = Size(start, tail_size.l, 1, 1)
+    return {name: sizes[name] for name, *_ in fcota.TOPOLOGY}
+
+
+# --------------------------------------------------------------------
+# Trim of the tail reference
+# --------------------------------------------------------------------
+
+def trim(sizes, tail, folder, pdk_root=None):
+    """MB2 and MB4 widened or narrowed in ngspice until M0 carries tail uA at tt.
+
+    The reference diode MB2 sits at |Vds| = |Vgs| and the tail at about 0.5 V, and MB1 sees
+    less drain voltage than MB0, so the plain width ratio leaves the tail about 10 % short.
+    """
+    root = pdk_root or study.pdk()
+    corner = study.corners()["tt"]
+    kit = zamtile.kit("sky130")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sizes = dict(sizes)
+    history = []
+    for round_number in range(TRIM_ROUNDS):
+        written = fcota.write(folder / "fcota.sch", sizes, CC, generator="zamtile/sizing.py")
+        netlist = schematic.netlist(kit, written)
+        found = study.operating_point(netlist, corner, folder / f"round{round_number}", root)
+        current = found.devices["M0"].id * 1e6
+        history.append((sizes["MB2"].w, current))
+        if abs(current / tail - 1) <= TRIM_TOLERANCE:
+            return sizes, history
+        reference = sizes["MB2"]
+        width = _rounded(reference.w * current / tail, 0.01)
+        if width == reference.w:
+            break
+        sizes["MB2"] = sizes["MB4"] = Size(width, reference.l, reference.fingers, reference.count)
+    steps = ", ".join(f"{width:g} um: {current:.1f} uA" for width, current in history)
+    raise SizingError(f"the tail does not reach {tail:g} uA within {TRIM_TOLERANCE:.1%} at tt ({steps})")
+
+
+# --------------------------------------------------------------------
+# Operating points of the noise devices
+# --------------------------------------------------------------------
+
 def _search(table, name, l, density):
     """The row at which the current density id/W equals density."""
     try:
@@ -90,29 +207,38 @@ def _search(table, name, l, density):
         raise TableError(f"{name} at l {l:g}: {error}") from None
 
 
-def _points(loaded, currents):
+def _points(loaded, currents, sizes):
     tail, sink = currents["tail"], currents["sink"]
     drains = {"pair": tail / 2, "sink": sink, "mirror": sink - tail / 2}
+    kinds = fcota.kinds()
     found = {}
     for role, name in ROLES.items():
-        kind, w, l = _device(name)
+        size = sizes[name]
+        w, l = size.total, size.l
         current = drains[role] * 1e-6
         if current <= 0:
             raise SizingError(f"{name} ({role}) would carry {drains[role]:g} uA, "
                               f"tail {tail:g} uA and sink {sink:g} uA")
-        row = _search(loaded[kind], name, l, current / w)
+        row = _search(loaded[kinds[name]], name, l, current / w)
 
         # Gm and the noise are scaled with the total width at the table's current density. The
         # table's fingers (nf = 2) are not matched to the device's, so edge effects are neglected.
         scale = w / TABLE_W
-        found[role] = Point(name, kind, w, l, current, row["vgs"], row["gm"] * scale, row["gm_id"],
+        found[role] = Point(name, kinds[name], w, l, current, row["vgs"], row["gm"] * scale, row["gm_id"],
                             row["vdsat"], row["sid"] * scale, row["sid_thermal"] * scale)
     return found
 
 
-def operating_points(tables_folder, corner, currents=None):
-    """Points of the pair M1, sink M3 and mirror M7; currents in uA, keys tail and sink."""
-    return _points(load(tables_folder, corner), {**SCHEMATIC, **(currents or {})})
+def operating_points(tables_folder, corner, currents=None, sizes=None):
+    """Points of the pair M1, sink M3 and mirror M7; currents in uA, keys tail and sink.
+
+    Without sizes, the devices are those that widths() gives at the schematic's tail.
+    """
+    loaded = load(tables_folder, corner)
+    if sizes is None:
+        tt = loaded if corner == "tt" else load(tables_folder, "tt")
+        sizes = widths(tt, SCHEMATIC["tail"])
+    return _points(loaded, {**SCHEMATIC, **(currents or {})}, sizes)
 
 
 # --------------------------------------------------------------------
@@ -165,11 +291,12 @@ def size(tables_folder, target_nv=7.0, budget_ua=300.0, steps=STEPS, cascode_ua=
         if total > budget_ua:
             break
         currents = {"tail": tail, "sink": tail / 2 + cascode_ua}
-        points = {corner: _points(loaded[corner], currents) for corner in CORNERS}
+        sizes = widths(loaded["tt"], tail, cascode_ua)
+        points = {corner: _points(loaded[corner], currents, sizes) for corner in CORNERS}
         noise = {corner: predicted_noise(points[corner]) for corner in CORNERS}
         corner = worst(noise)
         found = Sizing(tail, currents["sink"], cascode_ua, total, noise,
-                       {corner: eq5_at(points[corner], corner) for corner in CORNERS}, corner, points)
+                       {corner: eq5_at(points[corner], corner) for corner in CORNERS}, corner, points, sizes)
         if noise[corner] <= target_nv:
             return found
         if best is None or noise[corner] < best.noise[best.worst]:
@@ -183,16 +310,35 @@ def size(tables_folder, target_nv=7.0, budget_ua=300.0, steps=STEPS, cascode_ua=
                       f"tail {best.tail:g} uA, {best.total:g} uA in all")
 
 
+def design(tables_folder, work, target_nv=7.0, budget_ua=300.0):
+    """The sizing and every device size, the tail reference trimmed in ngspice."""
+    chosen = size(tables_folder, target_nv, budget_ua)
+    chosen.sizes, chosen.trim = trim(chosen.sizes, chosen.tail, work)
+    return chosen
+
+
+def write(path, sizes):
+    return fcota.write(path, sizes, CC, generator="zamtile/sizing.py")
+
+
 # --------------------------------------------------------------------
 # Command line
 # --------------------------------------------------------------------
 
-def report(tables_folder, target_nv, budget_ua):
+def size_table(sizes):
+    lines = [f"{'device':<8}{'W (um)':>9}{'L (um)':>8}{'fingers':>9}{'instances':>11}{'total (um)':>12}"]
+    for name, size in sizes.items():
+        lines.append(f"{name:<8}{size.w:>9g}{size.l:>8g}{size.fingers:>9}{size.count:>11}{size.total:>12g}")
+    lines.append(f"{'CC':<8}{CC.w:>9g}{CC.l:>8g}{'':>9}{CC.count:>11}")
+    return "\n".join(lines)
+
+
+def report(tables_folder, chosen):
     lines = [f"schematic currents: tail {SCHEMATIC['tail']:g} uA, sink {SCHEMATIC['sink']:g} uA", ""]
     lines.append(f"{'corner':<8}{'device':<8}{'gm (mS)':>10}{'gm/Id':>8}{'vdsat (mV)':>12}")
     figures = []
     for corner in CORNERS:
-        points = operating_points(tables_folder, corner)
+        points = operating_points(tables_folder, corner, sizes=chosen.sizes)
         for point in points.values():
             lines.append(f"{corner:<8}{point.device:<8}{point.gm * 1e3:>10.3f}"
                          f"{point.gm_id:>8.2f}{point.vdsat * 1e3:>12.0f}")
@@ -202,23 +348,32 @@ def report(tables_folder, target_nv, budget_ua):
     for corner, predicted, thermal in figures:
         lines.append(f"{corner:<8}{predicted:>18.3f}{thermal:>18.3f}{thermal / predicted:>8.3f}")
 
-    chosen = size(tables_folder, target_nv, budget_ua)
-    lines += ["", f"target {target_nv:g} nV/rtHz within {budget_ua:g} uA: tail {chosen.tail:g} uA, "
-                  f"sink {chosen.sink:g} uA, {chosen.total:g} uA in all, "
+    lines += ["", f"tail {chosen.tail:g} uA, sink {chosen.sink:g} uA, {chosen.total:g} uA in all, "
                   f"{chosen.noise[chosen.worst]:.3f} nV/rtHz at {chosen.worst}"]
+    if chosen.trim:
+        rounds = ", ".join(f"{width:g} um: {current:.1f} uA" for width, current in chosen.trim)
+        lines.append(f"MB2 and MB4 trimmed at tt ({rounds})")
+    lines += ["", size_table(chosen.sizes)]
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m zamtile.sizing",
-                                     description="Prints the noise sizing of fcota from the device tables.")
+                                     description="Sizes fcota from the device tables and writes its schematic.")
     parser.add_argument("tables", help="folder of the device tables, as build/tables/sky130")
     parser.add_argument("--target", type=float, default=7.0, help="input noise at 1 MHz, nV/rtHz")
     parser.add_argument("--budget", type=float, default=300.0, help="supply current, uA")
+    parser.add_argument("--write", type=Path, help="schematic to write, as xschem/sky130/fcota.sch")
+    parser.add_argument("--work", type=Path, default=Path("build/sizing"), help="folder of the trim runs")
     arguments = parser.parse_args(argv)
     try:
-        print(report(arguments.tables, arguments.target, arguments.budget))
-    except (SizingError, TableError) as error:
+        if arguments.write:
+            chosen = design(arguments.tables, arguments.work, arguments.target, arguments.budget)
+            write(arguments.write, chosen.sizes)
+        else:
+            chosen = size(arguments.tables, arguments.target, arguments.budget)
+        print(report(arguments.tables, chosen))
+    except (SizingError, TableError, ToolError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     return 0

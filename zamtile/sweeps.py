@@ -15,7 +15,7 @@ from pathlib import Path
 from zamtile.errors import ToolError
 
 DEVICES   = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
-LENGTHS   = (0.15, 0.3, 0.5, 1, 1.5, 2, 4, 8)      # um
+LENGTHS   = (0.15, 0.3, 0.5, 1, 1.2, 1.5, 2, 3, 4, 8)  # um
 DRAINS    = (0.6, 0.3)                            # |Vds|, V
 WIDTH     = 10                                    # total width, um
 FINGERS   = 2
