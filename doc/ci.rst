@@ -60,7 +60,22 @@ Specification rows of SKY130, 12 runs       6.2          ``signoff run signoff/c
 Whole ``.ci/run``                           407          ``taskset -c 0,1 bash .ci/run`` on a clean clone
 ==========================================  ===========  ====================================================
 
-3 Steps not measured yet
+3 Sizing and study
+------------------
+
+Commit 96d54fc made the sizing write the schematic and added the study of operating points and output range. The tables gained two lengths (1.2 um and 3 um), so the sweeps now load the models 40 times. ``make sizing`` and ``make study`` are not steps of ``make check``, and the tests run one trim and the tt part of the study. Table 4 gives their time on two cores, with other runs on the other six cores of the machine during the table sweeps.
+
+Table 4. Measured time of the sizing steps, two cores, at commit 96d54fc.
+
+==========================================  ===========  ====================================================
+Step                                        Time (s)     Command
+==========================================  ===========  ====================================================
+Device tables, 40 ngspice runs              261          ``taskset -c 0,1 python -m zamtile.sweeps DIR --workers 2``
+Sizing with its three trim rounds           39           ``taskset -c 0,1 make sizing``
+Study, eight ngspice runs                   63           ``taskset -c 0,1 make study``
+==========================================  ===========  ====================================================
+
+4 Steps not measured yet
 ------------------------
 
 No mismatch sample set and no testbench of csa or of the SG13G2 amplifier exists yet. Their rows of the first budget still stand, and each gets a measured row here when it is built.

@@ -27,25 +27,25 @@ Table 1. Findings and their state.
      - The input pair at W = 120 um, L = 0.5 um and 57 uA reads 7.6 nV/rtHz at ss_hot by itself, and short sinks at the 0.2 V floor add more than half again, mostly flicker, so the amplifier reads 14 to 22 nV/rtHz against 8. Eq. 5 reads 20 % low against .noise.
      - Size from .noise at ss_hot with flicker, keep Eq. 5 as the cross-check, 110 uA a side at W = 480 um, long-channel sinks at low gm/Id, target 7 nV/rtHz.
      - spec:input_noise at every corner on the extracted fcota, and sizing.py against .noise within 20 % at tt and ss_hot
-     - in part: the fcota schematic reads 7.12 nV/rtHz at ss_hot with flicker noise, from .noise in signoff at every corner (doc/fcota.rst, Table 5). zamtile/sizing.py predicts 5.71 and 6.98 nV/rtHz at tt and ss_hot from the device tables, within 2 % of .noise, and plain Eq. 5 reads 0.756 and 0.732 of .noise (tests/test_sizing.py, doc/fcota.rst Section 2). The sizing does not write the schematic yet (zamtile:sizing), and the layout is not drawn (csa_sky130:spec:input_noise)
+     - in part: zamtile/sizing.py picks the tail (220 uA) for 7 nV/rtHz at ss_hot from the device tables and writes every device size into the fcota schematic, which reads 7.13 nV/rtHz at ss_hot with flicker noise, from .noise in signoff at every corner (doc/fcota.rst, Table 9). The sizing predicts 5.71 and 6.98 nV/rtHz at tt and ss_hot, within 2.2 % of .noise, and plain Eq. 5 reads 0.754 and 0.730 of .noise (tests/test_sizing.py, doc/fcota.rst Section 2). The layout is not drawn (csa_sky130:spec:input_noise)
    * - DR-2
      - high
      - 57 uA a side, 30 uA a branch and 50 uA of bias leave no room in 300 uA, and even 80 uA a side misses the noise row while lifting the output floor.
      - Bias 20 uA or less, cascode branches 10 to 20 uA, the pair at least 100 uA a side, about 270 uA in all.
      - spec:supply_current at ff_cold and spec:input_noise at ss_hot on one sizing
-     - in part: the fcota schematic takes 276.9 uA to 279.6 uA with the 10 uA reference and a 25 uA bias network (doc/fcota.rst, Table 5), with 7.12 nV/rtHz at ss_hot on the same sizing. The layout is not drawn (csa_sky130:spec:supply_current)
+     - in part: the fcota schematic takes 278.3 uA to 281.2 uA with the 10 uA reference and a 25 uA bias network (doc/fcota.rst, Table 9), with 7.13 nV/rtHz at ss_hot on the same sizing, the pair at 110 uA a side and the cascode branches at 20 uA. The layout is not drawn (csa_sky130:spec:supply_current)
    * - DR-3
      - high
      - A folding node at 0.1 V leaves the sink's gds at 208 uS at ss_hot and the gain at 53 dB.
      - Bias the folding node at 0.3 V or more at ss_hot with 3 dB of gain margin, and state every stack device's Vdsat and the output range at every corner.
      - spec:dc_gain at every corner, and vfold_v printed by the ac bench
-     - in part: the ac testbench prints vfold_v, and the schematic's lower folding node sits at 0.55 V at ss_hot and at least 0.33 V at every corner, with 75.9 dB at ss_hot (doc/fcota.rst, Table 5). The layout is not drawn (csa_sky130:spec:dc_gain)
+     - in part: the ac testbench prints vfold_v, and the schematic's lower folding node sits at 0.55 V at ss_hot and at least 0.33 V at every corner, with 75.9 dB at ss_hot (doc/fcota.rst, Table 9). zamtile/study.py gives every device's Vdsat at tt and ss_hot, Vds - Vdsat of the signal path at every corner and the output range for 70 dB at every corner (doc/fcota.rst, Tables 5 to 7). The mirror-side cascode M5 leaves saturation at ss_hot and ss_cold, and the output range at ss_hot is 0.76 V to 1.16 V. The layout is not drawn (csa_sky130:spec:dc_gain)
    * - DR-4
      - high
      - Tying out to inn at vref in clear and drive puts M4 and M6 in triode, and autozero lands vha near the output floor. A servo from out to inn in the ac bench measures the gain at vref.
      - Reset inn to vref and CF's output plate to vcm through their own switches, and hold out at vcm in the ac and noise benches.
      - cv bench at every corner prints vha - vcm and the Vds - Vdsat of M4 and M6
-     - in part: the ac and noise testbenches hold out at vcm with inp at vref through a DC servo (doc/fcota.rst, Section 3). csa and its cv bench are not built (csa_sky130:spec:charge_gain)
+     - in part: the ac and noise testbenches hold out at vcm with inp at vref through a DC servo (doc/fcota.rst, Section 5). csa and its cv bench are not built (csa_sky130:spec:charge_gain)
    * - DR-5
      - high
      - Switches passing levels near vcm reach 571 kOhm a um on SKY130 and 167 kOhm on SG13G2 at ss, -40 C and low supply, and the charge gain is 22 % off. No CI corner was slow and cold.
@@ -81,7 +81,7 @@ Table 1. Findings and their state.
      - gm1 of about 2.5 mS puts the unity-gain frequency near 200 MHz at ff_cold, and a folding-node pole near 190 MHz costs the phase margin.
      - A compensation MIM caparray of about 4.5 pF at the output, the PMOS mirror at L = 1.5 um, and the pair's drains shared between fingers.
      - spec:phase_margin and spec:unity_gain_frequency at every corner, extracted
-     - in part: CC is 7.36 pF of MIM in the fcota schematic, and the schematic keeps 61.1 deg at ff_cold and 21.3 MHz at ss_hot with the kit's cap corners (doc/fcota.rst, Table 5). The mirror M7 and M8 runs at L = 1 um, not the 1.5 um of the architecture, a choice of the schematic-level sizing runs, which are not committed. The layout is not drawn (csa_sky130:spec:phase_margin)
+     - in part: CC is 7.36 pF of MIM in the fcota schematic, and the schematic keeps 63.0 deg at ff_cold and 21.3 MHz at ss_hot with the kit's cap corners (doc/fcota.rst, Table 9). The mirror and both cascodes run at L = 1 um, not the 1.5 um of the architecture, because the shorter cascodes raise the phase margin at ff_cold from 61.1 deg (L = 1.2 um) with the same gain at ss_hot (doc/fcota.rst, Section 2). The layout is not drawn (csa_sky130:spec:phase_margin)
    * - DR-11
      - high
      - On SG13G2 at ss_hot the plain folded cascode reaches only 53.5 to 55.5 dB against 60 dB.

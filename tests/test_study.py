@@ -204,6 +204,35 @@ def test_empty_sweep_fails():
 
 
 # --------------------------------------------------------------------
+# Headroom of the signal path
+# --------------------------------------------------------------------
+
+def point_with(headrooms):
+    devices = {name: study.Device(name, 1e-5, 1e-4, 0.9, 0.5, 0.5 - headrooms.get(name, 0.3))
+               for name in study.STACK}
+    return study.OperatingPoint("tt", 2.8e-4, {}, devices)
+
+
+@pytest.mark.parametrize("headrooms, expected", [
+    ({"M5": 0.05, "M6": 0.10}, "M5"),
+    ({"M5": 0.10, "M6": 0.05}, "M6"),
+    ({"M5": -0.06, "M3": 0.05}, "M5"),
+])
+def test_least_headroom_is_found_in_either_order(headrooms, expected):
+    assert study.least(point_with(headrooms))[0] == expected
+
+
+def test_equal_headroom_names_the_first_of_the_stack():
+    assert study.least(point_with({"M9": 0.01, "M4": 0.01}))[0] == "M4"
+
+
+def test_headroom_table_has_a_column_a_corner():
+    table = study.headroom_table([point_with({"M5": -0.061}), point_with({})])
+    assert re.search(r"^M5 +-61 +300$", table, re.MULTILINE)
+    assert re.search(r"^least +M5 +M0$", table, re.MULTILINE)
+
+
+# --------------------------------------------------------------------
 # Runs
 # --------------------------------------------------------------------
 

@@ -361,6 +361,25 @@ def op_table(points):
     return "\n".join(lines)
 
 
+STACK = ("M0", "M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10")
+
+
+def headroom_table(points):
+    """Vds - Vdsat of every device in the signal path, in mV, a column a corner."""
+    points = list(points)
+    lines = [f"{'device':<8}" + "".join(f"{point.corner:>10}" for point in points)]
+    for name in STACK:
+        lines.append(f"{name:<8}" + "".join(f"{point.devices[name].headroom * 1e3:>10.0f}" for point in points))
+    lines.append(f"{'least':<8}" + "".join(f"{least(point)[0]:>10}" for point in points))
+    return "\n".join(lines)
+
+
+def least(point):
+    """The device of the signal path with the least Vds - Vdsat; of equal ones, the first in STACK."""
+    name = min(STACK, key=lambda device: (point.devices[device].headroom, STACK.index(device)))
+    return name, point.devices[name].headroom
+
+
 def range_table(found, sweeps):
     lines = [f"{'corner':<10}{'low (V)':>10}{'high (V)':>10}{'vcm (V)':>10}{'gain at vcm (dB)':>18}"]
     for name, corner in found.items():
@@ -392,15 +411,18 @@ def main(argv=None):
 
         # every run has its own folder; the first failure is raised when its result is read
         with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
-            points = [pool.submit(operating_point, arguments.netlist, found[name],
-                                  arguments.output / f"op_{name}", root) for name in ("tt", "ss_hot")]
+            points = {name: pool.submit(operating_point, arguments.netlist, corner,
+                                        arguments.output / f"op_{name}", root)
+                      for name, corner in found.items()}
             sweeps = {name: pool.submit(sweep_range, arguments.netlist, corner,
                                         arguments.output / f"range_{name}", root)
                       for name, corner in found.items()}
-            points = [future.result() for future in points]
+            points = {name: future.result() for name, future in points.items()}
             sweeps = {name: future.result() for name, future in sweeps.items()}
 
-        print(op_table(points))
+        print(op_table([points["tt"], points["ss_hot"]]))
+        print()
+        print(headroom_table(points.values()))
         print()
         print(range_table(found, sweeps))
     except ToolError as error:

@@ -1,6 +1,6 @@
 # zamtile
 
-zamtile is a Python library of matched analog layout primitives (pairs, mirrors, capacitor arrays, switches and guard rings) for the open SKY130 and SG13G2 kits, and a low-noise switched-capacitor charge amplifier for capacitive MEMS accelerometers built only from those primitives. This release holds the pair, mirror, MIM capacitor array and guard ring on both kits, a layout check that finds a missing guard ring or dummy, which extraction cannot see, and the schematic of the SKY130 amplifier fcota with its testbenches (doc/fcota.rst). The amplifier's layout and sizing script, the SG13G2 amplifier, the front end and the switch are open items in `signoff/pending`.
+zamtile is a Python library of matched analog layout primitives (pairs, mirrors, capacitor arrays, switches and guard rings) for the open SKY130 and SG13G2 kits, and a low-noise switched-capacitor charge amplifier for capacitive MEMS accelerometers built only from those primitives. This release holds the pair, mirror, MIM capacitor array and guard ring on both kits, a layout check that finds a missing guard ring or dummy, which extraction cannot see, and the SKY130 amplifier fcota at schematic level, sized from ngspice device tables, with its testbenches, operating points and output range (doc/fcota.rst). The amplifier's layout, the SG13G2 amplifier, the front end and the switch are open items in `signoff/pending`.
 
 ## 1 Commands
 
@@ -10,8 +10,10 @@ Two commands do the whole set-up on a fresh machine, the Python environment in `
 |----------------|------------------------------------------------------------------------------|
 | `make signoff` | builds every case and runs `signoff run signoff/$(BLOCK)_$(KIT).toml` (KIT=sky130 BLOCK=csa by default) |
 | `make check-layout` | builds every case and runs `zamtile check` on each (Section 7)           |
-| `make netlists` | writes xschem/sky130/fcota.sch from zamtile/fcota.py and netlists it and its testbenches into build/xschem/sky130 |
-| `make tables`  | sweeps nfet_01v8 and pfet_01v8 at tt and ss_hot in ngspice once, into build/tables/sky130 (238 s on two cores, doc/ci.rst Table 3) |
+| `make netlists` | netlists xschem/sky130/fcota.sch and its testbenches into build/xschem/sky130 |
+| `make sizing`  | sizes fcota from the device tables and writes every device size into xschem/sky130/fcota.sch (doc/fcota.rst, Section 2) |
+| `make study`   | prints every device's operating point at tt and ss_hot and the output range at every corner, into build/study/sky130.txt |
+| `make tables`  | sweeps nfet_01v8 and pfet_01v8 at tt and ss_hot in ngspice once, into build/tables/sky130 (261 s on two cores, doc/ci.rst Table 4) |
 | `make check`   | builds every case and netlist, runs the layout check, the tables and pytest, runs `signoff run` on every configuration and prints `signoff/pending` |
 
 `make check` is the test command, and `.ci/run` calls it. `make bench` prints the time to build the input pair from a cold and from a warm device cache.
