@@ -46,7 +46,7 @@ build/%.gds: tests/cases/%.toml $(wildcard tests/cases/*/*.toml) $(SOURCES) $(VE
 tables: $(TABLES)
 
 # the environment is order-only, so that a new install does not start the sweeps again
-$(TABLES) &: zamtile/sweeps.py | $(VENV)/.ready
+$(TABLES) &: zamtile/sweeps.py zamtile/ngspice.py | $(VENV)/.ready
 	$(VENV)/bin/python -m zamtile.sweeps build/tables/sky130 --workers $(WORKERS)
 
 # --------------------------------------------------------------------

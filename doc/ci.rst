@@ -63,9 +63,9 @@ Whole ``.ci/run``                           407          ``taskset -c 0,1 bash .
 3 Sizing and study
 ------------------
 
-Commit 96d54fc made the sizing write the schematic and added the study of operating points and output range. The tables gained two lengths (1.2 um and 3 um), so the sweeps now load the models 40 times. ``make sizing`` and ``make study`` are not steps of ``make check``, and the tests run one trim and the tt part of the study. Table 4 gives their time on two cores, with other runs on the other six cores of the machine during the table sweeps.
+Commits 96d54fc and 6ffe50a made the sizing write the schematic and added the study of operating points and output range. The tables gained two lengths (1.2 um and 3 um), so the sweeps now load the models 40 times. ``make sizing`` and ``make study`` are not steps of ``make check``, and the tests run one trim and the tt part of the study. Table 4 gives their time on two cores, with other runs on the other six cores of the machine during the table sweeps.
 
-Table 4. Measured time of the sizing steps, two cores, at commit 96d54fc.
+Table 4. Measured time of the sizing steps, two cores, the tables at commit 96d54fc and the rest at 6ffe50a.
 
 ==========================================  ===========  ====================================================
 Step                                        Time (s)     Command

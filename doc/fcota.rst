@@ -57,7 +57,7 @@ MB5         gm/Id at tt, 5 uA           3.45 /V, L = 3 um
 CC          set at four corners         10 MIM units of 19 um by 19 um, 7.36 pF
 ==========  ==========================  ==================================================
 
-The SKY130 models take at most 100 um of width in one instance, so M0 and the pair are repeated instances of one unit, never one instance with m=. Table 3 gives the sizes that ``make sizing`` writes, from ``python -m zamtile.sizing build/tables/sky130 --write xschem/sky130/fcota.sch`` at commit 96d54fc. The trim took three ngspice rounds (9.82 um: 197.8 uA, 8.83 um: 218.2 uA, 8.76 um: 219.8 uA).
+The SKY130 models take at most 100 um of width in one instance, so M0 and the pair are repeated instances of one unit, never one instance with m=. Table 3 gives the sizes that ``make sizing`` writes, from ``python -m zamtile.sizing build/tables/sky130 --write xschem/sky130/fcota.sch`` at commit 6ffe50a. The trim took three ngspice rounds (9.82 um: 197.8 uA, 8.83 um: 218.2 uA, 8.76 um: 219.8 uA).
 
 Table 3. Devices.
 
@@ -100,7 +100,7 @@ The tables predict 5.71 nV/rtHz at tt and 6.98 nV/rtHz at ss_hot, 0.9 % above an
 3 Operating point
 -----------------
 
-Table 5 gives every device at tt and ss_hot from an ngspice operating point of the schematic with the ac testbench's bias (out held at vcm, inp at vref), from ``make study`` (zamtile/study.py) at commit 96d54fc. Currents and gm are those of all instances of a device. The study runs the kit's model library, and signoff the kit's combined models, so the supply current differs by 0.2 % at tt and 0.3 % at ss_hot from the op testbench (Table 9).
+Table 5 gives every device at tt and ss_hot from an ngspice operating point of the schematic with the ac testbench's bias (out held at vcm, inp at vref), from ``make study`` (zamtile/study.py) at commit 6ffe50a. Currents and gm are those of all instances of a device. The study runs the kit's model library, and signoff the kit's combined models, so the supply current differs by 0.2 % at tt and 0.3 % at ss_hot from the op testbench (Table 9).
 
 Table 5. Operating point, tt (1.8 V, 27 C) and ss_hot (1.62 V, 125 C).
 
@@ -152,7 +152,7 @@ M10     447     323     607      483
 4 Output range
 --------------
 
-The output range is the span of out around vcm over which the open-loop gain at 10 Hz holds the 70 dB of the gain row. zamtile/study.py sets out with the testbench's servo on a 10 mV grid from 0.1 V to vdd - 0.1 V, and a level that the servo cannot reach within 1 mV counts as outside. Table 7 gives the range at each corner from ``make study`` at commit 96d54fc, with the folding node from the ac testbench (signoff run at the same commit). tests/test_study.py compares the gain at vcm with the ac testbench at tt (83.0 dB against 82.8 dB).
+The output range is the span of out around vcm over which the open-loop gain at 10 Hz holds the 70 dB of the gain row. zamtile/study.py sets out with the testbench's servo on a 10 mV grid from 0.1 V to vdd - 0.1 V, and a level that the servo cannot reach within 1 mV counts as outside. Table 7 gives the range at each corner from ``make study`` at commit 6ffe50a, with the folding node from the ac testbench (signoff run at the same commit). tests/test_study.py compares the gain at vcm with the ac testbench at tt (83.0 dB against 82.8 dB).
 
 Table 7. Output range for 70 dB of gain.
 
@@ -187,7 +187,7 @@ op        idd_ua                                     current from the vdd source
 6 Schematic-level figures
 -------------------------
 
-Table 9 gives each row at each corner of signoff/csa_sky130.toml, from ``signoff run signoff/csa_sky130.toml`` at commit 96d54fc (build/signoff/csa_sky130/spec/values.csv, and vfold_v from the ac runs' logs). Every row is met at every corner on the schematic. The rows stay in ``signoff/pending`` until fcota has a layout, because the specification holds the extracted layout to them.
+Table 9 gives each row at each corner of signoff/csa_sky130.toml, from ``signoff run signoff/csa_sky130.toml`` at commit 6ffe50a (build/signoff/csa_sky130/spec/values.csv, and vfold_v from the ac runs' logs). Every row is met at every corner on the schematic. The rows stay in ``signoff/pending`` until fcota has a layout, because the specification holds the extracted layout to them.
 
 Table 9. Figures of the schematic, cload = 2 pF.
 

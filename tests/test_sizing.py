@@ -19,7 +19,7 @@ from zamtile.tables import TableError
 BUILT = Path(__file__).resolve().parent.parent / "build" / "tables" / "sky130"
 
 # signoff .noise of the whole schematic at 1 MHz, doc/fcota.rst Table 9,
-# signoff run signoff/csa_sky130.toml at commit 96d54fc
+# signoff run signoff/csa_sky130.toml at commit 6ffe50a
 SIGNOFF = {"tt": 5.65, "ss_hot": 7.13}
 
 

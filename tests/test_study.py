@@ -237,8 +237,8 @@ def test_headroom_table_has_a_column_a_corner():
 # --------------------------------------------------------------------
 
 def test_missing_simulator_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(study.shutil, "which", lambda name: None)
-    with pytest.raises(ToolError, match="ngspice is not installed"):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ToolError, match="empty: ngspice is not installed"):
         study.simulate("* empty\n.end\n", tmp_path, "empty")
 
 
@@ -265,19 +265,27 @@ def netlist():
     return NETLIST
 
 
-def signoff_figure(bench, name):
-    result = subprocess.run(["signoff", "sim", "signoff/csa_sky130.toml", bench, "--corner", "tt", "--schematic"],
-                            capture_output=True, text=True)
-    found = re.search(rf"\b{name}=([-0-9.e+]+)", result.stdout)
-    assert found, result.stdout[-500:] + result.stderr[-500:]
-    return float(found.group(1))
+@pytest.fixture(scope="module")
+def bench_figures():
+    """Figures printed by the ac and op testbenches at tt, from signoff on the same schematic."""
+    found = {}
+    for bench in ("ac", "op"):
+        result = subprocess.run(["signoff", "sim", "signoff/csa_sky130.toml", bench, "--corner", "tt",
+                                 "--schematic"], capture_output=True, text=True)
+        for name, value in re.findall(r"\b(\w+)=([-0-9.e+]+)", result.stdout):
+            found.setdefault(name, float(value))
+    missing = {"gain_db", "vfold_v", "idd_ua"} - set(found)
+    assert not missing, f"signoff sim printed no {sorted(missing)}"
+    return found
 
 
-def test_operating_point_against_the_op_bench_and_the_tables(netlist, tmp_path):
+def test_operating_point_against_the_testbenches_and_the_tables(netlist, bench_figures, tmp_path):
     point = study.operating_point(netlist, study.corners()["tt"], tmp_path, study.pdk())
 
     # signoff runs the kit's combined models and the study its model library
-    assert point.idd * 1e6 == pytest.approx(signoff_figure("op", "idd_ua"), rel=0.01)
+    assert point.idd * 1e6 == pytest.approx(bench_figures["idd_ua"], rel=0.01)
+    lower = min(point.devices["M3"].vds, point.devices["M4"].vds)
+    assert lower == pytest.approx(bench_figures["vfold_v"], abs=0.01)
 
     pair = sizing.operating_points(Path("build/tables/sky130"), "tt",
                                    {"tail": point.devices["M0"].id * 1e6, "sink": point.devices["M3"].id * 1e6})
@@ -285,10 +293,10 @@ def test_operating_point_against_the_op_bench_and_the_tables(netlist, tmp_path):
     assert point.devices["M1"].vdsat == pytest.approx(pair["pair"].vdsat, rel=0.1)
 
 
-def test_gain_at_rest_against_the_ac_bench(netlist, tmp_path):
+def test_gain_at_rest_against_the_ac_bench(netlist, bench_figures, tmp_path):
     corner = study.corners()["tt"]
     sweep = study.sweep_range(netlist, corner, tmp_path, study.pdk())
     rest = [gain for level, _, gain in sweep if abs(level - corner.vdd / 2) < 1e-6]
-    assert rest and rest[0] == pytest.approx(signoff_figure("ac", "gain_db"), abs=1.0)
+    assert rest and rest[0] == pytest.approx(bench_figures["gain_db"], abs=1.0)
     low, high = study.output_range(sweep, corner.vdd / 2)
     assert low < corner.vdd / 2 < high

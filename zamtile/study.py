@@ -4,18 +4,16 @@
 
 import argparse
 import math
-import os
-import shutil
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from zamtile import ngspice
 from zamtile.errors import ToolError
+from zamtile.ngspice import LIBRARY
 
-LIBRARY  = "sky130A/libs.tech/ngspice/sky130.lib.spice"
 MODELS   = {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"}
 CONFIG   = "signoff/csa_sky130.toml"
 VREF     = 0.3          # V at inp
@@ -206,27 +204,7 @@ def range_deck(netlist, corner, pdk_root):
 # --------------------------------------------------------------------
 
 def simulate(deck, folder, name):
-    """Runs one deck in its own folder, one thread, and returns what ngspice printed."""
-    if shutil.which("ngspice") is None:
-        raise ToolError("ngspice is not installed")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # ngspice reads .spiceinit from its working folder, and the kit's models need its settings
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / f"{name}.cir").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    log = folder / f"{name}.log"
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise ToolError(f"{name}: ngspice exited with status {result.returncode}, see {log}")
-    for line in (result.stdout + result.stderr).splitlines():
-        lowered = line.lower()
-        if "error" in lowered or "aborted" in lowered or "singular" in lowered:
-            raise ToolError(f"{name}: ngspice: {line.strip()}")
-    return result.stdout
+    return ngspice.run(deck, folder, name)
 
 
 def _numbers(line, count):
@@ -337,10 +315,7 @@ def sweep_range(netlist, corner, folder, pdk_root):
 
 
 def pdk():
-    root = os.environ.get("PDK_ROOT")
-    if not root or not (Path(root) / LIBRARY).is_file():
-        raise ToolError(f"no model library at $PDK_ROOT/{LIBRARY}")
-    return root
+    return ngspice.pdk_root()
 
 
 # --------------------------------------------------------------------

@@ -6,13 +6,14 @@ import argparse
 import math
 import os
 import shutil
-import subprocess
 import sys
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
+from zamtile import ngspice
 from zamtile.errors import ToolError
+from zamtile.ngspice import LIBRARY
 
 DEVICES   = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 LENGTHS   = (0.15, 0.3, 0.5, 1, 1.2, 1.5, 2, 3, 4, 8)  # um
@@ -22,7 +23,6 @@ FINGERS   = 2
 FIRST     = 0.20                                  # first |Vgs|, V
 STEP      = 0.01                                  # V
 FREQUENCY = "1meg"
-LIBRARY   = "sky130A/libs.tech/ngspice/sky130.lib.spice"
 COLUMNS   = ("l", "vds", "vgs", "id", "gm", "gds", "gm_id", "id_w", "vdsat", "cgg", "sid", "sid_thermal")
 UNITS     = ("um", "V", "V", "A", "S", "S", "1/V", "A/um", "V", "F", "A^2/Hz", "A^2/Hz")
 THERMAL   = ("id", "rd", "rs", "rg", "rbps", "rbpd", "rbpb", "rbsb", "rbdb")
@@ -132,25 +132,8 @@ def deck(run, pdk_root):
 # --------------------------------------------------------------------
 
 def simulate(run, folder, pdk_root):
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # ngspice reads .spiceinit from its working folder, and the kit's models need its settings
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "sweep.cir").write_text(deck(run, pdk_root))
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "sweep.cir"], cwd=folder, env=environment,
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        raise ToolError(f"{run.name}: ngspice is not installed") from None
-    log = folder / "ngspice.log"
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise ToolError(f"{run.name}: ngspice exited with status {result.returncode}, see {log}")
-    for line in (result.stdout + result.stderr).splitlines():
-        if "error" in line.lower() or "aborted" in line.lower():
-            raise ToolError(f"{run.name}: ngspice: {line.strip()}")
-    return parse(run, result.stdout)
+    output = ngspice.run(deck(run, pdk_root), folder, run.name, "sweep.cir", "ngspice.log")
+    return parse(run, output)
 
 
 def _numbers(run, line, count):
@@ -214,9 +197,7 @@ def write_table(path, device, corner, rows):
 
 
 def build(output, workers):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root or not (Path(pdk_root) / LIBRARY).is_file():
-        raise ToolError(f"no model library at $PDK_ROOT/{LIBRARY}")
+    pdk_root = ngspice.pdk_root()
     if shutil.which("ngspice") is None:
         raise ToolError("ngspice is not installed")
     output.mkdir(parents=True, exist_ok=True)
