@@ -73,6 +73,8 @@ Step                                        Time (s)     Command
 Device tables, 40 ngspice runs              261          ``taskset -c 0,1 python -m zamtile.sweeps DIR --workers 2``
 Sizing with its three trim rounds           39           ``taskset -c 0,1 make sizing``
 Study, eight ngspice runs                   63           ``taskset -c 0,1 make study``
+pytest, 405 tests and 3 listed misses       147          part of the whole run below
+Whole ``.ci/run`` at commit 9e505ec         510          ``taskset -c 0,1 bash .ci/run`` on a clean clone
 ==========================================  ===========  ====================================================
 
 4 Steps not measured yet
