@@ -81,7 +81,7 @@ Table 1. Findings and their state.
      - gm1 of about 2.5 mS puts the unity-gain frequency near 200 MHz at ff_cold, and a folding-node pole near 190 MHz costs the phase margin.
      - A compensation MIM caparray of about 4.5 pF at the output, the PMOS mirror at L = 1.5 um, and the pair's drains shared between fingers.
      - spec:phase_margin and spec:unity_gain_frequency at every corner, extracted
-     - in part: CC is 7.36 pF of MIM in the fcota schematic, and the schematic keeps 63.0 deg at ff_cold and 21.3 MHz at ss_hot with the kit's cap corners (doc/fcota.rst, Table 9). The mirror and both cascodes run at L = 1 um, not the 1.5 um of the architecture, because the shorter cascodes raise the phase margin at ff_cold from 61.1 deg (L = 1.2 um) with the same gain at ss_hot (doc/fcota.rst, Section 2). The layout is not drawn (csa_sky130:spec:phase_margin)
+     - in part: CC is 7.36 pF of MIM in the fcota schematic, and the schematic keeps 63.0 deg at ff_cold and 21.3 MHz at ss_hot with the kit's cap corners (doc/fcota.rst, Table 9). The mirror and both cascodes run at L = 1 um, not the 1.5 um of the architecture, because the shorter cascodes raise the phase margin at ff_cold by 1.7 deg over L = 1.2 um with the same gain at ss_hot (doc/fcota.rst, Section 2). The layout is not drawn (csa_sky130:spec:phase_margin)
    * - DR-11
      - high
      - On SG13G2 at ss_hot the plain folded cascode reaches only 53.5 to 55.5 dB against 60 dB.

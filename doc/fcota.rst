@@ -78,7 +78,7 @@ MB3        nmos  1          8       1         1          vcn diode
 MB5        pmos  1.5        3       1         1          vcp diode
 =========  ====  =========  ======  ========  =========  ================================
 
-CC is larger than the 4.5 pF of architecture Table 6, because the MIM capacitance moves by 11.5 % with the cap corner. Low capacitance at ff_cold costs phase margin and high capacitance at ss_hot costs unity-gain frequency, and 7.36 pF meets both rows. The caparray case caparray_cc still holds the 4.5 pF of Table 6 and must grow to 19 um units when the layout of fcota is drawn. The cascodes run at L = 1 um, and the mirror too, not at the 1.5 um of the architecture. At 1.2 um for the cascodes the phase margin at ff_cold was 61.1 deg, and at 1 um it is 63.0 deg with the same gain at ss_hot.
+CC is larger than the 4.5 pF of architecture Table 6, because the MIM capacitance moves by 11.5 % with the cap corner. Low capacitance at ff_cold costs phase margin and high capacitance at ss_hot costs unity-gain frequency, and 7.36 pF meets both rows. The caparray case caparray_cc still holds the 4.5 pF of Table 6 and must grow to 19 um units when the layout of fcota is drawn. The cascodes run at L = 1 um, and the mirror too, not at the 1.5 um of the architecture. With MB5 at 0.5 um, the cascodes at L = 1.2 um gave 61.5 deg of phase margin at ff_cold and at L = 1 um 63.2 deg, with 75.9 dB at ss_hot in both (``signoff run --only spec`` on edited netlists, not committed).
 
 Table 4 gives the sizing's noise figures, from ``python -m zamtile.sizing build/tables/sky130`` and tests/test_sizing.py, against the .noise of the whole schematic in Table 9.
 
@@ -129,7 +129,7 @@ MB5     4.5      3.70   447         1506      3.4      3.43   472         1411
 MB6     4.5      4.80   309         294       3.4      2.77   408         209
 ======  =======  =====  ==========  ========  =======  =====  ==========  ========
 
-Table 6 gives Vds - Vdsat of every device in the signal path at each corner, from the same run. Two devices leave saturation. M5, the cascode on the mirror's input side, sits at -57 mV at ss_hot and -70 mV at ss_cold, because its drain is the mirror's gate node, vdd less the source-gate voltage of M7, which at 1.62 V lies below the folding node plus the Vdsat of M5. The output side (M6, M10) keeps its headroom, so the gain holds at both corners (Table 9). A low-threshold PMOS mirror or a lower folding node would cure it, and neither is drawn in this release. MB6 runs in triode at ss_hot (Vds 209 mV against a Vdsat of 408 mV), so the vcp branch there carries 3.4 uA instead of 5 uA.
+Table 6 gives Vds - Vdsat of every device in the signal path at each corner, from the same run. Two devices leave saturation. M5, the cascode on the mirror's input side, sits at -57 mV at ss_hot and -70 mV at ss_cold, because its drain is the mirror's gate node, vdd less the source-gate voltage of M7, which at 1.62 V lies below the folding node plus the Vdsat of M5. The output side (M6, M10) keeps its headroom, so the gain holds at both corners (Table 9). A low-threshold PMOS mirror or a lower folding node would cure it, and neither is drawn in this release. MB6 runs in triode at ss_hot (Vds 209 mV against a Vdsat of 408 mV), so the vcp branch there carries 3.4 uA instead of 5 uA, and it sits 15 mV under its Vdsat at tt (4.5 uA).
 
 Table 6. Vds - Vdsat in the signal path (mV).
 
