@@ -234,7 +234,12 @@ def fake_tail(monkeypatch, current):
         return study.OperatingPoint(corner.name, 0.0, {}, {"M0": tail})
 
     monkeypatch.setattr(sizing.fcota, "write", written)
-    monkeypatch.setattr(sizing.schematic, "netlist", lambda kit, path: path)
+    def netlisted(kit, path, lvs=True):
+        # the trim must simulate the netlist that keeps the junction geometry
+        assert lvs is False
+        return path
+
+    monkeypatch.setattr(sizing.schematic, "netlist", netlisted)
     monkeypatch.setattr(sizing.study, "operating_point", point)
 
 

@@ -135,7 +135,7 @@ def test_operating_point_is_read():
     (op_output(idd="2.8e-04x"), "unparsable figure"),
     (op_output().replace("IDD 2.8e-04\n", ""), "no supply current at tt"),
     (op_output().replace("DEVICE M0 1e-05", "DEVICE M0 -1e-05"), "M0 at tt: current"),
-    (op_output().replace("DEVICE M0 1e-05 2e-04 0.9 0.6 0.1", "DEVICE M0 1e-05 2e-04 0.9 0.6"), "expected 5 fields"),
+    (op_output().replace("DEVICE M0 1e-05 2e-04 0.9 0.6 0.1", "DEVICE M0 1e-05 2e-04 0.9 0.6"), "expected 5 figures"),
     (op_output().replace("NODE tail 0.5\n", ""), "no figure for tail"),
     (op_output(extra="\nLEVEL 0.1 0.1"), "unexpected LEVEL line"),
 ])

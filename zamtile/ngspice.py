@@ -2,6 +2,7 @@
 # ngspice.py    one ngspice run in its own folder
 # ----------------------------------------------------------------------
 
+import math
 import os
 import subprocess
 from pathlib import Path
@@ -42,3 +43,17 @@ def run(deck, folder, name, deck_name=None, log_name=None):
         if "error" in line.lower() or "aborted" in line.lower():
             raise ToolError(f"{name}: ngspice: {line.strip()}")
     return result.stdout
+
+
+def numbers(text, count):
+    """count finite numbers from a line that a deck echoed, its tag taken off."""
+    fields = text.split()
+    if len(fields) != count:
+        raise ToolError(f"expected {count} figures in {text!r}")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise ToolError(f"unparsable figure in {text!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise ToolError(f"figure not finite in {text!r}")
+    return values

@@ -85,8 +85,11 @@ def write(kit, path, devices, ports, generator=None):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def netlist(kit, schematic):
-    """Netlists a schematic with xschem into a .spice file beside it, as a subcircuit."""
+def netlist(kit, schematic, lvs=True):
+    """Netlists a schematic with xschem into a .spice file beside it, as a subcircuit.
+
+    With lvs false the devices keep the junction areas and perimeters that a simulation needs.
+    """
     if shutil.which("xschem") is None:
         raise ToolError("xschem is not on PATH")
     schematic = Path(schematic).resolve()
@@ -94,7 +97,7 @@ def netlist(kit, schematic):
     if output.exists():
         output.unlink()
     command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", kit.path(kit.xschemrc),
-               "--tcl", "set top_is_subckt 1; set lvs_netlist 1",
+               "--tcl", f"set top_is_subckt 1; set lvs_netlist {int(lvs)}",
                "-o", str(schematic.parent), str(schematic)]
     result = subprocess.run(command, cwd=schematic.parent, capture_output=True, text=True,
                             stdin=subprocess.DEVNULL, env=kit.environment())

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import zamtile
-from zamtile import fcota, schematic, study, tables
+from zamtile import fcota, schematic, study, sweeps, tables
 from zamtile.errors import ToolError
 from zamtile.fcota import Size, Units
 from zamtile.tables import TableError
@@ -17,7 +17,7 @@ from zamtile.tables import TableError
 BOLTZMANN = 1.380649e-23        # J/K
 KELVIN    = 273.15
 
-CORNERS   = {"tt": 27.0, "ss_hot": 125.0}       # temperature, C
+CORNERS   = {name: corner.celsius for name, corner in sweeps.CORNERS.items()}   # C
 DRAIN     = 0.6                                 # |Vds| of every device, V
 TABLE_W   = 10.0                                # um, the width of the swept device
 
@@ -179,8 +179,7 @@ def trim(sizes, tail, folder, pdk_root=None):
     sizes = dict(sizes)
     history = []
     for round_number in range(TRIM_ROUNDS):
-        written = fcota.write(folder / "fcota.sch", sizes, CC, generator="zamtile/sizing.py")
-        netlist = schematic.netlist(kit, written)
+        netlist = schematic.netlist(kit, write(folder / "fcota.sch", sizes), lvs=False)
         found = study.operating_point(netlist, corner, folder / f"round{round_number}", root)
         current = found.devices["M0"].id * 1e6
         history.append((sizes["MB2"].w, current))

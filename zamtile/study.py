@@ -10,11 +10,12 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import zamtile
 from zamtile import ngspice
 from zamtile.errors import ToolError
 from zamtile.ngspice import LIBRARY
 
-MODELS   = {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"}
+MODELS   = {kind: zamtile.kit("sky130").device(kind)["model"] for kind in ("nmos", "pmos")}
 CONFIG   = "signoff/csa_sky130.toml"
 VREF     = 0.3          # V at inp
 CLOAD    = "2p"
@@ -158,7 +159,7 @@ def op_deck(netlist, corner, found, pdk_root):
     lines = _bench(netlist, corner, pdk_root, "fcota operating point")
     lines += ["op", "let idd = -i(vdd)", 'echo "IDD $&idd"']
     for node in NODES:
-        path = "out" if node == "out" else "inn" if node == "inn" else f"x1.{node}"
+        path = node if node in ("out", "inn") else f"x1.{node}"
         lines.append(f'echo "NODE {node} $&v({path})"')
     for name, (count, probe) in _probes(found).items():
         lines += [
@@ -207,22 +208,6 @@ def simulate(deck, folder, name):
     return ngspice.run(deck, folder, name)
 
 
-def _numbers(line, count):
-    fields = line.split()
-    if len(fields) != count:
-        raise ToolError(f"expected {count} fields in {line!r}")
-    values = []
-    for field in fields:
-        try:
-            value = float(field)
-        except ValueError:
-            raise ToolError(f"unparsable figure {field!r} in {line!r}") from None
-        if not math.isfinite(value):
-            raise ToolError(f"figure not finite in {line!r}")
-        values.append(value)
-    return values
-
-
 def _records(output):
     records = [line.split(maxsplit=1) for line in output.splitlines()
                if line.split()[:1] in (["IDD"], ["NODE"], ["DEVICE"], ["LEVEL"], ["GAIN"], ["DONE"])]
@@ -235,13 +220,13 @@ def parse_op(output, corner, names):
     idd, nodes, devices = None, {}, {}
     for kind, rest in _records(output):
         if kind == "IDD":
-            (idd,) = _numbers(rest, 1)
+            (idd,) = ngspice.numbers(rest, 1)
         elif kind == "NODE":
             node, value = rest.split(maxsplit=1) if " " in rest else (rest, "")
-            (nodes[node],) = _numbers(value, 1)
+            (nodes[node],) = ngspice.numbers(value, 1)
         elif kind == "DEVICE":
             name, values = rest.split(maxsplit=1) if " " in rest else (rest, "")
-            current, gm, vgs, vds, vdsat = _numbers(values, 5)
+            current, gm, vgs, vds, vdsat = ngspice.numbers(values, 5)
             if current <= 0 or gm <= 0:
                 raise ToolError(f"{name} at {corner}: current {current:g} A, gm {gm:g} S")
             devices[name] = Device(name, current, gm, vgs, vds, vdsat)
@@ -264,8 +249,8 @@ def parse_range(output, corner):
     for (first, level_line), (second, gain_line) in zip(records[::2], records[1::2]):
         if (first, second) != ("LEVEL", "GAIN"):
             raise ToolError(f"unexpected {first} and {second} lines in an output range sweep")
-        level, out = _numbers(level_line, 2)
-        (gain,) = _numbers(gain_line, 1)
+        level, out = ngspice.numbers(level_line, 2)
+        (gain,) = ngspice.numbers(gain_line, 1)
         found.append((level, out, gain))
     if [round(level, 6) for level, _, _ in found] != expected:
         raise ToolError(f"{len(found)} output levels of {len(expected)} at {corner.name}")

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 import argparse
-import math
 import os
 import shutil
 import sys
@@ -11,11 +10,13 @@ from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
+import zamtile
 from zamtile import ngspice
 from zamtile.errors import ToolError
 from zamtile.ngspice import LIBRARY
 
-DEVICES   = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+DEVICES   = {"nfet": zamtile.kit("sky130").device("nmos")["model"],
+             "pfet": zamtile.kit("sky130").device("pmos")["model"]}
 LENGTHS   = (0.15, 0.3, 0.5, 1, 1.2, 1.5, 2, 3, 4, 8)  # um
 DRAINS    = (0.6, 0.3)                            # |Vds|, V
 WIDTH     = 10                                    # total width, um
@@ -137,16 +138,10 @@ def simulate(run, folder, pdk_root):
 
 
 def _numbers(run, line, count):
-    fields = line.split()[1:]
-    if len(fields) != count:
-        raise ToolError(f"{run.name}: expected {count} figures in {line!r}")
     try:
-        values = [float(field) for field in fields]
-    except ValueError:
-        raise ToolError(f"{run.name}: unparsable figure in {line!r}") from None
-    if not all(math.isfinite(value) for value in values):
-        raise ToolError(f"{run.name}: figure not finite in {line!r}")
-    return values
+        return ngspice.numbers(" ".join(line.split()[1:]), count)
+    except ToolError as error:
+        raise ToolError(f"{run.name}: {error}") from None
 
 
 def parse(run, output):
