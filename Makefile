@@ -10,7 +10,7 @@ VENV    := .venv
 # run from the project folder, so that a copy of the project runs its own source and not
 # the one that the editable install points to
 ZAMTILE := $(VENV)/bin/python -m zamtile
-SOURCES := $(wildcard zamtile/*.py zamtile/kits/*.py)
+SOURCES := $(wildcard zamtile/*.py zamtile/kits/*.py zamtile/prims/*.py zamtile/blocks/*.py)
 CASES   := $(patsubst tests/cases/%.toml,build/%.gds,$(wildcard tests/cases/*/*.toml))
 CONFIGS := $(wildcard signoff/csa_*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -46,8 +46,8 @@ build/%.gds: tests/cases/%.toml $(wildcard tests/cases/*/*.toml) $(SOURCES) $(VE
 tables: $(TABLES)
 
 # the environment is order-only, so that a new install does not start the sweeps again
-$(TABLES) &: zamtile/sweeps.py zamtile/ngspice.py | $(VENV)/.ready
-	$(VENV)/bin/python -m zamtile.sweeps build/tables/sky130 --workers $(WORKERS)
+$(TABLES) &: zamtile/design/sweeps.py zamtile/design/ngspice.py | $(VENV)/.ready
+	$(VENV)/bin/python -m zamtile.design.sweeps build/tables/sky130 --workers $(WORKERS)
 
 # --------------------------------------------------------------------
 # Amplifier schematic and testbenches
@@ -60,12 +60,12 @@ netlists: $(NETLISTS)
 # The sizing rewrites the committed schematic only when asked, because its trim runs ngspice.
 # tests/test_fcota.py sizes it again and fails if the two differ.
 sizing: tables
-	$(VENV)/bin/python -m zamtile.sizing build/tables/sky130 --write xschem/sky130/fcota.sch --work build/sizing
+	$(VENV)/bin/python -m zamtile.design.sizing build/tables/sky130 --write xschem/sky130/fcota.sch --work build/sizing
 
 # operating points at tt and ss_hot, and the output range at every corner
 study: build/xschem/sky130/fcota.spice | $(VENV)/.ready
 	mkdir -p build/study
-	$(VENV)/bin/python -m zamtile.study $< --output build/study/sky130 --workers $(WORKERS) > build/study/sky130.txt
+	$(VENV)/bin/python -m zamtile.design.study $< --output build/study/sky130 --workers $(WORKERS) > build/study/sky130.txt
 	cat build/study/sky130.txt
 
 # the cell is netlisted as a subcircuit, a testbench as a deck

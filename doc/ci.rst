@@ -70,7 +70,7 @@ Table 4. Measured time of the sizing steps, two cores, the tables at commit 96d5
 ==========================================  ===========  ====================================================
 Step                                        Time (s)     Command
 ==========================================  ===========  ====================================================
-Device tables, 40 ngspice runs              261          ``taskset -c 0,1 python -m zamtile.sweeps DIR --workers 2``
+Device tables, 40 ngspice runs              261          ``taskset -c 0,1 python -m zamtile.design.sweeps DIR --workers 2``
 Sizing with its three trim rounds           39           ``taskset -c 0,1 make sizing``
 Study, eight ngspice runs                   63           ``taskset -c 0,1 make study``
 pytest, 405 tests and 3 listed misses       147          part of the whole run below

@@ -27,7 +27,7 @@ Table 1. Findings and their state.
      - The input pair at W = 120 um, L = 0.5 um and 57 uA reads 7.6 nV/rtHz at ss_hot by itself, and short sinks at the 0.2 V floor add more than half again, mostly flicker, so the amplifier reads 14 to 22 nV/rtHz against 8. Eq. 5 reads 20 % low against .noise.
      - Size from .noise at ss_hot with flicker, keep Eq. 5 as the cross-check, 110 uA a side at W = 480 um, long-channel sinks at low gm/Id, target 7 nV/rtHz.
      - spec:input_noise at every corner on the extracted fcota, and sizing.py against .noise within 20 % at tt and ss_hot
-     - in part: zamtile/sizing.py picks the tail (220 uA) for 7 nV/rtHz at ss_hot from the device tables and writes every device size into the fcota schematic, which reads 7.13 nV/rtHz at ss_hot with flicker noise, from .noise in signoff at every corner (doc/fcota.rst, Table 9). The sizing predicts 5.71 and 6.98 nV/rtHz at tt and ss_hot, within 2.2 % of .noise, and plain Eq. 5 reads 0.754 and 0.730 of .noise (tests/test_sizing.py, doc/fcota.rst Section 2). The layout is not drawn (csa_sky130:spec:input_noise)
+     - in part: zamtile/design/sizing.py picks the tail (220 uA) for 7 nV/rtHz at ss_hot from the device tables and writes every device size into the fcota schematic, which reads 7.13 nV/rtHz at ss_hot with flicker noise, from .noise in signoff at every corner (doc/fcota.rst, Table 9). The sizing predicts 5.71 and 6.98 nV/rtHz at tt and ss_hot, within 2.2 % of .noise, and plain Eq. 5 reads 0.754 and 0.730 of .noise (tests/test_sizing.py, doc/fcota.rst Section 2). The layout is not drawn (csa_sky130:spec:input_noise)
    * - DR-2
      - high
      - 57 uA a side, 30 uA a branch and 50 uA of bias leave no room in 300 uA, and even 80 uA a side misses the noise row while lifting the output floor.
@@ -39,7 +39,7 @@ Table 1. Findings and their state.
      - A folding node at 0.1 V leaves the sink's gds at 208 uS at ss_hot and the gain at 53 dB.
      - Bias the folding node at 0.3 V or more at ss_hot with 3 dB of gain margin, and state every stack device's Vdsat and the output range at every corner.
      - spec:dc_gain at every corner, and vfold_v printed by the ac bench
-     - in part: the ac testbench prints vfold_v, and the schematic's lower folding node sits at 0.55 V at ss_hot and at least 0.33 V at every corner, with 75.9 dB at ss_hot (doc/fcota.rst, Table 9). zamtile/study.py gives every device's Vdsat at tt and ss_hot, Vds - Vdsat of the signal path at every corner and the output range for 70 dB at every corner (doc/fcota.rst, Tables 5 to 7). The mirror-side cascode M5 leaves saturation at ss_hot and ss_cold, and the output range at ss_hot is 0.76 V to 1.16 V. The layout is not drawn (csa_sky130:spec:dc_gain)
+     - in part: the ac testbench prints vfold_v, and the schematic's lower folding node sits at 0.55 V at ss_hot and at least 0.33 V at every corner, with 75.9 dB at ss_hot (doc/fcota.rst, Table 9). zamtile/design/study.py gives every device's Vdsat at tt and ss_hot, Vds - Vdsat of the signal path at every corner and the output range for 70 dB at every corner (doc/fcota.rst, Tables 5 to 7). The mirror-side cascode M5 leaves saturation at ss_hot and ss_cold, and the output range at ss_hot is 0.76 V to 1.16 V. The layout is not drawn (csa_sky130:spec:dc_gain)
    * - DR-4
      - high
      - Tying out to inn at vref in clear and drive puts M4 and M6 in triode, and autozero lands vha near the output floor. A servo from out to inn in the ac bench measures the gain at vref.

@@ -8,7 +8,7 @@ Folded-cascode amplifier (fcota), SKY130
 1 Circuit
 ---------
 
-fcota is a single-ended folded cascode with a PMOS input pair. The tail M0 feeds the pair M1 and M2, whose n-well is tied to their common source (net tail). The sinks M3 and M4 take the pair's current and the cascode current, the NMOS cascodes M5 and M6 carry the difference up, and the wide-swing PMOS mirror M7 to M10 turns it into the output. The compensation capacitor CC, ten MIM units from out to vss, sets the unity-gain frequency. The schematic is xschem/sky130/fcota.sch. zamtile/fcota.py holds its topology, and ``make sizing`` (zamtile/sizing.py) writes every device size into it, so the sizing and the schematic cannot drift (tests/test_fcota.py sizes it again and compares).
+fcota is a single-ended folded cascode with a PMOS input pair. The tail M0 feeds the pair M1 and M2, whose n-well is tied to their common source (net tail). The sinks M3 and M4 take the pair's current and the cascode current, the NMOS cascodes M5 and M6 carry the difference up, and the wide-swing PMOS mirror M7 to M10 turns it into the output. The compensation capacitor CC, ten MIM units from out to vss, sets the unity-gain frequency. The schematic is xschem/sky130/fcota.sch. zamtile/blocks/fcota.py holds its topology, and ``make sizing`` (zamtile/design/sizing.py) writes every device size into it, so the sizing and the schematic cannot drift (tests/test_fcota.py sizes it again and compares).
 
 The ports are listed in Table 1.
 
@@ -30,7 +30,7 @@ The bias network holds no resistor. The 10 uA at ibias flows into the diode MB0,
 2 Sizing
 --------
 
-zamtile/sizing.py sizes the amplifier from the device tables that ``make tables`` makes once (zamtile/sweeps.py: nfet_01v8 and pfet_01v8 at tt and ss_hot, ten lengths from 0.15 um to 8 um, drain voltages of 0.3 V and 0.6 V in magnitude, drain noise at 1 MHz with flicker). It proceeds in three steps.
+zamtile/design/sizing.py sizes the amplifier from the device tables that ``make tables`` makes once (zamtile/design/sweeps.py: nfet_01v8 and pfet_01v8 at tt and ss_hot, ten lengths from 0.15 um to 8 um, drain voltages of 0.3 V and 0.6 V in magnitude, drain noise at 1 MHz with flicker). It proceeds in three steps.
 
 1. The tail current is the smallest step (200 uA to 280 uA in 20 uA steps) whose input noise at the worst of tt and ss_hot meets 7 nV/rtHz within 300 uA, bias included. The noise is the drain noise of the pair, the sinks and the mirror from the tables, referred to the input through the pair's gm. It picks 220 uA, so 110 uA a side, and each sink carries 130 uA (the pair's current and a 20 uA cascode branch).
 2. The devices of Table 2 get their widths from their gm/Id at tt, the finger width rounded to 0.5 um. The sinks and the bias branches mirror the reference diode MB0 at its length, and the pair is sixteen units of the primitive case pair_input. A step of 20 uA in the tail moves each sink by one 10 uA finger.
@@ -57,7 +57,7 @@ MB5         gm/Id at tt, 5 uA           3.45 /V, L = 3 um
 CC          set at four corners         10 MIM units of 19 um by 19 um, 7.36 pF
 ==========  ==========================  ==================================================
 
-The SKY130 models take at most 100 um of width in one instance, so M0 and the pair are repeated instances of one unit, never one instance with m=. Table 3 gives the sizes that ``make sizing`` writes, from ``python -m zamtile.sizing build/tables/sky130 --write xschem/sky130/fcota.sch`` at commit 6ffe50a. The trim took three ngspice rounds (9.82 um: 197.8 uA, 8.83 um: 218.2 uA, 8.76 um: 219.8 uA).
+The SKY130 models take at most 100 um of width in one instance, so M0 and the pair are repeated instances of one unit, never one instance with m=. Table 3 gives the sizes that ``make sizing`` writes, from ``python -m zamtile.design.sizing build/tables/sky130 --write xschem/sky130/fcota.sch`` at commit 6ffe50a. The trim took three ngspice rounds (9.82 um: 197.8 uA, 8.83 um: 218.2 uA, 8.76 um: 219.8 uA).
 
 Table 3. Devices.
 
@@ -80,7 +80,7 @@ MB5        pmos  1.5        3       1         1          vcp diode
 
 CC is larger than the 4.5 pF of architecture Table 6, because the MIM capacitance moves by 11.5 % with the cap corner. Low capacitance at ff_cold costs phase margin and high capacitance at ss_hot costs unity-gain frequency, and 7.36 pF meets both rows. The caparray case caparray_cc still holds the 4.5 pF of Table 6 and must grow to 19 um units when the layout of fcota is drawn. The cascodes run at L = 1 um, and the mirror too, not at the 1.5 um of the architecture. With MB5 at 0.5 um, the cascodes at L = 1.2 um gave 61.5 deg of phase margin at ff_cold and at L = 1 um 63.2 deg, with 75.9 dB at ss_hot in both (``signoff run --only spec`` on edited netlists, not committed).
 
-Table 4 gives the sizing's noise figures, from ``python -m zamtile.sizing build/tables/sky130`` and tests/test_sizing.py, against the .noise of the whole schematic in Table 9.
+Table 4 gives the sizing's noise figures, from ``python -m zamtile.design.sizing build/tables/sky130`` and tests/test_sizing.py, against the .noise of the whole schematic in Table 9.
 
 Table 4. Sizing figures at the schematic's currents (tail 220 uA, sinks 130 uA).
 
@@ -100,7 +100,7 @@ The tables predict 5.71 nV/rtHz at tt and 6.98 nV/rtHz at ss_hot, 0.9 % above an
 3 Operating point
 -----------------
 
-Table 5 gives every device at tt and ss_hot from an ngspice operating point of the schematic with the ac testbench's bias (out held at vcm, inp at vref), from ``make study`` (zamtile/study.py) at commit 6ffe50a. Currents and gm are those of all instances of a device. The study runs the kit's model library, and signoff the kit's combined models, so the supply current differs by 0.2 % at tt and 0.3 % at ss_hot from the op testbench (Table 9).
+Table 5 gives every device at tt and ss_hot from an ngspice operating point of the schematic with the ac testbench's bias (out held at vcm, inp at vref), from ``make study`` (zamtile/design/study.py) at commit 6ffe50a. Currents and gm are those of all instances of a device. The study runs the kit's model library, and signoff the kit's combined models, so the supply current differs by 0.2 % at tt and 0.3 % at ss_hot from the op testbench (Table 9).
 
 Table 5. Operating point, tt (1.8 V, 27 C) and ss_hot (1.62 V, 125 C).
 
@@ -152,7 +152,7 @@ M10     447     323     607      483
 4 Output range
 --------------
 
-The output range is the span of out around vcm over which the open-loop gain at 10 Hz holds the 70 dB of the gain row. zamtile/study.py sets out with the testbench's servo on a 10 mV grid from 0.1 V to vdd - 0.1 V, and a level that the servo cannot reach within 1 mV counts as outside. Table 7 gives the range at each corner from ``make study`` at commit 6ffe50a, with the folding node from the ac testbench (signoff run at the same commit). tests/test_study.py compares the gain at vcm with the ac testbench at tt (83.0 dB against 82.8 dB).
+The output range is the span of out around vcm over which the open-loop gain at 10 Hz holds the 70 dB of the gain row. zamtile/design/study.py sets out with the testbench's servo on a 10 mV grid from 0.1 V to vdd - 0.1 V, and a level that the servo cannot reach within 1 mV counts as outside. Table 7 gives the range at each corner from ``make study`` at commit 6ffe50a, with the folding node from the ac testbench (signoff run at the same commit). tests/test_study.py compares the gain at vcm with the ac testbench at tt (83.0 dB against 82.8 dB).
 
 Table 7. Output range for 70 dB of gain.
 

@@ -13,7 +13,8 @@ import klayout.db as db
 import pytest
 
 import zamtile
-from zamtile import capacitors, check
+from zamtile import check
+from zamtile.prims import caparray as capacitor_array
 from zamtile.errors import ParameterError
 
 
@@ -28,7 +29,7 @@ def centre_of(units):
 @pytest.mark.parametrize("counts", [[2, 2, 8], [1, 4, 4], [3], [2, 6], [1, 2, 2, 4], [5, 2, 2], [12]])
 def test_centroid_grid_is_point_symmetric(counts):
     names = [f"C{index + 1}" for index in range(len(counts))]
-    rows, columns, grid = capacitors.centroid_grid(names, counts)
+    rows, columns, grid = capacitor_array.centroid_grid(names, counts)
     assert len(grid) == rows * columns == sum(counts)
     assert Counter(grid.values()) == dict(zip(names, counts))
     for (row, column), name in grid.items():
@@ -37,14 +38,14 @@ def test_centroid_grid_is_point_symmetric(counts):
 
 def test_centroid_grid_refuses_two_odd_counts():
     with pytest.raises(ValueError):
-        capacitors.centroid_grid(["C1", "C2", "C3"], [1, 1, 4])
+        capacitor_array.centroid_grid(["C1", "C2", "C3"], [1, 1, 4])
 
 
 def test_grid_shape_is_as_square_as_the_count_allows():
-    assert capacitors._shape(12) == (3, 4)
-    assert capacitors._shape(10) == (2, 5)
-    assert capacitors._shape(13) == (1, 13)
-    assert capacitors._shape(16) == (4, 4)
+    assert capacitor_array._shape(12) == (3, 4)
+    assert capacitor_array._shape(10) == (2, 5)
+    assert capacitor_array._shape(13) == (1, 13)
+    assert capacitor_array._shape(16) == (4, 4)
 
 
 # --------------------------------------------------------------------

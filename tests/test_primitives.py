@@ -11,7 +11,7 @@ import pytest
 
 import zamtile
 from zamtile import devices
-from zamtile.primitives import spread, symmetric_order
+from zamtile.primitive import spread, symmetric_order
 
 
 def gate_region(kit, path):

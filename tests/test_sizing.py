@@ -11,10 +11,11 @@ from pathlib import Path
 
 import pytest
 
-from zamtile import fcota, sizing, study, tables
-from zamtile.fcota import Size
-from zamtile.sizing import Point, SizingError
-from zamtile.tables import TableError
+from zamtile.blocks import fcota
+from zamtile.design import sizing, study, tables
+from zamtile.blocks.fcota import Size
+from zamtile.design.sizing import Point, SizingError
+from zamtile.design.tables import TableError
 
 BUILT = Path(__file__).resolve().parent.parent / "build" / "tables" / "sky130"
 

@@ -8,9 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from zamtile import sizing, study
+from zamtile.design import sizing, study
 from zamtile.errors import ToolError
-from zamtile.study import Corner
+from zamtile.design.study import Corner
 
 NETLIST = Path("build/xschem/sky130/fcota.spice")
 TT = Corner("tt", "tt", 1.8, 27)

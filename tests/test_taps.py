@@ -8,7 +8,7 @@ import pytest
 import zamtile
 from zamtile import array, devices
 from zamtile.drawing import Drawing
-from zamtile.primitives import _check_latchup
+from zamtile.primitive import check_latchup
 
 
 def labels(primitive):
@@ -85,12 +85,12 @@ def _rows(*widths):
 
 
 def test_reach_at_the_limit_passes(kit):
-    _check_latchup(kit, _rows(20.0), [kit.rule("latchup")])
+    check_latchup(kit, _rows(20.0), [kit.rule("latchup")])
 
 
 def test_reach_just_past_the_limit_fails(kit):
     with pytest.raises(zamtile.ParameterError) as raised:
-        _check_latchup(kit, _rows(20.0), [kit.rule("latchup") + 0.005])
+        check_latchup(kit, _rows(20.0), [kit.rule("latchup") + 0.005])
     assert raised.value.parameter == "w"
     assert "at most 19.99 um" in str(raised.value)
 
@@ -98,7 +98,7 @@ def test_reach_just_past_the_limit_fails(kit):
 @pytest.mark.parametrize("reach, parameter", [((16.0, 17.0), "cascode_w"), ((17.0, 16.0), "w")])
 def test_the_farthest_row_is_named(sky130, reach, parameter):
     with pytest.raises(zamtile.ParameterError) as raised:
-        _check_latchup(sky130, _rows(30.0, 30.0), list(reach))
+        check_latchup(sky130, _rows(30.0, 30.0), list(reach))
     assert raised.value.parameter == parameter
     assert "at most 26 um" in str(raised.value)
 

@@ -4,7 +4,10 @@
 
 from zamtile.errors import ParameterError, ToolError
 from zamtile.kits import kit
-from zamtile.capacitors import caparray
-from zamtile.primitives import Primitive, guard, mirror, pair
+from zamtile.primitive import Primitive
+from zamtile.prims.caparray import caparray
+from zamtile.prims.guard import guard
+from zamtile.prims.mirror import mirror
+from zamtile.prims.pair import pair
 
 __all__ = ["ParameterError", "Primitive", "ToolError", "caparray", "guard", "kit", "mirror", "pair"]

@@ -97,7 +97,7 @@ def build(kind, options, output=None, name=None):
     output = Path(output)
     if output.suffix != ".gds":
         raise ParameterError("output", str(output), "a path ending in .gds")
-    zamtile.primitives.writable_folder(output, create=False)
+    zamtile.primitive.writable_folder(output, create=False)
     function = getattr(zamtile, kind)
     if options.get("around"):
         inner_kind, inner_options = read_case(options["around"])

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# capacitors.py    MIM capacitor array with a dummy ring
+# caparray.py    MIM capacitor array with a dummy ring
 # ----------------------------------------------------------------------
 
 import math
@@ -10,7 +10,7 @@ import klayout.db as db
 from zamtile import devices, schematic
 from zamtile.drawing import Drawing
 from zamtile.errors import ParameterError, ToolError
-from zamtile.primitives import Primitive, _count, _on_step, spread
+from zamtile.primitive import Primitive, check_count, on_step, spread
 
 MOST_CAPACITORS = 8
 MOST_UNITS      = 128       # drawn units of all capacitors, dummies not counted
@@ -36,7 +36,7 @@ def parse_units(value):
     if not isinstance(value, (list, tuple)) or not 1 <= len(value) <= MOST_CAPACITORS:
         raise ParameterError("units", given, allowed)
     try:
-        return [_count("units", count) for count in value]
+        return [check_count("units", count) for count in value]
     except ParameterError:
         raise ParameterError("units", given, allowed) from None
 
@@ -49,7 +49,7 @@ def _side(kit, name, value):
         value = float(value)
     except (TypeError, ValueError):
         raise ParameterError(name, value, allowed) from None
-    if not (math.isfinite(value) and least - 1e-9 <= value <= most + 1e-9 and _on_step(value, step)):
+    if not (math.isfinite(value) and least - 1e-9 <= value <= most + 1e-9 and on_step(value, step)):
         raise ParameterError(name, value, allowed)
     return value
 
@@ -128,7 +128,7 @@ def caparray(kit, units=(1, 1), w=5.0, l=5.0, centroid=True, dummies=1, name="ca
     l = _side(kit, "l", l)
     if not isinstance(centroid, bool):
         raise ParameterError("centroid", centroid, "true or false")
-    dummies = _count("dummies", dummies, least=0)
+    dummies = check_count("dummies", dummies, least=0)
     if dummies > MOST_RINGS:
         raise ParameterError("dummies", dummies, f"a whole number of rings from 0 to {MOST_RINGS}")
 

@@ -9,10 +9,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import zamtile
-from zamtile import fcota, schematic, study, sweeps, tables
+from zamtile import schematic
+from zamtile.blocks import fcota
+from zamtile.blocks.fcota import Size, Units
+from zamtile.design import study, sweeps, tables
+from zamtile.design.tables import TableError
 from zamtile.errors import ToolError
-from zamtile.fcota import Size, Units
-from zamtile.tables import TableError
 
 BOLTZMANN = 1.380649e-23        # J/K
 KELVIN    = 273.15
@@ -317,7 +319,7 @@ def design(tables_folder, work, target_nv=7.0, budget_ua=300.0):
 
 
 def write(path, sizes):
-    return fcota.write(path, sizes, CC, generator="zamtile/sizing.py")
+    return fcota.write(path, sizes, CC, generator="zamtile/design/sizing.py")
 
 
 # --------------------------------------------------------------------
@@ -357,7 +359,7 @@ def report(tables_folder, chosen):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m zamtile.sizing",
+    parser = argparse.ArgumentParser(prog="python -m zamtile.design.sizing",
                                      description="Sizes fcota from the device tables and writes its schematic.")
     parser.add_argument("tables", help="folder of the device tables, as build/tables/sky130")
     parser.add_argument("--target", type=float, default=7.0, help="input noise at 1 MHz, nV/rtHz")

@@ -11,9 +11,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import zamtile
-from zamtile import ngspice
+from zamtile.design import ngspice
+from zamtile.design.ngspice import LIBRARY
 from zamtile.errors import ToolError
-from zamtile.ngspice import LIBRARY
 
 MODELS   = {kind: zamtile.kit("sky130").device(kind)["model"] for kind in ("nmos", "pmos")}
 CONFIG   = "signoff/csa_sky130.toml"
@@ -96,7 +96,7 @@ def _corners(path):
 def devices(netlist):
     """name -> (instance count, model) of every MOS device of the fcota subcircuit.
 
-    Repeated units are named NAME_0, NAME_1, ... as zamtile/fcota.py writes them.
+    Repeated units are named NAME_0, NAME_1, ... as zamtile/blocks/fcota.py writes them.
     """
     try:
         text = Path(netlist).read_text()
@@ -353,7 +353,7 @@ def range_table(found, sweeps):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m zamtile.study",
+    parser = argparse.ArgumentParser(prog="python -m zamtile.design.study",
                                      description="Operating points and output range of the fcota schematic.")
     parser.add_argument("netlist", help="fcota subcircuit, as build/xschem/sky130/fcota.spice")
     parser.add_argument("--output", type=Path, default=Path("build/study/sky130"), help="run folders")
