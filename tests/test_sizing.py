@@ -191,19 +191,22 @@ def test_tail_width_by_hand(tt):
 
 
 def test_sinks_and_bias_branches_mirror_the_reference(tt):
+    # before the trim the sinks hold 13 times the reference diode's width in four fingers a side
     sizes = sizing.widths(tt, 220)
     reference = sizes["MB0"]
-    assert sizes["M3"] == Size(reference.w * 13, reference.l, 13, 1)
-    assert sizes["MB1"].w == sizes["MB6"].w == reference.w / 2
-    assert sizes["MB3"].w == pytest.approx(reference.w / 2 / 2.5)
+    assert (reference.fingers, reference.count) == (1, 2)
+    assert sizes["M3"] == Size(reference.total * 13 / 2, reference.l, 2, 2)
+    assert sizes["MB1"].total == sizes["MB6"].total == reference.total / 2
+    assert sizes["MB3"].total == pytest.approx(reference.total / 2 / 2.5)
 
 
-def test_sinks_grow_by_one_finger_for_20_ua_of_tail(tt):
-    assert sizing.widths(tt, 240)["M3"].fingers == sizing.widths(tt, 220)["M3"].fingers + 1
+def test_sinks_grow_by_one_reference_width_for_20_ua_of_tail(tt):
+    grown = sizing.widths(tt, 240)["M3"].total - sizing.widths(tt, 220)["M3"].total
+    assert grown == pytest.approx(sizing.widths(tt, 220)["MB0"].total)
 
 
-def test_sink_between_reference_fingers_is_refused(tt):
-    with pytest.raises(SizingError, match=r"a sink of 135 uA is not a whole number of 10 uA reference fingers"):
+def test_sink_between_reference_diodes_is_refused(tt):
+    with pytest.raises(SizingError, match=r"a sink of 135 uA is not a whole number of 10 uA reference diodes"):
         sizing.widths(tt, 230)
 
 
@@ -222,17 +225,19 @@ def test_widths_give_the_topology_in_order(tt):
 # Trim of the tail reference, on a model of the tail current
 # --------------------------------------------------------------------
 
-def fake_tail(monkeypatch, current):
-    """study.operating_point replaced by current(MB2 width) in uA; no simulator runs."""
+def fake_tail(monkeypatch, current, sink=lambda finger: 130.0):
+    """study.operating_point replaced by current(MB2 width) and sink(sink finger) in uA; no simulator runs."""
     widths = {}
 
     def written(path, sizes, capacitor, generator):
         widths["MB2"] = sizes["MB2"].w
+        widths["M3"] = sizes["M3"].w / sizes["M3"].fingers
         return Path(path)
 
     def point(netlist, corner, folder, root):
         tail = study.Device("M0", current(widths["MB2"]) * 1e-6, 1e-3, 1.0, 0.5, 0.1)
-        return study.OperatingPoint(corner.name, 0.0, {}, {"M0": tail})
+        sinks = study.Device("M3", sink(widths["M3"]) * 1e-6, 1e-3, 1.0, 0.5, 0.1)
+        return study.OperatingPoint(corner.name, 0.0, {}, {"M0": tail, "M3": sinks})
 
     monkeypatch.setattr(sizing.fcota, "write", written)
     def netlisted(kit, path, lvs=True):
@@ -255,8 +260,26 @@ def test_trim_narrows_the_reference_until_the_tail_is_met(tt, monkeypatch, tmp_p
 
 def test_trim_that_cannot_meet_the_tail_fails(tt, monkeypatch, tmp_path):
     fake_tail(monkeypatch, lambda width: 100.0)
-    with pytest.raises(SizingError, match=r"the tail does not reach 220 uA within 0.5% at tt \(9.82 um: 100.0 uA"):
+    with pytest.raises(SizingError, match=r"the tail and sinks do not reach 220 uA and 130 uA within 0.5% at tt "
+                                          r"\(MB2 9.82 um: 100.0 uA"):
         sizing.trim(sizing.widths(tt, 220), 220, tmp_path, pdk_root="unused")
+
+
+def test_trim_widens_or_narrows_the_sinks_until_they_are_met(tt, monkeypatch, tmp_path):
+    # a sink's current grows with its finger width
+    fake_tail(monkeypatch, lambda width: 220.0, lambda finger: 130 * finger / 15.0)
+    sizes, history = sizing.trim(sizing.widths(tt, 220), 220, tmp_path, pdk_root="unused")
+    assert sizes["M3"] == sizes["M4"]
+    assert history[0][2] == 16.25 and history[-1][2] == pytest.approx(15.0, abs=0.01)
+    assert abs(history[-1][3] / 130 - 1) <= 0.005
+
+
+@pytest.mark.parametrize("current", [130 * 1.0051, 130 * 0.9949])
+def test_trim_of_the_sinks_just_past_the_tolerance_goes_on(tt, monkeypatch, tmp_path, current):
+    currents = iter([current, 130.0])
+    fake_tail(monkeypatch, lambda width: 220.0, lambda finger: next(currents))
+    _, history = sizing.trim(sizing.widths(tt, 220), 220, tmp_path, pdk_root="unused")
+    assert len(history) == 2
 
 
 def test_trim_just_inside_the_tolerance_stops(tt, monkeypatch, tmp_path):

@@ -47,6 +47,7 @@ class ArrayResult:
     reach: list = field(default_factory=list)       # farthest diffusion from a tap, each row
     devices: dict = field(default_factory=dict)     # device cell of each row, by cache key
     bbox: tuple = None
+    pins: dict = field(default_factory=dict)        # net -> [(layer, box)] that a block can reach
 
 
 def unit_terminals(nf, source, drain):
@@ -192,16 +193,24 @@ def draw(kit, layout, cell, rows, nets, body, tap, well=None, closed=True, ring_
             left = result.ring[0] + ring_width / 2 - pad / 2
         for level in levels:
             pen.box("m2", left, level - track_width / 2, right, level + track_width / 2)
+            if net not in ring_nets:
+                result.pins.setdefault(net, []).append(("m2", (left, level - track_width / 2,
+                                                               right, level + track_width / 2)))
             if net in ring_nets:
                 pen.via1(result.ring[0] + ring_width / 2, level)
         if net in spine_x:
-            pen.box("m1", spine_x[net] - track_width / 2, min(levels) - track_width / 2,
-                    spine_x[net] + track_width / 2, max(levels) + track_width / 2)
+            spine = (spine_x[net] - track_width / 2, min(levels) - track_width / 2,
+                     spine_x[net] + track_width / 2, max(levels) + track_width / 2)
+            pen.box("m1", *spine)
+            result.pins[net].append(("m1", spine))
             for level in levels:
                 pen.via1(spine_x[net], level)
 
     sides = SIDES if closed else ("bottom", "top", "left")
     pen.ring(tap, *result.ring, ring_width, sides)
+    # the body is reached on the metal 1 of the ring's or strips' bottom and top sides
+    result.pins[body] = [("m1", (ring_left, ring_bottom, ring_right, ring_bottom + ring_width)),
+                         ("m1", (ring_left, ring_top - ring_width, ring_right, ring_top))]
     # bars stop short of the spines, where a metal 1 bar would cross them
     for bar in bars:
         pen.bar(tap, ring_left + ring_width, bar, array_width + clearance / 2, bar + ring_width)

@@ -32,6 +32,8 @@ class Primitive:
     ports: list
     intent: dict = field(default_factory=dict)
     substrate: str = None       # the port tied to the substrate, if any
+    units: list = field(default_factory=list)   # (group, device) of every drawn unit, dummies included
+    pins: dict = field(default_factory=dict)    # port -> [(layer, box)] that a block can reach, in um
 
     def place(self, top, x, y):
         """Places the primitive in top with its origin at (x, y) um.
@@ -267,6 +269,21 @@ def build(kit, kind, name, parameters, rows, net_order, ports, schematic_devices
         dummy_devices.append(schematic.Device(f"MD{index}", device, "b", "b", "b", "b",
                                               spec.w * spec.nf, spec.l, spec.nf))
 
+    # every unit as its own instance, as a block's netlist repeats them
+    units, counted = [], {}
+    for placed in drawn.units:
+        if placed.group == DUMMY:
+            continue
+        spec = rows[placed.row].spec
+        unit = rows[placed.row].units[placed.slot]
+        index = counted.get(placed.group, 0)
+        counted[placed.group] = index + 1
+        units.append((placed.group, schematic.Device(f"{placed.group}_{index}", device, unit.terminals[1],
+                                                     unit.gate, unit.terminals[0], "b",
+                                                     spec.w * spec.nf, spec.l, spec.nf)))
+    units += [(DUMMY, dummy) for dummy in dummy_devices]
+    pins = {port: drawn.pins[port] for port in ports if port in drawn.pins}
+
     groups = {}
     for placed in drawn.units:
         if placed.group == DUMMY:
@@ -285,4 +302,4 @@ def build(kit, kind, name, parameters, rows, net_order, ports, schematic_devices
               "split": split, "ports": ports}
     substrate = "b" if model["well"] is None else None
     return Primitive(kit, kind, name, parameters, layout, cell, schematic_devices + dummy_devices, ports, intent,
-                     substrate)
+                     substrate, units, pins)

@@ -48,18 +48,25 @@ GRID      = 0.5                                 # um, finger step of the devices
 VCN_RATIO = 2.5                                 # MB3's current density over the sinks'
 
 # Devices sized by their gm/Id at tt: gm/Id, L (um), fingers, instances, branch. The figures are
-# those at which the first sizing met every amplifier row at the four corners in ngspice.
+# those at which the first sizing met every amplifier row at the four corners in ngspice. Fingers
+# and instances follow the primitive that draws each device (zamtile/blocks/fcota.py): the
+# cascodes and the mirror are two units of two fingers a side, the tail eight units of four
+# fingers, and the reference diode two one-finger units of its mirror with MB1.
 BY_GM_ID = {
-    "MB0": (5.15,  8.0, 1, 1, "reference"),
+    "MB0": (5.15,  8.0, 1, 2, "reference"),
     "MB5": (3.45,  3.0, 1, 1, "branch"),
     "M0":  (13.05, 1.0, 4, 8, "tail"),
-    "M5":  (19.0,  1.0, 6, 1, "cascode"),
-    "M6":  (19.0,  1.0, 6, 1, "cascode"),
-    "M7":  (12.75, 1.0, 3, 1, "cascode"),
-    "M8":  (12.75, 1.0, 3, 1, "cascode"),
-    "M9":  (13.75, 1.0, 8, 1, "cascode"),
-    "M10": (13.75, 1.0, 8, 1, "cascode"),
+    "M5":  (19.0,  1.0, 2, 2, "cascode"),
+    "M6":  (19.0,  1.0, 2, 2, "cascode"),
+    "M7":  (12.75, 1.0, 2, 2, "cascode"),
+    "M8":  (12.75, 1.0, 2, 2, "cascode"),
+    "M9":  (13.75, 1.0, 2, 2, "cascode"),
+    "M10": (13.75, 1.0, 2, 2, "cascode"),
 }
+
+# sinks drawn as two units of two fingers a side under their cascodes, trimmed in ngspice
+SINK_FINGERS  = 2
+SINK_UNITS    = 2
 
 # MB2 and MB4 are trimmed in ngspice until the tail carries its current at tt within this
 TRIM_TOLERANCE = 0.005
@@ -96,7 +103,7 @@ class Sizing:
     worst: str
     points: dict                # corner -> role -> Point
     sizes: dict                 # device -> fcota.Size
-    trim: list = None           # (MB2 width, tail current) of each ngspice round
+    trim: list = None           # (MB2 width, tail, sink finger, sink current) of each round
 
 
 # --------------------------------------------------------------------
@@ -145,15 +152,16 @@ def widths(tt, tail, cascode=CASCODE):
 
     # the sinks and the bias branches mirror the reference diode at its length
     reference = sizes["MB0"]
-    fingers = currents["sink"] / REFERENCE
-    if fingers < 1 or abs(fingers - round(fingers)) > 1e-9:
+    ratio = currents["sink"] / REFERENCE
+    if ratio < 1 or abs(ratio - round(ratio)) > 1e-9:
         raise SizingError(f"a sink of {currents['sink']:g} uA is not a whole number of "
-                          f"{REFERENCE:g} uA reference fingers")
+                          f"{REFERENCE:g} uA reference diodes")
+    sink = _rounded(reference.total * round(ratio) / (SINK_FINGERS * SINK_UNITS), 0.01)
     for name in ("M3", "M4"):
-        sizes[name] = Size(_rounded(reference.w * round(fingers), 0.01), reference.l, round(fingers), 1)
+        sizes[name] = Size(_rounded(sink * SINK_FINGERS, 0.01), reference.l, SINK_FINGERS, SINK_UNITS)
     for name in ("MB1", "MB6"):
-        sizes[name] = Size(_rounded(reference.w * BRANCH / REFERENCE, 0.01), reference.l, 1, 1)
-    sizes["MB3"] = Size(_rounded(reference.w * BRANCH / REFERENCE / VCN_RATIO, 0.01), reference.l, 1, 1)
+        sizes[name] = Size(_rounded(reference.total * BRANCH / REFERENCE, 0.01), reference.l, 1, 1)
+    sizes["MB3"] = Size(_rounded(reference.total * BRANCH / REFERENCE / VCN_RATIO, 0.01), reference.l, 1, 1)
     sizes["M1"] = sizes["M2"] = PAIR
 
     # the tail reference starts at the tail's own density
@@ -167,12 +175,16 @@ def widths(tt, tail, cascode=CASCODE):
 # Trim of the tail reference
 # --------------------------------------------------------------------
 
-def trim(sizes, tail, folder, pdk_root=None):
-    """MB2 and MB4 widened or narrowed in ngspice until M0 carries tail uA at tt.
+def trim(sizes, tail, folder, pdk_root=None, sink=None):
+    """MB2 and MB4, and the sink fingers, trimmed in ngspice until M0 and M3 carry their currents at tt.
 
     The reference diode MB2 sits at |Vds| = |Vgs| and the tail at about 0.5 V, and MB1 sees
-    less drain voltage than MB0, so the plain width ratio leaves the tail about 10 % short.
+    less drain voltage than MB0, so the plain width ratio leaves the tail about 10 % short. The
+    sinks' fingers are six times as wide as the reference's units, and the narrow units need
+    more gate voltage for their current, so the plain ratio puts 8 % too much into the sinks.
+    Each round returns (MB2 width, tail current, sink finger width, sink current), in um and uA.
     """
+    sink = sink if sink is not None else branches(tail)["sink"]
     root = pdk_root or study.pdk()
     corner = study.corners()["tt"]
     kit = zamtile.kit("sky130")
@@ -183,17 +195,28 @@ def trim(sizes, tail, folder, pdk_root=None):
     for round_number in range(TRIM_ROUNDS):
         netlist = schematic.netlist(kit, write(folder / "fcota.sch", sizes), lvs=False)
         found = study.operating_point(netlist, corner, folder / f"round{round_number}", root)
-        current = found.devices["M0"].id * 1e6
-        history.append((sizes["MB2"].w, current))
-        if abs(current / tail - 1) <= TRIM_TOLERANCE:
+        tail_current = found.devices["M0"].id * 1e6
+        sink_current = found.devices["M3"].id * 1e6
+        reference, sinks = sizes["MB2"], sizes["M3"]
+        finger = sinks.w / sinks.fingers
+        history.append((reference.w, tail_current, finger, sink_current))
+        tail_off = abs(tail_current / tail - 1) > TRIM_TOLERANCE
+        sink_off = abs(sink_current / sink - 1) > TRIM_TOLERANCE
+        if not (tail_off or sink_off):
             return sizes, history
-        reference = sizes["MB2"]
-        width = _rounded(reference.w * current / tail, 0.01)
-        if width == reference.w:
+
+        # the tail falls as its diode widens, and a sink carries more as it widens
+        width = _rounded(reference.w * tail_current / tail, 0.01) if tail_off else reference.w
+        wider = _rounded(finger * sink / sink_current, 0.01) if sink_off else finger
+        if width == reference.w and wider == finger:
             break
         sizes["MB2"] = sizes["MB4"] = Size(width, reference.l, reference.fingers, reference.count)
-    steps = ", ".join(f"{width:g} um: {current:.1f} uA" for width, current in history)
-    raise SizingError(f"the tail does not reach {tail:g} uA within {TRIM_TOLERANCE:.1%} at tt ({steps})")
+        sizes["M3"] = sizes["M4"] = Size(_rounded(wider * sinks.fingers, 0.01), sinks.l, sinks.fingers,
+                                         sinks.count)
+    steps = ", ".join(f"{width:g} um: {current:.1f} uA" for width, current, *_ in history)
+    sink_steps = ", ".join(f"{finger:g} um: {current:.1f} uA" for *_, finger, current in history)
+    raise SizingError(f"the tail and sinks do not reach {tail:g} uA and {sink:g} uA within "
+                      f"{TRIM_TOLERANCE:.1%} at tt (MB2 {steps}; sink finger {sink_steps})")
 
 
 # --------------------------------------------------------------------
@@ -352,8 +375,10 @@ def report(tables_folder, chosen):
     lines += ["", f"tail {chosen.tail:g} uA, sink {chosen.sink:g} uA, {chosen.total:g} uA in all, "
                   f"{chosen.noise[chosen.worst]:.3f} nV/rtHz at {chosen.worst}"]
     if chosen.trim:
-        rounds = ", ".join(f"{width:g} um: {current:.1f} uA" for width, current in chosen.trim)
+        rounds = ", ".join(f"{width:g} um: {current:.1f} uA" for width, current, *_ in chosen.trim)
         lines.append(f"MB2 and MB4 trimmed at tt ({rounds})")
+        rounds = ", ".join(f"{finger:g} um: {current:.1f} uA" for *_, finger, current in chosen.trim)
+        lines.append(f"sink fingers trimmed at tt ({rounds})")
     lines += ["", size_table(chosen.sizes)]
     return "\n".join(lines)
 

@@ -151,7 +151,7 @@ def caparray(kit, units=(1, 1), w=5.0, l=5.0, centroid=True, dummies=1, name="ca
     layout.dbu = kit.dbu
     cell = layout.create_cell(name)
     nets = {name: (f"top{index + 1}", f"bot{index + 1}") for index, name in enumerate(names)}
-    placed = _draw(kit, layout, cell, unit, rows, columns, grid, dummies, nets)
+    placed, pins = _draw(kit, layout, cell, unit, rows, columns, grid, dummies, nets)
 
     schematic_devices = []
     for group, count in zip(names, drawn):
@@ -174,7 +174,10 @@ def caparray(kit, units=(1, 1), w=5.0, l=5.0, centroid=True, dummies=1, name="ca
               "groups": groups, "matched": [names],
               "dummies": [dict(_record(place), side=place["side"]) for place in dummy_places],
               "ring": None, "strips": None, "split": split, "ports": ports}
-    return Primitive(kit, "caparray", name, parameters, layout, cell, schematic_devices, ports, intent, None)
+    units = [(device.name.rsplit("_", 1)[0] if device.top != GROUND else "dummy", device)
+             for device in schematic_devices]
+    return Primitive(kit, "caparray", name, parameters, layout, cell, schematic_devices, ports, intent, None,
+                     units, pins)
 
 
 def _record(place):
@@ -251,6 +254,7 @@ def _draw(kit, layout, cell, unit, rows, columns, grid, rings, nets):
     pitch_y = _step_up(mim.height() + above + (slots - 1) * track_pitch + below)
 
     tracks = {}
+    pins = {}
     for place in places:
         x = place["slot"] * pitch_x
         y = place["row"] * pitch_y
@@ -297,14 +301,18 @@ def _draw(kit, layout, cell, unit, rows, columns, grid, rings, nets):
         levels = sorted(tracks[net])
         for level in levels:
             end = spine_x.get(net, max(tracks[net][level]) + max(top_x, bottom_x))
-            pen.box(track, left, level - track_width / 2, end + track_width / 2, level + track_width / 2)
+            box = (left, level - track_width / 2, end + track_width / 2, level + track_width / 2)
+            pen.box(track, *box)
+            pins.setdefault(net, []).append((track, box))
             if net in spine_x:
                 pen.via(spine_via, spine, track, spine_x[net], level)
         if net in spine_x:
-            pen.box(spine, spine_x[net] - track_width / 2, levels[0] - track_width / 2,
-                    spine_x[net] + track_width / 2, levels[-1] + track_width / 2)
+            box = (spine_x[net] - track_width / 2, levels[0] - track_width / 2,
+                   spine_x[net] + track_width / 2, levels[-1] + track_width / 2)
+            pen.box(spine, *box)
+            pins[net].append((spine, box))
         pen.label(track, net, left + track_width / 2, levels[0])
-    return places
+    return places, pins
 
 
 def _grid(value, grid):

@@ -36,6 +36,7 @@ def guard(kit, kind="ptap", width=0.5, box=(10.0, 10.0), around=None, net="b", n
     cell = layout.create_cell(name)
     pen = Drawing(kit, layout, cell)
     inner_devices, ports, groups, dummies, inner_intent = [], [net], {}, [], None
+    units, pins = [], {}
     if around is not None:
         # a p-tap ring and a body in the substrate are one net in silicon
         shared = around.substrate if kind == "ptap" else None
@@ -55,6 +56,8 @@ def guard(kit, kind="ptap", width=0.5, box=(10.0, 10.0), around=None, net="b", n
         _lift_labels(kit, around.cell, cell, origin)
         box = (inside.width() + 2 * clearance, inside.height() + 2 * clearance)
         inner_devices = around.devices
+        units = around.units
+        pins = {port: [(layer, _moved(box, origin)) for layer, box in found] for port, found in around.pins.items()}
         ports = around.ports + ([] if shared else [net])
         inner_intent = dict(around.intent, offset=[round(value, 4) for value in origin])
     given = box
@@ -81,6 +84,9 @@ def guard(kit, kind="ptap", width=0.5, box=(10.0, 10.0), around=None, net="b", n
         pen.box(well, outer[0] - grow, outer[1] - grow, outer[0] + width + grow, outer[3] + grow)
         pen.box(well, outer[2] - width - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
     pen.label("m1", net, outer[0] + width / 2, outer[1] + width / 2)
+    pins.setdefault(net, [])
+    pins[net] += [("m1", (outer[0], outer[1], outer[2], outer[1] + width)),
+                  ("m1", (outer[0], outer[3] - width, outer[2], outer[3]))]
 
     parameters = dict(kit=kit.name, kind=kind, width=width, box=[round(value, 4) for value in inside], net=net,
                       around=around.name if around is not None else None)
@@ -88,7 +94,12 @@ def guard(kit, kind="ptap", width=0.5, box=(10.0, 10.0), around=None, net="b", n
               "groups": groups, "matched": [], "dummies": dummies, "ports": ports, "inner": inner_intent,
               "ring": {"kind": kind, "outer": [round(value, 4) for value in outer], "width": width}}
     substrate = net if kind == "ptap" else (around.substrate if around is not None else None)
-    return Primitive(kit, "guard", name, parameters, layout, cell, inner_devices, ports, intent, substrate)
+    return Primitive(kit, "guard", name, parameters, layout, cell, inner_devices, ports, intent, substrate,
+                     units, pins)
+
+
+def _moved(box, origin):
+    return (box[0] + origin[0], box[1] + origin[1], box[2] + origin[0], box[3] + origin[1])
 
 
 def _least_box(kit, kind):
