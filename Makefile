@@ -12,6 +12,7 @@ VENV    := .venv
 ZAMTILE := $(VENV)/bin/python -m zamtile
 SOURCES := $(wildcard zamtile/*.py zamtile/kits/*.py zamtile/prims/*.py zamtile/blocks/*.py)
 CASES   := $(patsubst tests/cases/%.toml,build/%.gds,$(wildcard tests/cases/*/*.toml))
+BLOCKS  := build/sky130/ota.gds build/sg13g2/ota.gds build/sky130/fcota.gds
 CONFIGS := $(wildcard signoff/csa_*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 WORKERS ?= 2
@@ -34,10 +35,18 @@ $(VENV)/.ready: pyproject.toml
 # Layouts and netlists
 # --------------------------------------------------------------------
 
-build: $(CASES)
+build: $(CASES) $(BLOCKS)
 
 build/%.gds: tests/cases/%.toml $(wildcard tests/cases/*/*.toml) $(SOURCES) $(VENV)/.ready
 	$(ZAMTILE) case $< -o $@ > /dev/null
+
+# the block example of the README, run with this folder's own source
+build/%/ota.gds: tests/blocks/ota.py $(SOURCES) $(VENV)/.ready
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python tests/blocks/ota.py $* $@
+
+# fcota's layout takes every size from the netlist of its schematic
+build/sky130/fcota.gds: build/xschem/sky130/fcota.spice $(SOURCES) $(VENV)/.ready
+	$(VENV)/bin/python -m zamtile.blocks.fcota $< -o $@
 
 # --------------------------------------------------------------------
 # Device tables
@@ -83,7 +92,7 @@ signoff: build netlists
 	signoff run signoff/$(BLOCK)_$(KIT).toml
 
 check-layout: build
-	$(ZAMTILE) check $(CASES)
+	$(ZAMTILE) check $(CASES) $(BLOCKS)
 
 test: $(VENV)/.ready tables
 	$(VENV)/bin/python -m pytest -q

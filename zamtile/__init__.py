@@ -2,6 +2,7 @@
 # __init__.py    zamtile public interface
 # ----------------------------------------------------------------------
 
+from zamtile.block import Block, Instance, Pin
 from zamtile.errors import ParameterError, ToolError
 from zamtile.kits import kit
 from zamtile.primitive import Primitive
@@ -10,4 +11,5 @@ from zamtile.prims.guard import guard
 from zamtile.prims.mirror import mirror
 from zamtile.prims.pair import pair
 
-__all__ = ["ParameterError", "Primitive", "ToolError", "caparray", "guard", "kit", "mirror", "pair"]
+__all__ = ["Block", "Instance", "ParameterError", "Pin", "Primitive", "ToolError", "caparray", "guard", "kit",
+           "mirror", "pair"]

@@ -34,6 +34,7 @@ LAYERS = {
     "psd":      (14, 0,  "pSD.drawing"),
     "m1_label": (8, 25,  "Metal1.text"),
     "m2_label": (10, 25, "Metal2.text"),
+    "m3_label": (30, 25, "Metal3.text"),
     "m4_label": (50, 25, "Metal4.text"),
 }
 
@@ -77,6 +78,8 @@ RULES = {
         "m1_cont":     0.05,
         "m1_via1":     0.05,
         "m2_via1":     0.05,
+        "m2_via2":     0.05,
+        "m3_via2":     0.05,
         "m3_via3":     0.05,
         "m4_via3":     0.05,
         "m4_via4":     0.05,
@@ -104,6 +107,10 @@ RULES = {
     "track_pitch":        1.0,
     "stripe_width":       0.26,
     "clearance":          1.0,
+    # least area of a metal shape (M1.d, M2.d, M3.d, M4.d)
+    "min_area":           {"m1": 0.09, "m2": 0.144, "m3": 0.144, "m4": 0.144},
+    # wires of a block between its primitives
+    "route_width":        {"m3": 0.5, "m4": 0.5},
     "grid":               0.005,
 }
 

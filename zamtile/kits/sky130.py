@@ -34,6 +34,8 @@ LAYERS = {
     "li_label": (67, 5,  "li1.label"),
     "m1_label": (68, 5,  "met1.label"),
     "m2_label": (69, 5,  "met2.label"),
+    "m3_label": (70, 5,  "met3.label"),
+    "m4_label": (71, 5,  "met4.label"),
 }
 
 # Gate area is poly over diffusion on these two layers.
@@ -102,6 +104,10 @@ RULES = {
     "track_pitch":        1.0,
     "stripe_width":       0.23,
     "clearance":          1.0,
+    # least area of a metal shape (m1.6, m2.6, m3.6, m4.4a)
+    "min_area":           {"m1": 0.083, "m2": 0.0676, "m3": 0.24, "m4": 0.24},
+    # wires of a block between its primitives
+    "route_width":        {"m3": 0.5, "m4": 0.5},
     "grid":               0.005,
 }
 

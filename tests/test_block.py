@@ -1,0 +1,211 @@
+# ----------------------------------------------------------------------
+# test_block.py    placing and routing primitives in a block
+# ----------------------------------------------------------------------
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+import zamtile
+from zamtile.errors import ParameterError
+
+ROOT = Path(__file__).resolve().parent.parent
+EXAMPLE = ROOT / "tests" / "blocks" / "ota.py"
+
+
+def two(kit, name="blk"):
+    block = zamtile.Block(kit, name, ["x", "vss"])
+    pair = block.add(zamtile.pair(kit, w=2, l=0.5, fingers=4, name=f"{name}_pair"), 0, 0,
+                     {"da": "x", "db": "y", "ga": "g", "gb": "g", "s": "s", "b": "vss"}, devices={"A": "MA"})
+    load = block.add(zamtile.mirror(kit, w=2, l=1, device="pmos", name=f"{name}_load"), 0, pair.bbox[3] + 3,
+                     {"in": "x", "out": "y", "s": "vdd", "b": "vdd"})
+    return block, pair, load
+
+
+# --------------------------------------------------------------------
+# Placement
+# --------------------------------------------------------------------
+
+def test_lower_left_corner_lands_where_asked(kit):
+    block, pair, load = two(kit)
+    assert pair.bbox[:2] == pytest.approx((0, 0), abs=kit.rule("grid"))
+    assert load.bbox[1] == pytest.approx(pair.bbox[3] + 3, abs=kit.rule("grid"))
+
+
+def test_every_port_needs_a_net(kit):
+    block = zamtile.Block(kit, "blk", ["x"])
+    pair = zamtile.pair(kit, w=2, l=0.5, fingers=4, name="blk_pair")
+    with pytest.raises(ParameterError, match=r"missing \['gb'\], unknown \['zz'\]"):
+        block.add(pair, 0, 0, {"da": "x", "db": "y", "ga": "g", "zz": "g", "s": "s", "b": "vss"})
+
+
+def test_unknown_device_group_is_refused(kit):
+    block = zamtile.Block(kit, "blk", ["x"])
+    pair = zamtile.pair(kit, w=2, l=0.5, fingers=4, name="blk_pair")
+    with pytest.raises(ParameterError, match="devices: 'C'"):
+        block.add(pair, 0, 0, {"da": "x", "db": "y", "ga": "g", "gb": "g", "s": "s", "b": "vss"},
+                  devices={"C": "MC"})
+
+
+def test_a_name_is_placed_once(kit):
+    block, pair, _ = two(kit)
+    with pytest.raises(ParameterError, match="a name not yet placed"):
+        block.add(pair.primitive, 50, 0, pair.nets, name=pair.name)
+
+
+def test_primitive_of_another_kit_is_refused(sky130):
+    block = zamtile.Block(sky130, "blk", ["x"])
+    pair = zamtile.pair(zamtile.kit("sg13g2"), w=2, l=0.5, fingers=4, name="blk_pair")
+    with pytest.raises(ParameterError, match="a primitive on kit sky130"):
+        block.add(pair, 0, 0, {"da": "x", "db": "y", "ga": "g", "gb": "g", "s": "s", "b": "vss"})
+
+
+def test_placed_primitive_keeps_no_port_label(kit):
+    block, pair, _ = two(kit)
+    for name in (name for name in kit.layers if name.endswith("_label")):
+        index = block.layout.find_layer(*kit.layer(name))
+        if index is not None:
+            assert block.cell.begin_shapes_rec(index).at_end(), name
+
+
+def test_pins_are_shifted_with_the_primitive(kit):
+    block, pair, load = two(kit)
+    own = load.primitive.pins["in"][0][1]
+    moved = load.pin("in").box
+    assert moved[0] - own[0] == pytest.approx(load.origin[0])
+    assert moved[1] - own[1] == pytest.approx(load.origin[1])
+    assert load.pin("in").net == "x"
+
+
+def test_unknown_port_and_index_are_refused(kit):
+    _, pair, _ = two(kit)
+    with pytest.raises(ParameterError, match="port: 'in'"):
+        pair.pin("in")
+    with pytest.raises(ParameterError, match="index: 2"):
+        pair.pin("b", 2)
+
+
+def test_point_off_the_pin_is_refused(kit):
+    _, pair, _ = two(kit)
+    pin = pair.pin("da")
+    assert pin.at(pin.box[2], None)[0] == pin.box[2]
+    with pytest.raises(ParameterError, match="a point on blk_pair.da"):
+        pin.at(pin.box[2] + 0.01, None)
+
+
+# --------------------------------------------------------------------
+# Routing
+# --------------------------------------------------------------------
+
+def test_one_column_needs_no_trunk(kit):
+    block, pair, load = two(kit)
+    block.connect("x", [pair.pin("da"), load.pin("in")], x=3)
+    assert "m4" not in block.drawn
+    riser = block.drawn["m3"]["x"].bbox()
+    assert riser.top >= kit.um(load.pin("in").centre[1])
+    assert riser.bottom <= kit.um(pair.pin("da").centre[1])
+
+
+def test_two_columns_need_a_trunk(kit):
+    block, pair, load = two(kit)
+    with pytest.raises(ParameterError, match="trunk"):
+        block.connect("x", [pair.pin("da"), load.pin("in")], x=[3, 6])
+    block.connect("x", [pair.pin("da"), load.pin("in")], x=[3, 6], trunk=pair.bbox[3] + 1.5)
+    assert not block.drawn["m4"]["x"].is_empty()
+
+
+def test_pin_of_another_net_is_refused(kit):
+    block, pair, load = two(kit)
+    with pytest.raises(ParameterError, match="a pin of net x"):
+        block.connect("x", [pair.pin("db"), load.pin("in")], x=3)
+
+
+def test_risers_of_two_nets_keep_the_metal_space(kit):
+    width = kit.rule("route_width", "m3")
+    space = kit.rule("space", "m3")
+    block, pair, load = two(kit)
+    block.connect("x", [pair.pin("da"), load.pin("in")], x=3)
+    # just inside the space is refused, exactly at it is drawn
+    with pytest.raises(ParameterError, match="m3 clear of net x"):
+        block.connect("y", [pair.pin("db"), load.pin("out")], x=3 + width + space - 0.005)
+    block.connect("y", [pair.pin("db"), load.pin("out")], x=3 + width + space)
+
+
+def test_route_over_a_capacitor_array_is_refused(sky130):
+    block = zamtile.Block(sky130, "blk", ["top", "bot"])
+    array = block.add(zamtile.caparray(sky130, units=[2], w=5, l=5, dummies=0, name="blk_cc"), 0, 0,
+                      {"top1": "top", "bot1": "bot"})
+    box = array.bbox
+    with pytest.raises(ParameterError, match="clear of the primitives' own m4"):
+        block.wire("top", "m4", box[0] - 2, (box[1] + box[3]) / 2, box[2] + 2, (box[1] + box[3]) / 2)
+
+
+def test_label_must_sit_on_the_net(kit):
+    block, pair, load = two(kit)
+    block.connect("x", [pair.pin("da"), load.pin("in")], x=3)
+    with pytest.raises(ParameterError, match="a point on m3 of net x"):
+        block.label("x", "m3", 10, 0)
+    block.label("x", "m3", *block.point("x", "m3"))
+    with pytest.raises(ParameterError, match="a net not yet labelled"):
+        block.label("x", "m3", *block.point("x", "m3"))
+
+
+# --------------------------------------------------------------------
+# Views
+# --------------------------------------------------------------------
+
+def test_netlist_repeats_every_unit_with_block_nets(kit):
+    block, pair, load = two(kit)
+    found = {device.name: device for device in block.devices()}
+    # the pair's A units take the given name, its B units and the load the instance's prefix
+    assert {"MA_0", "MA_1", "blk_pair_B_0", "blk_pair_B_1"} <= set(found)
+    assert (found["MA_0"].drain, found["MA_0"].gate, found["MA_0"].source, found["MA_0"].body) == \
+        ("x", "g", "s", "vss")
+    assert found["MA_0"].w == pytest.approx(4.0) and found["MA_0"].nf == 2
+    dummies = [device for device in found.values() if "_D" in device.name]
+    assert dummies and all({device.drain, device.gate, device.source} <= {"vss", "vdd"} for device in dummies)
+
+
+def test_unlabelled_port_and_wrong_file_are_refused(kit, tmp_path):
+    block, pair, load = two(kit)
+    with pytest.raises(ParameterError, match=r"ports: \['x', 'vss'\]"):
+        block.write(tmp_path / "blk.gds")
+    block.connect("x", [pair.pin("da"), load.pin("in")], x=3)
+    block.connect("vss", [pair.pin("b")], x=3)
+    block.label("x", "m3", *block.point("x", "m3"))
+    block.label("vss", "m3", *block.point("vss", "m3"))
+    with pytest.raises(ParameterError, match="a file named blk.gds"):
+        block.write(tmp_path / "other.gds")
+
+
+def test_example_block_writes_its_views(kit, tmp_path):
+    output = tmp_path / "ota.gds"
+    result = subprocess.run([sys.executable, str(EXAMPLE), kit.name, str(output)], capture_output=True,
+                            text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    for suffix in (".gds", ".sch", ".spice", ".json"):
+        assert output.with_suffix(suffix).is_file(), suffix
+
+    layout = db.Layout()
+    layout.read(str(output))
+    top = layout.top_cell()
+    labels = set()
+    for name in (name for name in kit.layers if name.endswith("_label")):
+        index = layout.find_layer(*kit.layer(name))
+        if index is not None:
+            labels |= {shape.text.string for shape in top.shapes(index).each() if shape.is_text()}
+    assert labels == {"vdd", "vss", "inp", "inn", "out", "tail"}
+
+    record = json.loads(output.with_suffix(".json").read_text())
+    assert [instance["name"] for instance in record["instances"]] == ["ota_pair", "ota_load"]
+    assert record["instances"][0]["intent"]["primitive"] == "pair"
+
+
+def test_readme_shows_the_example():
+    readme = (ROOT / "README.md").read_text()
+    body = EXAMPLE.read_text().split("\n\n", 1)[1].strip()
+    assert body in readme

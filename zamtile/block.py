@@ -1,0 +1,333 @@
+# ----------------------------------------------------------------------
+# block.py    placed primitives routed on the block metals
+# ----------------------------------------------------------------------
+
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from zamtile import schematic
+from zamtile.array import DUMMY
+from zamtile.drawing import Drawing
+from zamtile.errors import ParameterError
+from zamtile.primitive import writable_folder
+
+# cut between each metal and the one above
+CUTS = {("m1", "m2"): "via1", ("m2", "m3"): "via2", ("m3", "m4"): "via3"}
+ORDER = ("m1", "m2", "m3", "m4")
+
+
+@dataclass(frozen=True)
+class Pin:
+    """A shape of a placed primitive's port that a route can land on, in block um."""
+    instance: str
+    port: str
+    net: str
+    layer: str
+    box: tuple
+
+    @property
+    def centre(self):
+        return ((self.box[0] + self.box[2]) / 2, (self.box[1] + self.box[3]) / 2)
+
+    def at(self, x=None, y=None):
+        """A point of the pin, its centre where a coordinate is not given; refused off the pin."""
+        centre = self.centre
+        point = (centre[0] if x is None else x, centre[1] if y is None else y)
+        left, bottom, right, top = self.box
+        if not (left - 1e-9 <= point[0] <= right + 1e-9 and bottom - 1e-9 <= point[1] <= top + 1e-9):
+            raise ParameterError("at", point, f"a point on {self.instance}.{self.port} "
+                                              f"({left:g}, {bottom:g}) to ({right:g}, {top:g})")
+        return point
+
+
+@dataclass
+class Instance:
+    name: str
+    primitive: object
+    origin: tuple                   # um, where the primitive's own origin sits
+    nets: dict                      # port -> block net
+    names: dict                     # group -> device name in the block netlist
+
+    def net(self, inner):
+        """The block net of a primitive net; nets that are no port get the instance's prefix."""
+        return self.nets.get(inner, f"{self.name}_{inner}")
+
+    def pins(self, port):
+        if port not in self.primitive.ports:
+            raise ParameterError("port", port, ", ".join(self.primitive.ports))
+        found = self.primitive.pins.get(port, [])
+        if not found:
+            raise ParameterError("port", port, f"a port of {self.name} that has a pin")
+        dx, dy = self.origin
+        return [Pin(self.name, port, self.nets[port], layer, (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy))
+                for layer, box in found]
+
+    def pin(self, port, index=0):
+        found = self.pins(port)
+        if not -len(found) <= index < len(found):
+            raise ParameterError("index", index, f"0 to {len(found) - 1} for {self.name}.{port}")
+        return found[index]
+
+    @property
+    def bbox(self):
+        box = self.primitive.cell.dbbox()
+        return (box.left + self.origin[0], box.bottom + self.origin[1],
+                box.right + self.origin[0], box.top + self.origin[1])
+
+
+@dataclass
+class Block:
+    """Primitives placed in one cell and joined on the two metals above their own."""
+    kit: object
+    name: str
+    ports: list
+    metals: tuple = ("m3", "m4")
+    instances: list = field(default_factory=list)
+
+    def __post_init__(self):
+        if not isinstance(self.name, str) or not self.name.isidentifier():
+            raise ParameterError("name", self.name, "a cell name of letters, digits and underscores")
+        self.layout = db.Layout()
+        self.layout.dbu = self.kit.dbu
+        self.cell = self.layout.create_cell(self.name)
+        self.pen = Drawing(self.kit, self.layout, self.cell)
+        self.drawn = {}             # layer -> net -> Region of the block's own shapes
+        self.labels = {}            # net -> (layer, x, y)
+        self.blocked = {}           # layer -> Region of the primitives' own shapes
+        self.boxes = {}             # layer -> net -> boxes in the order drawn
+
+    # ----------------------------------------------------------------
+    # Placement
+    # ----------------------------------------------------------------
+
+    def add(self, primitive, x, y, nets, name=None, devices=None):
+        """Places primitive with the lower left corner of its bounding box at (x, y) um.
+
+        nets maps every port of the primitive to a block net, and may name its inner nets too;
+        devices maps a group of the primitive (A, B, AC, C1, ...) to the device name that the
+        block's netlist gives its units.
+        """
+        name = name or primitive.name
+        if any(instance.name == name for instance in self.instances):
+            raise ParameterError("name", name, "a name not yet placed in this block")
+        if primitive.kit.name != self.kit.name:
+            raise ParameterError("primitive", primitive.name, f"a primitive on kit {self.kit.name}")
+        # inner nets (a cascode's middle node) may be named too, or keep the instance's prefix
+        inner = {net for _, unit in primitive.units for net in _terminals(unit)}
+        missing = [port for port in primitive.ports if port not in nets]
+        unknown = sorted(set(nets) - set(primitive.ports) - inner)
+        if missing or unknown:
+            raise ParameterError("nets", f"missing {missing}, unknown {unknown}",
+                                 "a block net for every port of " + primitive.name + ": " + ", ".join(primitive.ports))
+        groups = {group for group, _ in primitive.units if group != DUMMY}
+        names = dict(devices or {})
+        if set(names) - groups:
+            raise ParameterError("devices", sorted(set(names) - groups)[0], ", ".join(sorted(groups)))
+
+        grid = self.kit.rule("grid")
+        box = primitive.cell.dbbox()
+        origin = (_snap(x - box.left, grid), _snap(y - box.bottom, grid))
+        placed = primitive.place(self.cell, *origin)
+        # the block labels its own nets, so the primitive's port labels would only rename them
+        for layer in (layer for layer in self.kit.layers if layer.endswith("_label")):
+            index = self.layout.find_layer(*self.kit.layer(layer))
+            if index is not None:
+                placed.shapes(index).clear()
+        instance = Instance(name, primitive, origin, dict(nets), names)
+        self.instances.append(instance)
+        self.blocked = {}
+        return instance
+
+    # ----------------------------------------------------------------
+    # Routing
+    # ----------------------------------------------------------------
+
+    def connect(self, net, pins, x=None, trunk=None):
+        """Joins pins of one net: a metal 3 riser from each pin, and a metal 4 trunk between risers.
+
+        x gives each pin's riser position along the pin (one number for all, or one a pin; default
+        the pin's centre), x on a horizontal pin and y on a vertical one. Where every riser has the same position one metal 3 line joins them; otherwise
+        trunk is the height of the metal 4 line.
+        """
+        pins = list(pins)
+        if not pins:
+            raise ParameterError("pins", pins, "at least one pin")
+        for pin in pins:
+            if pin.net != net:
+                raise ParameterError("pins", f"{pin.instance}.{pin.port}", f"a pin of net {net}")
+        if x is None or isinstance(x, (int, float)):
+            places = [x] * len(pins)
+        else:
+            places = list(x)
+            if len(places) != len(pins):
+                raise ParameterError("x", x, f"one position or {len(pins)} of them")
+        # a place runs along the pin: x on a track, y on a spine
+        points = [pin.at(place, None) if pin.box[2] - pin.box[0] >= pin.box[3] - pin.box[1]
+                  else pin.at(None, place) for pin, place in zip(pins, places)]
+        riser, lines = self.metals
+        for pin, point in zip(pins, points):
+            self.stack(net, pin.layer, riser, *point)
+        columns = {round(point[0], 6) for point in points}
+        if len(columns) == 1:
+            column = points[0][0]
+            low, high = min(point[1] for point in points), max(point[1] for point in points)
+            if high > low:
+                self.wire(net, riser, column, low, column, high)
+            return
+        if trunk is None:
+            raise ParameterError("trunk", trunk, "the height of the metal 4 line joining risers at "
+                                                 "different positions")
+        for point in points:
+            if abs(point[1] - trunk) > 1e-9:
+                self.wire(net, riser, point[0], point[1], point[0], trunk)
+            self.stack(net, riser, lines, point[0], trunk)
+        left, right = min(point[0] for point in points), max(point[0] for point in points)
+        self.wire(net, lines, left, trunk, right, trunk)
+
+    def wire(self, net, layer, x0, y0, x1, y1):
+        """A straight wire of the layer's route width between two points, ends included."""
+        if x0 != x1 and y0 != y1:
+            raise ParameterError("wire", (x0, y0, x1, y1), "a horizontal or vertical wire")
+        half = self.kit.rule("route_width", layer) / 2
+        self._draw(net, layer, (min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
+
+    def stack(self, net, lower, upper, x, y):
+        """Vias from metal lower up to metal upper at (x, y), with a pad on every metal between."""
+        low, high = ORDER.index(lower), ORDER.index(upper)
+        for below, above in zip(ORDER[low:high], ORDER[low + 1:high + 1]):
+            cut = CUTS[(below, above)]
+            size = self.kit.rule("contact", cut)
+            self.pen.square(cut, x, y, size)
+            for metal in (below, above):
+                pad = size + 2 * self.kit.rule("enclosure", f"{metal}_{cut}")
+                # a lone pad must still hold the metal's least area
+                pad = max(pad, math.ceil(math.sqrt(self.kit.rule("min_area", metal)) / 0.01) * 0.01)
+                if metal in self.metals:
+                    pad = max(pad, self.kit.rule("route_width", metal))
+                self._draw(net, metal, (x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2))
+
+    def point(self, net, layer):
+        """The centre of the first box that the block drew for a net on a layer."""
+        found = self.boxes.get(layer, {}).get(net)
+        if not found:
+            raise ParameterError("net", net, f"a net that the block drew on {layer}")
+        left, bottom, right, top = found[0]
+        return (left + right) / 2, (bottom + top) / 2
+
+    def label(self, net, layer, x, y):
+        """The net's one label, on a metal that the block drew there."""
+        if net in self.labels:
+            raise ParameterError("label", net, "a net not yet labelled")
+        shapes = self.drawn.get(layer, {}).get(net)
+        spot = db.Box(self.kit.um(x), self.kit.um(y), self.kit.um(x), self.kit.um(y))
+        if shapes is None or shapes.interacting(db.Region(spot.enlarged(1, 1))).is_empty():
+            raise ParameterError("label", (layer, x, y), f"a point on {layer} of net {net} drawn by the block")
+        self.pen.label(layer, net, x, y)
+        self.labels[net] = (layer, x, y)
+
+    def _draw(self, net, layer, box):
+        """Draws a box of a net, refused where it comes too close to another net's shapes."""
+        grid = self.kit.rule("grid")
+        box = tuple(_snap(value, grid) for value in box)
+        region = db.Region(db.Box(*(self.kit.um(value) for value in box)))
+        space = self.kit.um(self.kit.rule("space", layer))
+        for other, shapes in self.drawn.get(layer, {}).items():
+            if other != net and not shapes.interacting(region.sized(space - 1)).is_empty():
+                raise ParameterError("route", net, f"{layer} clear of net {other} by "
+                                                   f"{self.kit.rule('space', layer):g} um at {box}")
+        if layer in self.metals:
+            blocked = self._obstacles(layer).interacting(region.sized(space - 1))
+            if not blocked.is_empty():
+                raise ParameterError("route", net, f"{layer} clear of the primitives' own {layer} at {box}")
+        self.pen.box(layer, *box)
+        nets = self.drawn.setdefault(layer, {})
+        nets[net] = (nets.get(net, db.Region()) + region).merged()
+        self.boxes.setdefault(layer, {}).setdefault(net, []).append(box)
+
+    def _obstacles(self, layer):
+        """The primitives' own shapes on a block metal, such as a capacitor array's plates."""
+        if layer not in self.blocked:
+            index = self.layout.find_layer(*self.kit.layer(layer))
+            found = db.Region()
+            if index is not None:
+                for instance in self.cell.each_inst():
+                    found += db.Region(instance.cell.begin_shapes_rec(index)).transformed(instance.cplx_trans)
+            self.blocked[layer] = found.merged()
+        return self.blocked[layer]
+
+    # ----------------------------------------------------------------
+    # Views
+    # ----------------------------------------------------------------
+
+    def devices(self):
+        """Every drawn unit as a block instance, dummies included, nets in block names."""
+        found = []
+        for instance in self.instances:
+            counts = {}
+            for group, _ in instance.primitive.units:
+                counts[group] = counts.get(group, 0) + 1
+            seen = {}
+            for group, unit in instance.primitive.units:
+                index = seen.get(group, 0)
+                seen[group] = index + 1
+                if group == DUMMY:
+                    label = f"{instance.name}_D{index}"
+                else:
+                    base = instance.names.get(group, f"{instance.name}_{group}")
+                    label = base if counts[group] == 1 else f"{base}_{index}"
+                if isinstance(unit, schematic.Capacitor):
+                    found.append(schematic.Capacitor(label, instance.net(unit.top), instance.net(unit.bottom),
+                                                     unit.w, unit.l))
+                else:
+                    found.append(schematic.Device(label, unit.kind, instance.net(unit.drain), instance.net(unit.gate),
+                                                  instance.net(unit.source), instance.net(unit.body),
+                                                  unit.w, unit.l, unit.nf))
+        return found
+
+    def intent(self):
+        return {"block": self.name, "cell": self.name, "kit": self.kit.name, "ports": list(self.ports),
+                "groups": {}, "matched": [], "dummies": [], "ring": None,
+                "instances": [{"name": instance.name, "offset": [round(value, 4) for value in instance.origin],
+                               "nets": instance.nets, "intent": instance.primitive.intent}
+                              for instance in self.instances]}
+
+    def write(self, path):
+        """Writes FILE.gds, FILE.sch, FILE.spice and FILE.json for path FILE.gds."""
+        unlabelled = [port for port in self.ports if port not in self.labels]
+        if unlabelled:
+            raise ParameterError("ports", unlabelled, "every port labelled on the block's metal")
+        path = Path(path)
+        folder = writable_folder(path)
+        stem = path.name[:-4] if path.name.endswith(".gds") else path.name
+        if stem != self.name:
+            raise ParameterError("output", str(path), f"a file named {self.name}.gds")
+
+        gds = folder / f"{stem}.gds"
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        options.gds2_write_timestamps = False
+        self.layout.write(str(gds), options)
+
+        sch = folder / f"{stem}.sch"
+        schematic.write(self.kit, sch, self.devices(), self.ports)
+        spice = schematic.netlist(self.kit, sch)
+
+        record = folder / f"{stem}.json"
+        record.write_text(json.dumps(self.intent(), indent=1, sort_keys=True) + "\n")
+        return {"gds": gds, "sch": sch, "spice": spice, "json": record}
+
+
+def _terminals(unit):
+    if isinstance(unit, schematic.Capacitor):
+        return (unit.top, unit.bottom)
+    return (unit.drain, unit.gate, unit.source, unit.body)
+
+
+def _snap(value, grid):
+    return round(round(value / grid) * grid, 6)
+
+
