@@ -42,6 +42,45 @@ def test_request_pair_on_sg13g2(tmp_path):
     assert "sg13_lv_nmos" in (tmp_path / "cli" / "pair.spice").read_text()
 
 
+def test_cascode_pair_from_flags_and_case_file(kit, tmp_path):
+    sizes = {"w": "2", "l": "1", "cascode_w": "3", "cascode_l": "0.5"}
+    zamtile.pair(kit, **sizes, name="pair").write(tmp_path / "api" / "pair.gds")
+    flags = [item for key, value in sizes.items() for item in ("--" + key.replace("_", "-"), value)]
+    result = run("prim", "pair", "--kit", kit.name, *flags, "-o", str(tmp_path / "cli" / "pair.gds"))
+    assert result.returncode == 0, result.stderr
+    case = tmp_path / "pair.toml"
+    case.write_text(f'primitive = "pair"\nkit = "{kit.name}"\n' +
+                    "".join(f"{key} = {value}\n" for key, value in sizes.items()))
+    result = run("case", str(case), "-o", str(tmp_path / "case" / "pair.gds"))
+    assert result.returncode == 0, result.stderr
+    for suffix in SUFFIXES:
+        api = (tmp_path / "api" / f"pair{suffix}").read_bytes()
+        assert api == (tmp_path / "cli" / f"pair{suffix}").read_bytes(), suffix
+        assert api == (tmp_path / "case" / f"pair{suffix}").read_bytes(), suffix
+
+
+def test_case_file_with_one_cascode_size_fails(tmp_path):
+    case = tmp_path / "half.toml"
+    case.write_text('primitive = "pair"\nw = 2\nl = 1\ncascode_w = 2\n')
+    result = run("case", str(case), "-o", str(tmp_path / "out" / "half.gds"))
+    assert result.returncode == 2
+    assert result.stderr.strip().splitlines() == [
+        "zamtile: cascode_l: None is not allowed; allowed: both cascode sizes, or neither"]
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.xfail(strict=True, reason="a case file without a required size ends in a TypeError traceback, "
+                                       "exit status 1, because read_case fills in no default and names no "
+                                       "missing parameter")
+def test_case_file_without_a_width_fails_in_one_line(tmp_path):
+    case = tmp_path / "bare.toml"
+    case.write_text('primitive = "pair"\nl = 1\n')
+    result = run("case", str(case), "-o", str(tmp_path / "out" / "bare.gds"))
+    assert result.returncode == 2
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert result.stderr.startswith("zamtile: w:")
+
+
 def test_python_m_zamtile_runs_the_command_line(tmp_path):
     result = subprocess.run([sys.executable, "-m", "zamtile", "prim", "guard", "--kit", "sg13g2",
                              "-o", str(tmp_path / "guard.gds")], capture_output=True, text=True)
@@ -87,6 +126,17 @@ BAD = [
     (["prim", "mirror", "--ratio", "3"], "ratio", "m:n"),
     (["prim", "mirror", "--ratio", "1:3", "--fingers", "1"], "fingers", "even number for pattern ABBA"),
     (["prim", "mirror", "--cascode-w", "2"], "cascode_l", "both cascode sizes"),
+    (["prim", "pair", "--cascode-w", "2"], "cascode_l", "both cascode sizes"),
+    (["prim", "pair", "--cascode-l", "1"], "cascode_w", "both cascode sizes"),
+    (["prim", "pair", "--pattern", "two-row", "--fingers", "8", "--cascode-w", "2", "--cascode-l", "1"], "pattern",
+     "ABAB or ABBA with cascode sizes"),
+    (["prim", "pair", "--cascode-w", "0.415", "--cascode-l", "1"], "cascode_w", "at least 0.42"),
+    (["prim", "pair", "--cascode-w", "2", "--cascode-l", "0.145"], "cascode_l", "at least 0.15"),
+    (["prim", "pair", "--cascode-w", "wide", "--cascode-l", "1"], "cascode_w", "positive number"),
+    (["prim", "pair", "--w", "2", "--l", "1", "--cascode-w", "30", "--cascode-l", "1"], "cascode_w",
+     "within 15 um of a tap"),
+    (["prim", "pair", "--kit", "sg13g2", "--w", "1", "--l", "1", "--cascode-w", "0.16", "--cascode-l", "1"],
+     "cascode_w", "metal 1 space inside the device"),
     (["prim", "guard", "--width", "0.405"], "width", "at least 0.41"),
     (["prim", "guard", "--box", "10,-1"], "box", "each at least 0.63 um"),
     (["prim", "guard", "--box", "0.625,10"], "box", "each at least 0.63 um"),

@@ -12,7 +12,7 @@ from zamtile.errors import ParameterError, ToolError
 
 DEFAULTS = {
     "pair":   {"device": "nmos", "w": 1.0, "l": 0.5, "fingers": 4, "pattern": "ABBA", "dummies": 1,
-               "guard": "ring"},
+               "guard": "ring", "cascode_w": None, "cascode_l": None},
     "mirror": {"device": "nmos", "w": 1.0, "l": 1.0, "ratio": "1:1", "fingers": 2, "pattern": "ABBA",
                "dummies": 1, "guard": "ring", "cascode_w": None, "cascode_l": None},
     "guard":  {"kind": "ptap", "width": 0.5, "box": "10,10", "net": "b", "around": None},
@@ -76,9 +76,11 @@ def _help(kind, option):
                    else "dummy units at each row end",
         "guard": "ring or none",
         "ratio": "units of A and B, as m:n",
-        "cascode_w": "cascode width of one finger, um, for a wide-swing cascode mirror "
-                     "(default: none, a plain mirror)",
-        "cascode_l": "cascode channel length, um (default: none, a plain mirror)",
+        "cascode_w": ("cascode width of one finger, um, for a cascode row above the pair "
+                      "(default: none, a plain pair)" if kind == "pair" else
+                      "cascode width of one finger, um, for a wide-swing cascode mirror "
+                      "(default: none, a plain mirror)"),
+        "cascode_l": f"cascode channel length, um (default: none, a plain {kind})",
         "kind": "ptap or ntap",
         "width": "ring width, um",
         "box": "inner size as W,H in um",

@@ -55,6 +55,7 @@ The command line takes the same parameters as the Python calls. `zamtile prim KI
 ```
 zamtile prim mirror --kit sky130 --ratio 1:4 --w 2 --l 1 --dummies 1 -o build/mirror.gds
 zamtile prim pair   --kit sky130 --device pmos --w 15 --l 0.5 --fingers 32 --pattern ABBA
+zamtile prim pair   --kit sky130 --w 15.01 --l 8 --fingers 4 --cascode-w 9 --cascode-l 1
 zamtile prim guard  --kit sky130 --kind ntap --width 0.5 --box 20,12
 zamtile prim pair   --kit sg13g2 --w 4 --l 0.5 --fingers 8 --pattern ABBA --guard ring
 zamtile prim caparray --kit sky130 --units 1,1,4 --centroid
@@ -72,12 +73,14 @@ Table 1. Primitives.
 
 | Primitive | Parameters                                                       | Ports                  |
 |-----------|------------------------------------------------------------------|------------------------|
-| pair      | device, w, l, fingers (per device), pattern (ABAB, ABBA, two-row), dummies, guard | da, db, ga, gb, s, b |
+| pair      | device, w, l, fingers (per device), pattern (ABAB, ABBA, two-row), dummies, guard, cascode_w, cascode_l | da, db, ga, gb, s, b (and vc, xa, xb with a cascode) |
 | mirror    | device, w, l, ratio m:n, fingers (per unit), pattern (ABBA, ABAB), dummies, guard, cascode_w, cascode_l | in, out, s, b (and vc with a cascode) |
 | caparray  | units (count of each capacitor, as 1,1,4), w, l (of one unit), centroid, dummies (rings) | top1, bot1, top2, bot2, ..., gnd |
 | guard     | kind (ptap, ntap), width, box or around, net                     | net, and the enclosed primitive's ports |
 
 A pair's finger count is a multiple of 2 for ABAB, 4 for ABBA and 8 for two-row. A mirror places diode A and output B in units of equal size, in a row that is mirror-symmetric about its centre for ABBA. Where both counts are odd, every unit is split into two half units, and the intent record holds the split. With cascode sizes, the mirror becomes a wide-swing cascode mirror: the cascode row sits above the mirror row, A's and B's gates are tied to `in` at the cascode's drain, and the cascodes take their gate from `vc`.
+
+With cascode sizes, a pair gains a row of cascodes AC and BC above A and B, which makes the sinks and cascodes of a folded cascode one primitive. Each cascode unit sits above the pair unit at the same place of the pattern and has the same number of fingers, with its own finger width `cascode_w` and length `cascode_l`. The drains of A and B are the folding nodes `xa` and `xb`. These are the cascodes' sources and ports of their own, so that a block can join the input pair's drains there. The cascodes take their gate from `vc` and bring the drains out at `da` and `db`. As in the mirror, the fingers of a unit follow the shorter of `l` and `cascode_l`, and only both cascode sizes or neither are accepted. The cascode row is drawn for ABAB and ABBA, and a two-row pair with cascode sizes is refused. The latch-up limit below holds for each row, and a cascode finger beyond it is refused under the name `cascode_w`.
 
 Dummies are whole devices at each row end with gate, source and drain tied to the body `b`, so LVS drops them as shorted dummies. A ring is the body contact of the primitive and carries `b`. A pair or mirror drawn with `guard="none"` has no closed ring, but its body is still tapped: tap strips below, above and to the left of the rows, and a tap bar between rows, carry `b` and its label, so the cell is DRC and LVS clean on its own and can be enclosed by a guard ring of the cell that places it. An n-tap guard ring sits in an n-well of its own width, so it can enclose NMOS as well as PMOS. Around a primitive that has a well of its own, the n-tap ring keeps the spacing of wells on different nets (1.27 um on SKY130, 1.8 um on SG13G2). A p-tap ring shares the substrate with any NMOS body inside it, so around such a primitive its net must be that body's port `b`, and elsewhere a ring's net must differ from every port of the primitive that it encloses. A ring around an empty box holds no device, so signoff's LVS cannot judge it (a `tool:` row of `signoff/pending`), and a test shows instead that each layer of the ring is one closed piece under its label.
 
@@ -121,7 +124,7 @@ In a capacitor array every unit, dummies included, has one stub from its top pla
 
 ## 7 Layout check
 
-`zamtile check FILE.gds ...` reads each layout and its intent record FILE.json, which the primitive call writes from its parameters and never from the drawing. It prints one row for each matched group (A/B of a pair, A/B and AC/BC of a cascode mirror, C1/C2/... of a capacitor array): the centroid offset, the dummies of the intent found in the drawing, and whether a closed guard ring encloses the group. The centroid of a device group is the area centroid of its gate shapes (poly over diffusion), and of a capacitor the centroid of its MIM shapes. The offset of a group is the largest distance between the centroids of two of its members, so an ABAB pair of four units on pitch p has an offset of exactly p. Every dummy position of the intent is looked for, on all four sides of a capacitor array. A ring counts as closed only where no gap in its tap joins the inside to the outside.
+`zamtile check FILE.gds ...` reads each layout and its intent record FILE.json, which the primitive call writes from its parameters and never from the drawing. It prints one row for each matched group (A/B of a pair, A/B and AC/BC of a cascode pair or mirror, C1/C2/... of a capacitor array): the centroid offset, the dummies of the intent found in the drawing, and whether a closed guard ring encloses the group. The centroid of a device group is the area centroid of its gate shapes (poly over diffusion), and of a capacitor the centroid of its MIM shapes. The offset of a group is the largest distance between the centroids of two of its members, so an ABAB pair of four units on pitch p has an offset of exactly p. Every dummy position of the intent is looked for, on all four sides of a capacitor array. A ring counts as closed only where no gap in its tap joins the inside to the outside.
 
 The exit status is given in Table 4.
 
