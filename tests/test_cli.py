@@ -42,6 +42,44 @@ def test_request_pair_on_sg13g2(tmp_path):
     assert "sg13_lv_nmos" in (tmp_path / "cli" / "pair.spice").read_text()
 
 
+def test_device_api_and_command_line_write_equal_files(kit, tmp_path):
+    zamtile.device(kit, w=1.5, l=3, fingers=1, units=2, device="pmos", name="device").write(
+        tmp_path / "api" / "device.gds")
+    result = run("prim", "device", "--kit", kit.name, "--device", "pmos", "--w", "1.5", "--l", "3",
+                 "--fingers", "1", "--units", "2", "-o", str(tmp_path / "cli" / "device.gds"))
+    assert result.returncode == 0, result.stderr
+    for suffix in SUFFIXES:
+        assert (tmp_path / "api" / f"device{suffix}").read_bytes() == \
+            (tmp_path / "cli" / f"device{suffix}").read_bytes(), suffix
+
+
+def test_device_defaults_match(sky130, tmp_path):
+    zamtile.device(sky130, w=1, l=1, name="device").write(tmp_path / "api" / "device.gds")
+    result = run("prim", "device", "-o", str(tmp_path / "cli" / "device.gds"))
+    assert result.returncode == 0, result.stderr
+    for suffix in SUFFIXES:
+        assert (tmp_path / "api" / f"device{suffix}").read_bytes() == \
+            (tmp_path / "cli" / f"device{suffix}").read_bytes(), suffix
+
+
+def test_device_case_draws_its_cell(tmp_path):
+    case = tmp_path / "device_vcn.toml"
+    case.write_text('primitive = "device"\nkit = "sky130"\nw = 1\nl = 8\nfingers = 1\n')
+    result = run("case", str(case), "-o", str(tmp_path / "out" / "device_vcn.gds"))
+    assert result.returncode == 0, result.stderr
+    assert "XMA d g s b sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1" in (tmp_path / "out" / "device_vcn.spice").read_text()
+
+
+def test_device_case_refuses_a_pair_parameter(tmp_path):
+    case = tmp_path / "device.toml"
+    case.write_text('primitive = "device"\nw = 1\nl = 1\npattern = "ABBA"\n')
+    result = run("case", str(case), "-o", str(tmp_path / "out" / "device.gds"))
+    assert result.returncode == 2
+    assert result.stderr.startswith("zamtile: parameter:")
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert not (tmp_path / "out").exists()
+
+
 def test_python_m_zamtile_runs_the_command_line(tmp_path):
     result = subprocess.run([sys.executable, "-m", "zamtile", "prim", "guard", "--kit", "sg13g2",
                              "-o", str(tmp_path / "guard.gds")], capture_output=True, text=True)
@@ -121,6 +159,22 @@ BAD = [
     (["prim", "caparray", "--kit", "sg13g2", "--l", "30.01"], "l", "from 2 to 30 um on sg13g2"),
     (["prim", "caparray", "--w", "5.005"], "w", "multiple of 0.01 um"),
     (["prim", "caparray", "--dummies", "3"], "dummies", "rings from 0 to 2"),
+    (["prim", "device", "--kit", "nokit"], "kit", "sky130"),
+    (["prim", "device", "--w", "0"], "w", "positive"),
+    (["prim", "device", "--l", "-1"], "l", "positive"),
+    (["prim", "device", "--w", "0.41"], "w", "at least 0.42"),
+    (["prim", "device", "--l", "0.14"], "l", "at least 0.15"),
+    (["prim", "device", "--kit", "sg13g2", "--w", "0.14"], "w", "at least 0.15"),
+    (["prim", "device", "--kit", "sg13g2", "--l", "0.12"], "l", "at least 0.13"),
+    (["prim", "device", "--w", "1.005"], "w", "multiple of 0.01 um on sky130"),
+    (["prim", "device", "--kit", "sg13g2", "--l", "0.135"], "l", "multiple of 0.01 um on sg13g2"),
+    (["prim", "device", "--fingers", "0"], "fingers", "whole number of at least 1"),
+    (["prim", "device", "--units", "0"], "units", "whole number of at least 1"),
+    (["prim", "device", "--units", "two"], "units", "whole number of at least 1"),
+    (["prim", "device", "--dummies", "-1"], "dummies", "whole number of at least 0"),
+    (["prim", "device", "--device", "npn"], "device", "nmos, pmos"),
+    (["prim", "device", "--guard", "moat"], "guard", "ring, none"),
+    (["prim", "device", "--w", "21.92", "--fingers", "1"], "w", "at most 21.91 um"),
 ]
 
 

@@ -6,8 +6,9 @@ from zamtile.errors import ParameterError, ToolError
 from zamtile.kits import kit
 from zamtile.primitive import Primitive
 from zamtile.prims.caparray import caparray
+from zamtile.prims.device import device
 from zamtile.prims.guard import guard
 from zamtile.prims.mirror import mirror
 from zamtile.prims.pair import pair
 
-__all__ = ["ParameterError", "Primitive", "ToolError", "caparray", "guard", "kit", "mirror", "pair"]
+__all__ = ["ParameterError", "Primitive", "ToolError", "caparray", "device", "guard", "kit", "mirror", "pair"]

@@ -15,6 +15,7 @@ DEFAULTS = {
                "guard": "ring"},
     "mirror": {"device": "nmos", "w": 1.0, "l": 1.0, "ratio": "1:1", "fingers": 2, "pattern": "ABBA",
                "dummies": 1, "guard": "ring", "cascode_w": None, "cascode_l": None},
+    "device": {"device": "nmos", "w": 1.0, "l": 1.0, "fingers": 2, "units": 1, "dummies": 1, "guard": "ring"},
     "guard":  {"kind": "ptap", "width": 0.5, "box": "10,10", "net": "b", "around": None},
     "caparray": {"units": "1,1", "w": 5.0, "l": 5.0, "centroid": True, "dummies": 1},
 }
@@ -84,7 +85,8 @@ def _help(kind, option):
         "box": "inner size as W,H in um",
         "net": "net name of the ring",
         "around": "case file of a primitive to enclose, in place of --box (default: none)",
-        "units": "unit count of each capacitor, as 1,1,4",
+        "units": "units of the device, each of --fingers fingers" if kind == "device"
+                 else "unit count of each capacitor, as 1,1,4",
         "centroid": "every capacitor point-symmetric about the array centre",
     }
     return words[option]

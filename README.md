@@ -1,6 +1,6 @@
 # zamtile
 
-zamtile is a Python library of matched analog layout primitives (pairs, mirrors, capacitor arrays, switches and guard rings) for the open SKY130 and SG13G2 kits, and a low-noise switched-capacitor charge amplifier for capacitive MEMS accelerometers built only from those primitives. This release holds the pair, mirror, MIM capacitor array and guard ring on both kits, a layout check that finds a missing guard ring or dummy, which extraction cannot see, and the SKY130 amplifier fcota at schematic level, sized from ngspice device tables, with its testbenches, operating points and output range (doc/fcota.rst). The amplifier's layout, the SG13G2 amplifier, the front end and the switch are open items in `signoff/pending`.
+zamtile is a Python library of matched analog layout primitives (pairs, mirrors, single devices, capacitor arrays, switches and guard rings) for the open SKY130 and SG13G2 kits, and a low-noise switched-capacitor charge amplifier for capacitive MEMS accelerometers built only from those primitives. This release holds the pair, mirror, single device, MIM capacitor array and guard ring on both kits, a layout check that finds a missing guard ring or dummy, which extraction cannot see, and the SKY130 amplifier fcota at schematic level, sized from ngspice device tables, with its testbenches, operating points and output range (doc/fcota.rst). The amplifier's layout, the SG13G2 amplifier, the front end and the switch are open items in `signoff/pending`.
 
 ## 1 Commands
 
@@ -58,6 +58,7 @@ zamtile prim pair   --kit sky130 --device pmos --w 15 --l 0.5 --fingers 32 --pat
 zamtile prim guard  --kit sky130 --kind ntap --width 0.5 --box 20,12
 zamtile prim pair   --kit sg13g2 --w 4 --l 0.5 --fingers 8 --pattern ABBA --guard ring
 zamtile prim caparray --kit sky130 --units 1,1,4 --centroid
+zamtile prim device --kit sky130 --device pmos --w 13.5 --l 1 --fingers 4 --units 8
 zamtile case tests/cases/sg13g2/pair_input.toml
 zamtile check build/sky130/pair_input.gds build/sky130/caparray_request.gds
 ```
@@ -74,14 +75,17 @@ Table 1. Primitives.
 |-----------|------------------------------------------------------------------|------------------------|
 | pair      | device, w, l, fingers (per device), pattern (ABAB, ABBA, two-row), dummies, guard | da, db, ga, gb, s, b |
 | mirror    | device, w, l, ratio m:n, fingers (per unit), pattern (ABBA, ABAB), dummies, guard, cascode_w, cascode_l | in, out, s, b (and vc with a cascode) |
+| device    | device, w, l, fingers (per unit), units, dummies, guard         | d, g, s, b             |
 | caparray  | units (count of each capacitor, as 1,1,4), w, l (of one unit), centroid, dummies (rings) | top1, bot1, top2, bot2, ..., gnd |
 | guard     | kind (ptap, ntap), width, box or around, net                     | net, and the enclosed primitive's ports |
 
 A pair's finger count is a multiple of 2 for ABAB, 4 for ABBA and 8 for two-row. A mirror places diode A and output B in units of equal size, in a row that is mirror-symmetric about its centre for ABBA. Where both counts are odd, every unit is split into two half units, and the intent record holds the split. With cascode sizes, the mirror becomes a wide-swing cascode mirror: the cascode row sits above the mirror row, A's and B's gates are tied to `in` at the cascode's drain, and the cascodes take their gate from `vc`.
 
-Dummies are whole devices at each row end with gate, source and drain tied to the body `b`, so LVS drops them as shorted dummies. A ring is the body contact of the primitive and carries `b`. A pair or mirror drawn with `guard="none"` has no closed ring, but its body is still tapped: tap strips below, above and to the left of the rows, and a tap bar between rows, carry `b` and its label, so the cell is DRC and LVS clean on its own and can be enclosed by a guard ring of the cell that places it. An n-tap guard ring sits in an n-well of its own width, so it can enclose NMOS as well as PMOS. Around a primitive that has a well of its own, the n-tap ring keeps the spacing of wells on different nets (1.27 um on SKY130, 1.8 um on SG13G2). A p-tap ring shares the substrate with any NMOS body inside it, so around such a primitive its net must be that body's port `b`, and elsewhere a ring's net must differ from every port of the primitive that it encloses. A ring around an empty box holds no device, so signoff's LVS cannot judge it (a `tool:` row of `signoff/pending`), and a test shows instead that each layer of the ring is one closed piece under its label.
+A device is one transistor for a bias network, such as a diode that sets a cascode gate or a tail source. It is drawn as `units` units of `fingers` fingers each in one row, with `dummies` dummy units at each end, and its schematic holds one device of total width w times fingers times units. Its one group A promises no common centroid, so the layout check reports its dummies and ring but judges no offset. At the short lengths where units are drawn one finger each, given below for SKY130, the intent record holds the split, as a mirror's does. Case device_tail draws the tail source M0 of fcota on SKY130 (pmos, w = 13.5 um, l = 1 um, 4 fingers, 8 units), and cases device_vcn and device_vcp its bias diodes MB3 and MB5.
 
-Table 2 gives the sizes that each kit accepts. A finger so wide that the middle of its diffusion would lie beyond the kit's latch-up distance from the taps above and below its row is refused, and the message gives the widest finger that the primitive can take. With one gate track and the source and drain tracks of a pair this is about 20 um on SKY130 and 30 um on SG13G2.
+Dummies are whole devices at each row end with gate, source and drain tied to the body `b`, so LVS drops them as shorted dummies. A ring is the body contact of the primitive and carries `b`. A pair, mirror or device drawn with `guard="none"` has no closed ring, but its body is still tapped: tap strips below, above and to the left of the rows, and a tap bar between rows, carry `b` and its label, so the cell is DRC and LVS clean on its own and can be enclosed by a guard ring of the cell that places it. An n-tap guard ring sits in an n-well of its own width, so it can enclose NMOS as well as PMOS. Around a primitive that has a well of its own, the n-tap ring keeps the spacing of wells on different nets (1.27 um on SKY130, 1.8 um on SG13G2). A p-tap ring shares the substrate with any NMOS body inside it, so around such a primitive its net must be that body's port `b`, and elsewhere a ring's net must differ from every port of the primitive that it encloses. A ring around an empty box holds no device, so signoff's LVS cannot judge it (a `tool:` row of `signoff/pending`), and a test shows instead that each layer of the ring is one closed piece under its label.
+
+Table 2 gives the sizes that each kit accepts. A finger so wide that the middle of its diffusion would lie beyond the kit's latch-up distance from the taps above and below its row is refused, and the message gives the widest finger that the primitive can take. With one gate track and the source and drain tracks of a pair this is about 20 um on SKY130 and 30 um on SG13G2, and about 22 um and 32 um for a device.
 
 Table 2. Sizes accepted on each kit.
 
@@ -121,7 +125,7 @@ In a capacitor array every unit, dummies included, has one stub from its top pla
 
 ## 7 Layout check
 
-`zamtile check FILE.gds ...` reads each layout and its intent record FILE.json, which the primitive call writes from its parameters and never from the drawing. It prints one row for each matched group (A/B of a pair, A/B and AC/BC of a cascode mirror, C1/C2/... of a capacitor array): the centroid offset, the dummies of the intent found in the drawing, and whether a closed guard ring encloses the group. The centroid of a device group is the area centroid of its gate shapes (poly over diffusion), and of a capacitor the centroid of its MIM shapes. The offset of a group is the largest distance between the centroids of two of its members, so an ABAB pair of four units on pitch p has an offset of exactly p. Every dummy position of the intent is looked for, on all four sides of a capacitor array. A ring counts as closed only where no gap in its tap joins the inside to the outside.
+`zamtile check FILE.gds ...` reads each layout and its intent record FILE.json, which the primitive call writes from its parameters and never from the drawing. It prints one row for each matched group (A/B of a pair, A/B and AC/BC of a cascode mirror, C1/C2/... of a capacitor array, and the lone group A of a device): the centroid offset, the dummies of the intent found in the drawing, and whether a closed guard ring encloses the group. The centroid of a device group is the area centroid of its gate shapes (poly over diffusion), and of a capacitor the centroid of its MIM shapes. The offset of a group is the largest distance between the centroids of two of its members, so an ABAB pair of four units on pitch p has an offset of exactly p. Every dummy position of the intent is looked for, on all four sides of a capacitor array. A ring counts as closed only where no gap in its tap joins the inside to the outside.
 
 The exit status is given in Table 4.
 
