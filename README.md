@@ -137,4 +137,4 @@ Table 4. Exit status of `zamtile check`.
 | 1      | a ring or dummy is missing, or an offset is above 1 nm where the pattern promises zero; one line names the cell, the group and the cause |
 | 2      | a GDS is missing or unreadable, its intent record is missing or garbled, or the intent's cell is not in the GDS |
 
-Two planted faults of both signoff configurations guard the check: `ring_deleted` leaves out the guard ring of every ring-guarded pair and mirror, the input pair among them, and `dummy_removed` leaves out an inner dummy of the top row of each capacitor array. Each is a patch under `tests/faults` that signoff applies to a copy of the project before `make build`, and `zamtile check` must report "guard ring" and "dummy".
+Two planted faults of both signoff configurations guard the check: `ring_deleted` leaves out the guard ring of every ring-guarded pair, mirror and device, the input pair and the tail device among them, and `dummy_removed` leaves out an inner dummy of the top row of each capacitor array. Each is a patch under `tests/faults` that signoff applies to a copy of the project before `make build`, and `zamtile check` must report "guard ring" and "dummy".
