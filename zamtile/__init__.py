@@ -7,9 +7,10 @@ from zamtile.errors import ParameterError, ToolError
 from zamtile.kits import kit
 from zamtile.primitive import Primitive
 from zamtile.prims.caparray import caparray
+from zamtile.prims.device import device
 from zamtile.prims.guard import guard
 from zamtile.prims.mirror import mirror
 from zamtile.prims.pair import pair
 
-__all__ = ["Block", "Instance", "ParameterError", "Pin", "Primitive", "ToolError", "caparray", "guard", "kit",
-           "mirror", "pair"]
+__all__ = ["Block", "Instance", "ParameterError", "Pin", "Primitive", "ToolError", "caparray", "device", "guard",
+           "kit", "mirror", "pair"]
