@@ -259,35 +259,114 @@ def layout(kit, netlist):
         placed[name] = block.add(primitive, x, y, nets, name=name, devices=devices)
         return placed[name]
 
-    def width(name):
-        box = parts[name][0].cell.dbbox()
-        return box.width()
+    # --------------------------------------------------------------
+    # Floorplan
+    # --------------------------------------------------------------
 
-    def height(name):
-        box = parts[name][0].cell.dbbox()
-        return box.height()
+    # CC on the left with its spines facing the amplifier, the sinks and cascodes beside it
+    cc = add("cc", 0.0, 0.0)
+    sinks = add("sinks", cc.bbox[2] + GAP, 0.0)
 
-    # bottom row: NMOS bias, then the sinks with their cascodes
-    x = 0.0
-    for name in ("nbias", "vcp_sink", "vcn_diode"):
-        add(name, x, 0.0)
-        x += width(name) + GAP
-    sinks = add("sinks", x, 0.0)
-
-    # middle row: the input pair over the sinks, the PMOS mirror beside it
+    # the input pair over the sinks, so that the folding nodes run straight down
     middle = sinks.bbox[3] + GAP
     pair = add("pair", sinks.bbox[0], middle)
     mirror = add("mirror", pair.bbox[2] + GAP, middle)
 
-    # top row: the tail over the pair, the PMOS bias beside it
+    # the NMOS bias stacked right of the sinks
+    y = 0.0
+    for name in ("nbias", "vcp_sink", "vcn_diode"):
+        add(name, sinks.bbox[2] + GAP, y)
+        y = placed[name].bbox[3] + GAP
+    nbias, vcp_sink, vcn_diode = placed["nbias"], placed["vcp_sink"], placed["vcn_diode"]
+
+    # the tail over the pair, the PMOS bias over the mirror
     top = max(pair.bbox[3], mirror.bbox[3]) + GAP
     tail = add("tail", pair.bbox[0], top)
     pbias = add("pbias", tail.bbox[2] + GAP, top)
-    add("vcp_diode", pbias.bbox[2] + GAP, top)
+    vcp_diode = add("vcp_diode", pbias.bbox[2] + GAP, top)
 
-    # the compensation capacitor on the right, clear of every route
-    right = max(instance.bbox[2] for instance in placed.values()) + GAP
-    add("cc", right, 0.0)
+    # --------------------------------------------------------------
+    # Routes
+    # --------------------------------------------------------------
+
+    def at(instance, offset):
+        return instance.bbox[0] + offset
+
+    below = sinks.bbox[1] - 2.0                 # out trunk under the sinks
+    ground = sinks.bbox[1] - 4.0                # vss trunk under everything
+    channel = (sinks.bbox[3] + pair.bbox[1]) / 2
+    upper = (max(pair.bbox[3], mirror.bbox[3]) + tail.bbox[1]) / 2
+    roof = max(tail.bbox[3], pbias.bbox[3], vcp_diode.bbox[3]) + 2.0
+
+    # folding nodes straight from the pair's lower drains to the cascodes' sources
+    block.connect("fold1", [pair.pin("da", 0), sinks.pin("xa", 1)], x=at(pair, 6.0))
+    block.connect("fold2", [pair.pin("db", 0), sinks.pin("xb", 1)], x=at(pair, 7.5))
+
+    # tail: the pair's sources and well up to the tail device
+    block.connect("tail", [pair.pin("s", 1), pair.pin("b", 1), tail.pin("d")], x=at(pair, 10.0))
+
+    # mirror gate node, and out down to CC, whose spine is carried under the array on metal 1
+    block.connect("mir", [sinks.pin("da"), mirror.pin("in", 0)], x=at(mirror, 4.0))
+    spines = {port: cc.pin(port, -1) for port in ("top1", "bot1", "gnd")}
+    for port, level in (("top1", below), ("bot1", ground), ("gnd", ground)):
+        spine = spines[port]
+        x = spine.centre[0]
+        block.wire(spine.net, "m1", x, level, x, spine.box[1] + 0.25)
+        block.stack(spine.net, "m1", "m3", x, level)
+    out_x = at(mirror, 6.0)
+    block.connect("out", [sinks.pin("db"), mirror.pin("out")], x=out_x)
+    block.wire("out", "m3", out_x, below, out_x, sinks.pin("db").centre[1])
+    block.stack("out", "m3", "m4", out_x, below)
+    block.stack("out", "m3", "m4", spines["top1"].centre[0], below)
+    block.wire("out", "m4", spines["top1"].centre[0], below, out_x, below)
+
+    # bias lines
+    bias_x = {name: at(nbias, offset) for name, offset in
+              (("ibias", 5.0), ("vbp", 10.0), ("vcn", 2.5), ("vcp", 20.0))}
+    block.connect("ibias", [sinks.pin("gb"), sinks.pin("ga"), nbias.pin("in", 0), vcp_sink.pin("g")],
+                  x=[sinks.pin("gb").box[2] - 1.0, sinks.pin("gb").box[2] - 1.0, bias_x["ibias"], bias_x["ibias"]],
+                  trunk=sinks.bbox[1] + 6.0)
+    block.connect("vbp", [tail.pin("g"), pbias.pin("in", 0), nbias.pin("out")],
+                  x=[at(tail, 14.0), at(pbias, 3.0), bias_x["vbp"]], trunk=tail.pin("g").centre[1])
+    block.connect("vcn", [sinks.pin("vc"), vcn_diode.pin("g"), vcn_diode.pin("d"), pbias.pin("out")],
+                  x=[sinks.pin("vc").box[2] - 4.0, bias_x["vcn"], bias_x["vcn"], at(pbias, 7.0)], trunk=channel)
+    block.connect("vcp", [mirror.pin("vc"), vcp_diode.pin("g"), vcp_diode.pin("d"), vcp_sink.pin("d")],
+                  x=[at(mirror, 12.0), at(vcp_diode, 4.0), at(vcp_diode, 4.0), bias_x["vcp"]], trunk=upper)
+
+    # supplies: a metal 4 rail over the top row and one under the bottom row
+    rails = {"vdd": (roof, []), "vss": (ground, [])}
+    for instance, offset in ((tail, 20.0), (pbias, 5.0), (vcp_diode, 8.0), (mirror, 2.0)):
+        pins = [instance.pin("s", -1) if len(instance.pins("s")) > 1 else instance.pin("s")]
+        pins += instance.pins("b")
+        rails["vdd"][1].append((pins, at(instance, offset)))
+    for instance, offset in ((sinks, 3.0), (nbias, 30.0), (vcp_sink, 26.0), (vcn_diode, 24.0)):
+        rails["vss"][1].append(([instance.pin("s")] + instance.pins("b"), at(instance, offset)))
+    for net, (level, columns) in rails.items():
+        xs = []
+        for pins, x in columns:
+            block.connect(net, pins, x=x)
+            ends = [pin.centre[1] for pin in pins]
+            reach = max(ends) if level > max(ends) else min(ends)
+            block.wire(net, "m3", x, reach, x, level)
+            block.stack(net, "m3", "m4", x, level)
+            xs.append(x)
+        if net == "vss":
+            xs += [spines["bot1"].centre[0], spines["gnd"].centre[0]]
+            for port in ("bot1", "gnd"):
+                block.stack(net, "m3", "m4", spines[port].centre[0], level)
+        block.wire(net, "m4", min(xs), level, max(xs), level)
+
+    # inputs on short metal 3 pads
+    block.connect("inp", [pair.pin("ga", 0)], x=at(pair, 2.5))
+    block.connect("inn", [pair.pin("gb", 0)], x=at(pair, 4.0))
+
+    # --------------------------------------------------------------
+    # Labels: the ports, and the nodes that the benches probe
+    # --------------------------------------------------------------
+
+    for net, layer in (("vdd", "m4"), ("vss", "m4"), ("ibias", "m4"), ("inp", "m3"), ("inn", "m3"),
+                       ("out", "m3"), ("fold1", "m3"), ("fold2", "m3")):
+        block.label(net, layer, *block.point(net, layer))
     return block, placed
 
 

@@ -110,7 +110,7 @@ RULES = {
     # least area of a metal shape (M1.d, M2.d, M3.d, M4.d)
     "min_area":           {"m1": 0.09, "m2": 0.144, "m3": 0.144, "m4": 0.144},
     # wires of a block between its primitives
-    "route_width":        {"m3": 0.5, "m4": 0.5},
+    "route_width":        {"m1": 0.5, "m2": 0.5, "m3": 0.5, "m4": 0.5},
     "grid":               0.005,
 }
 

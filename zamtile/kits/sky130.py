@@ -107,7 +107,7 @@ RULES = {
     # least area of a metal shape (m1.6, m2.6, m3.6, m4.4a)
     "min_area":           {"m1": 0.083, "m2": 0.0676, "m3": 0.24, "m4": 0.24},
     # wires of a block between its primitives
-    "route_width":        {"m3": 0.5, "m4": 0.5},
+    "route_width":        {"m1": 0.5, "m2": 0.5, "m3": 0.5, "m4": 0.5},
     "grid":               0.005,
 }
 
