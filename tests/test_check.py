@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import json
+import math
 import shutil
 
 import klayout.db as db
@@ -91,6 +92,60 @@ def rewrite(primitive, folder, name):
     return gds
 
 
+class Block(Probe):
+    """Built primitives placed in one top cell, with the block's intent record."""
+
+    def __init__(self, kit, name="block"):
+        super().__init__(kit, name)
+        self.intent = {"block": name, "cell": name, "kit": kit.name, "ports": [], "groups": {}, "matched": [],
+                       "dummies": [], "ring": None, "instances": []}
+
+    def place(self, primitive, x, y, intent=None):
+        """Places the primitive with its origin at (x, y) um; intent stands in for its own record if given."""
+        primitive.place(self.cell, x, y)
+        self.intent["instances"].append({"name": primitive.name, "offset": [x, y],
+                                         "intent": intent or primitive.intent})
+
+
+def block_parts(kit, open_ring=None, no_dummy=None):
+    """A ring-guarded pair and a small mirror; open_ring is drawn with guard none, its record keeping the ring."""
+    parts = {}
+    for name, build in [("pair", lambda guard: zamtile.pair(kit, w=1, l=0.5, fingers=4, pattern="ABBA",
+                                                             dummies=1, guard=guard, name="pair")),
+                        ("mirror", lambda guard: zamtile.mirror(kit, w=1, l=1, ratio="1:1", fingers=2,
+                                                                dummies=1, guard=guard, name="mirror"))]:
+        primitive = build("ring")
+        intent = primitive.intent
+        if name == open_ring:
+            primitive = build("none")
+        if name == no_dummy:
+            erase_dummy_gate(kit, primitive)
+        parts[name] = (primitive, intent)
+    return parts
+
+
+def side_by_side(kit, parts):
+    """The pair at (2.5, 4) um and the mirror 4 um to its right."""
+    block = Block(kit)
+    pair, mirror = parts["pair"], parts["mirror"]
+    block.place(pair[0], 2.5, 4.0, pair[1])
+    right = 2.5 + pair[0].cell.dbbox().right + 4 - mirror[0].cell.dbbox().left
+    block.place(mirror[0], round(right, 3), 1.5, mirror[1])
+    return block
+
+
+def erase_dummy_gate(kit, primitive):
+    """Erases the poly over the first dummy of the intent; returns that dummy's record."""
+    primitive.cell.flatten(True)
+    dummy = primitive.intent["dummies"][0]
+    box = db.Region(db.DBox(*dummy["box"]).to_itype(kit.dbu))
+    shapes = primitive.cell.shapes(primitive.layout.layer(*kit.layer("poly")))
+    for shape in list(shapes.each()):
+        if not (db.Region(shape.polygon) & box).is_empty():
+            shapes.erase(shape)
+    return dummy
+
+
 # --------------------------------------------------------------------
 # Centroids by hand
 # --------------------------------------------------------------------
@@ -153,6 +208,19 @@ def test_worst_group_is_named(sky130, tmp_path, first, second, worst, failing):
     assert report.worst.group == worst
     assert report.worst.offset == max(first, second) / 2
     assert [line.split(":")[1].strip() for line in report.failures] == [f"group {name}" for name in failing]
+
+
+@pytest.mark.parametrize("first, second, farthest", [(4, 2, "C1 to C3"), (2, 4, "C2 to C3")])
+def test_farthest_members_of_three_are_named(sky130, tmp_path, first, second, farthest):
+    """C1 C2 C3 C3 C2 C1 share one centroid; moving the left unit of C1 and of C2 moves each by half."""
+    probe = Probe(sky130)
+    for slot, group in enumerate(["C1", "C2", "C3", "C3", "C2", "C1"]):
+        moved = {0: (first, 0), 1: (second, 0)}.get(slot, (0, 0))
+        probe.unit(group, slot, moved=moved, device="mim")
+    probe.intent["matched"] = [["C1", "C2", "C3"]]
+    report = check(probe.write(tmp_path))
+    assert report.rows[0].offset == 2.0
+    assert report.failures == [f"probe: group C1/C2/C3: centroid offset 2.0 nm above 1 nm ({farthest})"]
 
 
 # --------------------------------------------------------------------
@@ -224,13 +292,7 @@ def test_built_pair_passes_and_fails_without_its_ring(kit, tmp_path):
 
 def test_built_pair_without_one_dummy_gate_fails(kit, tmp_path):
     primitive, _ = built(kit, tmp_path)
-    primitive.cell.flatten(True)
-    dummy = primitive.intent["dummies"][0]
-    box = db.Region(db.DBox(*dummy["box"]).to_itype(kit.dbu))
-    shapes = primitive.cell.shapes(primitive.layout.layer(*kit.layer("poly")))
-    for shape in list(shapes.each()):
-        if not (db.Region(shape.polygon) & box).is_empty():
-            shapes.erase(shape)
+    dummy = erase_dummy_gate(kit, primitive)
     report = check(rewrite(primitive, tmp_path / "bare", "pair_input"))
     assert report.failures == [f"pair_input: group A/B: dummy {dummy['side']} 1 missing (row 0, slot 0)"]
 
@@ -241,12 +303,137 @@ def test_bare_guard_ring_has_a_row_of_its_own(kit, tmp_path):
     assert [(row.group, row.ring, row.verdict) for row in report.rows] == [("ring", "closed", "pass")]
 
 
+def test_bare_guard_ring_with_a_gap_of_one_grid_step_fails(kit, tmp_path, capsys):
+    primitive = zamtile.guard(kit, kind="ntap", box=(4, 3), name="bare")
+    outer = db.DBox(*primitive.intent["ring"]["outer"]).to_itype(kit.dbu)
+    step = kit.um(kit.rule("grid"))
+    middle = outer.center().x
+    gap = db.Region(db.Box(middle, outer.bottom, middle + step, outer.top))
+    tap = primitive.layout.layer(*kit.layer("tap"))
+    shapes = primitive.cell.shapes(tap)
+    left = db.Region(shapes) - gap
+    shapes.clear()
+    shapes.insert(left)
+    assert cli.main(["check", str(rewrite(primitive, tmp_path / "open", "bare"))]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[1].split()[2:] == ["ring", "-", "-", "0/0", "missing", "fail"]
+    assert lines[2:] == ["bare: ring: guard ring missing (ntap ring not closed around its inner box)"]
+
+
 def test_guard_around_a_pair_shifts_the_inner_intent(kit, tmp_path):
     inner = zamtile.pair(kit, w=1, l=0.5, fingers=4, pattern="ABAB", dummies=1, guard="none", name="inner")
     written = zamtile.guard(kit, kind="ptap", around=inner, name="outer").write(tmp_path / "outer.gds")
     report = check(written["gds"])
     assert report.passed, report.failures
     assert [(row.group, row.found, row.ring) for row in report.rows] == [("A/B", 2, "closed")]
+
+
+# --------------------------------------------------------------------
+# Blocks
+# --------------------------------------------------------------------
+
+def test_block_has_a_row_for_each_placed_group(kit, tmp_path, capsys):
+    block = side_by_side(kit, block_parts(kit))
+    gds = block.write(tmp_path)
+    report = check(gds)
+    assert report.passed, report.failures
+    assert [(row.instance, row.group, row.found, row.ring) for row in report.rows] == [
+        ("pair", "A/B", 2, "closed"), ("mirror", "A/B", 2, "closed")]
+
+    assert cli.main(["check", str(gds)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split()[:4] for line in lines[1:]] == [["block", kit.name, "pair", "A/B"],
+                                                         ["block", kit.name, "mirror", "A/B"]]
+
+
+@pytest.mark.parametrize("victim, other", [("pair", "mirror"), ("mirror", "pair")])
+def test_block_without_the_ring_of_one_instance_names_it(kit, tmp_path, victim, other):
+    block = side_by_side(kit, block_parts(kit, open_ring=victim))
+    report = check(block.write(tmp_path))
+    assert report.failures == [f"block: {victim}: group A/B: guard ring missing "
+                               f"(no closed ptap ring of {victim} around it)"]
+    assert {row.instance: row.ring for row in report.rows} == {victim: "missing", other: "closed"}
+
+
+def test_ring_of_a_neighbouring_instance_does_not_count(kit, tmp_path):
+    """An empty guard ring placed first holds the pair, whose own ring is in its record but not drawn."""
+    parts = block_parts(kit, open_ring="pair")
+    pair, intent = parts["pair"]
+    inside = pair.cell.dbbox()
+    box = (math.ceil(inside.width()) + 6, math.ceil(inside.height()) + 6)
+    moat = zamtile.guard(kit, kind="ptap", box=box, name="moat")
+    block = Block(kit)
+    block.place(moat, 0, 0)
+    x, y = round(3 - inside.left, 3), round(3 - inside.bottom, 3)
+    block.place(pair, x, y, intent)
+    block.place(parts["mirror"][0], box[0] + 4, 0, parts["mirror"][1])
+
+    promised = db.DBox(*intent["ring"]["outer"]).moved(x, y)
+    assert db.DBox(0, 0, *box).contains(promised.p1) and db.DBox(0, 0, *box).contains(promised.p2)
+    report = check(block.write(tmp_path))
+    assert [(row.instance, row.group, row.ring) for row in report.rows] == [
+        ("moat", "ring", "closed"), ("pair", "A/B", "missing"), ("mirror", "A/B", "closed")]
+    assert report.failures == ["block: pair: group A/B: guard ring missing (no closed ptap ring of pair around it)"]
+
+
+@pytest.mark.parametrize("victim", ["pair", "mirror"])
+def test_missing_dummy_names_its_instance(kit, tmp_path, victim):
+    parts = block_parts(kit, no_dummy=victim)
+    dummy = parts[victim][0].intent["dummies"][0]
+    report = check(side_by_side(kit, parts).write(tmp_path))
+    assert report.failures == [f"block: {victim}: group A/B: dummy {dummy['side']} 1 missing "
+                               f"(row {dummy['row']}, slot {dummy['slot']})"]
+    assert {row.instance: row.found for row in report.rows} == {"pair": 2, "mirror": 2, victim: 1}
+
+
+@pytest.mark.parametrize("gap", [0, 5])
+def test_ring_of_the_block_encloses_every_instance(sky130, tmp_path, gap):
+    block = side_by_side(sky130, block_parts(sky130))
+    right = block.cell.dbbox().right
+    block.ring(-3000, -3000, sky130.um(right) + 3000, 17000, gap=gap)
+    report = check(block.write(tmp_path))
+    assert [(row.instance, row.group, row.ring) for row in report.rows] == [
+        (None, "ring", "closed" if gap == 0 else "missing"),
+        ("pair", "A/B", "closed" if gap == 0 else "missing"),
+        ("mirror", "A/B", "closed" if gap == 0 else "missing")]
+    if gap:
+        assert report.failures == [
+            "block: ring: guard ring missing (ptap ring not closed around its inner box)",
+            "block: pair: group A/B: guard ring missing (no closed ptap ring of block around it)",
+            "block: mirror: group A/B: guard ring missing (no closed ptap ring of block around it)"]
+
+
+GARBLED_BLOCKS = [
+    (lambda record, instances: record.update(instances={item["name"]: item for item in instances}),
+     "intent.instances is not a list"),
+    (lambda record, instances: instances[0].pop("name"), "intent.instances[0] has no 'name'"),
+    (lambda record, instances: instances[1].update(name=""), "intent.instances[1].name is not a name"),
+    (lambda record, instances: instances[1].pop("offset"), "intent.instances[1] has no 'offset'"),
+    (lambda record, instances: instances[0].update(offset="2.5,4"), "intent.instances[0].offset is not a shift"),
+    (lambda record, instances: instances[1].pop("intent"), "intent.instances[1] has no 'intent'"),
+    (lambda record, instances: instances[1].update(name="pair"),
+     "intent.instances[1] repeats the name 'pair' of intent.instances[0]"),
+    (lambda record, instances: instances[1]["intent"].update(kit="sg13g2"),
+     "intent.instances[1].intent is on kit sg13g2, the cell on sky130"),
+    (lambda record, instances: instances[0]["intent"].update(kit="nokit"),
+     "intent.instances[0].intent is on kit nokit, the cell on sky130"),
+    (lambda record, instances: instances[0].update(intent=json.loads(json.dumps(record))),
+     "intent.instances[0].intent is a block, not a primitive"),
+    (lambda record, instances: instances.clear(), "nothing to check, a block with no instance and no group"),
+]
+
+
+@pytest.mark.parametrize("spoil, words", GARBLED_BLOCKS)
+def test_garbled_block_record_gives_status_2(sky130, tmp_path, capsys, spoil, words):
+    gds = side_by_side(sky130, block_parts(sky130)).write(tmp_path)
+    record = json.loads(gds.with_suffix(".json").read_text())
+    spoil(record, record["instances"])
+    gds.with_suffix(".json").write_text(json.dumps(record))
+    assert cli.main(["check", str(gds)]) == 2
+    captured = capsys.readouterr()
+    error = captured.err.splitlines()
+    assert len(error) == 1 and error[0].startswith("zamtile: ") and words in error[0], error
+    assert captured.out == ""
 
 
 # --------------------------------------------------------------------

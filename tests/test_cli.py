@@ -52,6 +52,19 @@ def test_python_m_zamtile_runs_the_command_line(tmp_path):
     assert result.returncode == 2
 
 
+@pytest.mark.parametrize("output", ["out/guard.gds", "{folder}/out/guard.gds", None])
+def test_written_paths_are_printed_alike(tmp_path, output):
+    """Every path is printed as the output was given, relative or absolute."""
+    given = output.format(folder=tmp_path) if output else None
+    flags = ["-o", given] if given else []
+    result = subprocess.run([sys.executable, "-m", "zamtile", "prim", "guard", *flags], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    stem = given[:-len(".gds")] if given else "build/sky130/guard"
+    assert result.stdout.splitlines() == [stem + suffix for suffix in SUFFIXES]
+    assert all((tmp_path / (stem + suffix)).is_file() for suffix in SUFFIXES)
+
+
 def test_pair_defaults_match(sky130, tmp_path):
     zamtile.pair(sky130, w=1, l=0.5, name="pair").write(tmp_path / "api" / "pair.gds")
     result = run("prim", "pair", "-o", str(tmp_path / "cli" / "pair.gds"))

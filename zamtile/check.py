@@ -29,6 +29,7 @@ class Row:
     cell: str
     kit: str
     group: str
+    instance: str = None        # placed primitive of a block, None in a primitive's own cell
     promised: bool = None       # None on a row of a bare ring
     offset: float = None        # nm, None where it is not judged
     found: int = 0
@@ -41,12 +42,15 @@ class Row:
         return "fail" if self.failures else "pass"
 
     def fail(self, cause):
-        self.failures.append(f"{self.cell}: {'' if self.promised is None else 'group '}{self.group}: {cause}")
+        instance = "" if self.instance is None else f"{self.instance}: "
+        group = "" if self.promised is None else "group "
+        self.failures.append(f"{self.cell}: {instance}{group}{self.group}: {cause}")
 
     def columns(self):
+        group = self.group if self.instance is None else f"{self.instance} {self.group}"
         centroid = "-" if self.promised is None else ("yes" if self.promised else "no")
         offset = "-" if self.offset is None else f"{self.offset:.1f}"
-        return (self.cell, self.kit, self.group, centroid, offset, f"{self.found}/{self.dummies}", self.ring,
+        return (self.cell, self.kit, group, centroid, offset, f"{self.found}/{self.dummies}", self.ring,
                 self.verdict)
 
 
@@ -104,14 +108,47 @@ class Level:
     ring: dict = None       # kind, outer and inner box, cell
 
 
+@dataclass
+class Tree:
+    """The levels of one placed primitive of a block, or of the whole cell."""
+    instance: str           # None for the cell's own record
+    levels: list
+    outer: list = field(default_factory=list)     # rings of the block around it
+
+
 class Intent:
     def __init__(self, path, record, dbu):
         self.path = path
         self.dbu = dbu
         self.cell = self.need(record, "cell", "name", "intent")
         self.kit = self.need(record, "kit", "name", "intent")
-        self.levels = []
-        self.read(record, "intent", (0, 0))
+        top = Tree(None, [])
+        self.read(record, "intent", (0, 0), top.levels)
+        self.trees = [top]
+        if "instances" in record:
+            self.read_instances(record, top)
+
+    def read_instances(self, record, top):
+        instances = self.need(record, "instances", "list", "intent")
+        if not instances and not any(level.groups for level in top.levels):
+            raise CheckError(f"{self.path}: nothing to check, a block with no instance and no group")
+
+        # the block's own ring encloses every primitive placed in it, as a guard's ring its inner one
+        outer = [top.levels[0].ring] if top.levels[0].ring else []
+        first = {}
+        for index, instance in enumerate(instances):
+            where = f"intent.instances[{index}]"
+            name = self.need(instance, "name", "name", where)
+            if name in first:
+                raise self.garbled(f"{where} repeats the name {name!r} of intent.instances[{first[name]}]")
+            first[name] = index
+            offset = self.need(instance, "offset", "shift", where)
+            inside = self.need(instance, "intent", "object", where)
+            if "instances" in inside:
+                raise self.garbled(f"{where}.intent is a block, not a primitive")
+            tree = Tree(name, [], outer)
+            self.read(inside, f"{where}.intent", self.shift(offset, (0, 0)), tree.levels)
+            self.trees.append(tree)
 
     def garbled(self, problem):
         return CheckError(f"{self.path}: garbled intent record, {problem}")
@@ -126,11 +163,14 @@ class Intent:
             raise self.garbled(f"{where}.{key} is not {words}")
         return record[key]
 
+    def shift(self, offset, base):
+        return tuple(int(round(value / self.dbu)) + start for value, start in zip(offset, base))
+
     def box(self, values, shift):
         left, bottom, right, top = (int(round(value / self.dbu)) for value in values)
         return db.Box(left + shift[0], bottom + shift[1], right + shift[0], top + shift[1])
 
-    def read(self, record, where, shift):
+    def read(self, record, where, shift, levels):
         cell = self.need(record, "cell", "name", where)
         kit = self.need(record, "kit", "name", where)
         if kit != self.kit:
@@ -173,13 +213,12 @@ class Intent:
             if width <= 0 or inner.empty() or inner.width() <= 0 or inner.height() <= 0:
                 raise self.garbled(f"{where}.ring is wider than its outline")
             ring = {"kind": kind, "outer": outer, "inner": inner, "cell": cell}
-        self.levels.append(Level(cell, groups, matched, dummies, ring))
+        levels.append(Level(cell, groups, matched, dummies, ring))
 
         inside = self.need(record, "inner", "maybe", where) if "inner" in record else None
         if inside is not None:
             offset = self.need(inside, "offset", "shift", f"{where}.inner")
-            moved = tuple(int(round(value / self.dbu)) + base for value, base in zip(offset, shift))
-            self.read(inside, f"{where}.inner", moved)
+            self.read(inside, f"{where}.inner", self.shift(offset, shift), levels)
 
 
 def _position(record):
@@ -306,23 +345,31 @@ def check(gds_path):
     nanometre = Fraction(str(layout.dbu)) * 1000
 
     rows = []
-    for depth, level in enumerate(intent.levels):
-        rings = [outer.ring for outer in intent.levels[:depth + 1] if outer.ring]
-        rows += _level_rows(intent, drawn, level, rings, nanometre)
-    if not any(level.groups for level in intent.levels):
-        for level in intent.levels:
-            if level.ring:
-                rows.append(_ring_row(intent, drawn, level))
+    for tree in intent.trees:
+        rows += _tree_rows(intent, drawn, tree, nanometre)
     if not rows:
         raise CheckError(f"{record_path}: nothing to check, no group and no ring")
     return Report(path, intent.cell, intent.kit, rows)
 
 
-def _level_rows(intent, drawn, level, rings, nanometre):
+def _tree_rows(intent, drawn, tree, nanometre):
+    """Rows of one placed primitive, judged with its own rings and dummies and those of levels around it."""
+    rows = []
+    for depth, level in enumerate(tree.levels):
+        rings = tree.outer + [outer.ring for outer in tree.levels[:depth + 1] if outer.ring]
+        rows += _level_rows(intent, drawn, tree.instance, level, rings, nanometre)
+    if not any(level.groups for level in tree.levels):
+        for level in tree.levels:
+            if level.ring:
+                rows.append(_ring_row(intent, drawn, tree, level))
+    return rows
+
+
+def _level_rows(intent, drawn, instance, level, rings, nanometre):
     sets = list(level.matched)
     sets += [[name] for name in level.groups if not any(name in names for names in level.matched)]
     units = [[box for name in names for box, _ in level.groups[name][2]] for names in sets]
-    rows = [Row(intent.cell, intent.kit, "/".join(names),
+    rows = [Row(intent.cell, intent.kit, "/".join(names), instance,
                 promised=len(names) > 1 and all(level.groups[name][1] for name in names)) for names in sets]
 
     # centroids
@@ -383,9 +430,9 @@ def _offset(row, names, centres, nanometre):
         row.fail(f"centroid offset {shown} nm above {LIMIT} nm{between}")
 
 
-def _ring_row(intent, drawn, level):
-    label = "ring" if level is intent.levels[0] else f"ring of {level.cell}"
-    row = Row(intent.cell, intent.kit, label)
+def _ring_row(intent, drawn, tree, level):
+    label = "ring" if level is tree.levels[0] else f"ring of {level.cell}"
+    row = Row(intent.cell, intent.kit, label, tree.instance)
     ring = level.ring
     row.ring = "closed" if drawn.encloses(ring, [ring["inner"]]) else "missing"
     if row.ring == "missing":

@@ -146,8 +146,10 @@ def main(argv=None):
     except ToolError as error:
         print(f"zamtile: {error}", file=sys.stderr)
         return 1
+    # xschem's netlist comes back resolved, so every path is printed beside the GDS as it was given
+    folder = written["gds"].parent
     for path in written.values():
-        print(path)
+        print(folder / path.name)
     return 0
 
 
