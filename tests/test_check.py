@@ -307,8 +307,8 @@ def test_bare_guard_ring_with_a_gap_of_one_grid_step_fails(kit, tmp_path, capsys
     primitive = zamtile.guard(kit, kind="ntap", box=(4, 3), name="bare")
     outer = db.DBox(*primitive.intent["ring"]["outer"]).to_itype(kit.dbu)
     step = kit.um(kit.rule("grid"))
-    middle = outer.center().x
-    gap = db.Region(db.Box(middle, outer.bottom, middle + step, outer.top))
+    middle = outer.center()
+    gap = db.Region(db.Box(middle.x, middle.y, middle.x + step, outer.top))
     tap = primitive.layout.layer(*kit.layer("tap"))
     shapes = primitive.cell.shapes(tap)
     left = db.Region(shapes) - gap

@@ -62,7 +62,7 @@ zamtile case tests/cases/sg13g2/pair_input.toml
 zamtile check build/sky130/pair_input.gds build/sky130/caparray_request.gds
 ```
 
-A command writes FILE.gds (one top cell), FILE.sch (xschem), FILE.spice (netlisted by xschem from FILE.sch) and FILE.json (the intent record). Without `-o` the files go to `build/KIT/PRIMITIVE.*`. Bad input stops with one line on stderr, exit status 2 and no file written.
+A command writes FILE.gds (one top cell), FILE.sch (xschem), FILE.spice (netlisted by xschem from FILE.sch) and FILE.json (the intent record), and prints the four paths as `-o` gave them. Without `-o` the files go to `build/KIT/PRIMITIVE.*`. Bad input stops with one line on stderr, exit status 2 and no file written.
 
 ## 5 Primitives
 
@@ -123,6 +123,8 @@ In a capacitor array every unit, dummies included, has one stub from its top pla
 
 `zamtile check FILE.gds ...` reads each layout and its intent record FILE.json, which the primitive call writes from its parameters and never from the drawing. It prints one row for each matched group (A/B of a pair, A/B and AC/BC of a cascode mirror, C1/C2/... of a capacitor array): the centroid offset, the dummies of the intent found in the drawing, and whether a closed guard ring encloses the group. The centroid of a device group is the area centroid of its gate shapes (poly over diffusion), and of a capacitor the centroid of its MIM shapes. The offset of a group is the largest distance between the centroids of two of its members, so an ABAB pair of four units on pitch p has an offset of exactly p. Every dummy position of the intent is looked for, on all four sides of a capacitor array. A ring counts as closed only where no gap in its tap joins the inside to the outside.
 
+The intent record of a block holds the record of each placed primitive with the offset of its origin in the top cell. Each placed primitive's groups are checked with its own ring and dummies, never a neighbour's, in rows named by instance (`pair A/B`), and a ring in the block's own record must enclose every placed primitive.
+
 The exit status is given in Table 4.
 
 Table 4. Exit status of `zamtile check`.
@@ -130,7 +132,7 @@ Table 4. Exit status of `zamtile check`.
 | Status | Meaning                                                                                      |
 |--------|----------------------------------------------------------------------------------------------|
 | 0      | every file passes                                                                            |
-| 1      | a ring or dummy is missing, or an offset is above 1 nm where the pattern promises zero; one line names the cell, the group and the cause |
+| 1      | a ring or dummy is missing, or an offset is above 1 nm where the pattern promises zero; one line names the cell, the instance of a block, the group and the cause |
 | 2      | a GDS is missing or unreadable, its intent record is missing or garbled, or the intent's cell is not in the GDS |
 
 Two planted faults of both signoff configurations guard the check: `ring_deleted` leaves out the guard ring of every ring-guarded pair and mirror, the input pair among them, and `dummy_removed` leaves out an inner dummy of the top row of each capacitor array. Each is a patch under `tests/faults` that signoff applies to a copy of the project before `make build`, and `zamtile check` must report "guard ring" and "dummy".
