@@ -110,17 +110,17 @@ def test_request_array_draws_the_intent(kit, tmp_path):
 
 def test_dummy_ring_of_the_compensation_capacitor(sky130):
     """Ten units in 2 by 5 with a ring: 7 by 4 places, 18 dummies on four sides (DR-8)."""
-    primitive = zamtile.caparray(sky130, units=(10,), w=14.8, l=14.8, name="cc")
+    primitive = zamtile.caparray(sky130, units=(10,), w=19, l=19, name="cc")
     sides = Counter(dummy["side"] for dummy in primitive.intent["dummies"])
     assert sides == {"bottom": 7, "top": 7, "left": 2, "right": 2}
     assert primitive.ports == ["top1", "bot1", "gnd"]
 
 
 def test_nominal_capacitance_against_a_hand_calculation(sky130):
-    # 10 units of 14.8 um: 2 fF/um2 * 14.8^2 = 438.08 fF, 0.19 fF/um * 59.2 um = 11.248 fF,
-    # so 10 * 449.328 fF = 4493.28 fF, the 4.5 pF of the compensation capacitor
-    primitive = zamtile.caparray(sky130, units=(10,), w=14.8, l=14.8, name="cc")
-    assert primitive.intent["groups"]["C1"]["nominal_ff"] == pytest.approx(4493.28, abs=0.01)
+    # 10 units of 19 um: 2 fF/um2 * 19^2 = 722 fF, 0.19 fF/um * 76 um = 14.44 fF,
+    # so 10 * 736.44 fF = 7364.4 fF, the compensation capacitor of fcota
+    primitive = zamtile.caparray(sky130, units=(10,), w=19, l=19, name="cc")
+    assert primitive.intent["groups"]["C1"]["nominal_ff"] == pytest.approx(7364.4, abs=0.01)
 
 
 def test_every_port_is_labelled_on_its_track(kit, tmp_path):
@@ -215,7 +215,7 @@ LIBRARIES = {
 
 def test_capacitance_against_ngspice(kit, tmp_path):
     """The nominal capacitance of the compensation capacitor against an ac run of its netlist."""
-    size = {"sky130": 14.8, "sg13g2": 17.3}[kit.name]
+    size = {"sky130": 19.0, "sg13g2": 17.3}[kit.name]
     primitive = zamtile.caparray(kit, units=(10,), w=size, l=size, name="cc")
     written = primitive.write(tmp_path / "cc.gds")
 
@@ -242,4 +242,5 @@ def test_capacitance_against_ngspice(kit, tmp_path):
     found = re.search(r"^farad = (\S+)", result.stdout, re.MULTILINE)
     assert found, result.stdout[-500:] + result.stderr[-500:]
     simulated = float(found.group(1)) * 1e15
+    print(f"{kit.name}: {simulated:.1f} fF simulated, {primitive.intent['groups']['C1']['nominal_ff']:.1f} fF nominal")
     assert simulated == pytest.approx(primitive.intent["groups"]["C1"]["nominal_ff"], rel=0.01)

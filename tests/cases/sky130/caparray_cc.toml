@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------
-# caparray_cc.toml    fcota compensation capacitor CC, 4.5 pF
+# caparray_cc.toml    fcota compensation capacitor CC, 7.36 pF
 # ----------------------------------------------------------------------
 
 primitive = "caparray"
 kit       = "sky130"
 units     = [10]
-w         = 14.8
-l         = 14.8
+w         = 19
+l         = 19
 centroid  = true
 dummies   = 1

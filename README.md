@@ -1,6 +1,6 @@
 # zamtile
 
-zamtile is a Python library of matched analog layout primitives (pairs, mirrors, single devices, capacitor arrays, switches and guard rings) for the open SKY130 and SG13G2 kits, and a low-noise switched-capacitor charge amplifier for capacitive MEMS accelerometers built only from those primitives. This release holds the pair, mirror, single device, MIM capacitor array and guard ring on both kits, a layout check that finds a missing guard ring or dummy, which extraction cannot see, and the SKY130 amplifier fcota at schematic level, sized from ngspice device tables, with its testbenches, operating points and output range (doc/fcota.rst). The amplifier's layout, the SG13G2 amplifier, the front end and the switch are open items in `signoff/pending`.
+zamtile is a Python library of matched analog layout primitives (pairs, mirrors, single devices, capacitor arrays, switches and guard rings) for the open SKY130 and SG13G2 kits, and a low-noise switched-capacitor charge amplifier for capacitive MEMS accelerometers built only from those primitives. This release holds the pair (plain or with a cascode row), mirror, single device, MIM capacitor array and guard ring on both kits, blocks that place and route primitives, a layout check that finds a missing guard ring or dummy, which extraction cannot see, and the SKY130 amplifier fcota, sized from ngspice device tables, drawn from the primitives and held to its rows after extraction at four corners (doc/fcota.rst). The SG13G2 amplifier, the front end and the switch are open items in `signoff/pending`.
 
 ## 1 Commands
 
@@ -9,7 +9,8 @@ Two commands do the whole set-up on a fresh machine, the Python environment in `
 | Command        | Does                                                                         |
 |----------------|------------------------------------------------------------------------------|
 | `make signoff` | builds every case and runs `signoff run signoff/$(BLOCK)_$(KIT).toml` (KIT=sky130 BLOCK=csa by default) |
-| `make check-layout` | builds every case and runs `zamtile check` on each (Section 7)           |
+| `make build`   | draws every primitive case, the block example and fcota into build/KIT    |
+| `make check-layout` | builds every case and block and runs `zamtile check` on each (Section 8) |
 | `make netlists` | netlists xschem/sky130/fcota.sch and its testbenches into build/xschem/sky130 |
 | `make sizing`  | sizes fcota from the device tables and writes every device size into xschem/sky130/fcota.sch (doc/fcota.rst, Section 2) |
 | `make study`   | prints every device's operating point at tt and ss_hot and the output range at every corner, into build/study/sky130.txt |
@@ -105,7 +106,7 @@ Table 2. Sizes accepted on each kit.
 
 Magic's generators draw w and l on a 10 nm grid and round a finer size, which would leave layout and schematic apart, so both kits take sizes in 10 nm steps. On SG13G2 this also keeps every finger narrower than 0.3 um clear of the kit's trap of devices without contacts (`signoff help drawn`). A device whose own metal 1 breaks the kit's spacing as Magic draws it is refused too; on SG13G2 this is a finger of 0.16 um at a length of 0.3 um or more. On SKY130, below a gate length of 0.26 um Magic's generator alternates the gate contacts above and below a multi-finger device, so units are then drawn one finger each.
 
-A capacitor array draws capacitors C1, C2, ... of `units` unit cells each in one grid of rows and columns, as near square as the total count allows. Each capacitor has its own two plate ports, top plate `topK` and bottom plate `botK`. With `centroid` set (the default), every capacitor's units are point-symmetric about the array centre, so all the capacitors share one centroid. At most one count can then be odd, and that capacitor takes the centre unit. Where two or more counts are odd, every unit is drawn as two half units of half the area (1,1,4 is drawn as 2,2,8), the longer side of the unit halved and rounded down to the 10 nm step where it falls between two steps. The intent record holds the split and the schematic repeats the half-unit instance, never with `m=`. The ratios of the capacitors are exact in either case. With `dummies` set to 1 or 2, one or two rings of dummy units enclose the grid on all four sides, with both plates on `gnd`, so LVS drops them as shorted dummies. The intent record gives each capacitor's nominal capacitance from the kit symbol's area and edge terms. For the amplifier's compensation capacitor CC (case caparray_cc, ten units with a dummy ring) this is 4.493 pF on SKY130 (14.8 um units) and 4.517 pF on SG13G2 (17.3 um units), against 4.478 pF and 4.517 pF from an ngspice ac run of the netlist with the kits' typical models (tests/test_caparray.py::test_capacitance_against_ngspice).
+A capacitor array draws capacitors C1, C2, ... of `units` unit cells each in one grid of rows and columns, as near square as the total count allows. Each capacitor has its own two plate ports, top plate `topK` and bottom plate `botK`. With `centroid` set (the default), every capacitor's units are point-symmetric about the array centre, so all the capacitors share one centroid. At most one count can then be odd, and that capacitor takes the centre unit. Where two or more counts are odd, every unit is drawn as two half units of half the area (1,1,4 is drawn as 2,2,8), the longer side of the unit halved and rounded down to the 10 nm step where it falls between two steps. The intent record holds the split and the schematic repeats the half-unit instance, never with `m=`. The ratios of the capacitors are exact in either case. With `dummies` set to 1 or 2, one or two rings of dummy units enclose the grid on all four sides, with both plates on `gnd`, so LVS drops them as shorted dummies. The intent record gives each capacitor's nominal capacitance from the kit symbol's area and edge terms. The case caparray_cc is the amplifier's compensation capacitor CC, ten units with a dummy ring. On SKY130 it is fcota's own CC, 7.364 pF nominal in 19 um units. On SG13G2 it keeps the 4.5 pF of the architecture (4.517 pF in 17.3 um units) until the SG13G2 amplifier is sized. An ngspice ac run of the netlist with the kits' typical models gives 7.345 pF and 4.517 pF (tests/test_caparray.py::test_capacitance_against_ngspice).
 
 Table 3 gives the unit sizes that each kit accepts.
 
@@ -120,13 +121,51 @@ Table 3. MIM capacitor units on each kit.
 | Drawn units in one array      | 128 at most, dummies not counted | 128 at most, dummies not counted |
 | Capacitors in one array       | 8 at most                       | 8 at most                         |
 
-## 6 Layout
+## 6 Blocks
+
+A block places primitives in one cell and joins them on the two metals above those that the primitives use inside, metal 3 and metal 4 on both kits. `zamtile.Block(kit, name, ports)` makes the cell. `add(primitive, x, y, nets, name, devices)` places a primitive with the lower left corner of its bounding box at (x, y) um and gives every port, and any inner net that the block wants to name, a block net. `devices` names the units of each group in the block's netlist (A of the input pair as M1, so its units are M1_0, M1_1, ...).
+
+A placed primitive's `pin(port, index)` is one shape of that port on which a route can land: a metal 2 track, a metal 1 spine, or the metal 1 of the ring for the body. `connect(net, pins, x, trunk)` draws a via stack and a metal 3 riser from each pin at position `x` along it, and a metal 4 trunk at height `trunk` where the risers do not line up. `wire` and `stack` draw one wire or one via stack, each pad at least the metal's least area. A route is refused with `ParameterError` where it would come closer than the metal spacing to another net of the block, or touch a primitive's own metal 3 or metal 4, such as the plates of a capacitor array. `label(net, layer, x, y)` labels a net once, on a metal that the block drew, and `write(FILE.gds)` refuses a port without a label.
+
+`write` writes FILE.gds, FILE.sch, FILE.spice and FILE.json. The schematic repeats every drawn unit as an instance, dummies included, with the block's net names. The intent record holds each placed primitive's own record and its offset, so `zamtile check` judges every matched group of every primitive against its own ring and dummies.
+
+The script below (tests/blocks/ota.py) places an NMOS pair and its PMOS mirror load and joins them. `make build` runs it on both kits, and signoff judges the cell ota in DRC, LVS and extraction on both. The amplifier fcota is drawn the same way (zamtile/blocks/fcota.py, doc/fcota.rst Section 7).
+
+```python
+import sys
+
+import zamtile
+
+kit = zamtile.kit(sys.argv[1])
+block = zamtile.Block(kit, "ota", ports=["vdd", "vss", "inp", "inn", "out", "tail"])
+
+# the pair at the origin, its load 3 um above it
+pair = block.add(zamtile.pair(kit, w=2, l=0.5, fingers=4, name="ota_pair"), 0, 0,
+                 nets={"da": "x", "db": "out", "ga": "inp", "gb": "inn", "s": "tail", "b": "vss"})
+load = block.add(zamtile.mirror(kit, w=2, l=1, device="pmos", name="ota_load"), 0, pair.bbox[3] + 3,
+                 nets={"in": "x", "out": "out", "s": "vdd", "b": "vdd"})
+
+# metal 3 risers from each pin, at 2 um steps along the tracks
+block.connect("x", [pair.pin("da"), load.pin("in")], x=3)
+block.connect("out", [pair.pin("db"), load.pin("out")], x=5)
+block.connect("vdd", [load.pin("s"), load.pin("b", 1)], x=7)
+for net, pin, x in (("inp", pair.pin("ga"), 3), ("inn", pair.pin("gb"), 5), ("tail", pair.pin("s"), 9),
+                    ("vss", pair.pin("b"), 9)):
+    block.connect(net, [pin], x=x)
+
+# every port labelled on its metal 3
+for net in block.ports:
+    block.label(net, "m3", *block.point(net, "m3"))
+block.write(sys.argv[2])
+```
+
+## 7 Layout
 
 Magic draws each device cell in batch with the kit's `gencell`, one process for all devices of a call, and caches it under `build/cache/KIT` by a hash of generator and parameters. klayout.db places the unit cells on a common pitch, row by row. Every row has a gate channel below it and a source and drain channel above it, both on metal 2, reached by metal 1 stripes and stubs. Nets that appear in more than one row are joined by metal 1 spines at the right of the array. Between rows a tap bar joined to the ring keeps every diffusion within the latch-up distance of a tap. Each bar is contacted up to metal 1 and joins the left side of the ring, and it stops short of the spines, which it would otherwise cross. The drawing code takes every layer, rule and contact stack from the kit file (zamtile/kits/sky130.py, zamtile/kits/sg13g2.py), and a test compares each layer number with the kit's own KLayout layer table.
 
 In a capacitor array every unit, dummies included, has one stub from its top plate and one from its bottom plate, at the same place in every unit, down into the channel below its row. There each stub lands on the track of its net, so every unit sees the same wiring except for the length of its two stubs. The tracks run on metal 2 on SKY130 and Metal4 on SG13G2, and spines on metal 1 (SKY130) or Metal3 (SG13G2) at the right of the array join each net's tracks. The unit pitch keeps every metal 3 shape that is not a unit's own bottom plate 1.34 um from its capm on SKY130 (capm.11), and TopMetal1 0.6 um from any MIM that it does not cover on SG13G2 (MIM.e).
 
-## 7 Layout check
+## 8 Layout check
 
 `zamtile check FILE.gds ...` reads each layout and its intent record FILE.json, which the primitive call writes from its parameters and never from the drawing. It prints one row for each matched group (A/B of a pair, A/B and AC/BC of a cascode pair or mirror, C1/C2/... of a capacitor array, and the lone group A of a device): the centroid offset, the dummies of the intent found in the drawing, and whether a closed guard ring encloses the group. The centroid of a device group is the area centroid of its gate shapes (poly over diffusion), and of a capacitor the centroid of its MIM shapes. The offset of a group is the largest distance between the centroids of two of its members, so an ABAB pair of four units on pitch p has an offset of exactly p. Every dummy position of the intent is looked for, on all four sides of a capacitor array. A ring counts as closed only where no gap in its tap joins the inside to the outside.
 
