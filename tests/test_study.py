@@ -2,6 +2,7 @@
 # test_study.py    fcota operating points and output range
 # ----------------------------------------------------------------------
 
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -31,8 +32,8 @@ def op_output(devices=("M0", "MB0"), idd="2.8e-04", extra=""):
     return "\n".join(lines) + extra + "\nDONE\n"
 
 
-def range_output(corner, gain=80.0, skip=None, offset=0.0):
-    lines = []
+def range_output(corner, gain=80.0, skip=None, offset=0.0, rest="REST 1.0128 0.29"):
+    lines = [rest]
     for level in study.levels(corner):
         if level == skip:
             continue
@@ -108,8 +109,16 @@ def test_operating_point_deck_scales_the_first_instance(tmp_path):
     deck = study.op_deck(path, TT, study.devices(path), "/pdk")
     assert deck.startswith("* fcota operating point at tt\n")
     assert ".lib /pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt" in deck
+    assert f".include {Path(study.LEVELS).resolve()}" in deck and "Vcm cm 0 {vcm}" in deck
     assert "let id_M0 = abs(@m.x1.xm0_0.msky130_fd_pr__pfet_01v8[id]) * 2" in deck
     assert "let gm_MB0 = @m.x1.xmb0.msky130_fd_pr__nfet_01v8[gm] * 1" in deck
+
+
+def test_missing_level_file_fails(tmp_path):
+    path = tmp_path / "fcota.spice"
+    path.write_text(SMALL)
+    with pytest.raises(ToolError, match="none.spice: no such parameter file"):
+        study.range_deck(path, TT, "/pdk", tmp_path / "none.spice")
 
 
 def test_levels_cover_the_supply_inside_the_edges():
@@ -146,10 +155,14 @@ def test_broken_operating_point_fails(output, message):
 
 def test_range_sweep_is_read():
     sweep = study.parse_range(range_output(TT), TT)
-    assert len(sweep) == 161 and sweep[0] == (0.1, 0.1, 80.0)
+    assert len(sweep.points) == 161 and sweep.points[0] == (0.1, 0.1, 80.0)
+    assert (sweep.vcm, sweep.band) == (1.0128, 0.29)
 
 
 @pytest.mark.parametrize("output, message", [
+    (range_output(TT, rest=""), "no rest level"),
+    (range_output(TT, rest="REST 1.0128"), "expected 2 figures"),
+    (range_output(TT, rest="REST 1.0128 nan"), "not finite"),
     (range_output(TT, skip=0.5), "160 output levels of 161"),
     (range_output(TT).replace("DONE\n", ""), "stopped before the end"),
     (range_output(TT).replace("GAIN 80\n", "", 1), "without its gain|unexpected"),
@@ -201,6 +214,160 @@ def test_level_missed_by_the_servo_is_outside():
 def test_empty_sweep_fails():
     with pytest.raises(ToolError, match="empty"):
         study.output_range([], 0.9)
+
+
+def test_gain_is_interpolated_between_levels():
+    sweep = sweep_of([60, 70, 80])
+    assert study.gain_at(sweep, 0.1) == pytest.approx(70.0)
+    assert study.gain_at(sweep, 0.125) == pytest.approx(72.5)
+    assert study.gain_at(list(reversed(sweep)), 0.175) == pytest.approx(77.5)
+
+
+@pytest.mark.parametrize("level", [-0.001, 0.201])
+def test_gain_outside_the_sweep_fails(level):
+    with pytest.raises(ToolError, match="outside the output range sweep"):
+        study.gain_at(sweep_of([60, 70, 80]), level)
+
+
+# --------------------------------------------------------------------
+# Range against the band
+# --------------------------------------------------------------------
+
+def band_row(low=0.60, high=1.38, vcm=1.0, band=0.29, corner="tt", vdd=1.8):
+    return study.BandRow(corner, vdd, None if low is None else (low, high), vcm, band, 80.0)
+
+
+def test_band_of_the_sense_step():
+    assert study.band_required(1.8) == pytest.approx(0.29)
+    assert study.band_required(1.62) == pytest.approx(0.254)
+    assert study.band_required(1.98) == pytest.approx(0.326)
+
+
+@pytest.mark.parametrize("low, high, passed", [
+    (0.709, 1.40, True),        # low edge 1 mV inside the band's lower end
+    (0.711, 1.40, False),       # 1 mV outside
+    (0.60, 1.291, True),        # high edge 1 mV inside the band's upper end
+    (0.60, 1.289, False),       # 1 mV outside
+    (0.71, 1.29, True),         # both edges exactly on the band
+])
+def test_edges_just_inside_and_outside_the_band(low, high, passed):
+    row = band_row(low, high)
+    assert row.passed is passed
+    assert row.margins == pytest.approx((0.71 - low, high - 1.29), abs=1e-9)
+
+
+def test_corner_without_a_range_fails():
+    row = band_row(low=None)
+    assert row.margins is None and row.middle is None and not row.passed
+
+
+def band_sweep(corner, vcm, band, low, high):
+    points = [(level, level, 80.0 if low - 1e-9 <= level <= high + 1e-9 else 60.0) for level in study.levels(corner)]
+    return study.Sweep(corner, vcm, band, points)
+
+
+CORNERS = {"tt": TT, "ss_hot": Corner("ss_hot", "ss", 1.62, 125)}
+
+
+def test_band_report_from_the_sweeps():
+    sweeps = {"tt": band_sweep(TT, 1.0128, 0.29, 0.60, 1.38),
+              "ss_hot": band_sweep(CORNERS["ss_hot"], 0.97032, 0.254, 0.78, 1.16)}
+    rows = study.band_report(CORNERS, sweeps)
+    assert [row.corner for row in rows] == ["tt", "ss_hot"]
+    assert rows[0].span == (0.6, 1.38) and rows[0].passed
+    assert rows[1].margins == pytest.approx((-0.06368, -0.06432)) and not rows[1].passed
+    table = study.band_table(rows)
+    assert re.search(r"^tt +1\.80 +0\.60 +1\.38 +0\.990 +1\.013 +80\.0 +0\.290 +123 +77 +pass$", table, re.MULTILINE)
+    assert re.search(r"^ss_hot .* +-64 +-64 +fail$", table, re.MULTILINE)
+    assert table.endswith("least margin: -64 mV at ss_hot, high side")
+
+
+def test_rest_level_below_the_gain_gives_a_failing_corner():
+    sweeps = {"tt": band_sweep(TT, 0.5, 0.29, 0.60, 1.38),
+              "ss_hot": band_sweep(CORNERS["ss_hot"], 0.97, 0.254, 0.60, 1.30)}
+    rows = study.band_report(CORNERS, sweeps)
+    assert rows[0].span is None and not rows[0].passed and rows[1].passed
+    assert "least margin: no 70 dB range around vcm at tt" in study.band_table(rows)
+
+
+def test_corner_without_its_sweep_fails():
+    with pytest.raises(ToolError, match="no output range sweep at ss_hot"):
+        study.band_report(CORNERS, {"tt": band_sweep(TT, 1.0, 0.29, 0.6, 1.38)})
+
+
+@pytest.mark.parametrize("vcm, band, message", [
+    (1.0, 0.2, "band at tt is 200.0 mV, where the sense step needs 290.0 mV"),
+    (1.0, 0.2902, "band at tt is 290.2 mV"),
+    (math.nan, 0.29, "not usable at tt"),
+    (1.0, -0.29, "not usable at tt"),
+])
+def test_garbled_rest_or_band_fails(vcm, band, message):
+    with pytest.raises(ToolError, match=message):
+        study.band_report({"tt": TT}, {"tt": band_sweep(TT, vcm, band, 0.6, 1.38)})
+
+
+def test_band_within_a_tenth_of_a_millivolt_is_taken():
+    rows = study.band_report({"tt": TT}, {"tt": band_sweep(TT, 1.0, 0.29009, 0.6, 1.38)})
+    assert rows[0].passed
+
+
+@pytest.mark.parametrize("rows, expected", [
+    ([band_row(0.70, 1.38), band_row(0.60, 1.20, corner="ss_hot")], ("ss_hot", "high", -0.09)),
+    ([band_row(0.60, 1.20), band_row(0.70, 1.38, corner="ss_hot")], ("tt", "high", -0.09)),
+    ([band_row(0.69, 1.32)], ("tt", "low", 0.02)),
+    ([band_row(0.68, 1.30)], ("tt", "high", 0.01)),
+    ([band_row(0.70, 1.30), band_row(corner="ss_hot")], ("tt", "low", 0.01)),
+    ([band_row(0.70, 1.38), band_row(0.60, 1.30, corner="ss_hot")], ("tt", "low", 0.01)),
+    ([band_row(0.70, 1.38), band_row(low=None, corner="ss_hot")], ("ss_hot", "none", None)),
+])
+def test_least_margin_in_either_order(rows, expected):
+    corner, side, margin = study.least_margin(rows)
+    assert (corner, side) == expected[:2]
+    assert margin == pytest.approx(expected[2], abs=1e-9) if expected[2] is not None else margin is None
+
+
+def test_least_margin_of_nothing_fails():
+    with pytest.raises(ToolError, match="no corner"):
+        study.least_margin([])
+
+
+def test_fit_passes_through_the_middle_at_both_ends_of_the_supply():
+    rows = [band_row(0.60, 1.38), band_row(0.78, 1.16, corner="ss_hot", vdd=1.62),
+            band_row(0.49, 1.62, corner="ff_cold", vdd=1.98), band_row(0.51, 1.28, corner="ss_cold", vdd=1.62)]
+    base, slope = study.fit_levels(rows)
+    assert (base, slope) == (0.588, 0.236)
+    assert base + slope * 1.62 == pytest.approx(0.97, abs=0.001)
+    assert base + slope * 1.98 == pytest.approx(1.055, abs=0.001)
+
+
+@pytest.mark.parametrize("first, second", [((0.78, 1.16), (0.51, 1.28)), ((0.51, 1.28), (0.78, 1.16))])
+def test_fit_takes_the_range_that_the_corners_share_in_either_order(first, second):
+    rows = [band_row(*first, corner="ss_hot", vdd=1.62), band_row(*second, corner="ss_cold", vdd=1.62),
+            band_row(0.50, 1.60, corner="ff_cold", vdd=1.98)]
+    base, slope = study.fit_levels(rows)
+    assert base + slope * 1.62 == pytest.approx(0.97, abs=0.001)
+
+
+def test_fit_without_a_range_or_a_second_supply_fails():
+    with pytest.raises(ToolError, match="no 70 dB range at ss_hot, so no fit"):
+        study.fit_levels([band_row(), band_row(low=None, corner="ss_hot", vdd=1.62)])
+    with pytest.raises(ToolError, match="same supply"):
+        study.fit_levels([band_row(), band_row(corner="tt_hot")])
+
+
+# --------------------------------------------------------------------
+# Testbenches
+# --------------------------------------------------------------------
+
+BENCHES = sorted(path for path in Path("xschem/sky130").glob("*.sch") if path.name != "fcota.sch")
+
+
+def test_every_testbench_takes_its_levels_from_the_parameter_file():
+    assert {path.stem for path in BENCHES} >= {"ac", "noise", "op", "swing"}
+    for path in BENCHES:
+        text = path.read_text()
+        assert f'value=".include {study.LEVELS}\n' in text, path
+        assert "vdd/2" not in text and ".param vcm" not in text and ".param band" not in text, path
 
 
 # --------------------------------------------------------------------
@@ -267,14 +434,14 @@ def netlist():
 
 @pytest.fixture(scope="module")
 def bench_figures():
-    """Figures printed by the ac and op testbenches at tt, from signoff on the same schematic."""
+    """Figures printed by the ac, op and swing testbenches at tt, from signoff on the same schematic."""
     found = {}
-    for bench in ("ac", "op"):
+    for bench in ("ac", "op", "swing"):
         result = subprocess.run(["signoff", "sim", "signoff/csa_sky130.toml", bench, "--corner", "tt",
                                  "--schematic"], capture_output=True, text=True)
         for name, value in re.findall(r"\b(\w+)=([-0-9.e+]+)", result.stdout):
             found.setdefault(name, float(value))
-    missing = {"gain_db", "vfold_v", "idd_ua"} - set(found)
+    missing = {"gain_db", "vfold_v", "idd_ua", "gain_low_db", "gain_high_db", "out_low_v", "out_high_v"} - set(found)
     assert not missing, f"signoff sim printed no {sorted(missing)}"
     return found
 
@@ -293,10 +460,21 @@ def test_operating_point_against_the_testbenches_and_the_tables(netlist, bench_f
     assert point.devices["M1"].vdsat == pytest.approx(pair["pair"].vdsat, rel=0.1)
 
 
-def test_gain_at_rest_against_the_ac_bench(netlist, bench_figures, tmp_path):
-    corner = study.corners()["tt"]
-    sweep = study.sweep_range(netlist, corner, tmp_path, study.pdk())
-    rest = [gain for level, _, gain in sweep if abs(level - corner.vdd / 2) < 1e-6]
-    assert rest and rest[0] == pytest.approx(bench_figures["gain_db"], abs=1.0)
-    low, high = study.output_range(sweep, corner.vdd / 2)
-    assert low < corner.vdd / 2 < high
+@pytest.fixture(scope="module")
+def tt_sweep(netlist, tmp_path_factory):
+    return study.sweep_range(netlist, study.corners()["tt"], tmp_path_factory.mktemp("range"), study.pdk())
+
+
+def test_gain_at_rest_against_the_ac_bench(tt_sweep, bench_figures):
+    assert study.gain_at(tt_sweep.points, tt_sweep.vcm) == pytest.approx(bench_figures["gain_db"], abs=1.0)
+    low, high = study.output_range(tt_sweep.points, tt_sweep.vcm)
+    assert low < tt_sweep.vcm < high
+
+
+def test_swing_bench_against_the_study(tt_sweep, bench_figures):
+    # the levels catch a swapped sign or edge; the gains, a figure measured elsewhere than at 10 Hz
+    low, high = tt_sweep.vcm - tt_sweep.band, tt_sweep.vcm + tt_sweep.band
+    assert bench_figures["out_low_v"] == pytest.approx(low, abs=1e-3)
+    assert bench_figures["out_high_v"] == pytest.approx(high, abs=1e-3)
+    assert bench_figures["gain_low_db"] == pytest.approx(study.gain_at(tt_sweep.points, low), abs=1.0)
+    assert bench_figures["gain_high_db"] == pytest.approx(study.gain_at(tt_sweep.points, high), abs=1.0)

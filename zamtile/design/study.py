@@ -17,6 +17,7 @@ from zamtile.errors import ToolError
 
 MODELS   = {kind: zamtile.kit("sky130").device(kind)["model"] for kind in ("nmos", "pmos")}
 CONFIG   = "signoff/csa_sky130.toml"
+LEVELS   = "xschem/sky130/levels.spice"
 VREF     = 0.3          # V at inp
 CLOAD    = "2p"
 REFERENCE = "10u"       # sunk at ibias
@@ -49,6 +50,14 @@ class Device:
     @property
     def headroom(self):
         return self.vds - self.vdsat
+
+
+@dataclass
+class Sweep:
+    corner: Corner
+    vcm: float          # V, the testbenches' rest level of out
+    band: float         # V, the testbenches' swing either side of vcm
+    points: list        # (level, out, gain in dB)
 
 
 @dataclass
@@ -126,26 +135,36 @@ def _probes(found):
     return probes
 
 
-def _bench(netlist, corner, pdk_root, title):
-    # the servo of the ac testbench holds out at vcm at DC, so the amplifier sees its own loop open
+def _levels(level_file):
+    path = Path(level_file)
+    if not path.is_file():
+        raise ToolError(f"{level_file}: no such parameter file")
+    return path.resolve()
+
+
+def _bench(netlist, corner, pdk_root, title, level_file=LEVELS):
+    # the servo of the ac testbench holds out at vcm at DC, so the amplifier sees its own loop open;
+    # Vband only carries the testbenches' band, so that the deck can print it
     return [
         f"* {title} at {corner.name}",
         f".lib {pdk_root}/{LIBRARY} {corner.process}",
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g} vref={VREF:g}",
+        f".include {_levels(level_file)}",
         f".include {Path(netlist).resolve()}",
         "",
         "Vdd vdd 0 {vdd}",
         f"Iref vdd ibias {REFERENCE}",
         "X1 vdd 0 inp inn out ibias fcota",
         "Vp inp 0 dc {vref} ac 1",
-        "Vcm cm 0 {vdd/2}",
+        "Vcm cm 0 {vcm}",
+        "Vband band 0 {band}",
         "Gs 0 servo out cm 1u",
         "Rs servo 0 1e12",
         "Cs servo 0 1",
         "Es inn 0 servo 0 1",
         f"Cl out 0 {CLOAD}",
-        ".nodeset v(out)='vdd/2' v(servo)={vref}",
+        ".nodeset v(out)='vcm' v(servo)={vref}",
         "",
         ".control",
         "set num_threads=1",
@@ -155,8 +174,8 @@ def _bench(netlist, corner, pdk_root, title):
 NODES = ("out", "inn", "tail", "fold1", "fold2", "mir", "a", "b", "vbp", "vcn", "vcp")
 
 
-def op_deck(netlist, corner, found, pdk_root):
-    lines = _bench(netlist, corner, pdk_root, "fcota operating point")
+def op_deck(netlist, corner, found, pdk_root, level_file=LEVELS):
+    lines = _bench(netlist, corner, pdk_root, "fcota operating point", level_file)
     lines += ["op", "let idd = -i(vdd)", 'echo "IDD $&idd"']
     for node in NODES:
         path = node if node in ("out", "inn") else f"x1.{node}"
@@ -180,9 +199,12 @@ def levels(corner):
     return [round(EDGE + index * STEP, 6) for index in range(count)]
 
 
-def range_deck(netlist, corner, pdk_root):
-    lines = _bench(netlist, corner, pdk_root, "fcota output range")
+def range_deck(netlist, corner, pdk_root, level_file=LEVELS):
+    lines = _bench(netlist, corner, pdk_root, "fcota output range", level_file)
     lines += [
+        "let rest = @vcm[dc]",
+        "let band = @vband[dc]",
+        'echo "REST $&rest $&band"',
         f"foreach level {' '.join(f'{level:g}' for level in levels(corner))}",
         "  alter Vcm dc = $level",
         "  op",
@@ -210,7 +232,7 @@ def simulate(deck, folder, name):
 
 def _records(output):
     records = [line.split(maxsplit=1) for line in output.splitlines()
-               if line.split()[:1] in (["IDD"], ["NODE"], ["DEVICE"], ["LEVEL"], ["GAIN"], ["DONE"])]
+               if line.split()[:1] in (["IDD"], ["NODE"], ["DEVICE"], ["REST"], ["LEVEL"], ["GAIN"], ["DONE"])]
     if not records or records[-1][0] != "DONE":
         raise ToolError("ngspice stopped before the end of the deck")
     return [(record[0], record[1] if len(record) > 1 else "") for record in records[:-1]]
@@ -243,6 +265,10 @@ def parse_op(output, corner, names):
 def parse_range(output, corner):
     expected = levels(corner)
     records = _records(output)
+    if not records or records[0][0] != "REST":
+        raise ToolError(f"no rest level before the output range sweep at {corner.name}")
+    vcm, band = ngspice.numbers(records[0][1], 2)
+    records = records[1:]
     if len(records) % 2:
         raise ToolError(f"an output level without its gain at {corner.name}")
     found = []
@@ -254,7 +280,7 @@ def parse_range(output, corner):
         found.append((level, out, gain))
     if [round(level, 6) for level, _, _ in found] != expected:
         raise ToolError(f"{len(found)} output levels of {len(expected)} at {corner.name}")
-    return found
+    return Sweep(corner, vcm, band, found)
 
 
 # --------------------------------------------------------------------
@@ -288,14 +314,130 @@ def output_range(sweep, rest, limit=GAIN_MIN):
     return ordered[low][0], ordered[high][0]
 
 
-def operating_point(netlist, corner, folder, pdk_root):
+def gain_at(points, level):
+    """Gain at level in dB, interpolated between the two levels of the sweep around it."""
+    ordered = sorted(points)
+    if not ordered or not ordered[0][0] <= level <= ordered[-1][0]:
+        raise ToolError(f"{level:.3f} V lies outside the output range sweep")
+    for (left, _, gain_left), (right, _, gain_right) in zip(ordered, ordered[1:]):
+        if left <= level <= right and right > left:
+            return gain_left + (gain_right - gain_left) * (level - left) / (right - left)
+    return ordered[0][2]
+
+
+# --------------------------------------------------------------------
+# Output range against the band
+# --------------------------------------------------------------------
+
+# The sense step moves out from vcm by Vs x 0.2 pF / CF, with Vs = vdd - 0.6 V and CF = 1 pF,
+# and 50 mV more is kept for the offset (design review, DR-13).
+SENSE_DROP  = 0.6       # V, vdd less Vs
+SENSE_RATIO = 0.2       # 0.2 pF over CF
+OFFSET      = 0.05      # V
+BAND_MATCH  = 1e-4      # V, the most that the testbenches' band may differ from it by
+
+
+def band_required(vdd):
+    return (vdd - SENSE_DROP) * SENSE_RATIO + OFFSET
+
+
+@dataclass(frozen=True)
+class BandRow:
+    corner: str
+    vdd: float
+    span: tuple         # (low, high) of the range around vcm in V, None if vcm misses the gain
+    vcm: float
+    band: float
+    gain: float         # dB at vcm
+
+    @property
+    def middle(self):
+        return None if self.span is None else (self.span[0] + self.span[1]) / 2
+
+    @property
+    def margins(self):
+        """(low side, high side) in V, positive where the range holds the band; None without a range."""
+        if self.span is None:
+            return None
+        low, high = self.span
+        # rounded, so that an edge exactly on the band is not lost to the last bit
+        return round(self.vcm - self.band - low, 9), round(high - self.vcm - self.band, 9)
+
+    @property
+    def passed(self):
+        return self.margins is not None and min(self.margins) >= 0
+
+
+def band_report(found, sweeps, limit=GAIN_MIN):
+    """A BandRow for every corner of found, in its order, from the Sweep of each corner."""
+    rows = []
+    for name, corner in found.items():
+        if name not in sweeps:
+            raise ToolError(f"no output range sweep at {name}")
+        sweep = sweeps[name]
+        values = (corner.vdd, sweep.vcm, sweep.band)
+        if not all(math.isfinite(value) for value in values) or corner.vdd <= 0 or sweep.band <= 0:
+            raise ToolError(f"vdd, vcm or band not usable at {name}: {values}")
+        required = band_required(corner.vdd)
+        if abs(sweep.band - required) > BAND_MATCH:
+            raise ToolError(f"the testbenches' band at {name} is {sweep.band * 1e3:.1f} mV, "
+                            f"where the sense step needs {required * 1e3:.1f} mV")
+        span = output_range(sweep.points, sweep.vcm, limit)
+        rows.append(BandRow(name, corner.vdd, span, sweep.vcm, sweep.band, gain_at(sweep.points, sweep.vcm)))
+    return rows
+
+
+def least_margin(rows):
+    """(corner, side, margin in V) of the least margin; a corner without a range is least, margin None.
+
+    Of equal margins, the first corner and the low side are named.
+    """
+    if not rows:
+        raise ToolError("no corner in the band report")
+    candidates = []
+    for order, row in enumerate(rows):
+        if row.margins is None:
+            candidates.append((-math.inf, order, 0, row.corner, "none"))
+            continue
+        for side, margin in enumerate(row.margins):
+            candidates.append((margin, order, side, row.corner, ("low", "high")[side]))
+    margin, _, _, corner, side = min(candidates)
+    return corner, side, None if side == "none" else margin
+
+
+def fit_levels(rows):
+    """(vcm_base, vcm_slope) of the line in vdd through the middle of the range that the corners
+    share at the lowest and at the highest supply."""
+    missing = [row.corner for row in rows if row.span is None]
+    if missing:
+        raise ToolError(f"no {GAIN_MIN:g} dB range at {', '.join(missing)}, so no fit")
+    supplies = sorted({row.vdd for row in rows})
+    if len(supplies) < 2:
+        raise ToolError("every corner has the same supply, so no slope")
+
+    def centre(vdd):
+        spans = [row.span for row in rows if row.vdd == vdd]
+        return (max(low for low, _ in spans) + min(high for _, high in spans)) / 2
+
+    # both are kept to a thousandth, the base after the slope, so that the line still passes
+    # through the middle at the lowest supply, where the range is narrowest
+    lowest, highest = supplies[0], supplies[-1]
+    slope = round((centre(highest) - centre(lowest)) / (highest - lowest), 3)
+    return round(centre(lowest) - slope * lowest, 3), slope
+
+
+# --------------------------------------------------------------------
+# Runs
+# --------------------------------------------------------------------
+
+def operating_point(netlist, corner, folder, pdk_root, level_file=LEVELS):
     found = devices(netlist)
-    deck = op_deck(netlist, corner, found, pdk_root)
+    deck = op_deck(netlist, corner, found, pdk_root, level_file)
     return parse_op(simulate(deck, folder, f"op_{corner.name}"), corner.name, found)
 
 
-def sweep_range(netlist, corner, folder, pdk_root):
-    deck = range_deck(netlist, corner, pdk_root)
+def sweep_range(netlist, corner, folder, pdk_root, level_file=LEVELS):
+    deck = range_deck(netlist, corner, pdk_root, level_file)
     return parse_range(simulate(deck, folder, f"range_{corner.name}"), corner)
 
 
@@ -340,15 +482,27 @@ def least(point):
     return name, point.devices[name].headroom
 
 
-def range_table(found, sweeps):
-    lines = [f"{'corner':<10}{'low (V)':>10}{'high (V)':>10}{'vcm (V)':>10}{'gain at vcm (dB)':>18}"]
-    for name, corner in found.items():
-        sweep = sweeps[name]
-        rest = corner.vdd / 2
-        span = output_range(sweep, rest)
-        gain = min(sweep, key=lambda point: abs(point[0] - rest))[2]
-        low, high = ("none", "none") if span is None else (f"{span[0]:.2f}", f"{span[1]:.2f}")
-        lines.append(f"{name:<10}{low:>10}{high:>10}{rest:>10.2f}{gain:>18.1f}")
+def band_table(rows):
+    columns = (("corner", 9), ("vdd (V)", 9), ("low (V)", 9), ("high (V)", 10), ("middle (V)", 12),
+               ("vcm (V)", 9), ("gain at vcm (dB)", 18), ("band (V)", 10), ("low margin (mV)", 17),
+               ("high margin (mV)", 18), ("result", 8))
+    lines = ["".join(f"{title:<{width}}" if index == 0 else f"{title:>{width}}"
+                     for index, (title, width) in enumerate(columns))]
+    for row in rows:
+        if row.span is None:
+            edges = ("none", "none", "none", "none", "none")
+        else:
+            edges = (f"{row.span[0]:.2f}", f"{row.span[1]:.2f}", f"{row.middle:.3f}",
+                     f"{row.margins[0] * 1e3:.0f}", f"{row.margins[1] * 1e3:.0f}")
+        cells = (row.corner, f"{row.vdd:.2f}", edges[0], edges[1], edges[2], f"{row.vcm:.3f}",
+                 f"{row.gain:.1f}", f"{row.band:.3f}", edges[3], edges[4], "pass" if row.passed else "fail")
+        lines.append("".join(f"{cell:<{width}}" if index == 0 else f"{cell:>{width}}"
+                             for index, (cell, (_, width)) in enumerate(zip(cells, columns))))
+    corner, side, margin = least_margin(rows)
+    if margin is None:
+        lines.append(f"least margin: no {GAIN_MIN:g} dB range around vcm at {corner}")
+    else:
+        lines.append(f"least margin: {margin * 1e3:.0f} mV at {corner}, {side} side")
     return "\n".join(lines)
 
 
@@ -358,6 +512,7 @@ def main(argv=None):
     parser.add_argument("netlist", help="fcota subcircuit, as build/xschem/sky130/fcota.spice")
     parser.add_argument("--output", type=Path, default=Path("build/study/sky130"), help="run folders")
     parser.add_argument("--config", default=CONFIG, help="sign-off configuration holding the corners")
+    parser.add_argument("--levels", default=LEVELS, help="parameter file of the testbenches' vcm and band")
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once (default 2)")
     arguments = parser.parse_args(argv)
     if arguments.workers < 1:
@@ -372,10 +527,10 @@ def main(argv=None):
         # every run has its own folder; the first failure is raised when its result is read
         with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
             points = {name: pool.submit(operating_point, arguments.netlist, corner,
-                                        arguments.output / f"op_{name}", root)
+                                        arguments.output / f"op_{name}", root, arguments.levels)
                       for name, corner in found.items()}
             sweeps = {name: pool.submit(sweep_range, arguments.netlist, corner,
-                                        arguments.output / f"range_{name}", root)
+                                        arguments.output / f"range_{name}", root, arguments.levels)
                       for name, corner in found.items()}
             points = {name: future.result() for name, future in points.items()}
             sweeps = {name: future.result() for name, future in sweeps.items()}
@@ -384,7 +539,12 @@ def main(argv=None):
         print()
         print(headroom_table(points.values()))
         print()
-        print(range_table(found, sweeps))
+        rows = band_report(found, sweeps)
+        print(band_table(rows))
+        base, slope = fit_levels(rows)
+        supplies = sorted({row.vdd for row in rows})
+        print(f"fit: vcm_base = {base:.3f}, vcm_slope = {slope:.3f}, through the middle of the common range "
+              f"at {supplies[0]:.2f} V and {supplies[-1]:.2f} V")
     except ToolError as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
