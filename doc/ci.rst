@@ -77,6 +77,17 @@ pytest, 405 tests and 3 listed misses       147          part of the whole run b
 Whole ``.ci/run`` at commit 9e505ec         510          ``taskset -c 0,1 bash .ci/run`` on a clean clone
 ==========================================  ===========  ====================================================
 
+Commit 02dd74b added the swing testbench and its two rows. Table 5 gives its time and that of the specification rows on two cores. The study runs as many ngspice runs as before and was not timed again, and neither was the whole ``.ci/run``.
+
+Table 5. Measured time of the swing testbench, two cores, at commit 02dd74b.
+
+==========================================  ===========  ====================================================
+Step                                        Time (s)     Command
+==========================================  ===========  ====================================================
+swing testbench, four corners               1.6          ``signoff sim signoff/csa_sky130.toml swing --schematic``
+Specification rows of SKY130, 16 runs       4.3          ``signoff run signoff/csa_sky130.toml --only spec``
+==========================================  ===========  ====================================================
+
 4 Steps not measured yet
 ------------------------
 

@@ -25,7 +25,7 @@ out      output     single-ended output
 ibias    input      10 uA reference current, sunk by the amplifier
 =======  =========  ===================================================
 
-The bias network holds no resistor. The 10 uA at ibias flows into the diode MB0, whose gate drives the sinks M3 and M4 (13 fingers of MB0's width at L = 8 um, so 130 uA each) and the two 5 uA branches MB1 and MB6. MB1 pulls the current of the PMOS diode MB2, which sets the tail through M0 and the vcn branch through MB4. The vcn diode MB3 runs at 2.5 times the sinks' current density at their length, so its overdrive tracks theirs over the corners, and the folding nodes sit from 0.33 V to 0.55 V (Table 7). The vcp diode MB5 is pulled by MB6 and sets the gates of the PMOS cascodes.
+The bias network holds no resistor. The 10 uA at ibias flows into the diode MB0, whose gate drives the sinks M3 and M4 (13 fingers of MB0's width at L = 8 um, so 130 uA each) and the two 5 uA branches MB1 and MB6. MB1 pulls the current of the PMOS diode MB2, which sets the tail through M0 and the vcn branch through MB4. The vcn diode MB3 runs at 2.5 times the sinks' current density at their length, so its overdrive tracks theirs over the corners, and the folding nodes sit from 0.33 V to 0.56 V (Table 9). The vcp diode MB5 is pulled by MB6 and sets the gates of the PMOS cascodes.
 
 2 Sizing
 --------
@@ -100,7 +100,7 @@ The tables predict 5.71 nV/rtHz at tt and 6.98 nV/rtHz at ss_hot, 0.9 % above an
 3 Operating point
 -----------------
 
-Table 5 gives every device at tt and ss_hot from an ngspice operating point of the schematic with the ac testbench's bias (out held at vcm, inp at vref), from ``make study`` (zamtile/design/study.py) at commit 6ffe50a. Currents and gm are those of all instances of a device. The study runs the kit's model library, and signoff the kit's combined models, so the supply current differs by 0.2 % at tt and 0.3 % at ss_hot from the op testbench (Table 9).
+Table 5 gives every device at tt and ss_hot from an ngspice operating point of the schematic with the ac testbench's bias (out held at vcm, inp at vref), from ``make study`` (zamtile/design/study.py) at commit 6ffe50a, when vcm was still vdd/2. Currents and gm are those of all instances of a device. The study runs the kit's model library, and signoff the kit's combined models, so the supply current differs by 0.2 % at tt and 0.3 % at ss_hot from the op testbench (Table 9).
 
 Table 5. Operating point, tt (1.8 V, 27 C) and ss_hot (1.62 V, 125 C).
 
@@ -149,28 +149,46 @@ M9      662     514     802      941
 M10     447     323     607      483
 ======  ======  ======  =======  =======
 
-4 Output range
---------------
+4 Output range and rest level
+-----------------------------
 
-The output range is the span of out around vcm over which the open-loop gain at 10 Hz holds the 70 dB of the gain row. zamtile/design/study.py sets out with the testbench's servo on a 10 mV grid from 0.1 V to vdd - 0.1 V, and a level that the servo cannot reach within 1 mV counts as outside. Table 7 gives the range at each corner from ``make study`` at commit 6ffe50a, with the folding node from the ac testbench (signoff run at the same commit). tests/test_study.py compares the gain at vcm with the ac testbench at tt (83.0 dB against 82.8 dB).
+The output range is the span of out around vcm over which the open-loop gain at 10 Hz holds the 70 dB of the gain row. zamtile/design/study.py sets out with the testbench's servo on a 10 mV grid from 0.1 V to vdd - 0.1 V, and a level that the servo cannot reach within 1 mV counts as outside. The edges are the last levels of the grid that hold 70 dB, so a margin read from them can be up to 10 mV low.
 
-Table 7. Output range for 70 dB of gain.
+In the front end the sense step moves out from vcm by Vs x 0.2 pF / CF, up or down with the sign of CS1 - CS2. With Vs = vdd - 0.6 V, CF = 1 pF and 50 mV kept for the offset, the range must hold vcm plus and minus the band at every corner, on the extracted layout too ("Design review of the first release", DR-13).
 
-=======  ========  =========  ========  ================  ===============
-Corner   Low (V)   High (V)   vcm (V)   Gain at vcm (dB)  Folding node (V)
-=======  ========  =========  ========  ================  ===============
-tt       0.59      1.38       0.90      83.0              0.44
-ss_hot   0.76      1.16       0.81      75.4              0.55
-ff_cold  0.48      1.63       0.99      83.6              0.35
-ss_cold  0.49      1.29       0.81      83.5              0.33
-=======  ========  =========  ========  ================  ===============
+.. code-block:: text
 
-The floor follows the folding node, which the sinks' Vdsat sets (417 mV at ss_hot, where the sinks run at gm/Id = 3.9 for low noise), plus the Vdsat of M6. At ss_hot the range is 0.40 V wide and vcm lies 50 mV above its floor, so the front end must keep the output swing at that corner within about +0.35 V and -0.05 V of vcm, or the gain falls below 70 dB. Architecture Section 5.3 estimated 0.55 V to vdd - 0.4 V.
+   band = (vdd - 0.6 V) x 0.2 + 0.05 V
+
+The band is 0.254 V at 1.62 V, 0.290 V at 1.8 V and 0.326 V at 1.98 V. Because signoff sets vdd at each corner and the range moves with the supply, the rest level is a line in vdd.
+
+.. code-block:: text
+
+   vcm = vcm_base + vcm_slope x vdd = 0.588 V + 0.236 x vdd
+
+The line passes through the middle of the range that the corners share at the lowest supply (ss_hot and ss_cold at 1.62 V, where the range is narrowest) and at the highest supply (ff_cold at 1.98 V). vcm is therefore 0.970 V at 1.62 V, 1.013 V at 1.8 V and 1.055 V at 1.98 V. The two constants and the band are ``.param`` lines of xschem/sky130/levels.spice, which every testbench includes, so a single definition serves them all. signoff copies the included file into the deck of each run. This was tried with ``signoff sim`` at tt and ss_hot on a deck that printed v(cm), and a deck that names a missing file is refused with an error. The study includes the same file, reads vcm and the band back from ngspice, and fails if that band differs from the formula above by more than 0.1 mV. After every run it prints the constants of the line through its new ranges, and a design change that moves the range sets the two constants from that line.
+
+Table 7 gives the range against the band at each corner, from ``make study`` at commit 02dd74b. A margin is the distance from an end of the band to the edge of the range beyond it, positive where the range holds the band.
+
+Table 7. Output range for 70 dB of gain against the band.
+
+=======  =======  =======  ========  ==========  =======  ================  ========  ===============  ================  ======
+Corner   vdd (V)  Low (V)  High (V)  Middle (V)  vcm (V)  Gain at vcm (dB)  Band (V)  Low margin (mV)  High margin (mV)  Result
+=======  =======  =======  ========  ==========  =======  ================  ========  ===============  ================  ======
+tt       1.80     0.60     1.38      0.990       1.013    84.5              0.290     123              77                pass
+ss_hot   1.62     0.78     1.16      0.970       0.970    80.1              0.254     -64              -64               fail
+ff_cold  1.98     0.49     1.62      1.055       1.055    85.4              0.326     239              239               pass
+ss_cold  1.62     0.51     1.28      0.895       0.970    84.1              0.254     206              56                pass
+=======  =======  =======  ========  ==========  =======  ================  ========  ===============  ================  ======
+
+The schematic misses the band at ss_hot. Its range there is 0.38 V wide against the 0.51 V that the band needs, so even with vcm at its middle the range falls 64 mV short at each end. The floor follows the folding node, which the sinks' Vdsat sets (429 mV at ss_hot in the same run, where the sinks run at gm/Id = 3.8 for low noise), plus the Vdsat of M6, so the folding nodes must come down. The swing rows of Section 6 hold the amplifier to the band in signoff, and stay in signoff/pending until they are met. Architecture Section 5.3 estimated 0.55 V to vdd - 0.4 V.
+
+tests/test_study.py compares the study with the testbenches at tt. The gain at vcm reads 84.5 dB in the study and 83.9 dB in the ac testbench. The swing testbench holds out within 1 mV of vcm - band and vcm + band, and reads 79.9 dB and 81.3 dB there, against 80.2 dB and 81.9 dB interpolated from the study, so a swapped edge or sign moves the levels by 0.58 V and fails the test. The study runs the kit's model library and signoff the combined models. They agree within 0.7 dB at tt, but on the steep low edge at ss_hot the study reads 58.5 dB at vcm - band where the swing testbench reads 61.6 dB. The swing rows in signoff, not Table 7, decide whether the band is held.
 
 5 Testbenches
 -------------
 
-The testbenches are xschem schematics (xschem/sky130/ac.sch, noise.sch and op.sch) that ``make netlists`` turns into ngspice decks under build/xschem/sky130, each with its control script in a code block. In each, inp sits at vref = 0.30 V, and a servo (a transconductor into 1 F with 1 TOhm, driving inn through a unity-gain source) holds out at vcm = vdd/2 at DC, and its loop gain at 10 Hz is below 0.001. The reference current comes from vdd, so the supply current includes it. The servo, the load and the sources are elements of the testbenches only. Table 8 lists what each prints.
+The testbenches are xschem schematics (xschem/sky130/ac.sch, noise.sch, op.sch and swing.sch) that ``make netlists`` turns into ngspice decks under build/xschem/sky130, each with its control script in a code block. In each, inp sits at vref = 0.30 V, and a servo (a transconductor into 1 F with 1 TOhm, driving inn through a unity-gain source) holds out at a level at DC, and its loop gain at 10 Hz is below 0.001. The ac, noise and op testbenches hold out at vcm (Section 4). The swing testbench holds it at vcm - band, then sets the sign of the band with ``alterparam`` and holds it at vcm + band after a ``reset``, and measures the gain at each level as the ac testbench does. The reference current comes from vdd, so the supply current includes it. The servo, the load and the sources are elements of the testbenches only. Table 8 lists what each prints.
 
 Table 8. Testbench figures.
 
@@ -182,24 +200,29 @@ ac        ugf_mhz, pm_deg                            where the gain crosses 0 dB
 ac        vfold_v                                    lower of the two folding nodes at the operating point
 noise     vn_1mhz                                    input-referred noise at 1 MHz, nV/rtHz
 op        idd_ua                                     current from the vdd source, uA
+swing     gain_low_db, gain_high_db                  gain at 10 Hz into cload, out at vcm - band and vcm + band
+swing     out_low_v, out_high_v                      out at the operating point of each level
+swing     hold_low_v, hold_high_v                    the level that the servo was set to
 ========  =========================================  ==========================================
 
 6 Schematic-level figures
 -------------------------
 
-Table 9 gives each row at each corner of signoff/csa_sky130.toml, from ``signoff run signoff/csa_sky130.toml`` at commit 6ffe50a (build/signoff/csa_sky130/spec/values.csv, and vfold_v from the ac runs' logs). Every row is met at every corner on the schematic. The rows stay in ``signoff/pending`` until fcota has a layout, because the specification holds the extracted layout to them.
+Table 9 gives each row at each corner of signoff/csa_sky130.toml, from ``signoff run signoff/csa_sky130.toml --only spec`` at commit 02dd74b (build/signoff/csa_sky130/spec/values.csv, and vfold_v from the ac runs' logs). Every locked row is met at every corner on the schematic. The swing rows (swing_low and swing_high, the project's own, at least 70 dB into 2 pF) miss at ss_hot, as Table 7 predicts. Every row stays in ``signoff/pending`` until fcota has a layout, because the specification holds the extracted layout to it, and the swing rows until they are met.
 
 Table 9. Figures of the schematic, cload = 2 pF.
 
-======================  =======  =======  =======  =======  =======  ===================
-Row                     tt       ss_hot   ff_cold  ss_cold  Limit    Worst margin
-======================  =======  =======  =======  =======  =======  ===================
-DC gain (dB)            82.8     75.9     83.8     82.5     >= 70    5.9 dB, ss_hot
-UGF (MHz)               28.9     21.3     38.9     29.9     >= 20    1.3 MHz, ss_hot
-Phase margin (deg)      68.2     70.2     63.0     69.7     >= 60    3.0 deg, ff_cold
-Noise (nV/rtHz)         5.65     7.13     4.52     4.74     <= 8     0.87 nV, ss_hot
-Supply current (uA)     280.4    281.2    278.3    278.3    <= 300   18.8 uA, ss_hot
-Lower folding node (V)  0.44     0.55     0.35     0.33     >= 0.3   0.03 V, ss_cold
-======================  =======  =======  =======  =======  =======  ===================
+========================  =======  =======  =======  =======  =======  ===================
+Row                       tt       ss_hot   ff_cold  ss_cold  Limit    Worst margin
+========================  =======  =======  =======  =======  =======  ===================
+DC gain (dB)              83.9     79.8     84.6     83.0     >= 70    9.8 dB, ss_hot
+UGF (MHz)                 29.3     21.4     39.5     30.6     >= 20    1.4 MHz, ss_hot
+Phase margin (deg)        69.6     71.7     64.6     70.6     >= 60    4.6 deg, ff_cold
+Noise (nV/rtHz)           5.64     7.15     4.50     4.70     <= 8     0.85 nV, ss_hot
+Supply current (uA)       286.9    288.4    283.9    294.1    <= 300   5.9 uA, ss_cold
+Lower folding node (V)    0.45     0.56     0.36     0.33     >= 0.3   0.03 V, ss_cold
+Gain at vcm - band (dB)   79.9     61.6     82.5     81.4     >= 70    -8.4 dB, ss_hot
+Gain at vcm + band (dB)   81.3     61.5     85.1     77.9     >= 70    -8.5 dB, ss_hot
+========================  =======  =======  =======  =======  =======  ===================
 
-The unity-gain frequency and the phase margin pull against each other through CC, and both margins are small. Extraction adds capacitance at the folding nodes and the mirror gate, which lowers the phase margin, so the layout will need the folding nodes kept small (shared drains in the pair). More cascode current would raise the folding-node pole, but the next step of the sizing (30 uA a branch) would exceed the current row.
+The levels that the swing testbench held are 0.723 V and 1.303 V at tt, 0.716 V and 1.224 V at ss_hot and ss_cold, and 0.729 V and 1.381 V at ff_cold, each within 1 uV of the level asked. The unity-gain frequency and the phase margin pull against each other through CC, and both margins are small. Extraction adds capacitance at the folding nodes and the mirror gate, which lowers the phase margin, so the layout will need the folding nodes kept small (shared drains in the pair). More cascode current would raise the folding-node pole, but the next step of the sizing (30 uA a branch) would exceed the current row.
