@@ -150,10 +150,8 @@ def main(argv=None):
     except ToolError as error:
         print(f"zamtile: {error}", file=sys.stderr)
         return 1
-    # xschem's netlist comes back resolved, so every path is printed beside the GDS as it was given
-    folder = written["gds"].parent
     for path in written.values():
-        print(folder / path.name)
+        print(path)
     return 0
 
 

@@ -70,7 +70,8 @@ class Primitive:
 
         sch = folder / f"{stem}.sch"
         schematic.write(self.kit, sch, self.devices, self.ports)
-        spice = schematic.netlist(self.kit, sch)
+        # xschem hands the netlist back resolved; the caller gets it beside the GDS as given
+        spice = folder / schematic.netlist(self.kit, sch).name
 
         record = folder / f"{stem}.json"
         record.write_text(json.dumps(self.intent, indent=1, sort_keys=True) + "\n")
