@@ -52,9 +52,16 @@ def test_the_pair_is_sixteen_units_of_the_input_pair_case(designed):
 
 def test_matched_halves_are_sized_alike(designed):
     sizes = designed.sizes
-    for left, right in (("M1", "M2"), ("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9", "M10"),
-                        ("MB2", "MB4"), ("MB1", "MB6")):
+    for left, right in (("M1", "M2"), ("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9", "M10")):
         assert sizes[left] == sizes[right], (left, right)
+
+
+def test_bias_branches_keep_their_share_after_the_trim(designed):
+    # MB4 and MB6 carry the cascode bias current, MB2 and MB1 the tail reference's
+    sizes = designed.sizes
+    share = sizing.CASCODE_BIAS / sizing.BRANCH
+    assert sizes["MB4"].w == round(sizes["MB2"].w * share, 2) and sizes["MB4"].l == sizes["MB2"].l
+    assert sizes["MB6"].w == pytest.approx(sizes["MB1"].w * share, abs=0.005) and sizes["MB6"].l == sizes["MB1"].l
 
 
 def test_no_instance_is_multiplied():

@@ -145,23 +145,31 @@ def test_unknown_corner_fails(built):
 
 def test_reachable_target_takes_the_smallest_tail(built):
     chosen = sizing.size(built, target_nv=8.0)
-    assert (chosen.tail, chosen.sink, chosen.total) == (200, 120, 265)
+    assert (chosen.tail, chosen.sink, chosen.total) == (200, 120, 259.5)
     assert chosen.worst == "ss_hot"
     assert chosen.noise["ss_hot"] <= 8.0
 
 
-def test_schematic_tail_meets_seven_nanovolts(built):
-    chosen = sizing.size(built, target_nv=7.0)
+def test_schematic_tail_meets_the_target(built):
+    chosen = sizing.size(built)
     assert (chosen.tail, chosen.sink) == (220, 130)
+    assert chosen.noise[chosen.worst] <= sizing.TARGET
+
+
+def test_seven_nanovolts_takes_the_next_tail_step(built):
+    # the sinks run at a gm/Id that leaves 7 nV/rtHz out of reach at 220 uA
+    chosen = sizing.size(built, target_nv=7.0)
+    assert (chosen.tail, chosen.sink, chosen.total) == (240, 140, 299.5)
     assert chosen.noise[chosen.worst] <= 7.0
 
 
 def test_target_past_the_budget_is_refused(built):
-    best = sizing.size(built, target_nv=100.0, steps=[220])
+    # 240 uA is the last tail step within 300 uA
+    best = sizing.size(built, target_nv=100.0, steps=[240])
     assert best.total <= 300
     figure = best.noise[best.worst]
     with pytest.raises(SizingError, match=rf"target {figure - 0.01:g} nV/rtHz is not met within 300 uA; "
-                                          rf"best is {figure:.3f} nV/rtHz at ss_hot, tail 220 uA"):
+                                          rf"best is {figure:.3f} nV/rtHz at ss_hot, tail 240 uA"):
         sizing.size(built, target_nv=figure - 0.01)
     with pytest.raises(SizingError, match="target 1 nV/rtHz is not met"):
         sizing.size(built, target_nv=1.0)
@@ -191,18 +199,32 @@ def test_tail_width_by_hand(tt):
 
 
 def test_sinks_and_bias_branches_mirror_the_reference(tt):
-    # before the trim the sinks hold 13 times the reference diode's width in four fingers a side
+    # before the trim the sinks hold 13 times the reference diode's width in four fingers a side,
+    # each finger on the 10 nm step
     sizes = sizing.widths(tt, 220)
     reference = sizes["MB0"]
     assert (reference.fingers, reference.count) == (1, 2)
-    assert sizes["M3"] == Size(reference.total * 13 / 2, reference.l, 2, 2)
-    assert sizes["MB1"].total == sizes["MB6"].total == reference.total / 2
-    assert sizes["MB3"].total == pytest.approx(reference.total / 2 / 2.5)
+    assert sizes["M3"] == Size(round(reference.total * 13 / 4, 2) * 2, reference.l, 2, 2)
+    assert sizes["MB1"].total == reference.total / 2
+    assert sizes["MB6"].total == pytest.approx(reference.total * 2.25 / 10, abs=0.005)
+    assert sizes["MB3"].total == pytest.approx(reference.total * 2.25 / 10 / 1.8, abs=0.005)
+
+
+def test_reference_units_take_the_fine_grid(tt):
+    # 10 uA at gm/Id 5.95 and L = 8 um is 3.25 um a unit, off the 0.5 um step of the others
+    assert sizing.widths(tt, 220)["MB0"] == Size(3.25, 8.0, 1, 2)
+
+
+def test_vcp_and_vcn_branches_take_their_share(tt):
+    sizes = sizing.widths(tt, 220)
+    assert sizes["MB5"] == Size(round(sizes["MB7"].w / 10, 2), sizes["MB7"].l, 1, 1)
+    assert sizes["MB4"] == Size(round(sizes["MB2"].w * 2.25 / 5, 2), sizes["MB2"].l, 1, 1)
 
 
 def test_sinks_grow_by_one_reference_width_for_20_ua_of_tail(tt):
+    # four fingers a side, each rounded to 10 nm
     grown = sizing.widths(tt, 240)["M3"].total - sizing.widths(tt, 220)["M3"].total
-    assert grown == pytest.approx(sizing.widths(tt, 220)["MB0"].total)
+    assert grown == pytest.approx(sizing.widths(tt, 220)["MB0"].total, abs=0.04)
 
 
 def test_sink_between_reference_diodes_is_refused(tt):
@@ -253,7 +275,7 @@ def test_trim_narrows_the_reference_until_the_tail_is_met(tt, monkeypatch, tmp_p
     # the tail current falls as the diode widens, as in the mirror
     fake_tail(monkeypatch, lambda width: 220 * 8.76 / width)
     sizes, history = sizing.trim(sizing.widths(tt, 220), 220, tmp_path, pdk_root="unused")
-    assert sizes["MB2"] == sizes["MB4"]
+    assert sizes["MB4"].w == round(sizes["MB2"].w * 2.25 / 5, 2)
     assert abs(history[-1][1] / 220 - 1) <= 0.005
     assert history[0][0] == 9.82 and history[-1][0] == pytest.approx(8.76, abs=0.05)
 
@@ -270,7 +292,7 @@ def test_trim_widens_or_narrows_the_sinks_until_they_are_met(tt, monkeypatch, tm
     fake_tail(monkeypatch, lambda width: 220.0, lambda finger: 130 * finger / 15.0)
     sizes, history = sizing.trim(sizing.widths(tt, 220), 220, tmp_path, pdk_root="unused")
     assert sizes["M3"] == sizes["M4"]
-    assert history[0][2] == 16.25 and history[-1][2] == pytest.approx(15.0, abs=0.01)
+    assert history[0][2] == 21.12 and history[-1][2] == pytest.approx(15.0, abs=0.01)
     assert abs(history[-1][3] / 130 - 1) <= 0.005
 
 
@@ -324,7 +346,7 @@ def test_command_line_prints_the_table(built, capsys):
         assert len(re.findall(rf"^(tt|ss_hot) +{device} ", printed, re.MULTILINE)) == 2
     for device, *_ in fcota.TOPOLOGY:
         assert re.search(rf"^{device} +\S+ +\S+ +\d+ +\d+ ", printed, re.MULTILINE), device
-    assert "tail 220 uA, sink 130 uA, 285 uA in all" in printed
+    assert "tail 220 uA, sink 130 uA, 279.5 uA in all" in printed
 
 
 def test_command_line_names_a_missing_folder(tmp_path, capsys):

@@ -204,6 +204,64 @@ def test_empty_sweep_fails():
 
 
 # --------------------------------------------------------------------
+# Rest level and the band that the range must hold
+# --------------------------------------------------------------------
+
+def test_rest_level_and_band_by_hand():
+    # vcm = 0.56 V + vdd/4; band = (vdd - 0.6 V) x 0.2 + 50 mV
+    assert [study.vcm(vdd) for vdd in (1.62, 1.8, 1.98)] == [0.965, 1.01, 1.055]
+    assert [round(study.band(vdd), 6) for vdd in (1.62, 1.8, 1.98)] == [0.254, 0.29, 0.326]
+
+
+@pytest.mark.parametrize("bench", ["ac", "noise", "op"])
+def test_benches_hold_out_at_the_study_rest_level(bench):
+    text = Path(f"xschem/sky130/{bench}.sch").read_text()
+    formula = f"{study.VCM_BASE:g}+{study.VCM_SLOPE:g}*vdd"
+    assert f"name=Vcm value=\\{{{formula}\\}}" in text
+    assert f".nodeset v(out)='{formula}'" in text
+
+
+def test_spare_on_each_side():
+    assert study.spare((0.60, 1.30), 0.95, 0.25) == (0.1, 0.1)
+    assert study.spare((0.70, 1.20), 0.95, 0.25) == (0.0, 0.0)
+    assert study.spare((0.71, 1.25), 0.95, 0.25) == (-0.01, 0.05)
+
+
+@pytest.mark.parametrize("span, message", [(None, "no output range"), ((1.2, 0.7), "upside down")])
+def test_spare_of_a_missing_or_garbled_range_fails(span, message):
+    with pytest.raises(ToolError, match=message):
+        study.spare(span, 0.95, 0.25)
+
+
+def test_spare_just_at_and_just_past_the_margin():
+    assert study.misses({"ss_hot": (0.04, 0.05)}) == []
+    assert study.misses({"ss_hot": (0.039, 0.05)}) == ["ss_hot"]
+    assert study.misses({"ss_hot": (0.05, 0.039)}) == ["ss_hot"]
+
+
+def test_misses_name_every_short_corner_in_either_order():
+    spares = {"tt": (0.2, 0.1), "ss_hot": (0.03, 0.06), "ss_cold": (0.09, -0.01)}
+    assert study.misses(spares) == ["ss_hot", "ss_cold"]
+    assert study.misses(dict(reversed(list(spares.items())))) == ["ss_cold", "ss_hot"]
+
+
+def test_corner_without_a_range_is_a_miss():
+    corner = Corner("ss_hot", "ss", 1.62, 125)
+    sweep = [(level, level, 60.0) for level in study.levels(corner)]
+    table, spares = study.range_table({"ss_hot": corner}, {"ss_hot": sweep})
+    assert re.search(r"^ss_hot +none +none +0.965 +60.0 +0.254 +none +none$", table, re.MULTILINE)
+    assert study.misses(spares) == ["ss_hot"]
+
+
+def test_range_table_gives_the_spare_beyond_the_band():
+    corner = Corner("ss_hot", "ss", 1.62, 125)
+    sweep = [(level, level, 75.0 if 0.66 <= level <= 1.27 else 60.0) for level in study.levels(corner)]
+    table, spares = study.range_table({"ss_hot": corner}, {"ss_hot": sweep})
+    assert spares["ss_hot"] == (0.051, 0.051)
+    assert re.search(r"^ss_hot +0.66 +1.27 +0.965 +75.0 +0.254 +51 +51$", table, re.MULTILINE)
+
+
+# --------------------------------------------------------------------
 # Headroom of the signal path
 # --------------------------------------------------------------------
 
@@ -296,7 +354,8 @@ def test_operating_point_against_the_testbenches_and_the_tables(netlist, bench_f
 def test_gain_at_rest_against_the_ac_bench(netlist, bench_figures, tmp_path):
     corner = study.corners()["tt"]
     sweep = study.sweep_range(netlist, corner, tmp_path, study.pdk())
-    rest = [gain for level, _, gain in sweep if abs(level - corner.vdd / 2) < 1e-6]
+    vcm = study.vcm(corner.vdd)
+    rest = [gain for level, _, gain in sweep if abs(level - vcm) < 1e-6]
     assert rest and rest[0] == pytest.approx(bench_figures["gain_db"], abs=1.0)
-    low, high = study.output_range(sweep, corner.vdd / 2)
-    assert low < corner.vdd / 2 < high
+    low, high = study.output_range(sweep, vcm)
+    assert low < vcm < high

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {The servo (Gs, Rs, Cs, Es) drives inn so that out rests at vcm = vdd/2, with inp at vref.} -500 -330 0 0 0.3 0.3 {}
+T {The servo (Gs, Rs, Cs, Es) drives inn so that out rests at vcm = 0.56 V + vdd/4, with inp at vref.} -500 -330 0 0 0.3 0.3 {}
 T {Supply current with the 10 uA reference, biased as the ac testbench.} -500 -360 0 0 0.3 0.3 {}
 C {fcota.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} 0 -80 0 0 {name=l1 lab=vdd}
@@ -22,7 +22,7 @@ C {lab_pin.sym} -300 30 0 0 {name=l10 lab=ibias}
 C {vsource.sym} -200 0 0 0 {name=Vp value="dc \{vref\} ac 1"}
 C {lab_pin.sym} -200 -30 0 0 {name=l11 lab=inp}
 C {lab_pin.sym} -200 30 0 0 {name=l12 lab=0}
-C {vsource.sym} -500 0 0 0 {name=Vcm value=\{vdd/2\}}
+C {vsource.sym} -500 0 0 0 {name=Vcm value=\{0.56+0.25*vdd\}}
 C {lab_pin.sym} -500 -30 0 0 {name=l13 lab=cm}
 C {lab_pin.sym} -500 30 0 0 {name=l14 lab=0}
 C {vccs.sym} 200 -200 0 0 {name=Gs value=1u}
@@ -45,7 +45,7 @@ C {capa.sym} 600 0 0 0 {name=Cl value=\{cload\} m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l27 lab=out}
 C {lab_pin.sym} 600 30 0 0 {name=l28 lab=0}
 C {code_shown.sym} -500 300 0 0 {name=commands only_toplevel=false value=".param vref=0.3 cload=2p
-.nodeset v(out)='vdd/2' v(servo)=0.3
+.nodeset v(out)='0.56+0.25*vdd' v(servo)=0.3
 .control
 set num_threads=1
 op

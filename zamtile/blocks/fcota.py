@@ -22,7 +22,11 @@ TOPOLOGY = [
     ("MB2", "pmos", "vbp",   "vbp",   "vdd",   "vdd"),
     ("MB3", "nmos", "vcn",   "vcn",   "vss",   "vss"),
     ("MB4", "pmos", "vcn",   "vbp",   "vdd",   "vdd"),
-    ("MB5", "pmos", "vcp",   "vcp",   "vdd",   "vdd"),
+
+    # vcp from a self-cascode: MB5 runs in triode under the diode MB7, so the drop across
+    # MB5 follows the overdrive of the PMOS cascodes over the corners
+    ("MB5", "pmos", "vcs",   "vcp",   "vdd",   "vdd"),
+    ("MB7", "pmos", "vcp",   "vcp",   "vcs",   "vdd"),
     ("MB6", "nmos", "vcp",   "ibias", "vss",   "vss"),
 
     # tail, input pair with its well on the common source, sinks

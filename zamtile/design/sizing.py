@@ -27,13 +27,19 @@ TABLE_W   = 10.0                                # um, the width of the swept dev
 ROLES     = {"pair": "M1", "sink": "M3", "mirror": "M7"}
 SCHEMATIC = {"tail": 220.0, "sink": 130.0}      # uA, doc/fcota.rst
 
+# Input noise at 1 MHz that the tail must meet at the worst corner, nV/rtHz. The sinks run at a
+# higher gm/Id than the first sizing's 7 nV allowed, so that their Vdsat leaves the output range
+# of DR-13; the row is 8 nV/rtHz.
+TARGET    = 7.4
+
 # Tail steps of size(), in uA. A step of 20 uA moves each sink by 10 uA, so every sink stays a
 # whole number of fingers of the reference diode MB0.
 STEPS     = tuple(range(200, 281, 20))
 REFERENCE = 10.0                                # uA sunk at ibias
-BRANCH    = 5.0                                 # uA in each of the three bias branches
+BRANCH    = 5.0                                 # uA in the tail reference branch MB1, MB2
+CASCODE_BIAS = 2.25                             # uA in the vcn branch (MB4, MB3) and the vcp branch (MB6, MB5, MB7)
 CASCODE   = 20.0                                # uA in each cascode branch
-BIAS      = REFERENCE + 3 * BRANCH              # uA of reference and bias branches
+BIAS      = REFERENCE + BRANCH + 2 * CASCODE_BIAS  # uA of reference and bias branches
 
 # --------------------------------------------------------------------
 # Design choices
@@ -43,25 +49,29 @@ BIAS      = REFERENCE + 3 * BRANCH              # uA of reference and bias branc
 # pair are repeated instances of one unit, never one instance with m=. The pair's unit is that
 # of the primitive case pair_input (15 um fingers, two a unit).
 PAIR      = Size(30.0, 0.5, 2, 16)
-CC        = Units(19.0, 19.0, 10)               # 7.36 pF of cap_mim_m3_1
+CC        = Units(18.75, 18.75, 10)             # 7.17 pF of cap_mim_m3_1
 GRID      = 0.5                                 # um, finger step of the devices sized by gm/Id
-VCN_RATIO = 2.5                                 # MB3's current density over the sinks'
+FINE_GRID = {"MB0": 0.25}                       # um, the reference units, whose density the sinks take
+VCN_RATIO = 1.8                                 # MB3's current density over the sinks'
+VCP_RATIO = 10.0                                # width of MB7 over that of MB5, at one length
 
 # Devices sized by their gm/Id at tt: gm/Id, L (um), fingers, instances, branch. The figures are
-# those at which the first sizing met every amplifier row at the four corners in ngspice. Fingers
-# and instances follow the primitive that draws each device (zamtile/blocks/fcota.py): the
-# cascodes and the mirror are two units of two fingers a side, the tail eight units of four
-# fingers, and the reference diode two one-finger units of its mirror with MB1.
+# those at which the sizing meets every amplifier row and the output range of DR-13 at the four
+# corners in ngspice. Fingers and instances follow the primitive that draws each device
+# (zamtile/blocks/fcota.py): the cascodes and the mirror are two units of two fingers a side, the
+# tail eight units of four fingers, and the reference diode two one-finger units of its mirror
+# with MB1. The mirror M7, M8 runs at L = 0.5 um, so that its gate node sits high enough for M5
+# to stay saturated at ss_cold.
 BY_GM_ID = {
-    "MB0": (5.15,  8.0, 1, 2, "reference"),
-    "MB5": (3.45,  3.0, 1, 1, "branch"),
+    "MB0": (5.95,  8.0, 1, 2, "reference"),
+    "MB7": (14.6,  1.0, 1, 1, "bias"),
     "M0":  (13.05, 1.0, 4, 8, "tail"),
-    "M5":  (19.0,  1.0, 2, 2, "cascode"),
-    "M6":  (19.0,  1.0, 2, 2, "cascode"),
-    "M7":  (12.75, 1.0, 2, 2, "cascode"),
-    "M8":  (12.75, 1.0, 2, 2, "cascode"),
-    "M9":  (13.75, 1.0, 2, 2, "cascode"),
-    "M10": (13.75, 1.0, 2, 2, "cascode"),
+    "M5":  (19.85, 1.0, 2, 2, "cascode"),
+    "M6":  (19.85, 1.0, 2, 2, "cascode"),
+    "M7":  (14.85, 0.5, 2, 2, "cascode"),
+    "M8":  (14.85, 0.5, 2, 2, "cascode"),
+    "M9":  (14.95, 1.0, 2, 2, "cascode"),
+    "M10": (14.95, 1.0, 2, 2, "cascode"),
 }
 
 # sinks drawn as two units of two fingers a side under their cascodes, trimmed in ngspice
@@ -123,7 +133,7 @@ def load(tables_folder, corner):
 
 def branches(tail, cascode=CASCODE):
     """Intended current of each branch in uA."""
-    return {"reference": REFERENCE, "branch": BRANCH, "tail": tail, "cascode": cascode,
+    return {"reference": REFERENCE, "branch": BRANCH, "bias": CASCODE_BIAS, "tail": tail, "cascode": cascode,
             "sink": tail / 2 + cascode}
 
 
@@ -136,9 +146,10 @@ def _by_gm_id(table, name, gm_id, l, fingers, count, current):
         row = tables.point(table, l, gm_id=gm_id, vds=DRAIN)
     except TableError as error:
         raise TableError(f"{name} at l {l:g}: {error}") from None
-    finger = _rounded(current * 1e-6 / row["id_w"] / (fingers * count), GRID)
-    if finger < GRID:
-        raise SizingError(f"{name} would be narrower than {GRID:g} um a finger at {current:g} uA")
+    grid = FINE_GRID.get(name, GRID)
+    finger = _rounded(current * 1e-6 / row["id_w"] / (fingers * count), grid)
+    if finger < grid:
+        raise SizingError(f"{name} would be narrower than {grid:g} um a finger at {current:g} uA")
     return Size(_rounded(finger * fingers, 0.01), l, fingers, count)
 
 
@@ -159,16 +170,26 @@ def widths(tt, tail, cascode=CASCODE):
     sink = _rounded(reference.total * round(ratio) / (SINK_FINGERS * SINK_UNITS), 0.01)
     for name in ("M3", "M4"):
         sizes[name] = Size(_rounded(sink * SINK_FINGERS, 0.01), reference.l, SINK_FINGERS, SINK_UNITS)
-    for name in ("MB1", "MB6"):
-        sizes[name] = Size(_rounded(reference.total * BRANCH / REFERENCE, 0.01), reference.l, 1, 1)
-    sizes["MB3"] = Size(_rounded(reference.total * BRANCH / REFERENCE / VCN_RATIO, 0.01), reference.l, 1, 1)
+    sizes["MB1"] = Size(_rounded(reference.total * BRANCH / REFERENCE, 0.01), reference.l, 1, 1)
+    sizes["MB6"] = Size(_rounded(reference.total * CASCODE_BIAS / REFERENCE, 0.01), reference.l, 1, 1)
+    sizes["MB3"] = Size(_rounded(reference.total * CASCODE_BIAS / REFERENCE / VCN_RATIO, 0.01), reference.l, 1, 1)
     sizes["M1"] = sizes["M2"] = PAIR
 
-    # the tail reference starts at the tail's own density
+    # the lower device of the vcp self-cascode, narrower than the diode at its length
+    diode = sizes["MB7"]
+    sizes["MB5"] = Size(_rounded(diode.total / VCP_RATIO, 0.01), diode.l, 1, 1)
+
+    # the tail reference starts at the tail's own density, and MB4 takes its share of it
     tail_size = sizes["M0"]
     start = _rounded(tail_size.total * BRANCH / tail, 0.01)
-    sizes["MB2"] = sizes["MB4"] = Size(start, tail_size.l, 1, 1)
+    sizes["MB2"] = Size(start, tail_size.l, 1, 1)
+    sizes["MB4"] = _share(sizes["MB2"])
     return {name: sizes[name] for name, *_ in fcota.TOPOLOGY}
+
+
+def _share(reference):
+    """MB4, the vcn branch's source, as a fraction of the tail reference MB2 at its length."""
+    return Size(_rounded(reference.w * CASCODE_BIAS / BRANCH, 0.01), reference.l, reference.fingers, reference.count)
 
 
 # --------------------------------------------------------------------
@@ -181,7 +202,7 @@ def trim(sizes, tail, folder, pdk_root=None, sink=None):
     The reference diode MB2 sits at |Vds| = |Vgs| and the tail at about 0.5 V, and MB1 sees
     less drain voltage than MB0, so the plain width ratio leaves the tail about 10 % short. The
     sinks' fingers are six times as wide as the reference's units, and the narrow units need
-    more gate voltage for their current, so the plain ratio puts 8 % too much into the sinks.
+    more gate voltage for their current, so the plain ratio puts 7 % too much into the sinks.
     Each round returns (MB2 width, tail current, sink finger width, sink current), in um and uA.
     """
     sink = sink if sink is not None else branches(tail)["sink"]
@@ -210,7 +231,8 @@ def trim(sizes, tail, folder, pdk_root=None, sink=None):
         wider = _rounded(finger * sink / sink_current, 0.01) if sink_off else finger
         if width == reference.w and wider == finger:
             break
-        sizes["MB2"] = sizes["MB4"] = Size(width, reference.l, reference.fingers, reference.count)
+        sizes["MB2"] = Size(width, reference.l, reference.fingers, reference.count)
+        sizes["MB4"] = _share(sizes["MB2"])
         sizes["M3"] = sizes["M4"] = Size(_rounded(wider * sinks.fingers, 0.01), sinks.l, sinks.fingers,
                                          sinks.count)
     steps = ", ".join(f"{width:g} um: {current:.1f} uA" for width, current, *_ in history)
@@ -306,7 +328,7 @@ def worst(figures):
 # Sizing
 # --------------------------------------------------------------------
 
-def size(tables_folder, target_nv=7.0, budget_ua=300.0, steps=STEPS, cascode_ua=CASCODE, bias_ua=BIAS):
+def size(tables_folder, target_nv=TARGET, budget_ua=300.0, steps=STEPS, cascode_ua=CASCODE, bias_ua=BIAS):
     """The smallest tail current whose noise at the worst corner meets target_nv within budget_ua."""
     loaded = {corner: load(tables_folder, corner) for corner in CORNERS}
     best = None
@@ -334,7 +356,7 @@ def size(tables_folder, target_nv=7.0, budget_ua=300.0, steps=STEPS, cascode_ua=
                       f"tail {best.tail:g} uA, {best.total:g} uA in all")
 
 
-def design(tables_folder, work, target_nv=7.0, budget_ua=300.0):
+def design(tables_folder, work, target_nv=TARGET, budget_ua=300.0):
     """The sizing and every device size, the tail reference trimmed in ngspice."""
     chosen = size(tables_folder, target_nv, budget_ua)
     chosen.sizes, chosen.trim = trim(chosen.sizes, chosen.tail, work)
@@ -387,7 +409,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m zamtile.design.sizing",
                                      description="Sizes fcota from the device tables and writes its schematic.")
     parser.add_argument("tables", help="folder of the device tables, as build/tables/sky130")
-    parser.add_argument("--target", type=float, default=7.0, help="input noise at 1 MHz, nV/rtHz")
+    parser.add_argument("--target", type=float, default=TARGET, help="input noise at 1 MHz, nV/rtHz")
     parser.add_argument("--budget", type=float, default=300.0, help="supply current, uA")
     parser.add_argument("--write", type=Path, help="schematic to write, as xschem/sky130/fcota.sch")
     parser.add_argument("--work", type=Path, default=Path("build/sizing"), help="folder of the trim runs")

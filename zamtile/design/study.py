@@ -24,6 +24,18 @@ GAIN_MIN = 70.0         # dB, the dc_gain row's limit
 STEP     = 0.01         # V between output levels
 EDGE     = 0.1          # V, the sweep stays this far inside the rails
 
+# rest level of out in the benches and the front end, vcm = VCM_BASE + VCM_SLOPE x vdd
+VCM_BASE  = 0.56        # V
+VCM_SLOPE = 0.25
+
+# The sense step moves out from vcm by Vs x 0.2 pF / CF either way, with Vs = vdd - 0.6 V and
+# CF = 1 pF, and the offset adds 50 mV (DR-13). The schematic keeps SPARE beyond that band on
+# each side for the capacitance that extraction adds.
+SENSE_SHARE = 0.2       # 0.2 pF over CF
+DRIVE_INSET = 0.6       # V, vdd - Vs
+OFFSET      = 0.05      # V
+SPARE       = 0.04      # V
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -139,20 +151,20 @@ def _bench(netlist, corner, pdk_root, title):
         f"Iref vdd ibias {REFERENCE}",
         "X1 vdd 0 inp inn out ibias fcota",
         "Vp inp 0 dc {vref} ac 1",
-        "Vcm cm 0 {vdd/2}",
+        f"Vcm cm 0 {{{VCM_BASE:g}+{VCM_SLOPE:g}*vdd}}",
         "Gs 0 servo out cm 1u",
         "Rs servo 0 1e12",
         "Cs servo 0 1",
         "Es inn 0 servo 0 1",
         f"Cl out 0 {CLOAD}",
-        ".nodeset v(out)='vdd/2' v(servo)={vref}",
+        f".nodeset v(out)='{VCM_BASE:g}+{VCM_SLOPE:g}*vdd' v(servo)={{vref}}",
         "",
         ".control",
         "set num_threads=1",
     ]
 
 
-NODES = ("out", "inn", "tail", "fold1", "fold2", "mir", "a", "b", "vbp", "vcn", "vcp")
+NODES = ("out", "inn", "tail", "fold1", "fold2", "mir", "a", "b", "vbp", "vcn", "vcp", "vcs")
 
 
 def op_deck(netlist, corner, found, pdk_root):
@@ -340,16 +352,53 @@ def least(point):
     return name, point.devices[name].headroom
 
 
+def vcm(vdd):
+    return round(VCM_BASE + VCM_SLOPE * vdd, 6)
+
+
+def band(vdd):
+    """Half width in V of the swing around vcm that the 70 dB range must hold."""
+    return (vdd - DRIVE_INSET) * SENSE_SHARE + OFFSET
+
+
+def spare(span, rest, half):
+    """(low, high) in V that a range keeps beyond rest - half and rest + half; negative where it misses.
+
+    A missing range fails, because a corner without one cannot be judged.
+    """
+    if span is None:
+        raise ToolError(f"no output range around {rest:g} V")
+    low, high = span
+    if not low <= high:
+        raise ToolError(f"output range {low:g} V to {high:g} V is upside down")
+    return round(rest - half - low, 6), round(high - rest - half, 6)
+
+
+def misses(spares, least=SPARE):
+    """Corners whose range keeps less than least on either side; spares holds corner -> (low, high)."""
+    return [name for name, (low, high) in spares.items() if min(low, high) < least - 1e-9]
+
+
 def range_table(found, sweeps):
-    lines = [f"{'corner':<10}{'low (V)':>10}{'high (V)':>10}{'vcm (V)':>10}{'gain at vcm (dB)':>18}"]
+    """The range table and corner -> (low, high) spare beyond the band."""
+    lines = [f"{'corner':<10}{'low (V)':>10}{'high (V)':>10}{'vcm (V)':>10}{'gain at vcm (dB)':>18}"
+             f"{'band (V)':>10}{'spare low (mV)':>16}{'spare high (mV)':>17}"]
+    spares = {}
     for name, corner in found.items():
         sweep = sweeps[name]
-        rest = corner.vdd / 2
+        rest = vcm(corner.vdd)
+        half = band(corner.vdd)
         span = output_range(sweep, rest)
         gain = min(sweep, key=lambda point: abs(point[0] - rest))[2]
-        low, high = ("none", "none") if span is None else (f"{span[0]:.2f}", f"{span[1]:.2f}")
-        lines.append(f"{name:<10}{low:>10}{high:>10}{rest:>10.2f}{gain:>18.1f}")
-    return "\n".join(lines)
+        if span is None:
+            lines.append(f"{name:<10}{'none':>10}{'none':>10}{rest:>10.3f}{gain:>18.1f}{half:>10.3f}"
+                         f"{'none':>16}{'none':>17}")
+            spares[name] = (-math.inf, -math.inf)
+            continue
+        spares[name] = spare(span, rest, half)
+        lines.append(f"{name:<10}{span[0]:>10.2f}{span[1]:>10.2f}{rest:>10.3f}{gain:>18.1f}{half:>10.3f}"
+                     f"{spares[name][0] * 1e3:>16.0f}{spares[name][1] * 1e3:>17.0f}")
+    return "\n".join(lines), spares
 
 
 def main(argv=None):
@@ -384,7 +433,13 @@ def main(argv=None):
         print()
         print(headroom_table(points.values()))
         print()
-        print(range_table(found, sweeps))
+        table, spares = range_table(found, sweeps)
+        print(table)
+        short = misses(spares)
+        if short:
+            print(f"study: the 70 dB range keeps less than {SPARE * 1e3:.0f} mV beyond the band at "
+                  f"{', '.join(short)}", file=sys.stderr)
+            return 1
     except ToolError as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
