@@ -19,9 +19,9 @@ from zamtile.design.tables import TableError
 
 BUILT = Path(__file__).resolve().parent.parent / "build" / "tables" / "sky130"
 
-# signoff .noise of the whole schematic at 1 MHz, doc/fcota.rst Table 9,
-# signoff run signoff/csa_sky130.toml at commit 6ffe50a
-SIGNOFF = {"tt": 5.65, "ss_hot": 7.13}
+# signoff .noise of the whole schematic at 1 MHz,
+# signoff run signoff/csa_sky130.toml --only spec at commit 366423d
+SIGNOFF = {"tt": 5.78, "ss_hot": 7.34}
 
 
 @pytest.fixture(scope="module")
