@@ -148,7 +148,7 @@ def test_units_of_one_device_must_be_alike(tmp_path):
         fcota.sizes_of(fcota.read_netlist(write(tmp_path, lines)))
 
 
-@pytest.mark.parametrize("left, right", [("M1", "M2"), ("M2", "M1"), ("MB4", "MB2")])
+@pytest.mark.parametrize("left, right", [("M1", "M2"), ("M2", "M1"), ("M8", "M7")])
 def test_matched_halves_must_be_alike(netlist, left, right):
     sizes = fcota.sizes_of(fcota.read_netlist(netlist))
     w, l, nf, count = sizes[left]

@@ -25,7 +25,11 @@ TOPOLOGY = [
     ("MB2", "pmos", "vbp",   "vbp",   "vdd",   "vdd"),
     ("MB3", "nmos", "vcn",   "vcn",   "vss",   "vss"),
     ("MB4", "pmos", "vcn",   "vbp",   "vdd",   "vdd"),
-    ("MB5", "pmos", "vcp",   "vcp",   "vdd",   "vdd"),
+
+    # vcp from a self-cascode: MB5 runs in triode under the diode MB7, so the drop across
+    # MB5 follows the overdrive of the PMOS cascodes over the corners
+    ("MB5", "pmos", "vcs",   "vcp",   "vdd",   "vdd"),
+    ("MB7", "pmos", "vcp",   "vcp",   "vcs",   "vdd"),
     ("MB6", "nmos", "vcp",   "ibias", "vss",   "vss"),
 
     # tail, input pair with its well on the common source, sinks
@@ -198,11 +202,16 @@ def primitives(kit, sizes):
         _, _, nf, count = sizes[name]
         return nf * count
 
-    for left, right in (("M1", "M2"), ("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9", "M10"), ("MB2", "MB4")):
+    for left, right in (("M1", "M2"), ("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9", "M10")):
         if sizes[left] != sizes[right]:
             raise ValueError(f"{left} and {right} differ, so they cannot be one matched primitive")
     if fingers("M3") != fingers("M5") or fingers("M7") != fingers("M9"):
         raise ValueError("a cascode must have as many fingers as the device under it")
+
+    def single(name, kind, cell):
+        w, l, nf, count = sizes[name]
+        return zamtile.device(kit, w=round(w / nf, 4), l=l, fingers=nf, units=count, device=kind, name=cell)
+
     reference, branch = sizes["MB0"], sizes["MB1"]
     if reference[:3] != branch[:3]:
         raise ValueError("MB0 and MB1 must be units of one size")
@@ -222,25 +231,24 @@ def primitives(kit, sizes):
                                   name="fcota_mirror"),
                    {"in": "mir", "out": "out", "vc": "vcp", "s": "vdd", "b": "vdd", "xa": "a", "xb": "b"},
                    {"A": "M7", "B": "M8", "AC": "M9", "BC": "M10"}),
-        "tail": (zamtile.device(kit, w=finger("M0"), l=length("M0"), fingers=sizes["M0"][2], units=sizes["M0"][3],
-                                device="pmos", name="fcota_tail"),
+        "tail": (single("M0", "pmos", "fcota_tail"),
                  {"d": "tail", "g": "vbp", "s": "vdd", "b": "vdd"}, {"A": "M0"}),
-        "pbias": (zamtile.mirror(kit, w=finger("MB2"), l=length("MB2"), ratio="1:1", fingers=fingers("MB2"),
-                                 device="pmos", pattern="ABAB", name="fcota_pbias"),
-                  {"in": "vbp", "out": "vcn", "s": "vdd", "b": "vdd"}, {"A": "MB2", "B": "MB4"}),
+        "tail_ref": (single("MB2", "pmos", "fcota_tail_ref"), {"d": "vbp", "g": "vbp", "s": "vdd", "b": "vdd"},
+                     {"A": "MB2"}),
+        "vcn_source": (single("MB4", "pmos", "fcota_vcn_source"), {"d": "vcn", "g": "vbp", "s": "vdd", "b": "vdd"},
+                       {"A": "MB4"}),
         "nbias": (zamtile.mirror(kit, w=finger("MB0"), l=length("MB0"), fingers=reference[2],
                                  ratio=f"{reference[3]}:{branch[3]}", device="nmos", pattern="ABBA",
                                  name="fcota_nbias"),
                   {"in": "ibias", "out": "vbp", "s": "vss", "b": "vss"}, {"A": "MB0", "B": "MB1"}),
-        "vcp_sink": (zamtile.device(kit, w=finger("MB6"), l=length("MB6"), fingers=sizes["MB6"][2],
-                                    units=sizes["MB6"][3], device="nmos", name="fcota_vcp_sink"),
-                     {"d": "vcp", "g": "ibias", "s": "vss", "b": "vss"}, {"A": "MB6"}),
-        "vcn_diode": (zamtile.device(kit, w=finger("MB3"), l=length("MB3"), fingers=sizes["MB3"][2],
-                                     units=sizes["MB3"][3], device="nmos", name="fcota_vcn_diode"),
-                      {"d": "vcn", "g": "vcn", "s": "vss", "b": "vss"}, {"A": "MB3"}),
-        "vcp_diode": (zamtile.device(kit, w=finger("MB5"), l=length("MB5"), fingers=sizes["MB5"][2],
-                                     units=sizes["MB5"][3], device="pmos", name="fcota_vcp_diode"),
-                      {"d": "vcp", "g": "vcp", "s": "vdd", "b": "vdd"}, {"A": "MB5"}),
+        "vcp_sink": (single("MB6", "nmos", "fcota_vcp_sink"), {"d": "vcp", "g": "ibias", "s": "vss", "b": "vss"},
+                     {"A": "MB6"}),
+        "vcn_diode": (single("MB3", "nmos", "fcota_vcn_diode"), {"d": "vcn", "g": "vcn", "s": "vss", "b": "vss"},
+                      {"A": "MB3"}),
+        "vcp_diode": (single("MB7", "pmos", "fcota_vcp_diode"), {"d": "vcp", "g": "vcp", "s": "vcs", "b": "vdd"},
+                      {"A": "MB7"}),
+        "vcp_lower": (single("MB5", "pmos", "fcota_vcp_lower"), {"d": "vcs", "g": "vcp", "s": "vdd", "b": "vdd"},
+                      {"A": "MB5"}),
         "cc": (zamtile.caparray(kit, units=[sizes["CC"][3]], w=sizes["CC"][0], l=sizes["CC"][1], dummies=1,
                                 name="fcota_cc"),
                {"top1": "out", "bot1": "vss", "gnd": "vss"}, {"C1": "CC"}),
@@ -279,11 +287,14 @@ def layout(kit, netlist):
         y = placed[name].bbox[3] + GAP
     nbias, vcp_sink, vcn_diode = placed["nbias"], placed["vcp_sink"], placed["vcn_diode"]
 
-    # the tail over the pair, the PMOS bias over the mirror
+    # the tail over the pair, the PMOS bias beside it
     top = max(pair.bbox[3], mirror.bbox[3]) + GAP
-    tail = add("tail", pair.bbox[0], top)
-    pbias = add("pbias", tail.bbox[2] + GAP, top)
-    vcp_diode = add("vcp_diode", pbias.bbox[2] + GAP, top)
+    x = pair.bbox[0]
+    for name in ("tail", "tail_ref", "vcn_source", "vcp_lower", "vcp_diode"):
+        add(name, x, top)
+        x = placed[name].bbox[2] + GAP
+    tail, tail_ref, vcn_source = placed["tail"], placed["tail_ref"], placed["vcn_source"]
+    vcp_lower, vcp_diode = placed["vcp_lower"], placed["vcp_diode"]
 
     # --------------------------------------------------------------
     # Routes
@@ -292,11 +303,17 @@ def layout(kit, netlist):
     def at(instance, offset):
         return instance.bbox[0] + offset
 
+    def on(instance, share):
+        """A place along a single device's tracks, as a share of their length."""
+        left, _, right, _ = instance.pin("d").box
+        return round(left + 0.25 + share * (right - left - 0.5), 2)
+
+    row_top = max(placed[name].bbox[3] for name in ("tail", "tail_ref", "vcn_source", "vcp_lower", "vcp_diode"))
     below = sinks.bbox[1] - 2.0                 # out trunk under the sinks
     ground = sinks.bbox[1] - 4.0                # vss trunk under everything
     channel = (sinks.bbox[3] + pair.bbox[1]) / 2
     upper = (max(pair.bbox[3], mirror.bbox[3]) + tail.bbox[1]) / 2
-    roof = max(tail.bbox[3], pbias.bbox[3], vcp_diode.bbox[3]) + 2.0
+    roof = row_top + 2.0
 
     # folding nodes straight from the pair's lower drains to the cascodes' sources
     block.connect("fold1", [pair.pin("da", 0), sinks.pin("xa", 1)], x=at(pair, 6.0))
@@ -326,21 +343,32 @@ def layout(kit, netlist):
     block.connect("ibias", [sinks.pin("gb"), sinks.pin("ga"), nbias.pin("in", 0), vcp_sink.pin("g")],
                   x=[sinks.pin("gb").box[2] - 1.0, sinks.pin("gb").box[2] - 1.0, bias_x["ibias"], bias_x["ibias"]],
                   trunk=sinks.bbox[1] + 6.0)
-    block.connect("vbp", [tail.pin("g"), pbias.pin("in", 0), nbias.pin("out")],
-                  x=[at(tail, 14.0), at(pbias, 3.0), bias_x["vbp"]], trunk=tail.pin("g").centre[1])
-    block.connect("vcn", [sinks.pin("vc"), vcn_diode.pin("g"), vcn_diode.pin("d"), pbias.pin("out")],
-                  x=[sinks.pin("vc").box[2] - 4.0, bias_x["vcn"], bias_x["vcn"], at(pbias, 7.0)], trunk=channel)
-    block.connect("vcp", [mirror.pin("vc"), vcp_diode.pin("g"), vcp_diode.pin("d"), vcp_sink.pin("d")],
-                  x=[at(mirror, 12.0), at(vcp_diode, 4.0), at(vcp_diode, 4.0), bias_x["vcp"]], trunk=upper)
+    block.connect("vbp", [tail.pin("g"), tail_ref.pin("g"), tail_ref.pin("d"), vcn_source.pin("g"),
+                          nbias.pin("out")],
+                  x=[at(tail, 14.0), on(tail_ref, 0.2), on(tail_ref, 0.2), on(vcn_source, 0.2), bias_x["vbp"]],
+                  trunk=tail.pin("g").centre[1])
+    block.connect("vcn", [sinks.pin("vc"), vcn_diode.pin("g"), vcn_diode.pin("d"), vcn_source.pin("d")],
+                  x=[sinks.pin("vc").box[2] - 4.0, bias_x["vcn"], bias_x["vcn"], on(vcn_source, 0.5)],
+                  trunk=channel)
+    block.connect("vcp", [mirror.pin("vc"), vcp_diode.pin("g"), vcp_diode.pin("d"), vcp_lower.pin("g"),
+                          vcp_sink.pin("d")],
+                  x=[at(mirror, 12.0), on(vcp_diode, 0.2), on(vcp_diode, 0.2), on(vcp_lower, 0.2), bias_x["vcp"]],
+                  trunk=upper)
+    block.connect("vcs", [vcp_lower.pin("d"), vcp_diode.pin("s")], x=[on(vcp_lower, 0.5), on(vcp_diode, 0.5)],
+                  trunk=vcp_diode.pin("s").centre[1])
 
     # supplies: a metal 4 rail over the top row and one under the bottom row
-    rails = {"vdd": (roof, []), "vss": (ground, [])}
-    for instance, offset in ((tail, 20.0), (pbias, 5.0), (vcp_diode, 8.0), (mirror, 2.0)):
-        pins = [instance.pin("s", -1) if len(instance.pins("s")) > 1 else instance.pin("s")]
-        pins += instance.pins("b")
-        rails["vdd"][1].append((pins, at(instance, offset)))
-    for instance, offset in ((sinks, 3.0), (nbias, 30.0), (vcp_sink, 26.0), (vcn_diode, 24.0)):
-        rails["vss"][1].append(([instance.pin("s")] + instance.pins("b"), at(instance, offset)))
+    rails = {
+        "vdd": (roof, [([tail.pin("s")] + tail.pins("b"), at(tail, 20.0)),
+                       ([tail_ref.pin("s")] + tail_ref.pins("b"), on(tail_ref, 0.8)),
+                       ([vcn_source.pin("s")] + vcn_source.pins("b"), on(vcn_source, 0.8)),
+                       ([vcp_lower.pin("s")] + vcp_lower.pins("b"), on(vcp_lower, 0.8)),
+                       (vcp_diode.pins("b"), on(vcp_diode, 0.8)),
+                       ([mirror.pin("s")] + mirror.pins("b"), at(mirror, 2.0))]),
+        "vss": (ground, [([instance.pin("s")] + instance.pins("b"), at(instance, offset))
+                         for instance, offset in ((sinks, 3.0), (nbias, 30.0), (vcp_sink, 26.0),
+                                                  (vcn_diode, 24.0))]),
+    }
     for net, (level, columns) in rails.items():
         xs = []
         for pins, x in columns:

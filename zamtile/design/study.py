@@ -171,7 +171,7 @@ def _bench(netlist, corner, pdk_root, title, level_file=LEVELS):
     ]
 
 
-NODES = ("out", "inn", "tail", "fold1", "fold2", "mir", "a", "b", "vbp", "vcn", "vcp")
+NODES = ("out", "inn", "tail", "fold1", "fold2", "mir", "a", "b", "vbp", "vcn", "vcp", "vcs")
 
 
 def op_deck(netlist, corner, found, pdk_root, level_file=LEVELS):
