@@ -12,7 +12,8 @@ VENV    := .venv
 ZAMTILE := $(VENV)/bin/python -m zamtile
 SOURCES := $(wildcard zamtile/*.py zamtile/kits/*.py zamtile/prims/*.py zamtile/blocks/*.py)
 CASES   := $(patsubst tests/cases/%.toml,build/%.gds,$(wildcard tests/cases/*/*.toml))
-BLOCKS  := build/sky130/ota.gds build/sg13g2/ota.gds build/sky130/fcota.gds
+BLOCKS  := build/sky130/ota.gds build/sg13g2/ota.gds build/sky130/crowded.gds build/sg13g2/crowded.gds \
+           build/sky130/fcota.gds
 CONFIGS := $(wildcard signoff/csa_*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 WORKERS ?= 2
@@ -43,6 +44,10 @@ build/%.gds: tests/cases/%.toml $(wildcard tests/cases/*/*.toml) $(SOURCES) $(VE
 # the block example of the README, run with this folder's own source
 build/%/ota.gds: tests/blocks/ota.py $(SOURCES) $(VENV)/.ready
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python tests/blocks/ota.py $* $@
+
+# primitives at their least gaps, and routes at the least spaces that a block allows
+build/%/crowded.gds: tests/blocks/crowded.py $(SOURCES) $(VENV)/.ready
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python tests/blocks/crowded.py $* $@
 
 # fcota's layout takes every size from the netlist of its schematic
 build/sky130/fcota.gds: build/xschem/sky130/fcota.spice $(SOURCES) $(VENV)/.ready

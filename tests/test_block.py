@@ -97,6 +97,71 @@ def test_point_off_the_pin_is_refused(kit):
         pin.at(pin.box[2] + 0.01, None)
 
 
+def nmos(kit, name):
+    return zamtile.device(kit, w=1, l=0.5, fingers=2, name=name)
+
+
+def pmos(kit, name):
+    return zamtile.device(kit, w=1, l=0.5, fingers=2, device="pmos", name=name)
+
+
+def device_nets(body):
+    return {"d": "d", "g": "g", "s": "s", "b": body}
+
+
+def test_second_substrate_net_is_refused(kit):
+    block = zamtile.Block(kit, "blk", ["vss"])
+    block.add(nmos(kit, "blk_one"), 0, 0, device_nets("vss"))
+    with pytest.raises(ParameterError, match="nets: 'b: gnd'.*b: vss, the substrate net of blk_one"):
+        block.add(nmos(kit, "blk_two"), 30, 0, device_nets("gnd"))
+    block.add(nmos(kit, "blk_two"), 30, 0, device_nets("vss"))
+    # a well is no substrate, so its own body net is free
+    block.add(pmos(kit, "blk_three"), 60, 0, device_nets("vdd"))
+
+
+def test_overlapping_primitives_are_refused(kit):
+    block = zamtile.Block(kit, "blk", ["vss"])
+    first = block.add(nmos(kit, "blk_one"), 0, 0, device_nets("vss"))
+    with pytest.raises(ParameterError, match="x, y: .*blk_two does not overlap blk_one"):
+        block.add(nmos(kit, "blk_two"), first.bbox[2] - 1, 0, device_nets("vss"))
+
+
+@pytest.mark.parametrize("same", [True, False])
+def test_wells_keep_their_space(kit, same):
+    space = kit.rule("well_notch" if same else "well_space")
+    block = zamtile.Block(kit, "blk", ["vdd"])
+    first = block.add(pmos(kit, "blk_one"), 0, 0, device_nets("vdd"))
+    body = "vdd" if same else "vdd2"
+    with pytest.raises(ParameterError, match=f"the well of blk_two keeps {space:g} um from the well of blk_one"):
+        block.add(pmos(kit, "blk_two"), first.bbox[2] + space - 0.005, 0, device_nets(body))
+    block.add(pmos(kit, "blk_two"), first.bbox[2] + space, 0, device_nets(body))
+
+
+@pytest.mark.parametrize("well_first", [True, False])
+def test_tap_keeps_its_space_from_a_neighbouring_well(kit, well_first):
+    # the outline of the NMOS ends at the implant of its p-tap ring
+    ptap = kit.rule("well_active", "ptap")
+    least = ptap - kit.rule("enclosure", "implant_tap")
+    block = zamtile.Block(kit, "blk", ["vss"])
+    parts = [(nmos(kit, "blk_n"), "vss"), (pmos(kit, "blk_p"), "vdd")]
+    if well_first:
+        parts.reverse()
+    (left, left_body), (right, right_body) = parts
+    first = block.add(left, 0, 0, device_nets(left_body))
+    with pytest.raises(ParameterError, match=f"ptap of blk_n keeps {ptap:g} um from the wells around it"):
+        block.add(right, first.bbox[2] + least - kit.rule("grid"), 0, device_nets(right_body))
+    block.add(right, first.bbox[2] + least, 0, device_nets(right_body))
+
+
+def test_implants_of_two_rings_keep_their_space(kit):
+    space = kit.rule("implant_space")
+    block = zamtile.Block(kit, "blk", ["vss"])
+    first = block.add(nmos(kit, "blk_one"), 0, 0, device_nets("vss"))
+    with pytest.raises(ParameterError, match=f"keeps {space:g} um from"):
+        block.add(nmos(kit, "blk_two"), first.bbox[2] + space - 0.005, 0, device_nets("vss"))
+    block.add(nmos(kit, "blk_two"), first.bbox[2] + space, 0, device_nets("vss"))
+
+
 # --------------------------------------------------------------------
 # Routing
 # --------------------------------------------------------------------
@@ -133,6 +198,91 @@ def test_risers_of_two_nets_keep_the_metal_space(kit):
     with pytest.raises(ParameterError, match="m3 clear of net x"):
         block.connect("y", [pair.pin("db"), load.pin("out")], x=3 + width + space - 0.005)
     block.connect("y", [pair.pin("db"), load.pin("out")], x=3 + width + space)
+
+
+def shape_count(block):
+    return {index: block.cell.shapes(index).size() for index in block.layout.layer_indexes()}
+
+
+def test_refused_route_leaves_no_shape(kit):
+    block, pair, load = two(kit)
+    block.connect("x", [pair.pin("da"), load.pin("in")], x=3)
+    before = shape_count(block)
+    # the via and the lower pads would fit; the metal 3 pad is what breaks the space to net x
+    with pytest.raises(ParameterError, match="m3 clear of net x"):
+        block.connect("y", [pair.pin("db")], x=3.4)
+    assert shape_count(block) == before
+    block.connect("y", [pair.pin("db")], x=3 + kit.rule("route_width", "m3") + kit.rule("space", "m3"))
+    assert shape_count(block) != before
+
+
+def test_stack_on_a_spine_keeps_clear_of_crossing_tracks(kit):
+    block = zamtile.Block(kit, "blk", ["s"])
+    pair = block.add(zamtile.pair(kit, w=1, l=0.5, fingers=8, pattern="two-row", name="blk_pair"), 0, 0,
+                     {"da": "da", "db": "db", "ga": "ga", "gb": "gb", "s": "s", "b": "vss"})
+    spine = pair.pin("s", -1)
+    assert spine.layer == "m1"
+    crossing = [pin for pin in pair.pins("da") if pin.layer == "m2" and pin.box[0] < spine.centre[0] < pin.box[2]
+                and spine.box[1] < pin.centre[1] < spine.box[3]]
+    assert crossing
+    with pytest.raises(ParameterError, match="m2 clear of the primitives' own m2 of other nets"):
+        block.connect("s", [spine], x=crossing[0].centre[1])
+    # the widest stretch of the spine that no track crosses
+    levels = sorted([spine.box[1], spine.box[3]] + [pin.centre[1] for port in pair.primitive.ports
+                                                     for pin in pair.pins(port) if pin.layer == "m2"])
+    low, high = max(zip(levels, levels[1:]), key=lambda pair: pair[1] - pair[0])
+    block.connect("s", [spine], x=(low + high) / 2)
+
+
+def test_route_off_the_grid_lands_on_it(kit):
+    block, pair, _ = two(kit)
+    block.connect("x", [pair.pin("da")], x=3.0025)
+    grid = kit.um(kit.rule("grid"))
+    size = kit.um(kit.rule("contact", "via2"))
+    index = block.layout.find_layer(*kit.layer("via2"))
+    (via,) = [shape.bbox() for shape in block.cell.shapes(index).each()]
+    assert (via.width(), via.height()) == (size, size)
+    assert all(value % grid == 0 for value in (via.left, via.bottom, via.right, via.top))
+
+
+def test_vias_of_one_net_keep_the_cut_space(kit):
+    space = kit.rule("contact", "via3") + kit.rule("space", "via3")
+    block, pair, load = two(kit)
+    pins = [pair.pin("da"), load.pin("in")]
+    trunk = pair.bbox[3] + 1.5
+    with pytest.raises(ParameterError, match="via3 .* clear of every other via3"):
+        block.connect("x", pins, x=[3, 3 + space - 0.01], trunk=trunk)
+    block.connect("x", pins, x=[3, 3 + space], trunk=trunk)
+
+
+def test_pins_on_the_block_metals_are_reached(tmp_path):
+    kit = zamtile.kit("sg13g2")
+    block = zamtile.Block(kit, "blk", ["top", "bot"])
+    array = block.add(zamtile.caparray(kit, units=[4], w=5, l=5, dummies=0, name="blk_cc"), 0, 0,
+                      {"top1": "top", "bot1": "bot"})
+    track, spine = array.pin("top1", 0), array.pin("bot1", -1)
+    assert (track.layer, spine.layer) == ("m4", "m3")
+    block.connect("top", [track], x=track.centre[0])
+    block.connect("bot", [spine], x=spine.centre[1])
+    via = block.layout.find_layer(*kit.layer("via3"))
+    assert block.cell.shapes(via).size() == 1
+    for net in ("top", "bot"):
+        block.label(net, "m3", *block.point(net, "m3"))
+    block.write(tmp_path / "blk.gds")
+
+
+def test_metal3_keeps_clear_of_the_capacitors(sky130):
+    keepout = sky130.capacitor["keepout"]
+    block = zamtile.Block(sky130, "blk", ["top"])
+    block.add(zamtile.caparray(sky130, units=[2], w=5, l=5, dummies=0, name="blk_cc"), 0, 0,
+              {"top1": "top", "bot1": "bot"})
+    index = block.layout.find_layer(*sky130.layer("mim"))
+    mim = db.Region(block.cell.begin_shapes_rec(index)).bbox().to_dtype(sky130.dbu)
+    half = sky130.rule("route_width", "m3") / 2
+    x = mim.left - keepout - half
+    with pytest.raises(ParameterError, match="m3 1.34 um clear of every capacitor"):
+        block.wire("top", "m3", x + 0.005, mim.bottom, x + 0.005, mim.top)
+    block.wire("top", "m3", x, mim.bottom, x, mim.top)
 
 
 def test_route_over_a_capacitor_array_is_refused(sky130):

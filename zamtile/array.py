@@ -48,6 +48,7 @@ class ArrayResult:
     devices: dict = field(default_factory=dict)     # device cell of each row, by cache key
     bbox: tuple = None
     pins: dict = field(default_factory=dict)        # net -> [(layer, box)] that a block can reach
+    well: tuple = None                              # the well around the rows, if the device has one
 
 
 def unit_terminals(nf, source, drain):
@@ -217,7 +218,8 @@ def draw(kit, layout, cell, rows, nets, body, tap, well=None, closed=True, ring_
     content = result.ring
     if well:
         grow = kit.rule("enclosure", "nwell_tap")
-        pen.box(well, content[0] - grow, content[1] - grow, content[2] + grow, content[3] + grow)
+        result.well = (content[0] - grow, content[1] - grow, content[2] + grow, content[3] + grow)
+        pen.box(well, *result.well)
     result.bbox = content
     return result
 

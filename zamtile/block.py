@@ -4,6 +4,7 @@
 
 import json
 import math
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -96,9 +97,11 @@ class Block:
         self.cell = self.layout.create_cell(self.name)
         self.pen = Drawing(self.kit, self.layout, self.cell)
         self.drawn = {}             # layer -> net -> Region of the block's own shapes
+        self.cuts = {}              # cut layer -> Region of the block's own cuts
         self.labels = {}            # net -> (layer, x, y)
-        self.blocked = {}           # layer -> Region of the primitives' own shapes
+        self.blocked = {}           # layer, or (layer, net) -> Region of the primitives' own shapes
         self.boxes = {}             # layer -> net -> boxes in the order drawn
+        self._pending = None        # shapes of the route being drawn, (layer, box)
 
     # ----------------------------------------------------------------
     # Placement
@@ -131,6 +134,8 @@ class Block:
         grid = self.kit.rule("grid")
         box = primitive.cell.dbbox()
         origin = (_snap(x - box.left, grid), _snap(y - box.bottom, grid))
+        self._check_substrate(primitive, nets)
+        self._check_place(primitive, origin, nets, name, (x, y))
         placed = primitive.place(self.cell, *origin)
         # the block labels its own nets, so the primitive's port labels would only rename them
         for layer in (layer for layer in self.kit.layers if layer.endswith("_label")):
@@ -142,9 +147,90 @@ class Block:
         self.blocked = {}
         return instance
 
+    def _check_substrate(self, primitive, nets):
+        """Refuses a second substrate net, because every body in the substrate is one net in silicon."""
+        if not primitive.substrate:
+            return
+        net = nets[primitive.substrate]
+        for other in self.instances:
+            if other.primitive.substrate and other.nets[other.primitive.substrate] != net:
+                shared = other.nets[other.primitive.substrate]
+                raise ParameterError("nets", f"{primitive.substrate}: {net}",
+                                     f"{primitive.substrate}: {shared}, the substrate net of {other.name}, "
+                                     f"which every body in the substrate shares")
+
+    def _check_place(self, primitive, origin, nets, name, corner):
+        """Refuses a place where the primitive would break a spacing rule with one already placed.
+
+        Each primitive is clean on its own, so only the layers near the other's outline are compared.
+        """
+        kit = self.kit
+        shift = db.Trans(kit.um(origin[0]), kit.um(origin[1]))
+        outline = primitive.cell.bbox().transformed(shift)
+        halo = kit.um(max(kit.rule("well_space"), kit.rule("well_notch"), *kit.rule("space").values(),
+                          kit.capacitor["mim_space"], kit.capacitor["keepout"], kit.capacitor["top_keepout"]))
+
+        def refuse(reason):
+            raise ParameterError("x, y", corner, f"a place where {reason}")
+
+        for other in self.instances:
+            other_shift = db.Trans(kit.um(other.origin[0]), kit.um(other.origin[1]))
+            other_outline = other.primitive.cell.bbox().transformed(other_shift)
+            if outline.overlaps(other_outline):
+                refuse(f"{name} does not overlap {other.name}")
+            window = outline.enlarged(halo, halo) & other_outline.enlarged(halo, halo)
+            if window.empty():
+                continue
+            mine = _Shapes(kit, primitive, shift, window)
+            theirs = _Shapes(kit, other.primitive, other_shift, window)
+
+            # one layer against itself, and the capacitor layers against each other
+            for first, second, space in _placement_rules(kit):
+                for a, b in ((mine, theirs), (theirs, mine)):
+                    if _too_close(a.layer(first), b.layer(second), space, kit):
+                        refuse(f"{first} of {name} keeps {space:g} um from {second} of {other.name}")
+                    if first == second:
+                        break
+
+            # wells: the notch rule on one net, the wider space between nets
+            for port, box in primitive.wells:
+                for other_port, other_box in other.primitive.wells:
+                    same = nets[port] == other.nets[other_port]
+                    space = kit.rule("well_notch" if same else "well_space")
+                    gap = _distance(_moved(box, origin), _moved(other_box, other.origin))
+                    if gap < space - 1e-9:
+                        refuse(f"the well of {name} keeps {space:g} um from the well of {other.name} "
+                               f"({'one net' if same else 'two nets'}, {gap:.3g} um here)")
+
+            # active outside a well keeps the kit's distance from it
+            for a, b, named in ((mine, theirs, other.name), (theirs, mine, name)):
+                for kind, space in kit.rule("well_active").items():
+                    if _too_close(a.wells(), b.active(kind), space, kit):
+                        refuse(f"{kind} of {named} keeps {space:g} um from the wells around it")
+
     # ----------------------------------------------------------------
     # Routing
     # ----------------------------------------------------------------
+
+    @contextmanager
+    def _route(self):
+        """Draws a route whole or not at all: a refused route leaves no shape behind."""
+        if self._pending is not None:
+            yield
+            return
+        saved = ({layer: dict(nets) for layer, nets in self.drawn.items()},
+                 {layer: {net: list(boxes) for net, boxes in nets.items()} for layer, nets in self.boxes.items()},
+                 dict(self.cuts))
+        self._pending = []
+        try:
+            yield
+        except BaseException:
+            self.drawn, self.boxes, self.cuts = saved
+            self._pending = None
+            raise
+        pending, self._pending = self._pending, None
+        for layer, box in pending:
+            self.pen.box(layer, *box)
 
     def connect(self, net, pins, x=None, trunk=None):
         """Joins pins of one net: a metal 3 riser from each pin, and a metal 4 trunk between risers.
@@ -153,6 +239,10 @@ class Block:
         the pin's centre), x on a horizontal pin and y on a vertical one. Where every riser has the same position one metal 3 line joins them; otherwise
         trunk is the height of the metal 4 line.
         """
+        with self._route():
+            self._connect(net, pins, x, trunk)
+
+    def _connect(self, net, pins, x, trunk):
         pins = list(pins)
         if not pins:
             raise ParameterError("pins", pins, "at least one pin")
@@ -168,6 +258,9 @@ class Block:
         # a place runs along the pin: x on a track, y on a spine
         points = [pin.at(place, None) if pin.box[2] - pin.box[0] >= pin.box[3] - pin.box[1]
                   else pin.at(None, place) for pin, place in zip(pins, places)]
+        # on the grid, so that every via stays square; the pins' edges are on it too
+        grid = self.kit.rule("grid")
+        points = [(_snap(point[0], grid), _snap(point[1], grid)) for point in points]
         riser, lines = self.metals
         for pin, point in zip(pins, points):
             self.stack(net, pin.layer, riser, *point)
@@ -193,22 +286,52 @@ class Block:
         if x0 != x1 and y0 != y1:
             raise ParameterError("wire", (x0, y0, x1, y1), "a horizontal or vertical wire")
         half = self.kit.rule("route_width", layer) / 2
-        self._draw(net, layer, (min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
+        grid = self.kit.rule("grid")
+        x0, y0, x1, y1 = (_snap(value, grid) for value in (x0, y0, x1, y1))
+        with self._route():
+            self._draw(net, layer, (min(x0, x1) - half, min(y0, y1) - half,
+                                    max(x0, x1) + half, max(y0, y1) + half))
 
     def stack(self, net, lower, upper, x, y):
-        """Vias from metal lower up to metal upper at (x, y), with a pad on every metal between."""
-        low, high = ORDER.index(lower), ORDER.index(upper)
-        for below, above in zip(ORDER[low:high], ORDER[low + 1:high + 1]):
-            cut = CUTS[(below, above)]
-            size = self.kit.rule("contact", cut)
-            self.pen.square(cut, x, y, size)
-            for metal in (below, above):
-                pad = size + 2 * self.kit.rule("enclosure", f"{metal}_{cut}")
-                # a lone pad must still hold the metal's least area
-                pad = max(pad, math.ceil(math.sqrt(self.kit.rule("min_area", metal)) / 0.01) * 0.01)
-                if metal in self.metals:
-                    pad = max(pad, self.kit.rule("route_width", metal))
-                self._draw(net, metal, (x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2))
+        """Vias between metals lower and upper at (x, y), either way up, with a pad on every metal.
+
+        With lower and upper alike it draws one pad, so a route can start on a pin of a block metal.
+        """
+        low, high = sorted((ORDER.index(lower), ORDER.index(upper)))
+        x, y = _snap(x, self.kit.rule("grid")), _snap(y, self.kit.rule("grid"))
+        with self._route():
+            if low == high:
+                self._draw(net, ORDER[low], self._pad(ORDER[low], None, x, y))
+            for below, above in zip(ORDER[low:high], ORDER[low + 1:high + 1]):
+                cut = CUTS[(below, above)]
+                self._cut(cut, x, y)
+                for metal in (below, above):
+                    self._draw(net, metal, self._pad(metal, cut, x, y))
+
+    def _pad(self, metal, cut, x, y):
+        """A square pad that encloses the cut, holds the metal's least area and, on a block metal, its width."""
+        pad = 0.0 if cut is None else self.kit.rule("contact", cut) + 2 * self.kit.rule("enclosure", f"{metal}_{cut}")
+        pad = max(pad, math.ceil(math.sqrt(self.kit.rule("min_area", metal)) / 0.01) * 0.01)
+        if metal in self.metals:
+            pad = max(pad, self.kit.rule("route_width", metal))
+        return (x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+    def _cut(self, cut, x, y):
+        """One via, refused closer than the cut spacing to another via that it does not coincide with."""
+        size = self.kit.rule("contact", cut)
+        box = db.Box(*(self.kit.um(_snap(value, self.kit.rule("grid")))
+                       for value in (x - size / 2, y - size / 2, x + size / 2, y + size / 2)))
+        space = self.kit.um(self.kit.rule("space", cut))
+        others = self.cuts.get(cut, db.Region()) + self._obstacles(cut)
+        near = others.interacting(db.Region(box.enlarged(space - 1, space - 1)))
+        if any(polygon.bbox() != box for polygon in near.each()):
+            raise ParameterError("route", cut, f"{cut} {self.kit.rule('space', cut):g} um clear of every other "
+                                               f"{cut} at ({x:g}, {y:g})")
+        if not near.is_empty():
+            return
+        self.cuts[cut] = (self.cuts.get(cut, db.Region()) + db.Region(box)).merged()
+        self._pending.append((cut, tuple(value * self.kit.dbu for value in (box.left, box.bottom, box.right,
+                                                                              box.top))))
 
     def point(self, net, layer):
         """The centre of the first box that the block drew for a net on a layer."""
@@ -230,26 +353,43 @@ class Block:
         self.labels[net] = (layer, x, y)
 
     def _draw(self, net, layer, box):
-        """Draws a box of a net, refused where it comes too close to another net's shapes."""
-        grid = self.kit.rule("grid")
+        """Adds a box of a net to the route, refused where it comes too close to another net's shapes.
+
+        The primitives' own shapes that touch a pin of the net are the net's, and every other one
+        of theirs is another net's. Within one net a box must touch or keep the full space, so that
+        no notch is left.
+        """
+        kit = self.kit
+        grid = kit.rule("grid")
         box = tuple(_snap(value, grid) for value in box)
-        region = db.Region(db.Box(*(self.kit.um(value) for value in box)))
-        space = self.kit.um(self.kit.rule("space", layer))
+        region = db.Region(db.Box(*(kit.um(value) for value in box)))
+        space = kit.um(kit.rule("space", layer))
+        reach = region.sized(space - 1)
         for other, shapes in self.drawn.get(layer, {}).items():
-            if other != net and not shapes.interacting(region.sized(space - 1)).is_empty():
+            if other != net and not shapes.interacting(reach).is_empty():
                 raise ParameterError("route", net, f"{layer} clear of net {other} by "
-                                                   f"{self.kit.rule('space', layer):g} um at {box}")
-        if layer in self.metals:
-            blocked = self._obstacles(layer).interacting(region.sized(space - 1))
-            if not blocked.is_empty():
-                raise ParameterError("route", net, f"{layer} clear of the primitives' own {layer} at {box}")
-        self.pen.box(layer, *box)
+                                                   f"{kit.rule('space', layer):g} um at {box}")
+        own = self._own(layer, net)
+        if not self._obstacles(layer).not_interacting(own).interacting(reach).is_empty():
+            raise ParameterError("route", net, f"{layer} clear of the primitives' own {layer} of other nets "
+                                               f"at {box}")
+        capacitor = kit.capacitor
+        for plate, keepout in ((capacitor["bottom"], capacitor["keepout"]), (capacitor["top"], capacitor["top_keepout"])):
+            if layer == plate and keepout > 0:
+                if not self._obstacles("mim").interacting(region.sized(kit.um(keepout) - 1)).is_empty():
+                    raise ParameterError("route", net, f"{layer} {keepout:g} um clear of every capacitor at {box}")
         nets = self.drawn.setdefault(layer, {})
-        nets[net] = (nets.get(net, db.Region()) + region).merged()
+        joined = (nets.get(net, db.Region()) + region).merged()
+        whole = (joined + own.interacting(reach)).merged().interacting(reach)
+        if not whole.space_check(space).polygons().interacting(region.sized(space)).is_empty():
+            raise ParameterError("route", net, f"{layer} of one net touching or {kit.rule('space', layer):g} um "
+                                               f"apart at {box}")
+        nets[net] = joined
         self.boxes.setdefault(layer, {}).setdefault(net, []).append(box)
+        self._pending.append((layer, box))
 
     def _obstacles(self, layer):
-        """The primitives' own shapes on a block metal, such as a capacitor array's plates."""
+        """The primitives' own shapes on a layer, merged."""
         if layer not in self.blocked:
             index = self.layout.find_layer(*self.kit.layer(layer))
             found = db.Region()
@@ -258,6 +398,22 @@ class Block:
                     found += db.Region(instance.cell.begin_shapes_rec(index)).transformed(instance.cplx_trans)
             self.blocked[layer] = found.merged()
         return self.blocked[layer]
+
+    def _own(self, layer, net):
+        """The primitives' own shapes on a layer that touch a pin of the net."""
+        key = (layer, net)
+        if key not in self.blocked:
+            pins = db.Region()
+            for instance in self.instances:
+                for port, found in instance.primitive.pins.items():
+                    if instance.nets.get(port) != net:
+                        continue
+                    for pin_layer, box in found:
+                        if pin_layer == layer:
+                            moved = _moved(box, instance.origin)
+                            pins.insert(db.Box(*(self.kit.um(value) for value in moved)))
+            self.blocked[key] = self._obstacles(layer).interacting(pins) if not pins.is_empty() else db.Region()
+        return self.blocked[key]
 
     # ----------------------------------------------------------------
     # Views
@@ -332,3 +488,70 @@ def _snap(value, grid):
     return round(round(value / grid) * grid, 6)
 
 
+def _moved(box, origin):
+    return (box[0] + origin[0], box[1] + origin[1], box[2] + origin[0], box[3] + origin[1])
+
+
+def _distance(first, second):
+    dx = max(second[0] - first[2], first[0] - second[2], 0.0)
+    dy = max(second[1] - first[3], first[1] - second[3], 0.0)
+    return math.hypot(dx, dy)
+
+
+def _too_close(first, second, space, kit):
+    """True where shapes of two primitives touch or come closer than space."""
+    if first.is_empty() or second.is_empty():
+        return False
+    if not first.interacting(second).is_empty():
+        return True
+    return not first.separation_check(second, kit.um(space)).is_empty()
+
+
+def _placement_rules(kit):
+    """(layer, layer, space) that two neighbouring primitives keep."""
+    rules = [(layer, layer, space) for layer, space in kit.rule("space").items()]
+    implants = {model["implant"] for model in kit.devices.values()} | {tap["implant"] for tap in kit.taps.values()}
+    rules += [(implant, implant, kit.rule("implant_space")) for implant in sorted(implants - {None})]
+    capacitor = kit.capacitor
+    rules.append(("mim", "mim", capacitor["mim_space"]))
+    for plate, keepout in ((capacitor["bottom"], capacitor["keepout"]), (capacitor["top"], capacitor["top_keepout"])):
+        if keepout > 0:
+            rules.append(("mim", plate, keepout))
+    return rules
+
+
+class _Shapes:
+    """A placed primitive's shapes near a window, moved into the block, by layer name."""
+
+    def __init__(self, kit, primitive, shift, window):
+        self.kit = kit
+        self.primitive = primitive
+        self.shift = shift
+        self.window = window
+        self.found = {}
+
+    def layer(self, name):
+        if name not in self.found:
+            region = db.Region()
+            if name in self.kit.layers:
+                index = self.primitive.layout.find_layer(*self.kit.layer(name))
+                if index is not None:
+                    local = self.window.transformed(self.shift.inverted())
+                    region = db.Region(self.primitive.cell.begin_shapes_rec_touching(index, local))
+                    region = region.transformed(self.shift).merged()
+            self.found[name] = region
+        return self.found[name]
+
+    def wells(self):
+        found = db.Region()
+        for tap in self.kit.taps.values():
+            if tap["well"]:
+                found += self.layer(tap["well"])
+        return found.merged()
+
+    def active(self, kind):
+        """n+ diffusion (ndiff) or p+ tap (ptap) outside the wells."""
+        outside = (self.layer("diff") + self.layer("tap")).merged() - self.wells()
+        implant = self.kit.taps["ptap"]["implant"]
+        ptap = outside & self.layer(implant)
+        return ptap if kind == "ptap" else outside - ptap

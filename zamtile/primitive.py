@@ -34,6 +34,7 @@ class Primitive:
     substrate: str = None       # the port tied to the substrate, if any
     units: list = field(default_factory=list)   # (group, device) of every drawn unit, dummies included
     pins: dict = field(default_factory=dict)    # port -> [(layer, box)] that a block can reach, in um
+    wells: list = field(default_factory=list)   # (port, box) of every well that the cell draws, in um
 
     def place(self, top, x, y):
         """Places the primitive in top with its origin at (x, y) um.
@@ -302,5 +303,6 @@ def build(kit, kind, name, parameters, rows, net_order, ports, schematic_devices
               "strips": None if drawn.closed else dict(taps, sides=["bottom", "top", "left"]),
               "split": split, "ports": ports}
     substrate = "b" if model["well"] is None else None
+    wells = [("b", drawn.well)] if drawn.well else []
     return Primitive(kit, kind, name, parameters, layout, cell, schematic_devices + dummy_devices, ports, intent,
-                     substrate, units, pins)
+                     substrate, units, pins, wells)

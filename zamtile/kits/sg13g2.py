@@ -102,6 +102,8 @@ RULES = {
     "hole":               {"tap": 0.15, "psd": 0.25},
     # wells on different nets, as a guard ring's well and the well it encloses (NW.b1)
     "well_space":         1.8,
+    # n+ diffusion and p+ tap outside a well, from that well (NW.d, NW.f)
+    "well_active":        {"ndiff": 0.31, "ptap": 0.24},
     "ring_contact_pitch": 0.5,
     "track_width":        0.5,
     "track_pitch":        1.0,

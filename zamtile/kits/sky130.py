@@ -98,6 +98,8 @@ RULES = {
     "hole":               {},
     # wells on different nets, as a guard ring's well and the well it encloses (nwell.2a)
     "well_space":         1.27,
+    # n+ diffusion and p+ tap outside a well, from that well (difftap.9, difftap.11)
+    "well_active":        {"ndiff": 0.34, "ptap": 0.13},
     # one pitch for every tap-ring contact, well above every contact's spacing
     "ring_contact_pitch": 0.5,
     "track_width":        0.5,

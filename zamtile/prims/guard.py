@@ -36,7 +36,7 @@ def guard(kit, kind="ptap", width=0.5, box=(10.0, 10.0), around=None, net="b", n
     cell = layout.create_cell(name)
     pen = Drawing(kit, layout, cell)
     inner_devices, ports, groups, dummies, inner_intent = [], [net], {}, [], None
-    units, pins = [], {}
+    units, pins, wells = [], {}, []
     if around is not None:
         # a p-tap ring and a body in the substrate are one net in silicon
         shared = around.substrate if kind == "ptap" else None
@@ -59,6 +59,7 @@ def guard(kit, kind="ptap", width=0.5, box=(10.0, 10.0), around=None, net="b", n
         units = around.units
         pins = {port: [(layer, _moved(box, origin)) for layer, box in found] for port, found in around.pins.items()}
         ports = around.ports + ([] if shared else [net])
+        wells = [(port, _moved(box, origin)) for port, box in around.wells]
         inner_intent = dict(around.intent, offset=[round(value, 4) for value in origin])
     given = box
     if isinstance(box, str):
@@ -83,6 +84,7 @@ def guard(kit, kind="ptap", width=0.5, box=(10.0, 10.0), around=None, net="b", n
         pen.box(well, outer[0] - grow, outer[3] - width - grow, outer[2] + grow, outer[3] + grow)
         pen.box(well, outer[0] - grow, outer[1] - grow, outer[0] + width + grow, outer[3] + grow)
         pen.box(well, outer[2] - width - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
+        wells.append((net, (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)))
     pen.label("m1", net, outer[0] + width / 2, outer[1] + width / 2)
     pins.setdefault(net, [])
     pins[net] += [("m1", (outer[0], outer[1], outer[2], outer[1] + width)),
@@ -95,7 +97,7 @@ def guard(kit, kind="ptap", width=0.5, box=(10.0, 10.0), around=None, net="b", n
               "ring": {"kind": kind, "outer": [round(value, 4) for value in outer], "width": width}}
     substrate = net if kind == "ptap" else (around.substrate if around is not None else None)
     return Primitive(kit, "guard", name, parameters, layout, cell, inner_devices, ports, intent, substrate,
-                     units, pins)
+                     units, pins, wells)
 
 
 def _moved(box, origin):

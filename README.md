@@ -125,11 +125,24 @@ Table 3. MIM capacitor units on each kit.
 
 A block places primitives in one cell and joins them on the two metals above those that the primitives use inside, metal 3 and metal 4 on both kits. `zamtile.Block(kit, name, ports)` makes the cell. `add(primitive, x, y, nets, name, devices)` places a primitive with the lower left corner of its bounding box at (x, y) um and gives every port, and any inner net that the block wants to name, a block net. `devices` names the units of each group in the block's netlist (A of the input pair as M1, so its units are M1_0, M1_1, ...).
 
-A placed primitive's `pin(port, index)` is one shape of that port on which a route can land: a metal 2 track, a metal 1 spine, or the metal 1 of the ring for the body. `connect(net, pins, x, trunk)` draws a via stack and a metal 3 riser from each pin at position `x` along it, and a metal 4 trunk at height `trunk` where the risers do not line up. `wire` and `stack` draw one wire or one via stack, each pad at least the metal's least area. A route is refused with `ParameterError` where it would come closer than the metal spacing to another net of the block, or touch a primitive's own metal 3 or metal 4, such as the plates of a capacitor array. `label(net, layer, x, y)` labels a net once, on a metal that the block drew, and `write(FILE.gds)` refuses a port without a label.
+Each primitive is clean on its own, and `add` keeps it clean beside the others. A place where the primitive would overlap one already placed, or break a spacing rule with it, is refused with `ParameterError` under `x, y`. The rules are the spacing of each layer to itself, the implant spacing, the spacing of wells (the notch rule where both carry one block net, the wider rule where they differ) and the distance of n+ diffusion and p+ taps outside a well from that well. Table 4 gives the values that involve a well. Every body in the substrate is one net in silicon, so a substrate port (`b` of an NMOS primitive, the net of a p-tap ring) on another net than the block's substrate net so far is refused under `nets`.
+
+Table 4. Spacing at wells between the primitives of a block.
+
+| Item                                  | SKY130               | SG13G2            |
+|---------------------------------------|----------------------|-------------------|
+| Wells on one net                      | 1.27 um (nwell.2a)   | 0.62 um (NW.b)    |
+| Wells on two nets                     | 1.27 um (nwell.2a)   | 1.8 um (NW.b1)    |
+| n+ diffusion outside a well           | 0.34 um (difftap.9)  | 0.31 um (NW.d)    |
+| p+ tap outside a well                 | 0.13 um (difftap.11) | 0.24 um (NW.f)    |
+
+A placed primitive's `pin(port, index)` is one shape of that port on which a route can land: a metal 2 track, a metal 1 spine, or the metal 1 of the ring for the body. `connect(net, pins, x, trunk)` draws a via stack and a metal 3 riser from each pin at position `x` along it, and a metal 4 trunk at height `trunk` where the risers do not line up. `wire` and `stack` draw one wire or one via stack, each pad at least the metal's least area. A pin on metal 3 or metal 4, as the tracks and spines of a capacitor array on SG13G2, is reached by a pad or by a via down to the riser.
+
+A route is drawn whole or not at all. It is refused with `ParameterError` where any of its shapes would come closer than the spacing of its layer to another net, whether the block's or a primitive's own, such as a track that crosses a spine under a via pad, or the plates of a capacitor array. The shapes of a primitive that touch a pin of the net count as the net's own. Within one net, shapes touch or keep the full spacing, and vias coincide or keep the cut spacing. On SKY130 metal 3 also keeps 1.34 um from every MIM capacitor (capm.11). `label(net, layer, x, y)` labels a net once, on a metal that the block drew, and `write(FILE.gds)` refuses a port without a label.
 
 `write` writes FILE.gds, FILE.sch, FILE.spice and FILE.json. The schematic repeats every drawn unit as an instance, dummies included, with the block's net names. The intent record holds each placed primitive's own record and its offset, so `zamtile check` judges every matched group of every primitive against its own ring and dummies.
 
-The script below (tests/blocks/ota.py) places an NMOS pair and its PMOS mirror load and joins them. `make build` runs it on both kits, and signoff judges the cell ota in DRC, LVS and extraction on both. The amplifier fcota is drawn the same way (zamtile/blocks/fcota.py, doc/fcota.rst Section 7).
+The script below (tests/blocks/ota.py) places an NMOS pair and its PMOS mirror load and joins them. `make build` runs it on both kits, and signoff judges the cell ota in DRC, LVS and extraction on both. The amplifier fcota is drawn the same way (zamtile/blocks/fcota.py, doc/fcota.rst Section 7). The block crowded (tests/blocks/crowded.py) places its primitives at the least gaps that `add` accepts and routes at the least spaces, and signoff judges it on both kits too.
 
 ```python
 import sys
@@ -171,9 +184,9 @@ In a capacitor array every unit, dummies included, has one stub from its top pla
 
 The intent record of a block holds the record of each placed primitive with the offset of its origin in the top cell. Each placed primitive's groups are checked with its own ring and dummies, never a neighbour's, in rows named by instance (`pair A/B`), and a ring in the block's own record must enclose every placed primitive.
 
-The exit status is given in Table 4.
+The exit status is given in Table 5.
 
-Table 4. Exit status of `zamtile check`.
+Table 5. Exit status of `zamtile check`.
 
 | Status | Meaning                                                                                      |
 |--------|----------------------------------------------------------------------------------------------|
