@@ -75,6 +75,7 @@ netlists: $(NETLISTS)
 # tests/test_fcota.py sizes it again and fails if the two differ.
 sizing: tables
 	$(VENV)/bin/python -m zamtile.design.sizing build/tables/sky130 --write xschem/sky130/fcota.sch --work build/sizing
+	$(VENV)/bin/python tests/faults/pair_fingers.py
 
 # operating points at tt and ss_hot, and the output range at every corner
 study: build/xschem/sky130/fcota.spice | $(VENV)/.ready

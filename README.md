@@ -12,7 +12,7 @@ Two commands do the whole set-up on a fresh machine, the Python environment in `
 | `make build`   | draws every primitive case, the block example and fcota into build/KIT    |
 | `make check-layout` | builds every case and block and runs `zamtile check` on each (Section 8) |
 | `make netlists` | netlists xschem/sky130/fcota.sch and its testbenches into build/xschem/sky130 |
-| `make sizing`  | sizes fcota from the device tables and writes every device size into xschem/sky130/fcota.sch (doc/fcota.rst, Section 2) |
+| `make sizing`  | sizes fcota from the device tables, writes every device size into xschem/sky130/fcota.sch (doc/fcota.rst, Section 2) and the pair_fingers fault again |
 | `make study`   | prints every device's operating point at tt and ss_hot, the output range against the sense step's band at every corner, and the fit of vcm, into build/study/sky130.txt |
 | `make tables`  | sweeps nfet_01v8 and pfet_01v8 at tt and ss_hot in ngspice once, into build/tables/sky130 (261 s on two cores, doc/ci.rst Table 4) |
 | `make check`   | builds every case and netlist, runs the layout check, the tables and pytest, runs `signoff run` on every configuration and prints `signoff/pending` |
@@ -194,4 +194,4 @@ Table 5. Exit status of `zamtile check`.
 | 1      | a ring or dummy is missing, or an offset is above 1 nm where the pattern promises zero; one line names the cell, the instance of a block, the group and the cause |
 | 2      | a GDS is missing or unreadable, its intent record is missing or garbled, or the intent's cell is not in the GDS |
 
-Two planted faults of both signoff configurations guard the check: `ring_deleted` leaves out the guard ring of every ring-guarded pair, mirror and device, the input pair and the tail device among them, and `dummy_removed` leaves out an inner dummy of the top row of each capacitor array. Each is a patch under `tests/faults` that signoff applies to a copy of the project before `make build`, and `zamtile check` must report "guard ring" and "dummy".
+Two planted faults of both signoff configurations guard the check: `ring_deleted` leaves out the guard ring of every ring-guarded pair, mirror and device, the input pair and the tail device among them, and `dummy_removed` leaves out an inner dummy of the top row of each capacitor array. Each is a patch under `tests/faults` that signoff applies to a copy of the project, which then draws again the cells that the check reads (on SKY130 fcota among them), and `zamtile check` must report "guard ring" and "dummy". A third fault of the SKY130 configuration, `pair_fingers`, cuts the input pair of the fcota schematic to a quarter; `make build` netlists and draws fcota again, and the noise row must fail (doc/fcota.rst). tests/faults/pair_fingers.py writes that patch from the committed schematic, and `make sizing` runs it.
