@@ -30,7 +30,7 @@ The bias network holds no resistor. The 10 uA at ibias flows into the diode MB0,
 2 Sizing
 --------
 
-zamtile/design/sizing.py sizes the amplifier from the device tables that ``make tables`` makes once (zamtile/design/sweeps.py: nfet_01v8 and pfet_01v8 at tt and ss_hot, ten lengths from 0.15 um to 8 um, drain voltages of 0.3 V and 0.6 V in magnitude, drain noise at 1 MHz with flicker). It proceeds in three steps.
+zamtile/design/sizing.py sizes the amplifier from the device tables that ``make tables`` makes once (zamtile/design/sweeps.py: nfet_01v8 and pfet_01v8 at tt and ss_hot, eleven lengths from 0.15 um to 8 um, drain voltages of 0.3 V and 0.6 V in magnitude, drain noise at 1 MHz with flicker). It proceeds in three steps.
 
 1. The tail current is the smallest step (200 uA to 280 uA in 20 uA steps) whose input noise at the worst of tt and ss_hot meets 7 nV/rtHz within 300 uA, bias included. The noise is the drain noise of the pair, the sinks and the mirror from the tables, referred to the input through the pair's gm. It picks 220 uA, so 110 uA a side, and each sink carries 130 uA (the pair's current and a 20 uA cascode branch).
 2. The devices of Table 2 get their widths from their gm/Id at tt, the finger width rounded to 0.5 um. The sinks and the bias branches mirror the reference diode MB0 at its length, and the pair is sixteen units of the primitive case pair_input. A step of 20 uA in the tail moves each sink by one 10 uA finger.

@@ -222,14 +222,15 @@ def test_stack_on_a_spine_keeps_clear_of_crossing_tracks(kit):
                      {"da": "da", "db": "db", "ga": "ga", "gb": "gb", "s": "s", "b": "vss"})
     spine = pair.pin("s", -1)
     assert spine.layer == "m1"
-    crossing = [pin for pin in pair.pins("da") if pin.layer == "m2" and pin.box[0] < spine.centre[0] < pin.box[2]
-                and spine.box[1] < pin.centre[1] < spine.box[3]]
+    crossing = [pin for port in ("da", "db") for pin in pair.pins(port) if pin.layer == "m2"
+                and pin.box[0] < spine.centre[0] < pin.box[2] and spine.box[1] < pin.centre[1] < spine.box[3]]
     assert crossing
     with pytest.raises(ParameterError, match="m2 clear of the primitives' own m2 of other nets"):
         block.connect("s", [spine], x=crossing[0].centre[1])
     # the widest stretch of the spine that no track crosses
     levels = sorted([spine.box[1], spine.box[3]] + [pin.centre[1] for port in pair.primitive.ports
-                                                     for pin in pair.pins(port) if pin.layer == "m2"])
+                                                     for pin in pair.pins(port) if pin.layer == "m2"
+                                                     and spine.box[1] < pin.centre[1] < spine.box[3]])
     low, high = max(zip(levels, levels[1:]), key=lambda pair: pair[1] - pair[0])
     block.connect("s", [spine], x=(low + high) / 2)
 

@@ -129,8 +129,8 @@ def test_mirror_without_current_fails(built):
 
 
 def test_length_not_in_table_is_refused(built, monkeypatch):
-    monkeypatch.setitem(sizing.BY_GM_ID, "M7", (12.75, 0.8, 3, 1, "cascode"))
-    with pytest.raises(TableError, match=r"M7 at l 0.8: .*l 0.8 is not in the table"):
+    monkeypatch.setitem(sizing.BY_GM_ID, "M7", (12.75, 0.7, 3, 1, "cascode"))
+    with pytest.raises(TableError, match=r"M7 at l 0.7: .*l 0.7 is not in the table"):
         sizing.operating_points(built, "tt")
 
 

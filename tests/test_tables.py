@@ -261,7 +261,7 @@ def built():
 
 def test_built_tables_hold_every_length_and_drain_voltage(built):
     for (device, corner), table in built.items():
-        assert table.lengths == [0.15, 0.3, 0.5, 1, 1.2, 1.5, 2, 3, 4, 8], (device, corner)
+        assert table.lengths == [0.15, 0.3, 0.5, 0.8, 1, 1.2, 1.5, 2, 3, 4, 8], (device, corner)
         assert "sid_thermal" in table.columns and "cgg" in table.columns
         supply = {"tt": 1.8, "ss_hot": 1.62}[corner]
         for l in table.lengths:

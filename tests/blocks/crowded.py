@@ -49,7 +49,8 @@ block.connect("vdd", [load.pin("s"), load.pin("b", 1)], x=[load.bbox[0] + 6, loa
 # the pair's source spine, reached where no track crosses it, and its well
 spine = pair.pin("s", -1)
 levels = sorted([spine.box[1], spine.box[3]] + [pin.centre[1] for port in pair.primitive.ports
-                                                 for pin in pair.pins(port) if pin.layer == "m2"])
+                                                 for pin in pair.pins(port) if pin.layer == "m2"
+                                                 and spine.box[1] < pin.centre[1] < spine.box[3]])
 low, high = max(zip(levels, levels[1:]), key=lambda pair: pair[1] - pair[0])
 block.connect("tail", [spine, pair.pin("b", 1)], x=[(low + high) / 2, spine.centre[0]])
 

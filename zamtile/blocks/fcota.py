@@ -315,9 +315,9 @@ def layout(kit, netlist):
     upper = (max(pair.bbox[3], mirror.bbox[3]) + tail.bbox[1]) / 2
     roof = row_top + 2.0
 
-    # folding nodes straight from the pair's lower drains to the cascodes' sources
+    # folding nodes straight from the pair's lower drains to the cascodes' sources, 6 um apart
     block.connect("fold1", [pair.pin("da", 0), sinks.pin("xa", 1)], x=at(pair, 6.0))
-    block.connect("fold2", [pair.pin("db", 0), sinks.pin("xb", 1)], x=at(pair, 7.5))
+    block.connect("fold2", [pair.pin("db", 0), sinks.pin("xb", 1)], x=at(pair, 12.0))
 
     # tail: the pair's sources and well up to the tail device
     block.connect("tail", [pair.pin("s", 1), pair.pin("b", 1), tail.pin("d")], x=at(pair, 10.0))

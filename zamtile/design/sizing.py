@@ -49,7 +49,7 @@ BIAS      = REFERENCE + BRANCH + 2 * CASCODE_BIAS  # uA of reference and bias br
 # pair are repeated instances of one unit, never one instance with m=. The pair's unit is that
 # of the primitive case pair_input (15 um fingers, two a unit).
 PAIR      = Size(30.0, 0.5, 2, 16)
-CC        = Units(18.75, 18.75, 10)             # 7.17 pF of cap_mim_m3_1
+CC        = Units(18.85, 18.85, 10)             # 7.24 pF of cap_mim_m3_1
 GRID      = 0.5                                 # um, finger step of the devices sized by gm/Id
 FINE_GRID = {"MB0": 0.25}                       # um, the reference units, whose density the sinks take
 VCN_RATIO = 1.8                                 # MB3's current density over the sinks'
@@ -61,13 +61,15 @@ VCP_RATIO = 10.0                                # width of MB7 over that of MB5,
 # (zamtile/blocks/fcota.py): the cascodes and the mirror are two units of two fingers a side, the
 # tail eight units of four fingers, and the reference diode two one-finger units of its mirror
 # with MB1. The mirror M7, M8 runs at L = 0.5 um, so that its gate node sits high enough for M5
-# to stay saturated at ss_cold.
+# to stay saturated at ss_cold. The cascodes M5, M6 run at L = 0.8 um, because their gate
+# capacitance loads the folding nodes, and at L = 1 um the extracted layout keeps only 60.8 deg
+# of phase margin at ff_cold.
 BY_GM_ID = {
     "MB0": (5.95,  8.0, 1, 2, "reference"),
     "MB7": (14.6,  1.0, 1, 1, "bias"),
     "M0":  (13.05, 1.0, 4, 8, "tail"),
-    "M5":  (19.85, 1.0, 2, 2, "cascode"),
-    "M6":  (19.85, 1.0, 2, 2, "cascode"),
+    "M5":  (20.35, 0.8, 2, 2, "cascode"),
+    "M6":  (20.35, 0.8, 2, 2, "cascode"),
     "M7":  (14.85, 0.5, 2, 2, "cascode"),
     "M8":  (14.85, 0.5, 2, 2, "cascode"),
     "M9":  (14.95, 1.0, 2, 2, "cascode"),

@@ -17,7 +17,7 @@ from zamtile.errors import ToolError
 
 DEVICES   = {"nfet": zamtile.kit("sky130").device("nmos")["model"],
              "pfet": zamtile.kit("sky130").device("pmos")["model"]}
-LENGTHS   = (0.15, 0.3, 0.5, 1, 1.2, 1.5, 2, 3, 4, 8)  # um
+LENGTHS   = (0.15, 0.3, 0.5, 0.8, 1, 1.2, 1.5, 2, 3, 4, 8)  # um
 DRAINS    = (0.6, 0.3)                            # |Vds|, V
 WIDTH     = 10                                    # total width, um
 FINGERS   = 2

@@ -56,14 +56,17 @@ def pair(kit, w, l, fingers=4, device="nmos", pattern="ABBA", dummies=1, guard="
         rows = [Row(spec, [make_unit(group, nets, unit_fingers) for group in order]),
                 Row(cascode_spec, [make_unit(group, cascode_nets, unit_fingers, suffix="C") for group in order],
                     "cascode_w")]
-        # each cascode drain track lies beside its own folding node, so the two branches couple alike
-        net_order = ["s", "xa", "da", "db", "xb", "ga", "gb", "vc", "b"]
+        # Below the cascodes the source track parts xa from xb, and above them da lies beside xa
+        # alone. Coupling between the two branches loads both folding nodes of a folded cascode,
+        # whose mirror gate is da.
+        net_order = ["da", "xa", "s", "db", "xb", "ga", "gb", "vc", "b"]
         ports = ["da", "db", "ga", "gb", "vc", "xa", "xb", "s", "b"]
     else:
         nets = {"A": ("s", "da", "ga"), "B": ("s", "db", "gb")}
         rows = [Row(spec, [make_unit(group, nets, unit_fingers) for group in with_dummies(order, dummies)])
                 for order in orders]
-        net_order = ["s", "da", "db", "ga", "gb", "b"]
+        # the source track between the drains keeps them from coupling
+        net_order = ["da", "s", "db", "ga", "gb", "b"]
         ports = ["da", "db", "ga", "gb", "s", "b"]
 
     schematic_devices = [
