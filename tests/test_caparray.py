@@ -7,7 +7,9 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from collections import Counter
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -110,17 +112,24 @@ def test_request_array_draws_the_intent(kit, tmp_path):
 
 def test_dummy_ring_of_the_compensation_capacitor(sky130):
     """Ten units in 2 by 5 with a ring: 7 by 4 places, 18 dummies on four sides (DR-8)."""
-    primitive = zamtile.caparray(sky130, units=(10,), w=19, l=19, name="cc")
+    primitive = zamtile.caparray(sky130, units=(10,), w=18.85, l=18.85, name="cc")
     sides = Counter(dummy["side"] for dummy in primitive.intent["dummies"])
     assert sides == {"bottom": 7, "top": 7, "left": 2, "right": 2}
     assert primitive.ports == ["top1", "bot1", "gnd"]
 
 
 def test_nominal_capacitance_against_a_hand_calculation(sky130):
-    # 10 units of 19 um: 2 fF/um2 * 19^2 = 722 fF, 0.19 fF/um * 76 um = 14.44 fF,
-    # so 10 * 736.44 fF = 7364.4 fF, the compensation capacitor of fcota
-    primitive = zamtile.caparray(sky130, units=(10,), w=19, l=19, name="cc")
-    assert primitive.intent["groups"]["C1"]["nominal_ff"] == pytest.approx(7364.4, abs=0.01)
+    # 10 units of 18.85 um: 2 fF/um2 * 18.85^2 = 710.645 fF, 0.19 fF/um * 75.4 um = 14.326 fF,
+    # so 10 * 724.971 fF = 7249.71 fF, the compensation capacitor of fcota
+    primitive = zamtile.caparray(sky130, units=(10,), w=18.85, l=18.85, name="cc")
+    assert primitive.intent["groups"]["C1"]["nominal_ff"] == pytest.approx(7249.71, abs=0.01)
+
+
+def test_compensation_case_is_the_sized_capacitor():
+    # the case that signoff judges alone is fcota's own CC, as the sizing writes it
+    from zamtile.design import sizing
+    case = tomllib.loads((Path(__file__).parent / "cases" / "sky130" / "caparray_cc.toml").read_text())
+    assert (case["units"], case["w"], case["l"]) == ([sizing.CC.count], sizing.CC.w, sizing.CC.l)
 
 
 def test_every_port_is_labelled_on_its_track(kit, tmp_path):
@@ -215,7 +224,7 @@ LIBRARIES = {
 
 def test_capacitance_against_ngspice(kit, tmp_path):
     """The nominal capacitance of the compensation capacitor against an ac run of its netlist."""
-    size = {"sky130": 19.0, "sg13g2": 17.3}[kit.name]
+    size = {"sky130": 18.85, "sg13g2": 17.3}[kit.name]
     primitive = zamtile.caparray(kit, units=(10,), w=size, l=size, name="cc")
     written = primitive.write(tmp_path / "cc.gds")
 

@@ -106,7 +106,7 @@ Table 2. Sizes accepted on each kit.
 
 Magic's generators draw w and l on a 10 nm grid and round a finer size, which would leave layout and schematic apart, so both kits take sizes in 10 nm steps. On SG13G2 this also keeps every finger narrower than 0.3 um clear of the kit's trap of devices without contacts (`signoff help drawn`). A device whose own metal 1 breaks the kit's spacing as Magic draws it is refused too; on SG13G2 this is a finger of 0.16 um at a length of 0.3 um or more. On SKY130, below a gate length of 0.26 um Magic's generator alternates the gate contacts above and below a multi-finger device, so units are then drawn one finger each.
 
-A capacitor array draws capacitors C1, C2, ... of `units` unit cells each in one grid of rows and columns, as near square as the total count allows. Each capacitor has its own two plate ports, top plate `topK` and bottom plate `botK`. With `centroid` set (the default), every capacitor's units are point-symmetric about the array centre, so all the capacitors share one centroid. At most one count can then be odd, and that capacitor takes the centre unit. Where two or more counts are odd, every unit is drawn as two half units of half the area (1,1,4 is drawn as 2,2,8), the longer side of the unit halved and rounded down to the 10 nm step where it falls between two steps. The intent record holds the split and the schematic repeats the half-unit instance, never with `m=`. The ratios of the capacitors are exact in either case. With `dummies` set to 1 or 2, one or two rings of dummy units enclose the grid on all four sides, with both plates on `gnd`, so LVS drops them as shorted dummies. The intent record gives each capacitor's nominal capacitance from the kit symbol's area and edge terms. The case caparray_cc is the amplifier's compensation capacitor CC, ten units with a dummy ring. On SKY130 it is fcota's own CC, 7.364 pF nominal in 19 um units. On SG13G2 it keeps the 4.5 pF of the architecture (4.517 pF in 17.3 um units) until the SG13G2 amplifier is sized. An ngspice ac run of the netlist with the kits' typical models gives 7.345 pF and 4.517 pF (tests/test_caparray.py::test_capacitance_against_ngspice).
+A capacitor array draws capacitors C1, C2, ... of `units` unit cells each in one grid of rows and columns, as near square as the total count allows. Each capacitor has its own two plate ports, top plate `topK` and bottom plate `botK`. With `centroid` set (the default), every capacitor's units are point-symmetric about the array centre, so all the capacitors share one centroid. At most one count can then be odd, and that capacitor takes the centre unit. Where two or more counts are odd, every unit is drawn as two half units of half the area (1,1,4 is drawn as 2,2,8), the longer side of the unit halved and rounded down to the 10 nm step where it falls between two steps. The intent record holds the split and the schematic repeats the half-unit instance, never with `m=`. The ratios of the capacitors are exact in either case. With `dummies` set to 1 or 2, one or two rings of dummy units enclose the grid on all four sides, with both plates on `gnd`, so LVS drops them as shorted dummies. The intent record gives each capacitor's nominal capacitance from the kit symbol's area and edge terms. The case caparray_cc is the amplifier's compensation capacitor CC, ten units with a dummy ring. On SKY130 it is fcota's own CC, 7.250 pF nominal in 18.85 um units, and a test holds it to the sizing's. On SG13G2 it keeps the 4.5 pF of the architecture (4.517 pF in 17.3 um units) until the SG13G2 amplifier is sized. An ngspice ac run of the netlist with the kits' typical models gives 7.231 pF and 4.517 pF (tests/test_caparray.py::test_capacitance_against_ngspice).
 
 Table 3 gives the unit sizes that each kit accepts.
 
