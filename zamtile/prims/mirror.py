@@ -54,7 +54,7 @@ def mirror(kit, w, l, ratio="1:1", fingers=2, device="nmos", pattern="ABBA", dum
         rows = [Row(spec, [make_unit(group, nets, unit_fingers) for group in with_dummies(order, dummies)]),
                 Row(cascode_spec, [make_unit(group, cascode_nets, unit_fingers, suffix="C")
                                    for group in with_dummies(order, dummies)], "cascode_w")]
-        net_order = ["s", "xa", "xb", "in", "out", "vc", "b"]
+        net_order = ["s", "in", "xa", "xb", "out", "vc", "b"]
         ports = ["in", "out", "vc", "s", "b"]
     else:
         nets = {"A": ("s", "in", "in"), "B": ("s", "out", "in")}
