@@ -54,6 +54,8 @@ def mirror(kit, w, l, ratio="1:1", fingers=2, device="nmos", pattern="ABBA", dum
         rows = [Row(spec, [make_unit(group, nets, unit_fingers) for group in with_dummies(order, dummies)]),
                 Row(cascode_spec, [make_unit(group, cascode_nets, unit_fingers, suffix="C")
                                    for group in with_dummies(order, dummies)], "cascode_w")]
+        # in and out keep to the outer tracks of the cascode channel, so that the other
+        # branch's node never runs beside the gate node or the output
         net_order = ["s", "in", "xa", "xb", "out", "vc", "b"]
         ports = ["in", "out", "vc", "s", "b"]
     else:
