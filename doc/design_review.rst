@@ -27,19 +27,19 @@ Table 1. Findings and their state.
      - The input pair at W = 120 um, L = 0.5 um and 57 uA reads 7.6 nV/rtHz at ss_hot by itself, and short sinks at the 0.2 V floor add more than half again, mostly flicker, so the amplifier reads 14 to 22 nV/rtHz against 8. Eq. 5 reads 20 % low against .noise.
      - Size from .noise at ss_hot with flicker, keep Eq. 5 as the cross-check, 110 uA a side at W = 480 um, long-channel sinks at low gm/Id, target 7 nV/rtHz.
      - spec:input_noise at every corner on the extracted fcota, and sizing.py against .noise within 20 % at tt and ss_hot
-     - in part: zamtile/design/sizing.py picks the tail (220 uA) for 7 nV/rtHz at ss_hot from the device tables and writes every device size into the fcota schematic, which reads 7.13 nV/rtHz at ss_hot with flicker noise, from .noise in signoff at every corner (doc/fcota.rst, Table 9). The sizing predicts 5.71 and 6.98 nV/rtHz at tt and ss_hot, within 2.2 % of .noise, and plain Eq. 5 reads 0.754 and 0.730 of .noise (tests/test_sizing.py, doc/fcota.rst Section 2). The layout is not drawn (csa_sky130:spec:input_noise)
+     - covered: the extracted fcota reads 7.35 nV/rtHz at ss_hot and at most that at every corner, 0.65 nV/rtHz inside the row (fcota datasheet, Table 11, signoff run at commit 419f212). zamtile/design/sizing.py picks the tail (220 uA) from the device tables for 7.4 nV/rtHz at ss_hot, flicker included, and its prediction lies 1.6 % above and 1.9 % below .noise at tt and ss_hot, while plain Eq. 5 reads 0.753 and 0.725 of .noise (tests/test_sizing.py, datasheet Section 2). The sizing target sits above the architecture's 7 nV/rtHz, because 7 nV/rtHz takes a 240 uA tail and 299.5 uA in all (datasheet Section 2)
    * - DR-2
      - high
      - 57 uA a side, 30 uA a branch and 50 uA of bias leave no room in 300 uA, and even 80 uA a side misses the noise row while lifting the output floor.
      - Bias 20 uA or less, cascode branches 10 to 20 uA, the pair at least 100 uA a side, about 270 uA in all.
      - spec:supply_current at ff_cold and spec:input_noise at ss_hot on one sizing
-     - in part: the fcota schematic takes 278.3 uA to 281.2 uA with the 10 uA reference and a 25 uA bias network (doc/fcota.rst, Table 9), with 7.13 nV/rtHz at ss_hot on the same sizing, the pair at 110 uA a side and the cascode branches at 20 uA. The layout is not drawn (csa_sky130:spec:supply_current)
+     - covered: the extracted fcota takes 277.4 uA to 287.5 uA at the four corners with the 10 uA reference and 19.5 uA of bias branches, 12.5 uA inside the row at ss_cold, on the sizing that reads 7.35 nV/rtHz at ss_hot, the pair at 110 uA a side and the cascode branches at 20 uA (datasheet, Table 11)
    * - DR-3
      - high
      - A folding node at 0.1 V leaves the sink's gds at 208 uS at ss_hot and the gain at 53 dB.
      - Bias the folding node at 0.3 V or more at ss_hot with 3 dB of gain margin, and state every stack device's Vdsat and the output range at every corner.
      - spec:dc_gain at every corner, and vfold_v printed by the ac bench
-     - in part: the ac testbench prints vfold_v, and the schematic's lower folding node sits at 0.55 V at ss_hot and at least 0.33 V at every corner, with 75.9 dB at ss_hot (doc/fcota.rst, Table 9). zamtile/design/study.py gives every device's Vdsat at tt and ss_hot, Vds - Vdsat of the signal path at every corner and the output range for 70 dB at every corner (doc/fcota.rst, Tables 5 to 7). The mirror-side cascode M5 leaves saturation at ss_hot and ss_cold, and the output range at ss_hot is 0.76 V to 1.16 V. The layout is not drawn (csa_sky130:spec:dc_gain)
+     - covered: the extracted fcota keeps 77.5 dB at ss_hot (7.5 dB inside the row), and the ac testbench's vfold_v reads 0.465 V there and at least 0.306 V at every corner (datasheet, Table 11). The study gives every device's Vdsat at tt and ss_hot and Vds - Vdsat of the signal path at every corner, all saturated, the least 18 mV (M8 at ss_cold), and the output range for 70 dB against the band at every corner (datasheet, Tables 5 to 7)
    * - DR-4
      - high
      - Tying out to inn at vref in clear and drive puts M4 and M6 in triode, and autozero lands vha near the output floor. A servo from out to inn in the ac bench measures the gain at vref.
@@ -57,7 +57,7 @@ Table 1. Findings and their state.
      - Cutting nf alone at fixed total W leaves gm1 and the noise unchanged, the patch touched only the schematic, and an odd ABBA finger count after the cut crashed the build.
      - The schematic holds total W and the layout passes W/nf to Magic, the patch cuts nf and W to a quarter, every fault rebuilds netlist and layout, and the finger count stays a multiple of 8.
      - faults:pair_fingers fails spec:input_noise, and a pytest that the drawn gate area equals W L of the netlist
-     - in part: tests/test_primitives.py::test_drawn_gate_area_equals_netlist passes on five primitives on each kit, the input pair among them, and the pair refuses a finger count that its pattern cannot centroid (tests/test_cli.py::test_bad_input_stops_with_one_line). The fault waits for fcota (zamtile:fault:pair_fingers)
+     - covered: the planted fault pair_fingers (tests/faults/pair_fingers.patch, written from the committed schematic by tests/faults/pair_fingers.py) keeps 4 of the 16 units of M1 and M2, so nf and total W fall to a quarter and the pair stays a legal two-row pair of 8 fingers. signoff rebuilds the netlist and the layout with make build, and the extracted amplifier reads 9.34 nV/rtHz at ss_hot, so spec:input_noise fails as the fault requires (faults 3 of 3, signoff run at commit 419f212). tests/test_fcota_layout.py compares every device of the layout with the netlist and the drawn gate area with W L of all devices, and builds the quarter pair. tests/test_faults.py shows that the patch applies and keeps exactly four units a side
    * - DR-7
      - medium
      - caparray --units 1,1,4 --centroid cannot put two single units both at the centre.
@@ -81,7 +81,7 @@ Table 1. Findings and their state.
      - gm1 of about 2.5 mS puts the unity-gain frequency near 200 MHz at ff_cold, and a folding-node pole near 190 MHz costs the phase margin.
      - A compensation MIM caparray of about 4.5 pF at the output, the PMOS mirror at L = 1.5 um, and the pair's drains shared between fingers.
      - spec:phase_margin and spec:unity_gain_frequency at every corner, extracted
-     - in part: CC is 7.36 pF of MIM in the fcota schematic, and the schematic keeps 63.0 deg at ff_cold and 21.3 MHz at ss_hot with the kit's cap corners (doc/fcota.rst, Table 9). The mirror and both cascodes run at L = 1 um, not the 1.5 um of the architecture, because the shorter cascodes raise the phase margin at ff_cold by 1.7 deg over L = 1.2 um with the same gain at ss_hot (doc/fcota.rst, Section 2). The layout is not drawn (csa_sky130:spec:phase_margin)
+     - covered: CC is 7.25 pF of MIM (ten 18.85 um units), the mirror runs at L = 0.5 um and the NMOS cascodes at 0.8 um, and the pair's drains are shared between the two fingers of each unit. After extraction the phase margin is 62.76 deg at ff_cold and at least that at every corner, and the unity-gain frequency 21.20 MHz at ss_hot and at least that at every corner (datasheet, Table 11). Extraction costs 2.4 deg at ff_cold, mostly at the folding nodes, and the track orders of the pair, the cascode pair and the cascode mirror keep no node of one branch beside the other's (datasheet, Section 6)
    * - DR-11
      - high
      - On SG13G2 at ss_hot the plain folded cascode reaches only 53.5 to 55.5 dB against 60 dB.
@@ -89,12 +89,66 @@ Table 1. Findings and their state.
      - spec:dc_gain and spec:supply_current at every SG13G2 corner, extracted
      - open: SG13G2 is not built (csa_sg13g2)
 
-2 Cases of the second review
+2 Findings of the second plan review
+------------------------------------
+
+Before the SKY130 layout, the SG13G2 amplifier and the front end were started, their plans were read again against the SKY130 schematic's figures. The findings DR-12 to DR-17 and their fixes are those of "Design review of the first release", Section 3, Table 3. Table 2 keeps each with its state in this project.
+
+Table 2. Findings of the second plan review and their state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 26 24 20 18
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+     - State
+   * - DR-12
+     - high
+     - The settling row of the gain budget used a typical time constant. At ss_hot an SG13G2 amplifier at its own rows leaves 2.7 % of charge-gain error against 2 %.
+     - Budget at ss_hot. The SG13G2 amplifier is designed for 70 dB and 25 MHz at ss_hot, beyond its own rows.
+     - SG13G2 study of the closed-loop step at every corner; spec:charge_gain at ss_hot on both kits
+     - open: the SG13G2 amplifier and csa are not built (csa_sg13g2 rows and csa_sky130:spec:charge_gain in signoff/pending)
+   * - DR-13
+     - high
+     - At ss_hot on SKY130 the sense step moves out 0.2 V below the floor of the 70 dB range, which was 0.40 V wide against the 0.51 V that both signs need.
+     - The 70 dB range holds vcm plus and minus ((vdd - 0.6 V) x 0.2 + 0.05 V) at every corner, vcm at its middle, the folding nodes lower.
+     - fcota study of the range against the band; the cv bench's Vds of M4 and M6; spec:charge_gain at ss_hot
+     - in part: the swing testbench holds out at vcm - band and vcm + band, and the project's rows swing_low and swing_high hold the extracted fcota to 70 dB there at every corner, worst 73.19 dB and 74.67 dB at ss_hot (datasheet, Table 11). vcm = 0.56 V + vdd/4, and the study finds the range 41 mV beyond the band on each side at ss_hot (datasheet, Table 7), after the folding nodes came down and vcp moved to a self-cascode (datasheet, Section 6). csa and its cv bench are not built (csa_sky130:spec:charge_gain)
+   * - DR-14
+     - high
+     - The switch between CF's output plate and out, sized for seven time constants of 1 pF, puts a pole inside the loop near its crossover at ss_cold.
+     - Every switch inside the loop keeps its pole five times above beta f_u at ss_cold.
+     - spec:charge_gain at ss_cold on both kits; datasheet table of each loop switch's pole
+     - open: csa and the switch are not built (csa_sky130:spec:charge_gain, zamtile:prim:switch)
+   * - DR-15
+     - high
+     - With one input line a phase, the electrodes cannot change state 50 ns into clear, and a static force of about a quarter of full scale remains.
+     - Two electrode-state inputs, ena and enb, driven by the testbench.
+     - project row force_pct at every corner
+     - open: csa is not built (csa_sky130:spec:charge_gain)
+   * - DR-16
+     - high
+     - Boosts slower than the second pole leave the SG13G2 folding-node pole in place, so raising the phase margin through CC leaves 27.7 MHz at ss_hot, and 15 uA cascode branches lower the margin further.
+     - Target 70 dB and 25 MHz at ss_hot, cascode branches at 20 uA, CC sized at ff_cold with the transistor-level boosts.
+     - SG13G2 schematic: phase margin at ff_cold and unity-gain frequency at ss_hot; the study's settling figure
+     - open: the SG13G2 amplifier is not built (csa_sg13g2 rows in signoff/pending)
+   * - DR-17
+     - medium
+     - The cv bench was to read Vds - Vdsat of M4 and M6 with device probes, which signoff renumbers in the extracted netlist, so a failed probe would void the charge-gain run.
+     - The cv bench reads net voltages only (fold2, and out - fold2); fcota's layout labels fold1, fold2 and out in its top cell.
+     - cv bench on csa with the extracted fcota prints vds_sink_mv and vds_cascode_mv at every corner
+     - in part: fcota's layout labels fold1, fold2 and out in its top cell, once each with the six ports (tests/test_fcota_layout.py::test_ports_and_probed_nodes_are_labelled_once_in_the_top_cell), and signoff's extracted netlist keeps those net names; the ac testbench reads vfold_v from fold1 and fold2 on the extracted netlist at every corner (datasheet, Table 11). The cv bench is not built (csa_sky130:spec:charge_gain)
+
+3 Cases of the second review
 ----------------------------
 
-A second reading of the plan raised two cases against the front end, without simulation. Each was checked with the shortest calculation or single-gate ngspice run that shows it, and doc/review3/README.rst holds the commands and figures. The front end is not built, so each case ends in a rule that csa must follow, and the row csa_sky130:spec:charge_gain in ``signoff/pending`` names both. Table 2 gives the result of each.
+A second reading of the plan raised two cases against the front end, without simulation. Each was checked with the shortest calculation or single-gate ngspice run that shows it, and doc/review3/README.rst holds the commands and figures. The front end is not built, so each case ends in a rule that csa must follow, and the row csa_sky130:spec:charge_gain in ``signoff/pending`` names both. Table 3 gives the result of each.
 
-Table 2. Cases of the second review.
+Table 3. Cases of the second review.
 
 .. list-table::
    :header-rows: 1
@@ -113,12 +167,12 @@ Table 2. Cases of the second review.
      - Held for a 1 um gate (343 kOhm at vcm and 1.21 MOhm at 0.875 V on SKY130, 169 kOhm on SG13G2), wrong for the rest. Gates at vsp and vsn stay below 9 kOhm a um. Seven time constants of 2 pF need 56 um on SKY130 and 8 um on SG13G2, adding at most 5.4 % of the load, so no bootstrapped switch is needed.
      - Every switch that passes vcm, the output or vf is sized at ss_cold for the highest on-resistance over the levels it passes, which on SKY130 lies up to 150 mV above vcm, and is simulated at exactly its drawn W and finger count.
 
-3 Random draws of primitive parameters
+4 Random draws of primitive parameters
 --------------------------------------
 
-Random parameter sets were drawn for every primitive on both kits, built with ``zamtile prim`` and judged by ``signoff run --only drc,lvs,pex``. Each finding below was reproduced by the command given, and each is mended in the library and covered by a case that signoff judges or by a pytest. The first finding came from two draws on SKY130 (seeds 1222 and 771) at commit 15bcc34, the others from draws on both kits while the SG13G2 kit was added. Table 3 lists them.
+Random parameter sets were drawn for every primitive on both kits, built with ``zamtile prim`` and judged by ``signoff run --only drc,lvs,pex``. The single device and the cascode pair were drawn with seeds 7, 8 and 9 (uniform, near the least sizes, and at the edges: least sizes, one finger, the widest accepted finger), 120 accepted sets of each on each kit, and all 480 were clean. Random blocks of two or three primitives joined by connect were drawn with seed 7, and 6 of 20 failed; RD-11 to RD-17 come from those and from the block case crowded, and 80 blocks drawn with seeds 7 to 10 after the repairs were clean. Each finding below was reproduced by the command given, and each is mended in the library and covered by a case that signoff judges or by a pytest. The first finding came from two draws on SKY130 (seeds 1222 and 771) at commit 15bcc34, the others from draws on both kits while the SG13G2 kit was added. Table 4 lists them.
 
-Table 3. Findings of the random draws.
+Table 4. Findings of the random draws.
 
 .. list-table::
    :header-rows: 1
@@ -168,5 +222,33 @@ Table 3. Findings of the random draws.
      - On SG13G2 Magic's generator draws the gate contacts of a 0.16 um finger 0.178 um from the source and drain pads, corner to corner, against the metal 1 space of 0.18 um (``zamtile prim pair --kit sg13g2 --device pmos --w 0.16 --l 7.02 --fingers 38 --pattern ABAB --dummies 3``).
      - A device whose own metal 1 breaks the kit's space is refused, naming the width parameter of its row. Of the finger widths from 0.15 um to 0.35 um at lengths of 0.13, 0.3, 1 and 7.02 um, only 0.16 um at 0.3 um and longer is refused.
      - tests/test_primitives.py::test_metal_space_inside_a_device and test_device_with_metal_too_close_is_refused
+   * - RD-11
+     - ``Block.add`` accepted neighbours that broke the spacing of wells (nwell.2a on SKY130, NW.b1 on SG13G2), of layers and implants, or of diffusion and taps from a well.
+     - add refuses, under x, y, an overlap or any spacing break with a primitive already placed; primitives record their wells and the nets they carry (README, Section 6, Table 4).
+     - block case crowded (both kits, DRC, LVS and extraction); tests/test_block.py, each limit at and just past it, in both orders
+   * - RD-12
+     - Two NMOS bodies on two block nets were accepted, and LVS found them shorted through the substrate.
+     - A second substrate net in one block is refused under nets.
+     - tests/test_block.py
+   * - RD-13
+     - A via stack on a metal 1 spine put its metal 2 pad on another net's track that crossed the spine (m2.2, M2.b, shorts).
+     - Every route's shape is checked against the primitives' shapes of other nets on its layer, a shape that touches a pin of the net counting as the net's own.
+     - block case crowded; tests/test_block.py
+   * - RD-14
+     - A refused route left vias and pads behind (m3.4a, via2.2).
+     - A route is drawn whole or not at all.
+     - tests/test_block.py
+   * - RD-15
+     - Pins on metal 3 and metal 4 (the SG13G2 capacitor array's tracks and spines) could not be reached, and connect drew nothing.
+     - A pad or a via down to the riser reaches them.
+     - block case crowded on SG13G2; tests/test_block.py
+   * - RD-16
+     - Two risers of one net could put their vias closer than the cut spacing (via3.2, V3.a), and metal 3 came within 1.34 um of a MIM on SKY130 (capm.11).
+     - Vias of one net coincide or keep the cut spacing, shapes of one net touch or keep the full spacing, and metal 3 keeps 1.34 um from every MIM on SKY130.
+     - block case crowded; tests/test_block.py
+   * - RD-17
+     - A connection point off the 5 nm grid gave a via that was not square (via.1a).
+     - Points and wire ends snap to the grid.
+     - tests/test_block.py
 
 A ring around an empty box holds no device, and signoff's LVS refuses such a cell. That item stays open as a ``tool:`` row of ``signoff/pending``, and tests/test_taps.py::test_bare_ring_is_one_closed_net stands in for it.

@@ -8,7 +8,7 @@ Folded-cascode amplifier (fcota), SKY130
 1 Circuit
 ---------
 
-fcota is a single-ended folded cascode with a PMOS input pair. The tail M0 feeds the pair M1 and M2, whose n-well is tied to their common source (net tail). The sinks M3 and M4 take the pair's current and the cascode current, the NMOS cascodes M5 and M6 carry the difference up, and the wide-swing PMOS mirror M7 to M10 turns it into the output. The compensation capacitor CC, ten MIM units from out to vss, sets the unity-gain frequency. The schematic is xschem/sky130/fcota.sch. zamtile/blocks/fcota.py holds its topology, and ``make sizing`` (zamtile/design/sizing.py) writes every device size into it, so the sizing and the schematic cannot drift (tests/test_fcota.py sizes it again and compares).
+fcota is a single-ended folded cascode with a PMOS input pair. The tail M0 feeds the pair M1 and M2, whose n-well is tied to their common source (net tail). The sinks M3 and M4 take the pair's current and the cascode current, the NMOS cascodes M5 and M6 carry the difference up, and the wide-swing PMOS mirror M7 to M10 turns it into the output. The compensation capacitor CC, ten MIM units from out to vss, sets the unity-gain frequency. The schematic is xschem/sky130/fcota.sch. zamtile/blocks/fcota.py holds its topology, and ``make sizing`` (zamtile/design/sizing.py) writes every device size into it, so the sizing and the schematic cannot drift (tests/test_fcota.py sizes it again and compares). The layout is drawn from that schematic's netlist (Section 7).
 
 The ports are listed in Table 1.
 
@@ -25,18 +25,18 @@ out      output     single-ended output
 ibias    input      10 uA reference current, sunk by the amplifier
 =======  =========  ===================================================
 
-The bias network holds no resistor. The 10 uA at ibias flows into the diode MB0, whose gate drives the sinks M3 and M4 (13 fingers of MB0's width at L = 8 um, so 130 uA each) and the two 5 uA branches MB1 and MB6. MB1 pulls the current of the PMOS diode MB2, which sets the tail through M0 and the vcn branch through MB4. The vcn diode MB3 runs at 2.5 times the sinks' current density at their length, so its overdrive tracks theirs over the corners, and the folding nodes sit from 0.33 V to 0.56 V (Table 9). The vcp diode MB5 is pulled by MB6 and sets the gates of the PMOS cascodes.
+The bias network holds no resistor. The 10 uA at ibias flows into the diode MB0, whose gate drives the sinks M3 and M4, the 5 uA branch MB1 and the 2.25 uA branch MB6. MB1 pulls the current of the PMOS diode MB2, which sets the tail through M0 and the vcn branch through MB4 (2.25 uA). The vcn diode MB3 runs at 1.8 times the sinks' current density at their length, so its overdrive tracks theirs over the corners, and the folding nodes sit 78 mV to 104 mV above the sinks' Vdsat at every corner (Table 6). The PMOS cascodes take their gate vcp from a self-cascode: MB6 pulls 2.25 uA through the diode MB7 and, under it, MB5, one tenth of MB7's width at the same gate, which runs in triode. The drop across MB5 follows the PMOS overdrive over the corners, so the source of M10 (node b) stays 18 mV to 82 mV above the edge of saturation of M8, where a lone diode left 73 mV to 205 mV and cost the top of the output range.
 
 2 Sizing
 --------
 
 zamtile/design/sizing.py sizes the amplifier from the device tables that ``make tables`` makes once (zamtile/design/sweeps.py: nfet_01v8 and pfet_01v8 at tt and ss_hot, eleven lengths from 0.15 um to 8 um, drain voltages of 0.3 V and 0.6 V in magnitude, drain noise at 1 MHz with flicker). It proceeds in three steps.
 
-1. The tail current is the smallest step (200 uA to 280 uA in 20 uA steps) whose input noise at the worst of tt and ss_hot meets 7 nV/rtHz within 300 uA, bias included. The noise is the drain noise of the pair, the sinks and the mirror from the tables, referred to the input through the pair's gm. It picks 220 uA, so 110 uA a side, and each sink carries 130 uA (the pair's current and a 20 uA cascode branch).
-2. The devices of Table 2 get their widths from their gm/Id at tt, the finger width rounded to 0.5 um. The sinks and the bias branches mirror the reference diode MB0 at its length, and the pair is sixteen units of the primitive case pair_input. A step of 20 uA in the tail moves each sink by one 10 uA finger.
-3. MB2 and MB4 start at the tail's width ratio and are trimmed in ngspice at tt until M0 carries 220 uA within 0.5 %. The plain ratio leaves the tail 10 % short, because the diode MB2 sits at Vds = Vgs, about 1.1 V, and M0 at about 0.5 V.
+1. The tail current is the smallest step (200 uA to 280 uA in 20 uA steps) whose input noise at the worst of tt and ss_hot meets 7.4 nV/rtHz within 300 uA, bias included. The noise is the drain noise of the pair, the sinks and the mirror from the tables, referred to the input through the pair's gm. It picks 220 uA, so 110 uA a side, and each sink carries 130 uA (the pair's current and a 20 uA cascode branch). At the architecture's 7 nV/rtHz the sizing takes 240 uA and 299.5 uA in all, which leaves the supply row no room (Section 6).
+2. The devices of Table 2 get their widths from their gm/Id at tt, the finger width rounded to 0.5 um (the reference MB0 to 0.25 um). The sinks and the bias branches are sized from the reference diode MB0 at its length, and the pair is sixteen units of the primitive case pair_input. Fingers and instances follow the primitive that draws each device (Section 7).
+3. MB2 (with MB4 at 0.45 of its width) and the sinks' finger width are trimmed in ngspice at tt until M0 carries 220 uA and each sink 130 uA, both within 0.5 %. The plain ratio leaves the tail short, because the diode MB2 sits at Vds = Vgs, about 1.1 V, and M0 at about 0.5 V. The sinks' fingers are six times as wide as the reference's units and fall in another width bin of the models, so the plain ratio puts about 7 % too much into them.
 
-The gm/Id targets are those at which the sizing meets every amplifier row at the four corners in signoff, and CC is set against the unity-gain frequency at ss_hot and the phase margin at ff_cold. Table 2 gives the rule of each device.
+Table 2 gives the rule of each device.
 
 Table 2. Sizing rules.
 
@@ -45,19 +45,21 @@ Device      Rule                        Figure
 ==========  ==========================  ==================================================
 M0          gm/Id at tt, 220 uA         13.05 /V, L = 1 um, 8 instances of 4 fingers
 M1, M2      unit of pair_input          16 instances of 2 fingers of 15 um, L = 0.5 um
-M3, M4      mirror of MB0               13 fingers of MB0 (130 uA)
-M5, M6      gm/Id at tt, 20 uA          19.0 /V, L = 1 um, 6 fingers
-M7, M8      gm/Id at tt, 20 uA          12.75 /V, L = 1 um, 3 fingers
-M9, M10     gm/Id at tt, 20 uA          13.75 /V, L = 1 um, 8 fingers
-MB0         gm/Id at tt, 10 uA          5.15 /V, L = 8 um
-MB1, MB6    mirror of MB0               half of MB0 (5 uA)
-MB2, MB4    trimmed in ngspice          M0 carries 220 uA at tt within 0.5 %
-MB3         mirror of MB0               a fifth of MB0, 2.5 times the sinks' density
-MB5         gm/Id at tt, 5 uA           3.45 /V, L = 3 um
-CC          set at four corners         10 MIM units of 19 um by 19 um, 7.36 pF
+M3, M4      13 MB0 diodes, trimmed      130 uA at tt, 2 instances of 2 fingers, L = 8 um
+M5, M6      gm/Id at tt, 20 uA          20.35 /V, L = 0.8 um, 2 instances of 2 fingers
+M7, M8      gm/Id at tt, 20 uA          14.85 /V, L = 0.5 um, 2 instances of 2 fingers
+M9, M10     gm/Id at tt, 20 uA          14.95 /V, L = 1 um, 2 instances of 2 fingers
+MB0         gm/Id at tt, 10 uA          5.95 /V, L = 8 um, 2 one-finger units
+MB1         one unit of MB0             5 uA
+MB2, MB4    trimmed in ngspice          M0 carries 220 uA at tt within 0.5 %, MB4 0.45 of MB2
+MB3         from MB0                    1.8 times the sinks' density at 2.25 uA
+MB6         from MB0                    0.225 of MB0 (2.25 uA)
+MB7         gm/Id at tt, 2.25 uA        14.6 /V, L = 1 um
+MB5         a tenth of MB7              triode under MB7, L = 1 um
+CC          set at four corners         10 MIM units of 18.85 um by 18.85 um, 7.25 pF
 ==========  ==========================  ==================================================
 
-The SKY130 models take at most 100 um of width in one instance, so M0 and the pair are repeated instances of one unit, never one instance with m=. Table 3 gives the sizes that ``make sizing`` writes, from ``python -m zamtile.design.sizing build/tables/sky130 --write xschem/sky130/fcota.sch`` at commit 6ffe50a. The trim took three ngspice rounds (9.82 um: 197.8 uA, 8.83 um: 218.2 uA, 8.76 um: 219.8 uA).
+The SKY130 models take at most 100 um of width in one instance, so M0 and the pair are repeated instances of one unit, never one instance with m=. Table 3 gives the sizes that ``make sizing`` writes, from ``python -m zamtile.design.sizing build/tables/sky130 --write xschem/sky130/fcota.sch`` at commit 419f212. The trim took two ngspice rounds (MB2 9.82 um: 210.5 uA, 9.39 um: 219.4 uA; sink finger 21.12 um: 138.6 uA, 19.81 um: 130.3 uA).
 
 Table 3. Devices.
 
@@ -66,21 +68,24 @@ Device     Type  W (um)     L (um)  Fingers   Instances  Role
 =========  ====  =========  ======  ========  =========  ================================
 M0         pmos  54         1       4         8          tail, 432 um in all
 M1, M2     pmos  30         0.5     2         16         input pair, 480 um each
-M3, M4     nmos  65         8       13        1          sinks
-M5, M6     nmos  36         1       6         1          NMOS cascodes
-M7, M8     pmos  36         1       3         1          mirror
-M9, M10    pmos  48         1       8         1          PMOS cascodes
-CC         MIM   19 x 19    -       -         10         7.36 pF nominal
-MB0        nmos  5          8       1         1          reference diode
-MB1, MB6   nmos  2.5        8       1         1          bias branches
-MB2, MB4   pmos  8.76       1       1         1          tail reference and vcn source
-MB3        nmos  1          8       1         1          vcn diode
-MB5        pmos  1.5        3       1         1          vcp diode
+M3, M4     nmos  39.62      8       2         2          sinks, 79.24 um each
+M5, M6     nmos  24         0.8     2         2          NMOS cascodes
+M7, M8     pmos  18         0.5     2         2          mirror
+M9, M10    pmos  36         1       2         2          PMOS cascodes
+CC         MIM   18.85 sq.  -       -         10         7.25 pF nominal
+MB0        nmos  3.25       8       1         2          reference diode
+MB1        nmos  3.25       8       1         1          tail reference branch
+MB2        pmos  9.39       1       1         1          tail reference diode
+MB3        nmos  0.81       8       1         1          vcn diode
+MB4        pmos  4.23       1       1         1          vcn source
+MB5        pmos  0.7        1       1         1          vcp self-cascode, lower device
+MB6        nmos  1.46       8       1         1          vcp branch
+MB7        pmos  7          1       1         1          vcp diode
 =========  ====  =========  ======  ========  =========  ================================
 
-CC is larger than the 4.5 pF of architecture Table 6, because the MIM capacitance moves by 11.5 % with the cap corner. Low capacitance at ff_cold costs phase margin and high capacitance at ss_hot costs unity-gain frequency, and 7.36 pF meets both rows. The caparray case caparray_cc still holds the 4.5 pF of Table 6 and must grow to 19 um units when the layout of fcota is drawn. The cascodes run at L = 1 um, and the mirror too, not at the 1.5 um of the architecture. With MB5 at 0.5 um, the cascodes at L = 1.2 um gave 61.5 deg of phase margin at ff_cold and at L = 1 um 63.2 deg, with 75.9 dB at ss_hot in both (``signoff run --only spec`` on edited netlists, not committed).
+CC is larger than the 4.5 pF of architecture Table 6, because the MIM capacitance moves by 11.5 % with the cap corner. Low capacitance at ff_cold costs phase margin and high capacitance at ss_hot costs unity-gain frequency. The NMOS cascodes run at L = 0.8 um and the mirror at L = 0.5 um, against the 1 um and 1.5 um of the architecture, for the phase margin after extraction (Section 6). The finger of the sinks, 19.81 um, lies 0.1 um under the widest finger that the cascode pair draws within the latch-up distance of its taps (19.91 um), so more sink current needs a sink row of more fingers.
 
-Table 4 gives the sizing's noise figures, from ``python -m zamtile.design.sizing build/tables/sky130`` and tests/test_sizing.py, against the .noise of the whole schematic in Table 9.
+Table 4 gives the sizing's figures at the trimmed sizes, from ``python -m zamtile.design.sizing build/tables/sky130 --write`` at commit 419f212.
 
 Table 4. Sizing figures at the schematic's currents (tail 220 uA, sinks 130 uA).
 
@@ -88,19 +93,19 @@ Table 4. Sizing figures at the schematic's currents (tail 220 uA, sinks 130 uA).
 Corner  Device  gm (mS)    gm/Id  Vdsat (mV)  Role
 ======  ======  =========  =====  ==========  ==========================
 tt      M1      1.830      16.6   76          input device, 110 uA
-tt      M3      0.668      5.1    317         sink, 130 uA
-tt      M7      0.255      12.8   130         mirror, 20 uA
+tt      M3      0.745      5.7    288         sink, 130 uA
+tt      M7      0.297      14.9   101         mirror, 20 uA
 ss_hot  M1      1.572      14.3   93          input device
-ss_hot  M3      0.505      3.9    419         sink
-ss_hot  M7      0.209      10.5   155         mirror
+ss_hot  M3      0.569      4.4    381         sink
+ss_hot  M7      0.248      12.4   122         mirror
 ======  ======  =========  =====  ==========  ==========================
 
-The tables predict 5.71 nV/rtHz at tt and 6.98 nV/rtHz at ss_hot, 0.9 % above and 2.2 % below .noise of the whole schematic (5.65 and 7.13 nV/rtHz). Plain Eq. 5 of "High resolution interface circuit for closed-loop accelerometer" reads 4.26 and 5.21 nV/rtHz at the same points, 0.754 and 0.730 of .noise, because it has no flicker term and takes the channel noise at 2/3. The gm of the input device from the tables (1.830 mS at tt) agrees with an ngspice sweep of sixteen drawn units at 110 uA (1.831 mS) to 0.1 %. One pair device of 480 um at 110 uA reads 3.42 nV/rtHz at ss_hot in the tables, as in "Design review of the first release", Section 2, Table 2 (3.4 nV/rtHz).
+The tables predict 5.87 nV/rtHz at tt and 7.20 nV/rtHz at ss_hot, 1.6 % above and 1.9 % below .noise of the whole schematic (5.78 and 7.34 nV/rtHz, Table 11). Plain Eq. 5 of "High resolution interface circuit for closed-loop accelerometer" reads 4.35 and 5.32 nV/rtHz at the same points, 0.753 and 0.725 of .noise, because it has no flicker term and takes the channel noise at 2/3. The gm of the input device from the tables (1.830 mS at tt) agrees with an ngspice sweep of sixteen drawn units at 110 uA (1.831 mS) to 0.1 %.
 
 3 Operating point
 -----------------
 
-Table 5 gives every device at tt and ss_hot from an ngspice operating point of the schematic with the ac testbench's bias (out held at vcm, inp at vref), from ``make study`` (zamtile/design/study.py) at commit 6ffe50a, when vcm was still vdd/2. Currents and gm are those of all instances of a device. The study runs the kit's model library, and signoff the kit's combined models, so the supply current differs by 0.2 % at tt and 0.3 % at ss_hot from the op testbench (Table 9).
+Table 5 gives every device at tt and ss_hot from an ngspice operating point of the schematic with the ac testbench's bias (out held at vcm, inp at vref), from ``make study`` (zamtile/design/study.py) at commit 7b7da72, whose schematic is that of 419f212. Currents and gm are those of all instances of a device. The study runs the kit's model library, and signoff the kit's combined models, so the supply current differs by 0.1 % at tt from the op testbench (Table 11).
 
 Table 5. Operating point, tt (1.8 V, 27 C) and ss_hot (1.62 V, 125 C).
 
@@ -109,44 +114,45 @@ Device  tt                                    ss_hot
 ------  ------------------------------------  ------------------------------------
 \       I (uA)   gm/Id  Vdsat (mV)  Vds (mV)  I (uA)   gm/Id  Vdsat (mV)  Vds (mV)
 ======  =======  =====  ==========  ========  =======  =====  ==========  ========
-M0      219.8    13.05  123         524       222.2    10.62  149         494
-M1      109.9    16.66  75          836       111.0    13.92  92          568
-M2      109.9    16.66  75          834       111.2    13.92  92          546
-M3      128.4    5.12   316         441       128.8    3.89   417         558
-M4      128.4    5.12   316         442       128.9    3.90   417         580
-M5      18.5     19.84  79          244       17.8     12.24  118         61
-M6      18.5     19.88  79          458       17.8     16.17  104         230
-M7      18.5     12.96  124         338       17.8     10.70  147         350
-M8      18.5     12.96  124         337       17.8     10.70  147         349
-M9      18.5     14.29  115         777       17.8     11.73  137         651
-M10     18.5     14.26  115         563       17.8     11.70  138         461
-MB0     10.0     5.15   316         898       10.0     3.92   417         945
-MB1     4.7      5.23   309         686       4.7      3.96   408         616
-MB2     4.7      12.94  125         1114      4.7      10.55  151         1004
-MB3     4.6      3.08   508         1155      4.6      2.28   671         1290
-MB4     4.6      12.95  125         645       4.6      10.53  151         330
-MB5     4.5      3.70   447         1506      3.4      3.43   472         1411
-MB6     4.5      4.80   309         294       3.4      2.77   408         209
+M0      219.4    13.06  123         524       220.3    10.65  149         495
+M1      109.7    16.66  74          897       110.1    13.94  92          647
+M2      109.7    16.66  75          896       110.2    13.94  92          645
+M3      130.3    5.70   287         379       129.8    4.42   376         478
+M4      130.4    5.70   287         380       129.8    4.42   376         480
+M5      20.7     21.52  69          381       19.6     17.06  90          248
+M6      20.7     21.51  68          630       19.6     17.11  89          485
+M7      20.7     14.41  104         159       19.6     12.18  123         205
+M8      20.7     14.40  104         159       19.6     12.18  123         204
+M9      20.7     15.06  100         880       19.6     12.47  120         689
+M10     20.7     15.04  100         631       19.6     12.44  121         451
+MB0     10.0     5.86   280         859       10.0     4.51   369         892
+MB1     5.0      5.86   280         686       5.0      4.50   369         616
+MB2     5.0      12.97  124         1114      5.0      10.59  150         1004
+MB3     2.7      3.67   431         1058      2.5      2.83   554         1140
+MB4     2.7      12.35  137         742       2.5      10.26  158         480
+MB5     2.1      3.90   319         163       2.0      3.14   396         207
+MB6     2.1      5.96   278         526       2.0      4.50   364         409
+MB7     2.1      15.00  101         1111      2.0      12.37  122         1004
 ======  =======  =====  ==========  ========  =======  =====  ==========  ========
 
-Table 6 gives Vds - Vdsat of every device in the signal path at each corner, from the same run. Two devices leave saturation. M5, the cascode on the mirror's input side, sits at -57 mV at ss_hot and -70 mV at ss_cold, because its drain is the mirror's gate node, vdd less the source-gate voltage of M7, which at 1.62 V lies below the folding node plus the Vdsat of M5. The output side (M6, M10) keeps its headroom, so the gain holds at both corners (Table 9). A low-threshold PMOS mirror or a lower folding node would cure it, and neither is drawn in this release. MB6 runs in triode at ss_hot (Vds 209 mV against a Vdsat of 408 mV), so the vcp branch there carries 3.4 uA instead of 5 uA, and it sits 15 mV under its Vdsat at tt (4.5 uA).
+Table 6 gives Vds - Vdsat of every device in the signal path at each corner, from the same run. Every device is saturated at every corner. The least headroom is that of the mirror M7, M8 (18 mV at ss_cold). At ss_cold the tail keeps only 81 mV, falls by about 4 %, and the cascode branches there carry more than 20 uA, because the sinks' wide fingers track their narrow reference units less well at the slow and cold corner. MB5 runs in triode by design.
 
 Table 6. Vds - Vdsat in the signal path (mV).
 
 ======  ======  ======  =======  =======
 Device  tt      ss_hot  ff_cold  ss_cold
 ======  ======  ======  =======  =======
-M0      400     345     500      83
-M1      761     476     968      1044
-M2      760     454     967      1003
-M3      125     141     104      73
-M4      126     162     105      114
-M5      165     -57     385      -70
-M6      379     126     579      376
-M7      213     203     182      95
-M8      213     202     181      94
-M9      662     514     802      941
-M10     447     323     607      483
+M0      401     346     500      81
+M1      822     555     1000     1056
+M2      821     553     999      1051
+M3      92      102     93       79
+M4      93      104     94       84
+M5      313     158     482      37
+M6      562     396     686      588
+M7      55      82      44       19
+M8      55      82      44       18
+M9      780     569     918      982
+M10     531     330     714      429
 ======  ======  ======  =======  =======
 
 4 Output range and rest level
@@ -164,26 +170,26 @@ The band is 0.254 V at 1.62 V, 0.290 V at 1.8 V and 0.326 V at 1.98 V. Because s
 
 .. code-block:: text
 
-   vcm = vcm_base + vcm_slope x vdd = 0.588 V + 0.236 x vdd
+   vcm = vcm_base + vcm_slope x vdd = 0.56 V + 0.25 x vdd
 
-The line passes through the middle of the range that the corners share at the lowest supply (ss_hot and ss_cold at 1.62 V, where the range is narrowest) and at the highest supply (ff_cold at 1.98 V). vcm is therefore 0.970 V at 1.62 V, 1.013 V at 1.8 V and 1.055 V at 1.98 V. The two constants and the band are ``.param`` lines of xschem/sky130/levels.spice, which every testbench includes, so a single definition serves them all. signoff copies the included file into the deck of each run. This was tried with ``signoff sim`` at tt and ss_hot on a deck that printed v(cm), and a deck that names a missing file is refused with an error. The study includes the same file, reads vcm and the band back from ngspice, and fails if that band differs from the formula above by more than 0.1 mV. After every run it prints the constants of the line through its new ranges, and a design change that moves the range sets the two constants from that line.
+The line puts vcm at the middle of the range at ss_hot, where the range is narrowest, with the same margin on both sides, and well inside it at the other corners. vcm is therefore 0.965 V at 1.62 V, 1.010 V at 1.8 V and 1.055 V at 1.98 V. The two constants and the band are ``.param`` lines of xschem/sky130/levels.spice, which every testbench includes, so a single definition serves them all. signoff copies the included file into the deck of each run. This was tried with ``signoff sim`` at tt and ss_hot on a deck that printed v(cm), and a deck that names a missing file is refused with an error. The study includes the same file, reads vcm and the band back from ngspice, and fails if that band differs from the formula above by more than 0.1 mV. After every run it prints the constants of the line through the middle of the range that the corners share at the lowest and the highest supply, for a design change that moves the range.
 
-Table 7 gives the range against the band at each corner, from ``make study`` at commit 02dd74b. A margin is the distance from an end of the band to the edge of the range beyond it, positive where the range holds the band.
+Table 7 gives the range against the band at each corner, from ``make study`` at commit 7b7da72. A margin is the distance from an end of the band to the edge of the range beyond it, positive where the range holds the band.
 
 Table 7. Output range for 70 dB of gain against the band.
 
 =======  =======  =======  ========  ==========  =======  ================  ========  ===============  ================  ======
 Corner   vdd (V)  Low (V)  High (V)  Middle (V)  vcm (V)  Gain at vcm (dB)  Band (V)  Low margin (mV)  High margin (mV)  Result
 =======  =======  =======  ========  ==========  =======  ================  ========  ===============  ================  ======
-tt       1.80     0.60     1.38      0.990       1.013    84.5              0.290     123              77                pass
-ss_hot   1.62     0.78     1.16      0.970       0.970    80.1              0.254     -64              -64               fail
-ff_cold  1.98     0.49     1.62      1.055       1.055    85.4              0.326     239              239               pass
-ss_cold  1.62     0.51     1.28      0.895       0.970    84.1              0.254     206              56                pass
+tt       1.80     0.53     1.50      1.015       1.010    80.8              0.290     190              200               pass
+ss_hot   1.62     0.67     1.26      0.965       0.965    78.5              0.254     41               41                pass
+ff_cold  1.98     0.44     1.72      1.080       1.055    82.2              0.326     289              339               pass
+ss_cold  1.62     0.46     1.31      0.885       0.965    79.1              0.254     251              91                pass
 =======  =======  =======  ========  ==========  =======  ================  ========  ===============  ================  ======
 
-The schematic misses the band at ss_hot. Its range there is 0.38 V wide against the 0.51 V that the band needs, so even with vcm at its middle the range falls 64 mV short at each end. The floor follows the folding node, which the sinks' Vdsat sets (429 mV at ss_hot in the same run, where the sinks run at gm/Id = 3.8 for low noise), plus the Vdsat of M6, so the folding nodes must come down. The swing rows of Section 6 hold the amplifier to the band in signoff, and stay in signoff/pending until they are met. Architecture Section 5.3 estimated 0.55 V to vdd - 0.4 V.
+The range holds the band at every corner, with 41 mV to spare on each side at ss_hot. The floor follows the folding node (0.465 V at ss_hot, Table 11) plus the Vdsat of M6, and the top the source of M10 less its Vdsat. The swing rows of Section 8 hold the extracted layout to the band in signoff. Architecture Section 5.3 estimated 0.55 V to vdd - 0.4 V.
 
-tests/test_study.py compares the study with the testbenches at tt. The gain at vcm reads 84.5 dB in the study and 83.9 dB in the ac testbench. The swing testbench holds out within 1 mV of vcm - band and vcm + band, and reads 79.9 dB and 81.3 dB there, against 80.2 dB and 81.9 dB interpolated from the study, so a swapped edge or sign moves the levels by 0.58 V and fails the test. The study runs the kit's model library and signoff the combined models. They agree within 0.7 dB at tt, but on the steep low edge at ss_hot the study reads 58.5 dB at vcm - band where the swing testbench reads 61.6 dB. The swing rows in signoff, not Table 7, decide whether the band is held.
+tests/test_study.py compares the study with the testbenches at tt: the gain at vcm with the ac testbench within 1 dB, and the gain at both ends of the band with the swing testbench within 1 dB, which also must hold out within 1 mV of vcm - band and vcm + band, so a swapped edge or sign moves the levels by 0.58 V and fails the test. The study runs the kit's model library and signoff the combined models, and the swing rows in signoff, not Table 7, decide whether the band is held.
 
 5 Testbenches
 -------------
@@ -205,24 +211,93 @@ swing     out_low_v, out_high_v                      out at the operating point 
 swing     hold_low_v, hold_high_v                    the level that the servo was set to
 ========  =========================================  ==========================================
 
-6 Schematic-level figures
--------------------------
+6 Design steps
+--------------
 
-Table 9 gives each row at each corner of signoff/csa_sky130.toml, from ``signoff run signoff/csa_sky130.toml --only spec`` at commit 02dd74b (build/signoff/csa_sky130/spec/values.csv, and vfold_v from the ac runs' logs). Every locked row is met at every corner on the schematic. The swing rows (swing_low and swing_high, the project's own, at least 70 dB into 2 pF) miss at ss_hot, as Table 7 predicts. Every row stays in ``signoff/pending`` until fcota has a layout, because the specification holds the extracted layout to it, and the swing rows until they are met.
+The schematic of commit 6ffe50a met the five rows, but its output range at ss_hot was 0.38 V wide against the 0.51 V that the band of Section 4 needs, and once drawn from the primitives its phase margin after extraction kept 0.4 deg. Two design steps followed, one on the schematic and one on the extracted layout. Table 9 gives each attempt with the rows at their worst corner. Attempts A1 to A9 and the probes behind B2 to B5 ran the testbench decks in ngspice on edited netlists, and were not committed. The others went through ``make sizing``, ``make build netlists`` and ``signoff run signoff/csa_sky130.toml``.
 
-Table 9. Figures of the schematic, cload = 2 pF.
+Table 9. Design steps. Gain at ss_hot (dB), UGF at ss_hot (MHz), phase margin at ff_cold (deg), noise at ss_hot (nV/rtHz) and supply at ss_cold (uA). The last column gives, for the schematic steps, the spare of the range beyond the band at ss_hot (mV) or the width of the range there, and for the layout steps the gain at vcm - band at ss_hot (dB). Layout figures are extracted.
 
-========================  =======  =======  =======  =======  =======  ===================
-Row                       tt       ss_hot   ff_cold  ss_cold  Limit    Worst margin
-========================  =======  =======  =======  =======  =======  ===================
-DC gain (dB)              83.9     79.8     84.6     83.0     >= 70    9.8 dB, ss_hot
-UGF (MHz)                 29.3     21.4     39.5     30.6     >= 20    1.4 MHz, ss_hot
-Phase margin (deg)        69.6     71.7     64.6     70.6     >= 60    4.6 deg, ff_cold
-Noise (nV/rtHz)           5.64     7.15     4.50     4.70     <= 8     0.85 nV, ss_hot
-Supply current (uA)       286.9    288.4    283.9    294.1    <= 300   5.9 uA, ss_cold
-Lower folding node (V)    0.45     0.56     0.36     0.33     >= 0.3   0.03 V, ss_cold
-Gain at vcm - band (dB)   79.9     61.6     82.5     81.4     >= 70    -8.4 dB, ss_hot
-Gain at vcm + band (dB)   81.3     61.5     85.1     77.9     >= 70    -8.5 dB, ss_hot
-========================  =======  =======  =======  =======  =======  ===================
+====  ====================================================================  =========  =====  =====  =====  =====  ======  ===========
+Step  Change                                                                Netlist    Gain   UGF    PM     Noise  Supply  Spare, swing
+====  ====================================================================  =========  =====  =====  =====  =====  ======  ===========
+A0    the units of the primitives, sinks trimmed (b582677)                  schematic  74.4   21.4   64.6   7.14   294.0   -64
+A1    lone vcp diode at L = 1 um                                            schematic  72.2   21.1   56.6   7.09   295.2   rejected
+A2    folding nodes lowered, mirror at L = 0.5 um                           schematic  74.6   21.4   66.7   7.07   291.5   range 0.41 V
+A3    A2 with sinks and reference 1.3 times wider                           schematic  77.9   21.9   65.1   7.32   287.8   range 0.51 V
+A4    A3 with cascodes at L = 1.5 um and 2 um                               schematic  78.8   21.6   53.7   7.34   288.5   rejected
+A5    A3 with vcp from the self-cascode MB5, MB7                            schematic  77.6   22.0   64.6   7.30   288.3   range 0.56 V
+A6    tail reference cascoded                                               schematic  -      -      -      -      -       no operating point
+A7    A5 with sinks trimmed and 2.5 uA bias branches                        schematic  77.2   22.1   65.5   7.35   288.1   26
+A8    search over nine parameters around A7                                 schematic  -      -      62-64  7.33   288.0   36 to 46
+F4    A8's best with 2.25 uA branches (366423d)                             schematic  78.2   22.28  63.43  7.34   287.7   41
+B0    F4 drawn and extracted (8b66329)                                      layout     78.1   21.23  60.41  7.35   287.5   73.9
+B1    track orders of the pair                                              layout     78.1   21.25  60.80  7.35   287.5   73.9
+B2    B1 with M5, M6 at L = 0.8 um                                          layout     77.1   21.26  62.44  7.35   287.6   72.8
+B5    B2 with gm/Id 20.35 for M5, M6, CC of 18.85 um units (214fda0)        layout     77.5   21.19  62.50  7.35   287.5   73.2
+C1    B5 with the track order of the cascode mirror (419f212)               layout     77.5   21.20  62.76  7.35   287.5   73.2
+====  ====================================================================  =========  =====  =====  =====  =====  ======  ===========
 
-The levels that the swing testbench held are 0.723 V and 1.303 V at tt, 0.716 V and 1.224 V at ss_hot and ss_cold, and 0.729 V and 1.381 V at ff_cold, each within 1 uV of the level asked. The unity-gain frequency and the phase margin pull against each other through CC, and both margins are small. Extraction adds capacitance at the folding nodes and the mirror gate, which lowers the phase margin, so the layout will need the folding nodes kept small (shared drains in the pair). More cascode current would raise the folding-node pole, but the next step of the sizing (30 uA a branch) would exceed the current row.
+The search of A8 found the rows, the noise and the spare of the range pulling against each other at about these figures: reference units of 3.5 um give 51 mV of spare but 7.41 to 7.43 nV/rtHz. An ideal gain of 30 around M6, tried as a bound only, gave 111 mV of spare at ss_hot and 72.8 deg, so a gain boost of M6 is the largest step left, at an estimated 2 uA to 4 uA. Cascode branches of 21 uA (B3) need sink fingers of 19.99 um, past the widest that the cascode pair draws (19.91 um), so the layout refused them.
+
+Extraction costs the phase margin at the folding nodes and the mirror's gate. With the wiring capacitance of fold1 and fold2 deleted from the extracted netlist of B0, the margin at ff_cold read 63.3 deg against 60.4 deg. Most of it lies inside the input pair, whose drain stripes run beside its source stripes (56 fF between da and s in the case pair_input). A capacitance between the two branches costs about three times as much as one to a supply, because the folding nodes, and mir and fold2, move in opposite directions. The track orders of B1 and C1 therefore keep no node of one branch beside the other branch's: the pair's channels run da, s, db, the cascode pair's sink row xa, s, xb and its cascode row da, xa, db, xb, and the cascode mirror's cascode row in, xa, xb, out. That took fold1 to fold2 from 21.7 fF to 7.5 fF and mir to out from 9.3 fF to 1.7 fF.
+
+7 Layout
+--------
+
+zamtile/blocks/fcota.py draws fcota from the library's primitives and nothing else, and ``make build`` writes build/sky130/fcota.gds with its netlist and intent record. Every device's width, length, finger count and instance count comes from the xschem netlist of xschem/sky130/fcota.sch (build/xschem/sky130/fcota.spice), and tests/test_fcota_layout.py compares every device of the layout's netlist with that netlist, name, nets and size, and the drawn gate area with W L of all devices. Table 10 lists the primitives, from the build at commit 419f212.
+
+Table 10. Primitives of fcota.
+
+==========  ================  ===========================================================  =============  ==========
+Instance    Devices           Primitive                                                    Size (um)      Area (um2)
+==========  ================  ===========================================================  =============  ==========
+cc          CC                caparray, 10 units of 18.85 um, centroid, one dummy ring     155.3 x 93.4   14503
+sinks       M3 to M6          pair with cascode row, nmos, 4 fingers of 19.81 um, L = 8,   109.1 x 52.7   5753
+                              cascodes 12 um, L = 0.8, ABBA
+pair        M1, M2            pair, pmos, 32 fingers of 15 um, L = 0.5, two-row            47.9 x 51.5    2465
+mirror      M7 to M10         cascode mirror 1:1, pmos, 4 fingers of 9 um, L = 0.5,        26.2 x 47.5    1244
+                              cascodes 18 um, L = 1, ABBA
+tail        M0                device, pmos, 8 units of 4 fingers of 13.5 um, L = 1          61.6 x 22.7    1396
+nbias       MB0, MB1          mirror 2:1, nmos, units of 3.25 um, L = 8, ABBA              49.5 x 13.1    648
+vcp_sink    MB6               device, nmos, 1.46 um, L = 8                                 30.8 x 10.3    317
+vcn_diode   MB3               device, nmos, 0.81 um, L = 8                                 30.8 x 9.7     297
+tail_ref    MB2               device, pmos, 9.39 um, L = 1                                 9.9 x 18.6     184
+vcn_source  MB4               device, pmos, 4.23 um, L = 1                                 9.9 x 13.4     133
+vcp_lower   MB5               device, pmos, 0.7 um, L = 1                                  9.9 x 9.9      98
+vcp_diode   MB7               device, pmos, 7 um, L = 1                                    9.9 x 16.2     160
+==========  ================  ===========================================================  =============  ==========
+
+The floorplan puts CC on the left, with the spines of its tracks facing the amplifier. The sinks and their cascodes sit beside it, the input pair directly over them, so that the folding nodes run straight down on metal 3 from the pair's lower drain tracks to the cascodes' sources, and the PMOS mirror beside the pair. The NMOS bias stands in a column right of the sinks, and the tail and the PMOS bias in a row over the pair and the mirror. Every primitive keeps its own ring and dummies. Nets between primitives run on metal 3 risers and metal 4 trunks and never over CC, whose plates are metal 3 and metal 4: out and vss reach CC's spines on metal 1 carried under the array, where their via stacks stand clear of every MIM. vdd runs on a metal 4 rail over the top row and vss on one under the bottom row. The ports are labelled on the metal that the block drew for them (vdd, vss and ibias on metal 4, inp, inn and out on metal 3), and so are fold1 and fold2, which the front end's bench probes on the extracted netlist ("Design review of the first release", DR-17).
+
+The block is 317.9 um by 137.4 um, 43681 um2. CC alone takes 14503 um2 and the primitives 27198 um2 together, so the stretch row amplifier_area (20000 um2) is missed, and no floorplan of these primitives meets it while CC keeps 7.25 pF. The picture below is rendered from build/sky130/fcota.gds by ``python doc/picture.py build/sky130/fcota.gds doc/fcota.png`` (doc/picture.py, the kit's layer colours, wells to metal 4 and labels) at commit 419f212.
+
+.. image:: fcota.png
+   :width: 100%
+
+``zamtile check build/sky130/fcota.gds`` finds every matched group at its promised offset (0.0 nm for the ABBA and two-row groups A/B and AC/BC of sinks, pair, mirror and nbias), every dummy (18 of 18 around CC, 2 to 4 at the row ends of each device group) and every ring closed, and ``make check-layout`` runs it. The planted faults ring_deleted and dummy_removed of signoff/csa_sky130.toml check fcota as well.
+
+8 Figures after extraction
+--------------------------
+
+signoff extracts the layout with Magic and measures every row on the extracted netlist at each corner. Table 11 gives the schematic figure beside the extracted one, from ``signoff run signoff/csa_sky130.toml --only spec -D fcota_layout=`` (schematic) and ``signoff run signoff/csa_sky130.toml`` (extracted, ending SIGNOFF OPEN on pending rows only), both at commit 419f212, values from build/signoff/csa_sky130/spec/values.csv and vfold_v from the ac runs' logs. Every row is met at every corner after extraction.
+
+Table 11. Schematic and extracted figures, cload = 2 pF (schematic / extracted).
+
+=========================  ===============  ===============  ===============  ===============  =======  ===========================
+Row                        tt               ss_hot           ff_cold          ss_cold          Limit    Worst extracted margin
+=========================  ===============  ===============  ===============  ===============  =======  ===========================
+DC gain (dB)               79.98 / 79.96    77.55 / 77.49    80.93 / 80.96    78.31 / 78.16    >= 70    7.49 dB, ss_hot
+UGF (MHz)                  29.44 / 27.94    22.21 / 21.20    39.56 / 37.41    32.25 / 30.78    >= 20    1.20 MHz, ss_hot
+Phase margin (deg)         70.71 / 68.49    73.69 / 71.48    65.18 / 62.76    72.08 / 70.51    >= 60    2.76 deg, ff_cold
+Noise (nV/rtHz)            5.78 / 5.78      7.34 / 7.35      4.60 / 4.59      4.77 / 4.78      <= 8     0.65 nV/rtHz, ss_hot
+Supply current (uA)        280.1 / 280.1    282.2 / 282.1    277.2 / 277.4    287.7 / 287.5    <= 300   12.5 uA, ss_cold
+Gain at vcm - band (dB)    77.95 / 77.94    73.20 / 73.19    79.49 / 79.53    77.84 / 77.72    >= 70    3.19 dB, ss_hot
+Gain at vcm + band (dB)    79.84 / 79.80    74.72 / 74.67    81.12 / 81.15    75.96 / 75.77    >= 70    4.67 dB, ss_hot
+Lower folding node (V)     0.372 / 0.371    0.465 / 0.465    0.306 / 0.306    0.310 / 0.310    >= 0.3   0.165 V, ss_hot (DR-3)
+vcm (V)                    1.010            0.965            1.055            0.965            -        -
+=========================  ===============  ===============  ===============  ===============  =======  ===========================
+
+The two swing rows are the project's own (at least 70 dB at vcm - band and vcm + band, DR-13); the others are the locked rows of the specification. Extraction takes 1.0 MHz to 2.2 MHz of unity-gain frequency and 1.6 deg to 2.4 deg of phase margin, mostly through the wiring of the folding nodes and of out (Section 6); signoff gives 1831 fF of wiring capacitance in all (figure fcota.wiring_fF). The unity-gain frequency at ss_hot and the phase margin at ff_cold pull against each other through CC and keep 6 % and 4.6 % of margin. DR-3 asks the folding node to stay at 0.3 V or more at ss_hot, where it sits at 0.465 V. Its least, 0.306 V at ff_cold, still holds 0.3 V.
+
+The planted fault pair_fingers cuts M1 and M2 to 4 of their 16 units in the schematic, and signoff rebuilds the netlist and the layout from it. The noise of the extracted, faulted amplifier reads 9.34 nV/rtHz at ss_hot (7.41 at tt, 6.06 at ff_cold, 6.40 at ss_cold), so the noise row fails, as ``signoff run signoff/csa_sky130.toml`` requires of that fault (faults 3 of 3 at commit 419f212).
