@@ -2,7 +2,6 @@
 # block.py    placed primitives routed on the block metals
 # ----------------------------------------------------------------------
 
-import json
 import math
 from contextlib import contextmanager
 from dataclasses import dataclass, field
@@ -14,7 +13,7 @@ from zamtile import schematic
 from zamtile.array import DUMMY
 from zamtile.drawing import Drawing
 from zamtile.errors import ParameterError
-from zamtile.primitive import writable_folder
+from zamtile.primitive import write_views
 
 # cut between each metal and the one above
 CUTS = {("m1", "m2"): "via1", ("m2", "m3"): "via2", ("m3", "m4"): "via3"}
@@ -456,26 +455,9 @@ class Block:
         unlabelled = [port for port in self.ports if port not in self.labels]
         if unlabelled:
             raise ParameterError("ports", unlabelled, "every port labelled on the block's metal")
-        path = Path(path)
-        folder = writable_folder(path)
-        stem = path.name[:-4] if path.name.endswith(".gds") else path.name
-        if stem != self.name:
+        if Path(path).name != f"{self.name}.gds":
             raise ParameterError("output", str(path), f"a file named {self.name}.gds")
-
-        gds = folder / f"{stem}.gds"
-        options = db.SaveLayoutOptions()
-        options.format = "GDS2"
-        options.gds2_write_timestamps = False
-        self.layout.write(str(gds), options)
-
-        sch = folder / f"{stem}.sch"
-        schematic.write(self.kit, sch, self.devices(), self.ports)
-        # xschem hands the netlist back resolved; the caller gets it beside the GDS as given
-        spice = folder / schematic.netlist(self.kit, sch).name
-
-        record = folder / f"{stem}.json"
-        record.write_text(json.dumps(self.intent(), indent=1, sort_keys=True) + "\n")
-        return {"gds": gds, "sch": sch, "spice": spice, "json": record}
+        return write_views(self.kit, path, self.layout, self.devices(), self.ports, self.intent())
 
 
 def _terminals(unit):

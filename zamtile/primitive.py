@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from zamtile import array, devices, schematic
-from zamtile.array import DUMMY, Row, Unit, unit_terminals
+from zamtile.array import DUMMY, Unit, unit_terminals
 from zamtile.drawing import Drawing
 from zamtile.errors import ParameterError
 
@@ -58,30 +58,39 @@ class Primitive:
 
     def write(self, path):
         """Writes FILE.gds, FILE.sch, FILE.spice and FILE.json for path FILE.gds."""
-        path = Path(path)
-        folder = writable_folder(path)
-        stem = path.name[:-4] if path.name.endswith(".gds") else path.name
-        self.rename(stem)
-
-        gds = folder / f"{stem}.gds"
-        options = db.SaveLayoutOptions()
-        options.format = "GDS2"
-        options.gds2_write_timestamps = False
-        self.layout.write(str(gds), options)
-
-        sch = folder / f"{stem}.sch"
-        schematic.write(self.kit, sch, self.devices, self.ports)
-        # xschem hands the netlist back resolved; the caller gets it beside the GDS as given
-        spice = folder / schematic.netlist(self.kit, sch).name
-
-        record = folder / f"{stem}.json"
-        record.write_text(json.dumps(self.intent, indent=1, sort_keys=True) + "\n")
-        return {"gds": gds, "sch": sch, "spice": spice, "json": record}
+        self.rename(_stem(path))
+        return write_views(self.kit, path, self.layout, self.devices, self.ports, self.intent)
 
     def rename(self, name):
         self.name = name
         self.cell.name = name
         self.intent["cell"] = name
+
+
+def _stem(path):
+    name = Path(path).name
+    return name[:-4] if name.endswith(".gds") else name
+
+
+def write_views(kit, path, layout, devices, ports, intent):
+    """FILE.gds, FILE.sch, FILE.spice and FILE.json of a cell, for path FILE.gds."""
+    folder = writable_folder(path)
+    stem = _stem(path)
+
+    gds = folder / f"{stem}.gds"
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    layout.write(str(gds), options)
+
+    sch = folder / f"{stem}.sch"
+    schematic.write(kit, sch, devices, ports)
+    # xschem hands the netlist back resolved; the caller gets it beside the GDS as given
+    spice = folder / schematic.netlist(kit, sch).name
+
+    record = folder / f"{stem}.json"
+    record.write_text(json.dumps(intent, indent=1, sort_keys=True) + "\n")
+    return {"gds": gds, "sch": sch, "spice": spice, "json": record}
 
 
 def _copy_cell(cell, target):
