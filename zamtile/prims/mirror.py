@@ -4,8 +4,9 @@
 
 from zamtile import devices, schematic
 from zamtile.array import Row
-from zamtile.primitive import (GUARDS, ParameterError, build, check_choice, check_count, check_size, make_unit,
-                               parse_ratio, spread, symmetric_order, fingers_per_unit, with_dummies)
+from zamtile.errors import ParameterError
+from zamtile.primitive import (GUARDS, build, check_choice, check_count, check_size, fingers_per_unit, make_unit,
+                               parse_ratio, spread, symmetric_order, with_dummies)
 
 PATTERNS = ("ABBA", "ABAB")
 
