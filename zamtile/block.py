@@ -235,8 +235,8 @@ class Block:
         """Joins pins of one net: a metal 3 riser from each pin, and a metal 4 trunk between risers.
 
         x gives each pin's riser position along the pin (one number for all, or one a pin; default
-        the pin's centre), x on a horizontal pin and y on a vertical one. Where every riser has the same position one metal 3 line joins them; otherwise
-        trunk is the height of the metal 4 line.
+        the pin's centre), x on a horizontal pin and y on a vertical one. Where every riser has the
+        same position one metal 3 line joins them; otherwise trunk is the height of the metal 4 line.
         """
         with self._route():
             self._connect(net, pins, x, trunk)
