@@ -88,7 +88,30 @@ swing testbench, four corners               1.6          ``signoff sim signoff/c
 Specification rows of SKY130, 16 runs       4.3          ``signoff run signoff/csa_sky130.toml --only spec``
 ==========================================  ===========  ====================================================
 
-4 Steps not measured yet
+4 Amplifier layout
+------------------
+
+Commit b6700a9 draws fcota from the primitives, signs it off after extraction at the four corners, adds the swing rows and the fault pair_fingers, and sweeps the device tables at eleven lengths (44 ngspice runs). Table 6 gives the new steps on two cores, timed in a clean clone at that commit, and the whole ``.ci/run``.
+
+Table 6. Measured time of the amplifier layout, two cores, at commit b6700a9.
+
+==========================================  ===========  ====================================================
+Step                                        Time (s)     Command
+==========================================  ===========  ====================================================
+fcota layout from its netlist               6.6          ``taskset -c 0,1 make build/sky130/fcota.gds``
+Extraction and rows of SKY130, 28 runs      13.7         ``signoff run signoff/csa_sky130.toml --only pex,spec``
+Three faults of SKY130                      36.2         ``signoff run signoff/csa_sky130.toml --only faults``
+pair_fingers, patch and rebuild             5.8          ``patch -p1``, ``make build``
+pair_fingers, noise on the faulted layout   3.1          ``signoff sim signoff/csa_sky130.toml noise``
+signoff SKY130, whole                       46.4         ``signoff run signoff/csa_sky130.toml``
+signoff SG13G2, whole                       16.2         ``signoff run signoff/csa_sg13g2.toml``
+pytest, 704 tests and 4 listed misses       203          part of the whole run below
+Whole ``.ci/run``                           674          ``taskset -c 0,1 bash .ci/run`` on a clean clone
+==========================================  ===========  ====================================================
+
+The device tables take most of the whole run, and they are swept once on a clean clone. The whole run stays within a fifth of the 60 minutes that CI allows.
+
+5 Steps not measured yet
 ------------------------
 
 No mismatch sample set and no testbench of csa or of the SG13G2 amplifier exists yet. Their rows of the first budget still stand, and each gets a measured row here when it is built.
