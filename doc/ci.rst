@@ -98,6 +98,7 @@ Table 6. Measured time of the amplifier layout, two cores, at commit b6700a9.
 ==========================================  ===========  ====================================================
 Step                                        Time (s)     Command
 ==========================================  ===========  ====================================================
+Device tables, 44 ngspice runs              296          ``taskset -c 0,1 make tables``
 fcota layout from its netlist               6.6          ``taskset -c 0,1 make build/sky130/fcota.gds``
 Extraction and rows of SKY130, 28 runs      13.7         ``signoff run signoff/csa_sky130.toml --only pex,spec``
 Three faults of SKY130                      36.2         ``signoff run signoff/csa_sky130.toml --only faults``
