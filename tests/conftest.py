@@ -2,6 +2,8 @@
 # conftest.py    shared fixtures
 # ----------------------------------------------------------------------
 
+from pathlib import Path
+
 import pytest
 
 import zamtile
@@ -25,3 +27,12 @@ def cache(tmp_path_factory, monkeypatch):
     folder = tmp_path_factory.getbasetemp() / "cache"
     monkeypatch.setenv("ZAMTILE_CACHE", str(folder))
     return folder
+
+
+@pytest.fixture(scope="session")
+def netlist():
+    """The xschem netlist of the fcota schematic, as make netlists writes it."""
+    path = Path(__file__).resolve().parent.parent / "build" / "xschem" / "sky130" / "fcota.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run make netlists")
+    return path

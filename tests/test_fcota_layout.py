@@ -13,15 +13,7 @@ from zamtile import schematic
 from zamtile.blocks import fcota
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "build" / "xschem" / "sky130" / "fcota.spice"
 PROBED = {"fold1", "fold2", "out"}
-
-
-@pytest.fixture(scope="module")
-def netlist():
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST} is missing; run make netlists")
-    return NETLIST
 
 
 @pytest.fixture(scope="module")
@@ -172,7 +164,7 @@ def test_cascode_needs_the_fingers_of_its_device(netlist):
 
 def test_quarter_pair_is_still_a_legal_layout(netlist, tmp_path):
     kept = []
-    for line in fcota_lines(netlist):
+    for line in fcota.joined_lines(netlist.read_text()):
         match = re.match(r"XM[12]_(\d+) ", line)
         if match and int(match.group(1)) >= 4:
             continue
@@ -182,12 +174,3 @@ def test_quarter_pair_is_still_a_legal_layout(netlist, tmp_path):
     assert pair.parameters["fingers"] == 8 and pair.parameters["pattern"] == "two-row"
     assert sum(device.name.startswith("M1_") for device in block.devices()) == 4
 
-
-def fcota_lines(netlist):
-    lines = []
-    for line in netlist.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines

@@ -13,7 +13,6 @@ from zamtile.design import sizing, study
 from zamtile.errors import ToolError
 from zamtile.design.study import Corner
 
-NETLIST = Path("build/xschem/sky130/fcota.spice")
 TT = Corner("tt", "tt", 1.8, 27)
 
 SMALL = """\
@@ -424,13 +423,6 @@ def test_missing_model_library_fails(monkeypatch, tmp_path):
 # --------------------------------------------------------------------
 # Against a second simulation and the tables
 # --------------------------------------------------------------------
-
-@pytest.fixture(scope="module")
-def netlist():
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST} is missing; run make netlists")
-    return NETLIST
-
 
 @pytest.fixture(scope="module")
 def bench_figures():

@@ -119,20 +119,25 @@ class NetlistDevice:
     nf: int
 
 
-def read_netlist(path):
-    """Every instance of the fcota subcircuit in an xschem netlist, continuation lines joined."""
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise ValueError(f"{path}: no such netlist, run make netlists") from None
+def joined_lines(text):
+    """The lines of a SPICE netlist with every continuation line joined to the one before."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
+
+
+def read_netlist(path):
+    """Every instance of the fcota subcircuit in an xschem netlist, continuation lines joined."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise ValueError(f"{path}: no such netlist, run make netlists") from None
     inside, found = False, {}
-    for line in lines:
+    for line in joined_lines(text):
         # quoted expressions (junction areas) hold spaces and no size that the layout needs
         fields = re.sub(r"'[^']*'", "''", line).split()
         if not fields:
@@ -153,7 +158,7 @@ def read_netlist(path):
             if len(positional) == 6:
                 nets, model = tuple(positional[1:5]), positional[5]
                 instance = NetlistDevice(positional[0][1:], model, nets, float(values["W"]), float(values["L"]),
-                                    int(values["nf"]))
+                                         int(values["nf"]))
             elif len(positional) == 4:
                 nets, model = tuple(positional[1:3]), positional[3]
                 instance = NetlistDevice(positional[0][1:], model, nets, float(values["W"]), float(values["L"]), 1)
