@@ -7,20 +7,50 @@ import os
 import subprocess
 from pathlib import Path
 
-from zamtile.errors import ToolError
+import zamtile
+from zamtile.errors import ParameterError, ToolError
 
 LIBRARY = "sky130A/libs.tech/ngspice/sky130.lib.spice"
 
 
-def pdk_root():
-    """$PDK_ROOT, once it is known to hold the SKY130 model library."""
+def _kit(kit):
+    if isinstance(kit, str):
+        try:
+            return zamtile.kit(kit)
+        except ParameterError as error:
+            raise ToolError(str(error)) from None
+    return kit
+
+
+def pdk_root(kit="sky130"):
+    """$PDK_ROOT, once it is known to hold every model library of the kit."""
+    kit = _kit(kit)
     root = os.environ.get("PDK_ROOT")
-    if not root or not (Path(root) / LIBRARY).is_file():
-        raise ToolError(f"no model library at $PDK_ROOT/{LIBRARY}")
+    if not root:
+        raise ToolError("PDK_ROOT is not set")
+    for line in kit.simulation["libraries"]:
+        path = line.split()[0].replace("$PDK_ROOT", root)
+        if not Path(path).is_file():
+            raise ToolError(f"no model library at {path}")
     return root
 
 
-def run(deck, folder, name, deck_name=None, log_name=None):
+def models(kit, process, cap="typ", root=None):
+    """The .lib lines of the kit's MOS and MIM models at a process corner."""
+    kit = _kit(kit)
+    root = root or pdk_root(kit)
+    return [".lib " + line.replace("$PDK_ROOT", root).format(process=process, cap=cap)
+            for line in kit.simulation["libraries"]]
+
+
+def init(kit, root=None):
+    """The .spiceinit that the kit's models need."""
+    kit = _kit(kit)
+    root = root or pdk_root(kit)
+    return "\n".join(line.replace("$PDK_ROOT", root) for line in kit.simulation["init"]) + "\n"
+
+
+def run(deck, folder, name, deck_name=None, log_name=None, kit="sky130"):
     """Runs a deck in batch mode with one thread and returns what ngspice printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -28,7 +58,7 @@ def run(deck, folder, name, deck_name=None, log_name=None):
     log = folder / (log_name or f"{name}.log")
 
     # ngspice reads .spiceinit from its working folder, and the kit's models need its settings
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / ".spiceinit").write_text(init(kit))
     (folder / deck_name).write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:

@@ -29,6 +29,7 @@ class Kit:
     symbol_attributes: str = field(repr=False)
     generator_options: dict = field(repr=False)
     capacitor: dict = field(repr=False)
+    simulation: dict = field(repr=False)
 
     def layer(self, name):
         """GDS layer and datatype."""
@@ -81,4 +82,5 @@ def kit(name):
         symbol_attributes=module.SYMBOL_ATTRIBUTES,
         generator_options=module.GENERATOR_OPTIONS,
         capacitor=module.CAPACITOR,
+        simulation=module.SIMULATION,
     )

@@ -203,3 +203,18 @@ LAYER_PROPERTIES = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 # or Metal2 inside the device (the rows route on Metal2), no port labels.
 GENERATOR_OPTIONS = {"guard": 0, "botc": 1, "topc": 0, "full_metal": 1,
                      "viasrc": 0, "viadrn": 0, "viagate": 0, "doports": 0}
+
+# --------------------------------------------------------------------
+# Simulation
+# --------------------------------------------------------------------
+
+# The MOS models are PSP 103 compiled for ngspice, loaded at start-up. The MIM corner is
+# typ, wcs or bcs, as the sign-off corners name it.
+SIMULATION = {
+    "libraries":     ["$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_{process}",
+                      "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_{cap}"],
+    "init":          ["set ng_nomodcheck",
+                      "osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'",
+                      "osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi'"],
+    "table_corners": {"tt": ("tt", 27, 1.2), "ss_hot": ("ss", 125, 1.08)},
+}

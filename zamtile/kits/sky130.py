@@ -198,3 +198,15 @@ LAYER_PROPERTIES = "$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"
 # shared_contact_l the generator alternates gate contacts above and below a multi-finger
 # device, so such units are drawn one finger each.
 GENERATOR_OPTIONS = {"guard": 0, "botc": 1, "topc": 0, "full_metal": 1}
+
+# --------------------------------------------------------------------
+# Simulation
+# --------------------------------------------------------------------
+
+# Model sections by process corner; the device tables sweep at the corners of TABLE_CORNERS
+# (process, temperature in C, supply in V).
+SIMULATION = {
+    "libraries":     ["$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice {process}"],
+    "init":          ["set ngbehavior=hsa", "set ng_nomodcheck"],
+    "table_corners": {"tt": ("tt", 27, 1.8), "ss_hot": ("ss", 125, 1.62)},
+}
