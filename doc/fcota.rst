@@ -100,7 +100,7 @@ ss_hot  M3      0.569      4.4    381         sink
 ss_hot  M7      0.248      12.4   122         mirror
 ======  ======  =========  =====  ==========  ==========================
 
-The tables predict 5.87 nV/rtHz at tt and 7.20 nV/rtHz at ss_hot, 1.6 % above and 1.9 % below .noise of the whole schematic (5.78 and 7.34 nV/rtHz, Table 11). Plain Eq. 5 of "High resolution interface circuit for closed-loop accelerometer" reads 4.35 and 5.32 nV/rtHz at the same points, 0.753 and 0.725 of .noise, because it has no flicker term and takes the channel noise at 2/3. The gm of the input device from the tables (1.830 mS at tt) agrees with an ngspice sweep of sixteen drawn units at 110 uA (1.831 mS) to 0.1 %.
+The tables predict 5.87 nV/rtHz at tt and 7.20 nV/rtHz at ss_hot, 1.6 % above and 1.9 % below .noise of the whole schematic (5.78 and 7.34 nV/rtHz, Table 11). Plain Eq. 5 of "High resolution interface circuit for closed-loop accelerometer" reads 4.35 and 5.32 nV/rtHz at the same points, 0.753 and 0.725 of .noise, because it has no flicker term and takes the channel noise at 2/3. The gm of the input device from the tables (1.830 mS at tt) agrees with an ngspice sweep of sixteen drawn units at 110 uA (1.831 mS) to 0.1 %. tests/test_sizing.py runs the noise testbench with ``signoff sim --schematic`` at tt and ss_hot on the netlists of ``make netlists``, predicts the noise at the sizes of that netlist, and requires the prediction within 20 % of .noise and Eq. 5 below it. The test fails when a netlist is older than its schematic, as it is after ``make sizing`` until ``make netlists`` runs.
 
 3 Operating point
 -----------------
@@ -189,7 +189,7 @@ ss_cold  1.62     0.46     1.31      0.885       0.965    79.1              0.25
 
 The range holds the band at every corner, with 41 mV to spare on each side at ss_hot. The floor follows the folding node (0.465 V at ss_hot, Table 11) plus the Vdsat of M6, and the top the source of M10 less its Vdsat. The swing rows of Section 8 hold the extracted layout to the band in signoff. Architecture Section 5.3 estimated 0.55 V to vdd - 0.4 V.
 
-tests/test_study.py compares the study with the testbenches at tt: the gain at vcm with the ac testbench within 1 dB, and the gain at both ends of the band with the swing testbench within 1 dB, which also must hold out within 1 mV of vcm - band and vcm + band, so a swapped edge or sign moves the levels by 0.58 V and fails the test. The study runs the kit's model library and signoff the combined models, and the swing rows in signoff, not Table 7, decide whether the band is held.
+tests/test_study.py compares the study with the testbenches at tt: the gain at vcm with the ac testbench within 1 dB, and the gain at both ends of the band with the swing testbench within 1 dB, which also must hold out within 1 mV of vcm - band and vcm + band, so a swapped edge or sign moves the levels by 0.58 V and fails the test. It also requires the floor at tt within 0.1 V of the lower folding node plus the Vdsat of M6 at the operating point of the same schematic. In Tables 5 and 7 the floor, 0.53 V, lies 82 mV above the sum, 0.380 V (Vds of M4) and 0.068 V (Vdsat of M6). The study runs the kit's model library and signoff the combined models, and the swing rows in signoff, not Table 7, decide whether the band is held.
 
 5 Testbenches
 -------------

@@ -17,11 +17,8 @@ from zamtile.blocks.fcota import Size
 from zamtile.design.sizing import Point, SizingError
 from zamtile.design.tables import TableError
 
-BUILT = Path(__file__).resolve().parent.parent / "build" / "tables" / "sky130"
-
-# signoff .noise of the whole schematic at 1 MHz,
-# signoff run signoff/csa_sky130.toml --only spec at commit 366423d
-SIGNOFF = {"tt": 5.78, "ss_hot": 7.34}
+ROOT  = Path(__file__).resolve().parent.parent
+BUILT = ROOT / "build" / "tables" / "sky130"
 
 
 @pytest.fixture(scope="module")
@@ -321,18 +318,101 @@ def test_trim_just_past_the_tolerance_goes_on(tt, monkeypatch, tmp_path):
 # Against the signoff .noise of the schematic
 # --------------------------------------------------------------------
 
-@pytest.mark.parametrize("corner", list(SIGNOFF))
-def test_prediction_near_signoff_noise(built, corner):
-    points = sizing.operating_points(built, corner, {"tail": 220, "sink": 130})
+NOISE_CORNERS = ("tt", "ss_hot")
+
+
+def netlisted(name, root=ROOT):
+    """A netlist of make netlists, refused when it is missing or older than its schematic."""
+    path = root / "build" / "xschem" / "sky130" / f"{name}.spice"
+    source = root / "xschem" / "sky130" / f"{name}.sch"
+    if not path.is_file() or path.stat().st_mtime < source.stat().st_mtime:
+        pytest.fail(f"{path} is missing or older than {source.name}; run make netlists")
+    return path
+
+
+def vn_1mhz(output, corner):
+    """vn_1mhz of the noise testbench from signoff sim, refused unless its first point is 1 MHz."""
+    first = re.search(rf"^noise {corner}: .*\bfirst=([-0-9.e+]+)", output, re.MULTILINE)
+    figure = re.search(rf"^noise {corner}: .*\bvn_1mhz=([-0-9.e+]+)", output, re.MULTILINE)
+    if not (first and figure):
+        pytest.fail(f"signoff sim printed no first and vn_1mhz at {corner}:\n{output[-1000:]}")
+    if float(first.group(1)) != pytest.approx(1e6, rel=1e-6):
+        pytest.fail(f"the noise testbench starts at {first.group(1)} Hz at {corner}, not at 1 MHz")
+    value = float(figure.group(1))
+    if not math.isfinite(value) or value <= 0:
+        pytest.fail(f"vn_1mhz at {corner} is {value}")
+    return value
+
+
+@pytest.fixture(scope="module")
+def measured_noise():
+    """.noise of the whole schematic at 1 MHz, in nV/rtHz, run by signoff on the current netlists."""
+    netlisted("fcota")
+    netlisted("noise")
+    found = {}
+    for corner in NOISE_CORNERS:
+        result = subprocess.run(["signoff", "sim", "signoff/csa_sky130.toml", "noise", "--corner", corner,
+                                 "--schematic"], cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0:
+            pytest.fail(f"signoff sim noise at {corner} ended with {result.returncode}:\n"
+                        f"{(result.stdout + result.stderr)[-1000:]}")
+        found[corner] = vn_1mhz(result.stdout, corner)
+    return found
+
+
+@pytest.fixture(scope="module")
+def drawn(netlist):
+    """The sizes of the netlisted schematic, which the noise testbench simulates."""
+    found = fcota.sizes_of(fcota.read_netlist(netlist))
+    return {name: Size(w, l, fingers, count) for name, (w, l, fingers, count) in found.items()}
+
+
+@pytest.mark.parametrize("output, message", [
+    ("noise tt: first=1e+06\n", "printed no first and vn_1mhz"),
+    ("noise ss_hot: first=1e+06, vn_1mhz=5.78\n", "printed no first and vn_1mhz"),
+    ("noise tt: first=1.1e+06, vn_1mhz=5.78\n", "starts at 1.1e\\+06 Hz"),
+    ("noise tt: first=1e+06, vn_1mhz=nan\n", "printed no first and vn_1mhz"),
+    ("noise tt: first=1e+06, vn_1mhz=-5.78\n", "vn_1mhz at tt is -5.78"),
+])
+def test_garbled_noise_figure_fails(output, message):
+    with pytest.raises(pytest.fail.Exception, match=message):
+        vn_1mhz(output, "tt")
+
+
+def test_missing_or_stale_netlist_fails(tmp_path):
+    source = tmp_path / "xschem" / "sky130" / "noise.sch"
+    source.parent.mkdir(parents=True)
+    source.write_text("v {}\n")
+    with pytest.raises(pytest.fail.Exception, match="noise.spice is missing or older than noise.sch"):
+        netlisted("noise", tmp_path)
+
+    path = tmp_path / "build" / "xschem" / "sky130" / "noise.spice"
+    path.parent.mkdir(parents=True)
+    path.write_text("* noise\n")
+    os.utime(path, (source.stat().st_mtime - 1, source.stat().st_mtime - 1))
+    with pytest.raises(pytest.fail.Exception, match="older than noise.sch; run make netlists"):
+        netlisted("noise", tmp_path)
+
+    os.utime(path, (source.stat().st_mtime + 1, source.stat().st_mtime + 1))
+    assert netlisted("noise", tmp_path) == path
+
+
+def test_noise_figure_is_read():
+    assert vn_1mhz("noise tt: first=1e+06, vn_1mhz=5.7847\n", "tt") == 5.7847
+
+
+@pytest.mark.parametrize("corner", NOISE_CORNERS)
+def test_prediction_near_signoff_noise(built, drawn, measured_noise, corner):
+    points = sizing.operating_points(built, corner, sizes=drawn)
     predicted = sizing.predicted_noise(points)
     thermal = sizing.eq5_at(points, corner)
-    measured = SIGNOFF[corner]
-    print(f"{corner}: tables {predicted:.3f}, Eq. 5 {thermal:.3f}, .noise {measured} nV/rtHz, "
+    measured = measured_noise[corner]
+    print(f"{corner}: tables {predicted:.3f}, Eq. 5 {thermal:.3f}, .noise {measured:.3f} nV/rtHz, "
           f"tables/.noise {predicted / measured:.3f}, Eq. 5/.noise {thermal / measured:.3f}")
 
-    assert abs(predicted / measured - 1) <= 0.2, f"{corner}: {predicted:.3f} against {measured} nV/rtHz"
+    assert abs(predicted / measured - 1) <= 0.2, f"{corner}: {predicted:.3f} against {measured:.3f} nV/rtHz"
     # Eq. 5 leaves out flicker noise and takes gamma = 2/3, so it must lie under .noise
-    assert thermal < measured, f"{corner}: Eq. 5 {thermal:.3f} against {measured} nV/rtHz"
+    assert thermal < measured, f"{corner}: Eq. 5 {thermal:.3f} against {measured:.3f} nV/rtHz"
 
 
 # --------------------------------------------------------------------

@@ -202,12 +202,16 @@ def test_rest_below_the_limit_gives_no_range():
     assert study.output_range(sweep_of([80, 69.9, 80]), 0.1) is None
 
 
-def test_level_missed_by_the_servo_is_outside():
+@pytest.mark.parametrize("miss, expected", [
+    (+0.0011, (0.0, 0.2)),
+    (+0.0009, (0.0, 0.3)),
+    (-0.0011, (0.0, 0.2)),
+    (-0.0009, (0.0, 0.3)),
+])
+def test_level_missed_by_the_servo_is_outside(miss, expected):
     sweep = sweep_of([80, 80, 80, 80])
-    sweep[3] = (0.3, 0.3 + 0.0011, 80)
-    assert study.output_range(sweep, 0.1) == (0.0, 0.2)
-    sweep[3] = (0.3, 0.3 + 0.0009, 80)
-    assert study.output_range(sweep, 0.1) == (0.0, 0.3)
+    sweep[3] = (0.3, 0.3 + miss, 80)
+    assert study.output_range(sweep, 0.1) == expected
 
 
 def test_empty_sweep_fails():
@@ -438,8 +442,13 @@ def bench_figures():
     return found
 
 
-def test_operating_point_against_the_testbenches_and_the_tables(netlist, bench_figures, tmp_path):
-    point = study.operating_point(netlist, study.corners()["tt"], tmp_path, study.pdk())
+@pytest.fixture(scope="module")
+def tt_point(netlist, tmp_path_factory):
+    return study.operating_point(netlist, study.corners()["tt"], tmp_path_factory.mktemp("op"), study.pdk())
+
+
+def test_operating_point_against_the_testbenches_and_the_tables(tt_point, bench_figures):
+    point = tt_point
 
     # signoff runs the kit's combined models and the study its model library
     assert point.idd * 1e6 == pytest.approx(bench_figures["idd_ua"], rel=0.01)
@@ -461,6 +470,16 @@ def test_gain_at_rest_against_the_ac_bench(tt_sweep, bench_figures):
     assert study.gain_at(tt_sweep.points, tt_sweep.vcm) == pytest.approx(bench_figures["gain_db"], abs=1.0)
     low, high = study.output_range(tt_sweep.points, tt_sweep.vcm)
     assert low < tt_sweep.vcm < high
+
+
+def test_floor_follows_the_folding_node_and_the_cascode(tt_point, tt_sweep):
+    # vfold_v as the ac testbench takes it, the lower folding node, and M6's Vdsat from the same point
+    vfold = min(tt_point.nodes["fold1"], tt_point.nodes["fold2"])
+    expected = vfold + tt_point.devices["M6"].vdsat
+    low, _ = study.output_range(tt_sweep.points, tt_sweep.vcm)
+    print(f"tt floor {low:.3f} V, vfold {vfold:.3f} V + Vdsat(M6) {tt_point.devices['M6'].vdsat:.3f} V "
+          f"= {expected:.3f} V")
+    assert low == pytest.approx(expected, abs=0.1)
 
 
 def test_swing_bench_against_the_study(tt_sweep, bench_figures):
