@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# fcota.py    folded-cascode amplifier topology, schematic and layout, SKY130
+# fcota.py    folded-cascode amplifier topology, schematic and layout
 # ----------------------------------------------------------------------
 
 import argparse
@@ -48,8 +48,87 @@ TOPOLOGY = [
     ("M10", "pmos", "out",   "vcp",   "b",     "vdd"),
 ]
 
-# compensation capacitor CC, MIM units from out to vss as the caparray draws them
-COMPENSATION = ("out", "vss")
+# SG13G2: the cascodes are gain-boosted. M5 and M6 take a PMOS-input amplifier each, whose
+# tail sits at the folding node plus a PMOS Vsg, with its input wells on vdd so that the body
+# effect widens the room between tail and output. M9 and M10 take a current-mirror amplifier
+# with NMOS inputs, whose output reaches down to the PMOS cascode's gate. The folding nodes
+# follow vfr, and a and b follow vbr, each from a self-cascode that tracks the overdrive of
+# the devices under the cascodes.
+def _nmos_booster(name, fold, gate):
+    tail, diode = f"q{name}t", f"q{name}d"
+    return [
+        (f"MQ{name}", "pmos", tail,  "vbp",  "vdd", "vdd"),
+        (f"MR{name}", "pmos", diode, "vfr",  tail,  "vdd"),
+        (f"MS{name}", "pmos", gate,  fold,   tail,  "vdd"),
+        (f"MU{name}", "nmos", diode, diode,  "vss", "vss"),
+        (f"MV{name}", "nmos", gate,  diode,  "vss", "vss"),
+    ]
+
+
+def _pmos_booster(name, node, gate):
+    tail, sense, ref, fold = f"q{name}t", f"q{name}a", f"q{name}b", f"q{name}c"
+    return [
+        (f"MQ{name}", "nmos", tail,  "ibias", "vss", "vss"),
+        (f"MS{name}", "nmos", sense, node,    tail,  "vss"),
+        (f"MR{name}", "nmos", ref,   "vbr",   tail,  "vss"),
+        (f"MU{name}", "pmos", sense, sense,   "vdd", "vdd"),
+        (f"MW{name}", "pmos", ref,   ref,     "vdd", "vdd"),
+        (f"MX{name}", "pmos", fold,  sense,   "vdd", "vdd"),
+        (f"MY{name}", "pmos", gate,  ref,     "vdd", "vdd"),
+        (f"MZ{name}", "nmos", fold,  fold,    "vss", "vss"),
+        (f"MV{name}", "nmos", gate,  fold,    "vss", "vss"),
+    ]
+
+
+SG13G2_TOPOLOGY = [
+    # bias from 10 uA sunk at ibias; MB8 holds the drain of MB1 at the folding nodes' level,
+    # so that the tail reference and the sinks err alike
+    ("MB0", "nmos", "ibias", "ibias", "vss",   "vss"),
+    ("MB1", "nmos", "nb1",   "ibias", "vss",   "vss"),
+    ("MB8", "nmos", "vbp",   "vgn",   "nb1",   "vss"),
+    ("MB2", "pmos", "vbp",   "vbp",   "vdd",   "vdd"),
+
+    # vfr, the level of the folding nodes, from MB5 in triode under the diode MB4
+    ("MB3", "pmos", "vgn",   "vbp",   "vdd",   "vdd"),
+    ("MB4", "nmos", "vgn",   "vgn",   "vfr",   "vss"),
+    ("MB5", "nmos", "vfr",   "vgn",   "vss",   "vss"),
+
+    # vbr, the level of a and b, from MB9 in triode over the diode MB7
+    ("MB6", "nmos", "vgp",   "ibias", "vss",   "vss"),
+    ("MB7", "pmos", "vgp",   "vgp",   "vbr",   "vdd"),
+    ("MB9", "pmos", "vbr",   "vgp",   "vdd",   "vdd"),
+
+    # tail, input pair with its well on the common source, sinks
+    ("M0",  "pmos", "tail",  "vbp",   "vdd",   "vdd"),
+    ("M1",  "pmos", "fold1", "inp",   "tail",  "tail"),
+    ("M2",  "pmos", "fold2", "inn",   "tail",  "tail"),
+    ("M3",  "nmos", "fold1", "ibias", "vss",   "vss"),
+    ("M4",  "nmos", "fold2", "ibias", "vss",   "vss"),
+
+    # boosted cascodes and the wide-swing PMOS mirror
+    ("M5",  "nmos", "mir",   "vcn1",  "fold1", "vss"),
+    ("M6",  "nmos", "out",   "vcn2",  "fold2", "vss"),
+    ("M7",  "pmos", "a",     "mir",   "vdd",   "vdd"),
+    ("M8",  "pmos", "b",     "mir",   "vdd",   "vdd"),
+    ("M9",  "pmos", "mir",   "vcp1",  "a",     "vdd"),
+    ("M10", "pmos", "out",   "vcp2",  "b",     "vdd"),
+
+    *_nmos_booster("5", "fold1", "vcn1"),
+    *_nmos_booster("6", "fold2", "vcn2"),
+    *_pmos_booster("9", "a", "vcp1"),
+    *_pmos_booster("10", "b", "vcp2"),
+]
+
+TOPOLOGIES = {"sky130": TOPOLOGY, "sg13g2": SG13G2_TOPOLOGY}
+
+# MIM capacitors, units from top to bottom plate: CC at the output, and on SG13G2 one at each
+# boost amplifier's output, which sets its unity-gain frequency
+CAPACITORS = {
+    "sky130": {"CC": ("out", "vss")},
+    "sg13g2": {"CC": ("out", "vss"), "CB5": ("vcn1", "vss"), "CB6": ("vcn2", "vss"),
+               "CB9": ("vcp1", "vss"), "CB10": ("vcp2", "vss")},
+}
+COMPENSATION = CAPACITORS["sky130"]["CC"]
 
 
 @dataclass(frozen=True)
@@ -71,37 +150,54 @@ class Units:
     count: int
 
 
-def kinds():
-    return {name: kind for name, kind, *_ in TOPOLOGY}
+def topology(kit="sky130"):
+    name = getattr(kit, "name", kit)
+    if name not in TOPOLOGIES:
+        raise ValueError(f"fcota has no topology on kit {name!r}; kits: {', '.join(TOPOLOGIES)}")
+    return TOPOLOGIES[name]
+
+
+def kinds(kit="sky130"):
+    return {name: kind for name, kind, *_ in topology(kit)}
 
 
 # --------------------------------------------------------------------
 # Schematic
 # --------------------------------------------------------------------
 
-def instances(sizes, capacitor):
-    """Every schematic instance; repeated units are named NAME_0, NAME_1, ..."""
-    missing = [name for name, *_ in TOPOLOGY if name not in sizes]
-    extra = sorted(set(sizes) - {name for name, *_ in TOPOLOGY})
+def instances(sizes, capacitors, kit="sky130"):
+    """Every schematic instance; repeated units are named NAME_0, NAME_1, ...
+
+    capacitors maps each capacitor of the kit's topology to its Units; a lone Units is CC.
+    """
+    devices = topology(kit)
+    missing = [name for name, *_ in devices if name not in sizes]
+    extra = sorted(set(sizes) - {name for name, *_ in devices})
     if missing or extra:
         raise ValueError(f"sizes do not match the topology: missing {missing}, unknown {extra}")
+    if isinstance(capacitors, Units):
+        capacitors = {"CC": capacitors}
+    plates = CAPACITORS[getattr(kit, "name", kit)]
+    if set(capacitors) != set(plates):
+        raise ValueError(f"capacitors {sorted(capacitors)} do not match the topology's {sorted(plates)}")
 
     placed = []
-    for name, kind, drain, gate, source, body in TOPOLOGY:
+    for name, kind, drain, gate, source, body in devices:
         size = sizes[name]
         for index in range(size.count):
             label = name if size.count == 1 else f"{name}_{index}"
             placed.append(schematic.Device(label, kind, drain, gate, source, body,
                                            size.w, size.l, size.fingers))
-    top, bottom = COMPENSATION
-    for index in range(capacitor.count):
-        placed.append(schematic.Capacitor(f"CC_{index}", top, bottom, capacitor.w, capacitor.l))
+    for name, (top, bottom) in plates.items():
+        units = capacitors[name]
+        for index in range(units.count):
+            placed.append(schematic.Capacitor(f"{name}_{index}", top, bottom, units.w, units.l))
     return placed
 
 
-def write(path, sizes, capacitor, generator):
-    kit = zamtile.kit("sky130")
-    schematic.write(kit, path, instances(sizes, capacitor), PORTS, generator=generator)
+def write(path, sizes, capacitors, generator, kit="sky130"):
+    kit = zamtile.kit(getattr(kit, "name", kit))
+    schematic.write(kit, path, instances(sizes, capacitors, kit.name), PORTS, generator=generator)
     return Path(path)
 
 
