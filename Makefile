@@ -17,7 +17,7 @@ BLOCKS  := build/sky130/ota.gds build/sg13g2/ota.gds build/sky130/crowded.gds bu
 CONFIGS := $(wildcard signoff/csa_*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 WORKERS ?= 2
-TABLES  := $(foreach device,nfet pfet,$(foreach corner,tt ss_hot,build/tables/sky130/$(device)_$(corner).csv))
+tables_of = $(foreach device,nfet pfet,$(foreach corner,tt ss_hot,build/tables/$(1)/$(device)_$(corner).csv))
 
 .PHONY: setup build tables sizing study netlists signoff check check-layout test bench pending clean
 
@@ -57,11 +57,13 @@ build/sky130/fcota.gds: build/xschem/sky130/fcota.spice $(SOURCES) $(VENV)/.read
 # Device tables
 # --------------------------------------------------------------------
 
-tables: $(TABLES)
+tables: $(call tables_of,$(KIT))
 
-# the environment is order-only, so that a new install does not start the sweeps again
-$(TABLES) &: zamtile/design/sweeps.py zamtile/design/ngspice.py | $(VENV)/.ready
-	$(VENV)/bin/python -m zamtile.design.sweeps build/tables/sky130 --workers $(WORKERS)
+# One sweep writes the four tables of a kit. The environment is order-only, so that a new
+# install does not start the sweeps again.
+build/tables/%/nfet_tt.csv build/tables/%/nfet_ss_hot.csv build/tables/%/pfet_tt.csv build/tables/%/pfet_ss_hot.csv: \
+		zamtile/design/sweeps.py zamtile/design/ngspice.py | $(VENV)/.ready
+	$(VENV)/bin/python -m zamtile.design.sweeps build/tables/$* --kit $* --workers $(WORKERS)
 
 # --------------------------------------------------------------------
 # Amplifier schematic and testbenches
@@ -73,7 +75,7 @@ netlists: $(NETLISTS)
 
 # The sizing rewrites the committed schematic only when asked, because its trim runs ngspice.
 # tests/test_fcota.py sizes it again and fails if the two differ.
-sizing: tables
+sizing: $(call tables_of,sky130)
 	$(VENV)/bin/python -m zamtile.design.sizing build/tables/sky130 --write xschem/sky130/fcota.sch --work build/sizing
 	$(VENV)/bin/python tests/faults/pair_fingers.py
 
@@ -100,7 +102,7 @@ signoff: build netlists
 check-layout: build
 	$(ZAMTILE) check $(CASES) $(BLOCKS)
 
-test: $(VENV)/.ready tables
+test: $(VENV)/.ready $(call tables_of,sky130) $(call tables_of,sg13g2)
 	$(VENV)/bin/python -m pytest -q
 
 pending:

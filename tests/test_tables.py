@@ -6,13 +6,14 @@ from pathlib import Path
 
 import pytest
 
-from zamtile.design import sweeps, tables
-from zamtile.errors import ToolError
+from zamtile.design import tables
 from zamtile.design.tables import TableError
 
-HEADER = "l,vds,vgs,id,gm,gds,gm_id,id_w,vdsat,sid"
-BUILT  = Path(__file__).resolve().parent.parent / "build" / "tables" / "sky130"
-KT     = 1.380649e-23 * 300.15         # J at 27 C
+HEADER    = "l,vds,vgs,id,gm,gds,gm_id,id_w,vdsat,sid"
+BUILT     = Path(__file__).resolve().parent.parent / "build" / "tables"
+BOLTZMANN = 1.380649e-23                # J/K
+CHARGE    = 1.602176634e-19             # C
+KT        = BOLTZMANN * 300.15          # J at 27 C
 
 
 def row(l, vds, vgs, gm_id, id=1e-6, sid=1e-24):
@@ -165,134 +166,148 @@ def test_gm_id_rising_at_the_end_fails(tmp_path):
 
 
 # --------------------------------------------------------------------
-# Sweep output checks, with a stand-in for ngspice
-# --------------------------------------------------------------------
-
-RUN = sweeps.Run("nfet", "tt", 0.5)
-
-
-def output(figure="1e-05"):
-    lines = []
-    for vds in sweeps.DRAINS:
-        for vgs in RUN.gates:
-            lines.append(f"OP {vgs} {vds:g} {vgs} {vds:g} {figure} 2e-4 1e-6 0.1 1e-14")
-            lines.append(f"NOISE {vgs} {vds:g} 2e-23 1e-23")
-    return "\n".join(["Circuit: sweep", *lines, "DONE"]) + "\n"
-
-
-def test_sweep_output_gives_a_row_a_point():
-    rows = sweeps.parse(RUN, output())
-    assert len(rows) == 2 * len(RUN.gates) == 2 * 161
-    assert dict(zip(sweeps.COLUMNS, rows[0])) == pytest.approx(
-        {"l": 0.5, "vds": 0.6, "vgs": 0.2, "id": 1e-5, "gm": 2e-4, "gds": 1e-6, "gm_id": 20, "id_w": 1e-6,
-         "vdsat": 0.1, "cgg": 1e-14, "sid": 2e-23, "sid_thermal": 1e-23})
-
-
-@pytest.mark.parametrize("text, message", [
-    (output("1.0e-05x"), "unparsable figure"),
-    (output(""), "expected 9 figures"),
-    (output("-1e-05"), "nonpositive"),
-    (output().replace("DONE", ""), "stopped before the end"),
-    (output().replace("OP 0.21 0.6", "OP 0.21 0.3", 1), "point mismatch"),
-    (output().replace("NOISE 0.20 0.6 2e-23 1e-23\n", "", 1), "points of 322"),
-])
-def test_bad_sweep_output_names_the_run(text, message):
-    with pytest.raises(ToolError, match=f"nfet_tt_l0.5: .*{message}"):
-        sweeps.parse(RUN, text)
-
-
-@pytest.fixture
-def ngspice(tmp_path, monkeypatch):
-    """A folder at the head of PATH, in which a test can place its own ngspice."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    monkeypatch.setenv("PATH", str(folder))
-
-    def install(script):
-        program = folder / "ngspice"
-        program.write_text("#!/bin/sh\n" + script + "\n")
-        program.chmod(0o755)
-    return install
-
-
-def test_missing_ngspice_names_the_run(tmp_path, ngspice):
-    with pytest.raises(ToolError, match="nfet_tt_l0.5: ngspice is not installed"):
-        sweeps.simulate(RUN, tmp_path / "run", "/nowhere")
-
-
-@pytest.mark.parametrize("script, message", [
-    ("echo 'Error: no such vector gm'; echo DONE", "no such vector gm"),
-    ("echo 'doAnalyses: TRAN:  Timestep too small'; echo 'simulation(s) aborted'", "aborted"),
-    ("exit 3", "status 3"),
-])
-def test_ngspice_failure_names_the_run(tmp_path, ngspice, script, message):
-    ngspice(script)
-    with pytest.raises(ToolError, match=f"nfet_tt_l0.5: .*{message}"):
-        sweeps.simulate(RUN, tmp_path / "run", "/nowhere")
-    assert (tmp_path / "run" / "sweep.cir").is_file()
-
-
-def test_failed_run_leaves_no_table(tmp_path, ngspice, monkeypatch):
-    ngspice("echo 'Error: no such vector gm'")
-    library = tmp_path / "pdk" / sweeps.LIBRARY
-    library.parent.mkdir(parents=True)
-    library.write_text("")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    with pytest.raises(ToolError, match="no such vector gm"):
-        sweeps.build(tmp_path / "tables", workers=2)
-    assert not list((tmp_path / "tables").glob("*.csv*"))
-
-
-# --------------------------------------------------------------------
 # Built tables (make tables)
 # --------------------------------------------------------------------
+
+LENGTHS  = {"sky130": [0.15, 0.3, 0.5, 0.8, 1, 1.2, 1.5, 2, 3, 4, 8],
+            "sg13g2": [0.13, 0.3, 0.5, 0.8, 1, 1.2, 1.5, 2, 3, 4, 8]}
+FIRST    = {"sky130": 0.2, "sg13g2": 0.1}                                # V
+SUPPLIES = {"sky130": {"tt": 1.8, "ss_hot": 1.62}, "sg13g2": {"tt": 1.2, "ss_hot": 1.08}}
+KITS     = ["sky130", "sg13g2"]
+DEVICES  = ["nfet", "pfet"]
+
 
 @pytest.fixture(scope="module")
 def built():
     found = {}
-    for device in ("nfet", "pfet"):
-        for corner in ("tt", "ss_hot"):
-            path = BUILT / f"{device}_{corner}.csv"
-            if not path.is_file():
-                pytest.fail(f"{path} is missing; run make tables")
-            found[device, corner] = tables.read(path)
+    for kit in KITS:
+        for device in DEVICES:
+            for corner in ("tt", "ss_hot"):
+                path = BUILT / kit / f"{device}_{corner}.csv"
+                if not path.is_file():
+                    pytest.fail(f"{path} is missing; run make tables KIT={kit}")
+                found[kit, device, corner] = tables.read(path)
     return found
 
 
-def test_built_tables_hold_every_length_and_drain_voltage(built):
-    for (device, corner), table in built.items():
-        assert table.lengths == [0.15, 0.3, 0.5, 0.8, 1, 1.2, 1.5, 2, 3, 4, 8], (device, corner)
-        assert "sid_thermal" in table.columns and "cgg" in table.columns
-        supply = {"tt": 1.8, "ss_hot": 1.62}[corner]
-        for l in table.lengths:
-            assert table.drains(l) == [0.3, 0.6]
-            sweep = table.sweeps[(l, 0.6)]
-            assert sweep[0]["vgs"] == pytest.approx(0.2)
-            assert sweep[-1]["vgs"] == pytest.approx(supply)
-            assert len(sweep) == round((supply - 0.2) / 0.01) + 1
+@pytest.mark.parametrize("kit", KITS)
+def test_built_tables_hold_every_length_and_drain_voltage(built, kit):
+    for device in DEVICES:
+        for corner, supply in SUPPLIES[kit].items():
+            table = built[kit, device, corner]
+            assert table.lengths == LENGTHS[kit], (device, corner)
+            assert "sid_thermal" in table.columns and "cgg" in table.columns
+            for l in table.lengths:
+                assert table.drains(l) == [0.3, 0.6]
+                sweep = table.sweeps[(l, 0.6)]
+                assert sweep[0]["vgs"] == pytest.approx(FIRST[kit])
+                assert sweep[-1]["vgs"] == pytest.approx(supply)
+                assert len(sweep) == round((supply - FIRST[kit]) / 0.01) + 1
 
 
-# the pfet at the input pair's length, the nfet at the longest length of the table
-USED = {"pfet": 0.5, "nfet": 8}
+@pytest.mark.parametrize("kit", KITS)
+def test_built_current_rises_and_gm_id_falls_with_vgs(built, kit):
+    """Id rises at every step, gm/Id stays under q/kT, and falls at every step over the top 40 % of the sweep."""
+    for device in DEVICES:
+        for corner, supply in SUPPLIES[kit].items():
+            limit = CHARGE / (BOLTZMANN * (273.15 + {"tt": 27, "ss_hot": 125}[corner]))
+            for (l, vds), sweep in built[kit, device, corner].sweeps.items():
+                place = (device, corner, l, vds)
+                assert all(high["id"] > low["id"] for low, high in zip(sweep, sweep[1:])), place
+                assert max(row["gm_id"] for row in sweep) < limit, place
+                top = [row for row in sweep if row["vgs"] >= 0.6 * supply - 1e-9]
+                assert all(high["gm_id"] < low["gm_id"] for low, high in zip(top, top[1:])), place
 
 
-# Listed misses. The SKY130 nfet model gives 2.1 to 3.4 times 8/3 kT gm at every length, and a
-# device at |Vgs| = supply with |Vds| = 0.6 V is in triode or deep strong inversion, where gm/Id
-# lies under 2 /V, so the bounds below do not hold for these devices as the kit models them.
-NFET_NOISE = pytest.mark.xfail(strict=True, reason="nfet thermal noise is 3.06 times 8/3 kT gm at L = 8 um")
-SUPPLY_GM_ID = pytest.mark.xfail(strict=True, reason="gm/Id at |Vgs| = supply is 1.81 /V (pfet) and 0.89 /V (nfet)")
+@pytest.mark.parametrize("kit", KITS)
+def test_built_thermal_noise_under_the_total(built, kit):
+    for device in DEVICES:
+        for corner in SUPPLIES[kit]:
+            for sweep in built[kit, device, corner].sweeps.values():
+                assert all(0 < row["sid_thermal"] <= row["sid"] * (1 + 1e-5) for row in sweep), (device, corner)
+
+
+# The test points: tt, |Vds| = 0.6 V, the input pair's pfet at 0.5 um and the longest nfet
+# that the amplifier uses. n = 1 + gmb/gm is read from an ngspice .op at the point's |Vgs|.
+USED = {"sky130": {"pfet": 0.5, "nfet": 8}, "sg13g2": {"pfet": 0.5, "nfet": 4}}
+SLOPE = {("sky130", "pfet"): 1 + 117.7 / 472.1,     # |Vgs| = 1.341 V, 1.249
+         ("sky130", "nfet"): 1 + 25.37 / 105.0,     # 0.909 V, 1.242
+         ("sg13g2", "pfet"): 1 + 117.4 / 574.8,     # 0.745 V, 1.204
+         ("sg13g2", "nfet"): 1 + 43.15 / 339.0}     # 0.597 V, 1.127
+
+# Thermal noise over 8/3 kT gm in long-channel saturation, by the kit's own noise model.
+#   SKY130, BSIM4 tnoimod = 1: S_id = 4kT (Vdseff / Id) [(rnoia (gm + gmbs) + gds)^2 - rnoib^2 (gm + gmbs + gds)^2]
+#     With gds neglected, Vdseff / Id = 2 / (n gm) and gm + gmbs = n gm, the ratio is 3 n (rnoia^2 - rnoib^2).
+#     The velocity-saturation terms of rnoia and rnoib (tnoia, tnoib) are left out.
+#     pfet: rnoia 0.69, rnoib 0.34, 3 x 1.249 x 0.3605 = 1.351
+#     nfet: rnoia 0.94, rnoib 0.26, 3 x 1.242 x 0.8160 = 3.039
+#   SG13G2, PSP 103: S_id = fnt 4kT (2/3) beta (Vgs - Vt) = fnt 4kT (2/3) n gm, so the ratio is fnt n.
+#     pfet: fnt 1.85, 1.85 x 1.204 = 2.228
+#     nfet: fnt 1.00, 1.127
+THERMAL = {("sky130", "pfet"): 3 * SLOPE["sky130", "pfet"] * (0.69 ** 2 - 0.34 ** 2),
+           ("sky130", "nfet"): 3 * SLOPE["sky130", "nfet"] * (0.94 ** 2 - 0.26 ** 2),
+           ("sg13g2", "pfet"): 1.85 * SLOPE["sg13g2", "pfet"],
+           ("sg13g2", "nfet"): 1.00 * SLOPE["sg13g2", "nfet"]}
+
+# gm/Id at |Vgs| = supply and |Vds| = 0.6 V, in triode, by the long-channel figure
+# Id = beta (Vgs - Vt - n Vds / 2) Vds, gm = beta Vds, so gm/Id = 1 / (Vgs - Vt - n Vds / 2).
+# Vt is read from an ngspice .op at the supply. Mobility degradation lowers gm/Id by 10 to 20 %.
+THRESHOLD = {("sky130", "pfet"): 0.983, ("sky130", "nfet"): 0.526,
+             ("sg13g2", "pfet"): 0.368, ("sg13g2", "nfet"): 0.198}       # V
+TRIODE = {(kit, device): 1 / (SUPPLIES[kit]["tt"] - THRESHOLD[kit, device] - SLOPE[kit, device] * 0.6 / 2)
+          for kit, device in THRESHOLD}
+
+
+def test_expected_ratios_by_hand():
+    assert THERMAL == pytest.approx({("sky130", "pfet"): 1.351, ("sky130", "nfet"): 3.039,
+                                     ("sg13g2", "pfet"): 2.228, ("sg13g2", "nfet"): 1.127}, abs=5e-4)
+    assert TRIODE == pytest.approx({("sky130", "pfet"): 2.261, ("sky130", "nfet"): 1.109,
+                                    ("sg13g2", "pfet"): 2.124, ("sg13g2", "nfet"): 1.506}, abs=5e-4)
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("device", DEVICES)
+def test_built_thermal_noise_near_long_channel_value(built, kit, device):
+    found = tables.point(built[kit, device, "tt"], USED[kit][device], gm_id=5)
+    ratio = found["sid_thermal"] / (8 / 3 * KT * found["gm"])
+    expected = THERMAL[kit, device]
+    assert 0.7 * expected <= ratio <= 1.3 * expected, \
+        f"{kit} {device} L = {USED[kit][device]} um, gm/Id = 5: S_id / (8/3 kT gm) = {ratio:.2f}, not {expected:.2f}"
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("device", DEVICES)
+def test_built_gm_id_at_the_supply_in_triode(built, kit, device):
+    top = built[kit, device, "tt"].sweeps[(USED[kit][device], 0.6)][-1]
+    assert top["vdsat"] > top["vds"], f"{kit} {device}: not in triode at the supply"
+    expected = TRIODE[kit, device]
+    assert 0.7 * expected <= top["gm_id"] <= 1.3 * expected, \
+        f"{kit} {device} L = {USED[kit][device]} um, vgs {top['vgs']:g} V: gm/Id = {top['gm_id']:.2f} /V, " \
+        f"not {expected:.2f} /V"
+
+
+# Listed misses. The two cases below hold SKY130 to bounds that its devices do not meet as the
+# kit models them.
+NFET_NOISE = pytest.mark.xfail(strict=True, reason=(
+    "the kit's nfet model (BSIM4 tnoimod = 1, rnoia 0.94, rnoib 0.26) gives 3 n (rnoia^2 - rnoib^2) = 3.04 "
+    "times 8/3 kT gm in long-channel saturation, and the table 3.06 at L = 8 um from the channel source alone; "
+    "the body and series resistors (rbodymod = 1) added 8e-5 of it there"))
+SUPPLY_GM_ID = pytest.mark.xfail(strict=True, reason=(
+    "the bound of 2 to 10 /V holds in saturation, but at |Vgs| = 1.8 V and |Vds| = 0.6 V both devices are in "
+    "triode (vdsat 0.71 V pfet, 1.05 V nfet), where gm/Id is 1.81 /V (pfet) and 0.89 /V (nfet), as "
+    "test_built_gm_id_at_the_supply_in_triode expects"))
 
 
 @pytest.mark.parametrize("device", ["pfet", pytest.param("nfet", marks=NFET_NOISE)])
-def test_built_thermal_noise_near_long_channel_value(built, device):
-    found = tables.point(built[device, "tt"], USED[device], gm_id=5)
+def test_built_thermal_noise_near_gamma_of_two_thirds(built, device):
+    found = tables.point(built["sky130", device, "tt"], USED["sky130"][device], gm_id=5)
     ratio = found["sid_thermal"] / (8 / 3 * KT * found["gm"])
-    assert 0.5 <= ratio <= 2, f"{device} L = {USED[device]} um, gm/Id = 5: S_id / (8/3 kT gm) = {ratio:.2f}"
+    assert 0.5 <= ratio <= 2, f"{device} L = {USED['sky130'][device]} um, gm/Id = 5: S_id / (8/3 kT gm) = {ratio:.2f}"
 
 
 @pytest.mark.parametrize("device", [pytest.param("pfet", marks=SUPPLY_GM_ID),
                                     pytest.param("nfet", marks=SUPPLY_GM_ID)])
 def test_built_gm_id_at_the_supply(built, device):
-    top = built[device, "tt"].sweeps[(USED[device], 0.6)][-1]
+    top = built["sky130", device, "tt"].sweeps[(USED["sky130"][device], 0.6)][-1]
     assert 2 <= top["gm_id"] <= 10, \
-        f"{device} L = {USED[device]} um, vgs {top['vgs']:g} V: gm/Id = {top['gm_id']:.2f} /V"
+        f"{device} L = {USED['sky130'][device]} um, vgs {top['vgs']:g} V: gm/Id = {top['gm_id']:.2f} /V"

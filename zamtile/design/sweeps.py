@@ -12,21 +12,54 @@ from pathlib import Path
 
 import zamtile
 from zamtile.design import ngspice
-from zamtile.design.ngspice import LIBRARY
 from zamtile.errors import ToolError
 
-DEVICES   = {"nfet": zamtile.kit("sky130").device("nmos")["model"],
-             "pfet": zamtile.kit("sky130").device("pmos")["model"]}
-LENGTHS   = (0.15, 0.3, 0.5, 0.8, 1, 1.2, 1.5, 2, 3, 4, 8)  # um
+DEVICES   = {"nfet": "nmos", "pfet": "pmos"}      # table name, kit device
 DRAINS    = (0.6, 0.3)                            # |Vds|, V
 WIDTH     = 10                                    # total width, um
 FINGERS   = 2
-FIRST     = 0.20                                  # first |Vgs|, V
 STEP      = 0.01                                  # V
 FREQUENCY = "1meg"
+TOLERANCE = 1e-3                                  # V between applied and device voltages
 COLUMNS   = ("l", "vds", "vgs", "id", "gm", "gds", "gm_id", "id_w", "vdsat", "cgg", "sid", "sid_thermal")
 UNITS     = ("um", "V", "V", "A", "S", "S", "1/V", "A/um", "V", "F", "A^2/Hz", "A^2/Hz")
-THERMAL   = ("id", "rd", "rs", "rg", "rbps", "rbpd", "rbpb", "rbsb", "rbdb")
+
+
+@dataclass(frozen=True)
+class Plan:
+    first: float        # first |Vgs|, V
+    lengths: tuple      # um
+
+
+# The SG13G2 nmos threshold falls to 0.14 V at ss_hot and L = 8 um, where a sweep from 0.2 V
+# would begin at gm/Id = 14 /V. Its sweep starts at 0.1 V, so that ss_hot reaches 20 /V at
+# every length.
+PLANS = {
+    "sky130": Plan(0.20, (0.15, 0.3, 0.5, 0.8, 1, 1.2, 1.5, 2, 3, 4, 8)),
+    "sg13g2": Plan(0.10, (0.13, 0.3, 0.5, 0.8, 1, 1.2, 1.5, 2, 3, 4, 8)),
+}
+
+
+@dataclass(frozen=True)
+class Family:
+    path: str           # the device inside the kit's subcircuit, as ngspice names it
+    current: str        # operating-point name of the drain current
+    saturation: str     # operating-point name of the saturation voltage
+    noise: str          # noise vector of one source
+    channel: tuple      # noise sources of the channel's thermal noise
+
+
+# The channel's thermal noise is one source in BSIM4 ("id"). The body resistors of SKY130
+# (rbodymod = 1) and the series resistors are left out, as they are not the channel's.
+# PSP splits the channel's thermal noise in two: "idid" is the part that is not correlated
+# with the induced gate noise, and "igig" reaches the drain as the correlated part. Their
+# sum equals PSP's own operating-point sid. "ididedge" is the edge transistor's channel
+# noise, zero while the kit's models keep swedge = 0.
+FAMILIES = {
+    "sky130": Family("m.xm1.m{model}", "id", "vdsat", "onoise.{path}.{source}", ("id",)),
+    "sg13g2": Family("n.xm1.n{model}", "ids", "vdss", "onoise_{path}_{source}",
+                     ("idid", "igig", "ididedge")),
+}
 
 
 @dataclass(frozen=True)
@@ -36,11 +69,18 @@ class Corner:
     supply: float
 
 
-CORNERS = {"tt": Corner("tt", 27, 1.8), "ss_hot": Corner("ss", 125, 1.62)}
+def corners(kit):
+    """The kit's table corners by name."""
+    return {name: Corner(*values) for name, values in zamtile.kit(kit).simulation["table_corners"].items()}
+
+
+# the sizing reads the SKY130 corners from here
+CORNERS = corners("sky130")
 
 
 @dataclass(frozen=True)
 class Run:
+    kit: str
     device: str
     corner: str
     length: float
@@ -50,14 +90,23 @@ class Run:
         return f"{self.device}_{self.corner}_l{self.length:g}"
 
     @property
+    def model(self):
+        return zamtile.kit(self.kit).device(DEVICES[self.device])["model"]
+
+    @property
+    def settings(self):
+        return corners(self.kit)[self.corner]
+
+    @property
     def gates(self):
-        supply = CORNERS[self.corner].supply
-        count = round((supply - FIRST) / STEP) + 1
-        return [f"{FIRST + index * STEP:.2f}" for index in range(count)]
+        first = PLANS[self.kit].first
+        count = round((self.settings.supply - first) / STEP) + 1
+        return [f"{first + index * STEP:.2f}" for index in range(count)]
 
 
-def runs():
-    return [Run(device, corner, length) for device in DEVICES for corner in CORNERS for length in LENGTHS]
+def runs(kit):
+    return [Run(kit, device, corner, length)
+            for device in DEVICES for corner in corners(kit) for length in PLANS[kit].lengths]
 
 
 # --------------------------------------------------------------------
@@ -65,7 +114,7 @@ def runs():
 # --------------------------------------------------------------------
 
 def geometry(width, fingers):
-    """Drain and source area and perimeter by the formula of the kit symbol's template."""
+    """SKY130 drain and source area and perimeter by the formula of the kit symbol's template."""
     finger = width / fingers
     drains = (fingers + 1) // 2
     sources = (fingers + 2) // 2
@@ -74,26 +123,35 @@ def geometry(width, fingers):
             "nrd": 0.29 / width, "nrs": 0.29 / width}
 
 
+def instance(run):
+    # SKY130 sizes are in um under the kit's scale option. SG13G2's subcircuit works out
+    # its own junction areas when none are given, as its symbol leaves them out.
+    if run.kit == "sky130":
+        shape = " ".join(f"{key}={value:.6g}" for key, value in geometry(WIDTH, FINGERS).items())
+        return (f"XM1 d g rail rail {run.model} L={run.length:g} W={WIDTH:g} nf={FINGERS} {shape} "
+                "sa=0 sb=0 sd=0 mult=1 m=1")
+    return f"XM1 d g rail rail {run.model} w={WIDTH:g}u l={run.length:g}u ng={FINGERS}"
+
+
 def deck(run, pdk_root):
-    corner = CORNERS[run.corner]
-    model = DEVICES[run.device]
-    probe = f"@m.xm1.m{model}"
+    corner = run.settings
+    family = FAMILIES[run.kit]
+    path = family.path.format(model=run.model)
+    probe = f"@{path}"
     sign = "-" if run.device == "pfet" else ""
-    shape = " ".join(f"{key}={value:.6g}" for key, value in geometry(WIDTH, FINGERS).items())
-    thermal = " + ".join(f"onoise.m.xm1.m{model}.{source}^2" for source in THERMAL)
+    thermal = " + ".join(family.noise.format(path=path, source=source) + "^2" for source in family.channel)
 
     # The pfet hangs from the supply, so both bias sources are negative to the rail. The drain
     # current noise is read as the voltage of a 1 ohm CCVS on the drain's 0 V source, and the
     # summary count of 1 on the noise line makes ngspice keep each noise source of the device.
     lines = [
-        f"* {run.name}: {model}, W = {WIDTH} um, L = {run.length:g} um, nf = {FINGERS}",
-        f".lib {pdk_root}/{LIBRARY} {corner.process}",
+        f"* {run.name}: {run.model}, W = {WIDTH} um, L = {run.length:g} um, {FINGERS} fingers",
+        *ngspice.models(run.kit, corner.process, root=pdk_root),
         f".temp {corner.celsius:g}",
         "",
         f"VDD rail 0 dc {corner.supply if run.device == 'pfet' else 0:g}",
-        f"XM1 d g rail rail {model} L={run.length:g} W={WIDTH:g} nf={FINGERS} {shape} "
-        "sa=0 sb=0 sd=0 mult=1 m=1",
-        f"VG g rail dc {sign}{FIRST:.2f} ac 1",
+        instance(run),
+        f"VG g rail dc {sign}{run.gates[0]} ac 1",
         f"VD feed rail dc {sign}{DRAINS[0]:g}",
         "VS feed d dc 0",
         "HS sense 0 VS 1",
@@ -105,10 +163,10 @@ def deck(run, pdk_root):
         f"  foreach vgs {' '.join(run.gates)}",
         f"    alter VG dc = {sign}$vgs",
         "    op",
-        f"    let id = abs({probe}[id])",
+        f"    let id = abs({probe}[{family.current}])",
         f"    let gm = {probe}[gm]",
         f"    let gds = {probe}[gds]",
-        f"    let vdsat = abs({probe}[vdsat])",
+        f"    let vdsat = abs({probe}[{family.saturation}])",
         f"    let cgg = {probe}[cgg]",
         f"    let vgsm = abs({probe}[vgs])",
         f"    let vdsm = abs({probe}[vds])",
@@ -133,7 +191,7 @@ def deck(run, pdk_root):
 # --------------------------------------------------------------------
 
 def simulate(run, folder, pdk_root):
-    output = ngspice.run(deck(run, pdk_root), folder, run.name, "sweep.cir", "ngspice.log")
+    output = ngspice.run(deck(run, pdk_root), folder, run.name, "sweep.cir", "ngspice.log", kit=run.kit)
     return parse(run, output)
 
 
@@ -164,11 +222,14 @@ def parse(run, output):
             raise ToolError(f"{run.name}: point mismatch at vds {vds:g}, vgs {vgs}")
 
         # a wrong bias or instance path shows as a device voltage far from the one applied
-        if abs(vgs_model - gate) > 1e-3 or abs(vds_model - drain) > 1e-3:
+        if abs(vgs_model - gate) > TOLERANCE or abs(vds_model - drain) > TOLERANCE:
             raise ToolError(f"{run.name}: device sees vgs {vgs_model:g}, vds {vds_model:g} "
                             f"at vgs {gate:g}, vds {drain:g}")
-        if current <= 0 or gm <= 0 or sid <= 0 or not 0 < thermal <= sid * (1 + 1e-5):
+        if current <= 0 or gm <= 0 or sid <= 0 or thermal <= 0:
             raise ToolError(f"{run.name}: nonpositive current, gm or noise at vds {vds:g}, vgs {vgs}")
+        if thermal > sid * (1 + 1e-5):
+            raise ToolError(f"{run.name}: thermal noise {thermal:g} above the total {sid:g} "
+                            f"at vds {vds:g}, vgs {vgs}")
         rows.append((run.length, drain, gate, current, gm, gds, gm / current, current / WIDTH,
                      vdsat, cgg, sid, thermal))
     return rows
@@ -178,12 +239,15 @@ def parse(run, output):
 # Tables
 # --------------------------------------------------------------------
 
-def write_table(path, device, corner, rows):
-    settings = CORNERS[corner]
+def write_table(path, kit, device, corner, rows):
+    settings = corners(kit)[corner]
+    model = zamtile.kit(kit).device(DEVICES[device])["model"]
+    sources = " + ".join(FAMILIES[kit].channel)
     header = [
         "# generated by zamtile/design/sweeps.py, do not edit",
-        f"# {DEVICES[device]}, corner {corner} ({settings.process}, {settings.celsius:g} C, "
-        f"{settings.supply:g} V), W = {WIDTH} um, nf = {FINGERS}, noise at 1 MHz",
+        f"# {model}, corner {corner} ({settings.process}, {settings.celsius:g} C, "
+        f"{settings.supply:g} V), W = {WIDTH} um, {FINGERS} fingers, noise at 1 MHz",
+        f"# sid_thermal is the channel's thermal noise, noise sources {sources}",
         "# units: " + ", ".join(f"{name} {unit}" for name, unit in zip(COLUMNS, UNITS)),
         ",".join(COLUMNS),
     ]
@@ -191,12 +255,12 @@ def write_table(path, device, corner, rows):
     path.write_text("\n".join(header + body) + "\n")
 
 
-def build(output, workers):
-    pdk_root = ngspice.pdk_root()
+def build(output, kit, workers=2):
+    pdk_root = ngspice.pdk_root(kit)
     if shutil.which("ngspice") is None:
         raise ToolError("ngspice is not installed")
     output.mkdir(parents=True, exist_ok=True)
-    planned = runs()
+    planned = runs(kit)
 
     # the first failed run stops the sweep, and runs not yet started are dropped
     results = {}
@@ -216,11 +280,11 @@ def build(output, workers):
     # every table is written under a temporary name and moved in only when all are written
     written = []
     for device in DEVICES:
-        for corner in CORNERS:
+        for corner in corners(kit):
             rows = [row for run in planned if (run.device, run.corner) == (device, corner)
                     for row in results[run]]
             part = output / f".{device}_{corner}.csv.part"
-            write_table(part, device, corner, rows)
+            write_table(part, kit, device, corner, rows)
             written.append((part, output / f"{device}_{corner}.csv"))
     for part, path in written:
         os.replace(part, path)
@@ -229,18 +293,19 @@ def build(output, workers):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m zamtile.design.sweeps",
-                                     description="gm/Id and noise tables of the SKY130 1.8 V devices")
+                                     description="gm/Id and noise tables of a kit's low-voltage devices")
     parser.add_argument("output", type=Path, help="table folder, with one run folder each under runs/")
+    parser.add_argument("--kit", choices=PLANS, default="sky130", help="kit (default sky130)")
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once (default 2)")
     arguments = parser.parse_args(argv)
     if arguments.workers < 1:
         parser.error("--workers must be 1 or more")
     try:
-        paths = build(arguments.output, arguments.workers)
+        paths = build(arguments.output, arguments.kit, arguments.workers)
     except ToolError as error:
         print(f"sweeps: {error}", file=sys.stderr)
         return 1
-    print(f"{len(runs())} runs")
+    print(f"{len(runs(arguments.kit))} runs")
     for path in paths:
         print(path)
     return 0
