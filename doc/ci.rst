@@ -93,12 +93,13 @@ Specification rows of SKY130, 16 runs       4.3          ``signoff run signoff/c
 
 Commit b6700a9 draws fcota from the primitives, signs it off after extraction at the four corners, adds the swing rows and the fault pair_fingers, and sweeps the device tables at eleven lengths (44 ngspice runs). Table 6 gives the new steps on two cores, timed in a clean clone at that commit, and the whole ``.ci/run``.
 
-Table 6. Measured time of the amplifier layout, two cores, at commit b6700a9.
+Table 6. Measured time of the amplifier layout, two cores, at commit b6700a9 (the SG13G2 tables at 5d780ff).
 
 ==========================================  ===========  ====================================================
 Step                                        Time (s)     Command
 ==========================================  ===========  ====================================================
 Device tables, 44 ngspice runs              296          ``taskset -c 0,1 make tables``
+SG13G2 device tables, 44 ngspice runs       7.0          ``taskset -c 2,3 make tables KIT=sg13g2`` at 5d780ff
 fcota layout from its netlist               6.6          ``taskset -c 0,1 make build/sky130/fcota.gds``
 Extraction and rows of SKY130, 28 runs      13.7         ``signoff run signoff/csa_sky130.toml --only pex,spec``
 Three faults of SKY130                      36.2         ``signoff run signoff/csa_sky130.toml --only faults``
@@ -111,6 +112,8 @@ Whole ``.ci/run``                           674          ``taskset -c 0,1 bash .
 ==========================================  ===========  ====================================================
 
 The device tables take most of the whole run, and they are swept once on a clean clone. The whole run stays within a fifth of the 60 minutes that CI allows.
+
+Commit 5d780ff added the SG13G2 device tables, which ``make test`` now sweeps once beside the SKY130 ones. Their row in Table 6 was timed in a clean clone at that commit, with WORKERS=2 on two cores, and the figure is the first of three runs (6.6 s to 9.4 s). The SG13G2 models load in a fraction of a second, so the 44 runs add little to the SKY130 sweeps, whose time is nearly all model loading. The whole ``.ci/run`` was not timed again.
 
 5 Steps not measured yet
 ------------------------

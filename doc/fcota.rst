@@ -36,6 +36,8 @@ zamtile/design/sizing.py sizes the amplifier from the device tables that ``make 
 2. The devices of Table 2 get their widths from their gm/Id at tt, the finger width rounded to 0.5 um (the reference MB0 to 0.25 um). The sinks and the bias branches are sized from the reference diode MB0 at its length, and the pair is sixteen units of the primitive case pair_input. Fingers and instances follow the primitive that draws each device (Section 7).
 3. MB2 (with MB4 at 0.45 of its width) and the sinks' finger width are trimmed in ngspice at tt until M0 carries 220 uA and each sink 130 uA, both within 0.5 %. The plain ratio leaves the tail short, because the diode MB2 sits at Vds = Vgs, about 1.1 V, and M0 at about 0.5 V. The sinks' fingers are six times as wide as the reference's units and fall in another width bin of the models, so the plain ratio puts about 7 % too much into them.
 
+The thermal column of the tables (sid_thermal) is the channel's thermal noise at the drain on both kits, without flicker noise and without the noise of the series, gate and body resistors. On SKY130 it is the BSIM4 channel source (id). On SG13G2 it is the sum of the two parts into which PSP 103 splits the channel noise, the part that is not correlated with the induced gate noise (idid) and the correlated part as it reaches the drain (igig), and it equals the sid that PSP reports at the operating point. The body and series resistors that the SKY130 tables summed before commit 5d780ff added at most 0.24 % to it wherever Id/W reaches 0.1 nA/um and outweighed it only in the pfet's deep subthreshold, under 1 pA/um, so the sizing and the schematic did not change (tests/test_fcota.py). The gate capacitance cgg is the intrinsic part, without the overlaps, on both kits, as an ac run of the gate current of a 1 um nfet showed on each. The SG13G2 sweep starts at |Vgs| = 0.1 V, because the nmos threshold falls to 0.14 V at ss_hot.
+
 Table 2 gives the rule of each device.
 
 Table 2. Sizing rules.

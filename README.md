@@ -14,7 +14,7 @@ Two commands do the whole set-up on a fresh machine, the Python environment in `
 | `make netlists` | netlists xschem/sky130/fcota.sch and its testbenches into build/xschem/sky130 |
 | `make sizing`  | sizes fcota from the device tables, writes every device size into xschem/sky130/fcota.sch (doc/fcota.rst, Section 2) and the pair_fingers fault again |
 | `make study`   | prints every device's operating point at tt and ss_hot, the output range against the sense step's band at every corner, and the fit of vcm, into build/study/sky130.txt |
-| `make tables`  | sweeps nfet_01v8 and pfet_01v8 at tt and ss_hot in ngspice once, into build/tables/sky130 (296 s on two cores for 44 runs, doc/ci.rst Table 6) |
+| `make tables`  | sweeps the low-voltage nfet and pfet of KIT (nfet_01v8 and pfet_01v8 on SKY130, sg13_lv_nmos and sg13_lv_pmos on SG13G2) at tt and ss_hot in ngspice once, into build/tables/KIT (44 runs each, 296 s for SKY130 and 7.0 s for SG13G2 on two cores, doc/ci.rst Table 6); `make test` sweeps both kits |
 | `make check`   | builds every case and netlist, runs the layout check, the tables and pytest, runs `signoff run` on every configuration and prints `signoff/pending` |
 
 `make check` is the test command, and `.ci/run` calls it. `make bench` prints the time to build the input pair from a cold and from a warm device cache.
