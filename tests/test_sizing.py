@@ -248,12 +248,12 @@ def fake_tail(monkeypatch, current, sink=lambda finger: 130.0):
     """study.operating_point replaced by current(MB2 width) and sink(sink finger) in uA; no simulator runs."""
     widths = {}
 
-    def written(path, sizes, capacitor, generator):
+    def written(path, sizes, capacitor, generator, kit="sky130"):
         widths["MB2"] = sizes["MB2"].w
         widths["M3"] = sizes["M3"].w / sizes["M3"].fingers
         return Path(path)
 
-    def point(netlist, corner, folder, root):
+    def point(netlist, corner, folder, root, kit="sky130"):
         tail = study.Device("M0", current(widths["MB2"]) * 1e-6, 1e-3, 1.0, 0.5, 0.1)
         sinks = study.Device("M3", sink(widths["M3"]) * 1e-6, 1e-3, 1.0, 0.5, 0.1)
         return study.OperatingPoint(corner.name, 0.0, {}, {"M0": tail, "M3": sinks})

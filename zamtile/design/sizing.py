@@ -19,7 +19,7 @@ from zamtile.errors import ToolError
 BOLTZMANN = 1.380649e-23        # J/K
 KELVIN    = 273.15
 
-CORNERS   = {name: corner.celsius for name, corner in sweeps.CORNERS.items()}   # C
+CORNERS   = {name: corner.celsius for name, corner in sweeps.CORNERS.items()}   # C, SKY130
 DRAIN     = 0.6                                 # |Vds| of every device, V
 TABLE_W   = 10.0                                # um, the width of the swept device
 
@@ -85,6 +85,101 @@ TRIM_TOLERANCE = 0.005
 TRIM_ROUNDS    = 8
 
 
+@dataclass(frozen=True)
+class Design:
+    """The design choices of one kit."""
+    kit: str
+    pair: Size
+    capacitors: dict            # name -> Units
+    target: float               # nV/rtHz at the worst corner
+    schematic: dict             # uA of the committed schematic, keys tail and sink
+    steps: tuple                # uA of the tail
+    reference: float            # uA sunk at ibias
+    branch: float               # uA in the tail reference branch
+    cascode: float              # uA in each cascode branch
+    bias: float                 # uA of every reference, bias and boost branch
+    by_gm_id: dict
+    grid: float
+    fine_grid: dict
+    sink_fingers: int
+    sink_units: int
+    fixed: dict                 # device -> Size, sized by hand
+    tail_shares: dict           # device -> uA at the tail reference's density, trimmed with it
+    reference_shares: dict      # device -> uA at the reference diode's density
+
+
+SKY130 = Design("sky130", PAIR, {"CC": CC}, TARGET, SCHEMATIC, STEPS, REFERENCE, BRANCH, CASCODE, BIAS,
+                BY_GM_ID, GRID, FINE_GRID, SINK_FINGERS, SINK_UNITS, {}, {"MB4": CASCODE_BIAS},
+                {"MB6": CASCODE_BIAS})
+
+# SG13G2: the pair runs at L = 0.8 um for its flicker noise, and the tail, the sinks and their
+# references at L = 4 um, where the drain voltage moves their currents least. The cascode
+# branches keep 20 uA at every corner, because MB8 holds MB1 at the sinks' drain voltage. The
+# boost amplifiers and the references vfr and vbr are sized by hand in ngspice: their inputs
+# are long for flicker noise, and their output capacitors CB set each boost loop's
+# unity-gain frequency below the folding-node pole (doc/fcota.rst, Section 9).
+SG13G2_BOOST = {
+    **{f"{role}{name}": size for name in ("5", "6") for role, size in
+       (("MR", Size(8.0, 2.0, 1, 1)), ("MS", Size(8.0, 2.0, 1, 1)), ("MU", Size(8.0, 8.0, 1, 1)),
+        ("MV", Size(8.0, 8.0, 1, 1)))},
+    **{f"{role}{name}": size for name in ("9", "10") for role, size in
+       (("MS", Size(1.0, 2.0, 1, 1)), ("MR", Size(1.0, 2.0, 1, 1)), ("MU", Size(8.0, 1.0, 1, 1)),
+        ("MW", Size(8.0, 1.0, 1, 1)), ("MX", Size(8.0, 1.0, 1, 1)), ("MY", Size(8.0, 1.0, 1, 1)),
+        ("MZ", Size(2.0, 2.0, 1, 1)), ("MV", Size(2.0, 2.0, 1, 1)))},
+    "MB8": Size(20.0, 1.0, 2, 1),
+    "MB4": Size(4.0, 1.0, 1, 1),
+    "MB5": Size(0.5, 8.0, 1, 1),
+    "MB7": Size(8.0, 1.0, 1, 1),
+    "MB9": Size(1.0, 4.0, 1, 1),
+}
+
+SG13G2 = Design(
+    kit="sg13g2",
+    pair=Size(20.0, 0.8, 2, 36),
+    capacitors={"CC": Units(22.3, 22.3, 10), "CB5": Units(20.0, 20.0, 2), "CB6": Units(20.0, 20.0, 2),
+                "CB9": Units(16.3, 16.3, 2), "CB10": Units(16.3, 16.3, 2)},
+    target=7.0,
+    schematic={"tail": 220.0, "sink": 130.0},
+    steps=tuple(range(200, 281, 20)),
+    reference=10.0,
+    branch=5.0,
+    cascode=20.0,
+    bias=10.0 + 5.0 + 1.0 + 1.0 + 2 * 2.0 + 2 * 1.5,
+    by_gm_id={
+        "MB0": (8.38,  4.0, 1, 2,  "reference"),
+        "M0":  (8.5,   4.0, 2, 22, "tail"),
+        "M5":  (26.6,  0.5, 4, 2,  "cascode"),
+        "M6":  (26.6,  0.5, 4, 2,  "cascode"),
+        "M7":  (12.0,  0.5, 2, 2,  "cascode"),
+        "M8":  (12.0,  0.5, 2, 2,  "cascode"),
+        "M9":  (18.43, 0.5, 2, 2,  "cascode"),
+        "M10": (18.43, 0.5, 2, 2,  "cascode"),
+    },
+    grid=0.5,
+    fine_grid={"MB0": 0.1},
+    sink_fingers=2,
+    sink_units=13,
+    fixed=SG13G2_BOOST,
+    tail_shares={"MB3": 1.0, "MQ5": 2.0, "MQ6": 2.0},
+    reference_shares={"MB6": 1.0, "MQ9": 0.75, "MQ10": 0.75},
+)
+
+DESIGNS = {"sky130": SKY130, "sg13g2": SG13G2}
+
+
+def design_of(kit):
+    name = getattr(kit, "name", kit)
+    if name not in DESIGNS:
+        raise SizingError(f"fcota has no sizing on kit {name!r}; kits: {', '.join(DESIGNS)}")
+    return DESIGNS[name]
+
+
+def corners_of(kit):
+    """Table corners of the kit, name -> temperature in C."""
+    design = design_of(kit)
+    return {name: corner.celsius for name, corner in sweeps.corners(design.kit).items()}
+
+
 class SizingError(ValueError):
     """A sizing that cannot be met or a figure that cannot be judged."""
 
@@ -122,10 +217,11 @@ class Sizing:
 # Widths
 # --------------------------------------------------------------------
 
-def load(tables_folder, corner):
+def load(tables_folder, corner, kit="sky130"):
     """The nfet and pfet tables of one corner."""
-    if corner not in CORNERS:
-        raise SizingError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
+    found = corners_of(kit)
+    if corner not in found:
+        raise SizingError(f"corner {corner!r} is not one of {', '.join(found)}")
     folder = Path(tables_folder)
     if not folder.is_dir():
         raise TableError(f"{folder}: no such table folder, run make tables")
@@ -133,72 +229,87 @@ def load(tables_folder, corner):
             for kind, prefix in (("nmos", "nfet"), ("pmos", "pfet"))}
 
 
-def branches(tail, cascode=CASCODE):
+def branches(tail, cascode=None, kit="sky130"):
     """Intended current of each branch in uA."""
-    return {"reference": REFERENCE, "branch": BRANCH, "bias": CASCODE_BIAS, "tail": tail, "cascode": cascode,
-            "sink": tail / 2 + cascode}
+    design = design_of(kit)
+    cascode = design.cascode if cascode is None else cascode
+    return {"reference": design.reference, "branch": design.branch, "bias": CASCODE_BIAS, "tail": tail,
+            "cascode": cascode, "sink": tail / 2 + cascode}
 
 
 def _rounded(value, step):
     return round(round(value / step) * step, 6)
 
 
-def _by_gm_id(table, name, gm_id, l, fingers, count, current):
+def _by_gm_id(table, name, gm_id, l, fingers, count, current, design=SKY130):
     try:
         row = tables.point(table, l, gm_id=gm_id, vds=DRAIN)
     except TableError as error:
         raise TableError(f"{name} at l {l:g}: {error}") from None
-    grid = FINE_GRID.get(name, GRID)
+    grid = design.fine_grid.get(name, design.grid)
     finger = _rounded(current * 1e-6 / row["id_w"] / (fingers * count), grid)
     if finger < grid:
         raise SizingError(f"{name} would be narrower than {grid:g} um a finger at {current:g} uA")
     return Size(_rounded(finger * fingers, 0.01), l, fingers, count)
 
 
-def widths(tt, tail, cascode=CASCODE):
-    """Every device size at a tail current, before MB2 and MB4 are trimmed; tt holds the tt tables."""
-    currents = branches(tail, cascode)
-    kinds = fcota.kinds()
-    sizes = {}
-    for name, (gm_id, l, fingers, count, branch) in BY_GM_ID.items():
-        sizes[name] = _by_gm_id(tt[kinds[name]], name, gm_id, l, fingers, count, currents[branch])
+def widths(tt, tail, cascode=None, kit="sky130"):
+    """Every device size at a tail current, before the tail reference is trimmed; tt holds the tt tables."""
+    design = design_of(kit)
+    currents = branches(tail, cascode, kit)
+    kinds = fcota.kinds(design.kit)
+    sizes = dict(design.fixed)
+    for name, (gm_id, l, fingers, count, branch) in design.by_gm_id.items():
+        sizes[name] = _by_gm_id(tt[kinds[name]], name, gm_id, l, fingers, count, currents[branch], design)
 
     # the sinks and the bias branches mirror the reference diode at its length
     reference = sizes["MB0"]
-    ratio = currents["sink"] / REFERENCE
+    ratio = currents["sink"] / design.reference
     if ratio < 1 or abs(ratio - round(ratio)) > 1e-9:
         raise SizingError(f"a sink of {currents['sink']:g} uA is not a whole number of "
-                          f"{REFERENCE:g} uA reference diodes")
-    sink = _rounded(reference.total * round(ratio) / (SINK_FINGERS * SINK_UNITS), 0.01)
+                          f"{design.reference:g} uA reference diodes")
+    sink = _rounded(reference.total * round(ratio) / (design.sink_fingers * design.sink_units), 0.01)
     for name in ("M3", "M4"):
-        sizes[name] = Size(_rounded(sink * SINK_FINGERS, 0.01), reference.l, SINK_FINGERS, SINK_UNITS)
-    sizes["MB1"] = Size(_rounded(reference.total * BRANCH / REFERENCE, 0.01), reference.l, 1, 1)
-    sizes["MB6"] = Size(_rounded(reference.total * CASCODE_BIAS / REFERENCE, 0.01), reference.l, 1, 1)
-    sizes["MB3"] = Size(_rounded(reference.total * CASCODE_BIAS / REFERENCE / VCN_RATIO, 0.01), reference.l, 1, 1)
-    sizes["M1"] = sizes["M2"] = PAIR
+        sizes[name] = Size(_rounded(sink * design.sink_fingers, 0.01), reference.l, design.sink_fingers,
+                           design.sink_units)
+    sizes["MB1"] = Size(_rounded(reference.total * design.branch / design.reference, 0.01), reference.l, 1, 1)
+    for name, current in design.reference_shares.items():
+        sizes[name] = Size(_rounded(reference.total * current / design.reference, 0.01), reference.l, 1, 1)
+    sizes["M1"] = sizes["M2"] = design.pair
 
-    # the lower device of the vcp self-cascode, narrower than the diode at its length
-    diode = sizes["MB7"]
-    sizes["MB5"] = Size(_rounded(diode.total / VCP_RATIO, 0.01), diode.l, 1, 1)
+    if design.kit == "sky130":
+        sizes["MB3"] = Size(_rounded(reference.total * CASCODE_BIAS / REFERENCE / VCN_RATIO, 0.01),
+                            reference.l, 1, 1)
 
-    # the tail reference starts at the tail's own density, and MB4 takes its share of it
+        # the lower device of the vcp self-cascode, narrower than the diode at its length
+        diode = sizes["MB7"]
+        sizes["MB5"] = Size(_rounded(diode.total / VCP_RATIO, 0.01), diode.l, 1, 1)
+
+    # the tail reference starts at the tail's own density, and its shares follow it
     tail_size = sizes["M0"]
-    start = _rounded(tail_size.total * BRANCH / tail, 0.01)
+    start = _rounded(tail_size.total * design.branch / tail, 0.01)
     sizes["MB2"] = Size(start, tail_size.l, 1, 1)
-    sizes["MB4"] = _share(sizes["MB2"])
-    return {name: sizes[name] for name, *_ in fcota.TOPOLOGY}
+    sizes.update(_shares(sizes["MB2"], design))
+    return {name: sizes[name] for name, *_ in fcota.topology(design.kit)}
+
+
+def _shares(reference, design=SKY130):
+    """The devices that run at the tail reference's density, as fractions of MB2 at its length."""
+    return {name: Size(_rounded(reference.w * current / design.branch, 0.01), reference.l, reference.fingers,
+                       reference.count)
+            for name, current in design.tail_shares.items()}
 
 
 def _share(reference):
     """MB4, the vcn branch's source, as a fraction of the tail reference MB2 at its length."""
-    return Size(_rounded(reference.w * CASCODE_BIAS / BRANCH, 0.01), reference.l, reference.fingers, reference.count)
+    return _shares(reference)["MB4"]
 
 
 # --------------------------------------------------------------------
 # Trim of the tail reference
 # --------------------------------------------------------------------
 
-def trim(sizes, tail, folder, pdk_root=None, sink=None):
+def trim(sizes, tail, folder, pdk_root=None, sink=None, kit="sky130"):
     """MB2 and MB4, and the sink fingers, trimmed in ngspice until M0 and M3 carry their currents at tt.
 
     The reference diode MB2 sits at |Vds| = |Vgs| and the tail at about 0.5 V, and MB1 sees
@@ -207,17 +318,24 @@ def trim(sizes, tail, folder, pdk_root=None, sink=None):
     more gate voltage for their current, so the plain ratio puts 7 % too much into the sinks.
     Each round returns (MB2 width, tail current, sink finger width, sink current), in um and uA.
     """
-    sink = sink if sink is not None else branches(tail)["sink"]
-    root = pdk_root or study.pdk()
-    corner = study.corners()["tt"]
-    kit = zamtile.kit("sky130")
+    design = design_of(kit)
+    sink = sink if sink is not None else branches(tail, kit=kit)["sink"]
+    kit = zamtile.kit(design.kit)
+    if kit.name == "sky130":
+        root = pdk_root or study.pdk()
+        corner = study.corners()["tt"]
+        extra = {}
+    else:
+        root = pdk_root or study.pdk(kit.name)
+        corner = study.corners(study.KITS[kit.name].config)["tt"]
+        extra = {"kit": kit.name}
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     sizes = dict(sizes)
     history = []
     for round_number in range(TRIM_ROUNDS):
-        netlist = schematic.netlist(kit, write(folder / "fcota.sch", sizes), lvs=False)
-        found = study.operating_point(netlist, corner, folder / f"round{round_number}", root)
+        netlist = schematic.netlist(kit, write(folder / "fcota.sch", sizes, kit.name), lvs=False)
+        found = study.operating_point(netlist, corner, folder / f"round{round_number}", root, **extra)
         tail_current = found.devices["M0"].id * 1e6
         sink_current = found.devices["M3"].id * 1e6
         reference, sinks = sizes["MB2"], sizes["M3"]
@@ -234,7 +352,7 @@ def trim(sizes, tail, folder, pdk_root=None, sink=None):
         if width == reference.w and wider == finger:
             break
         sizes["MB2"] = Size(width, reference.l, reference.fingers, reference.count)
-        sizes["MB4"] = _share(sizes["MB2"])
+        sizes.update(_shares(sizes["MB2"], design))
         sizes["M3"] = sizes["M4"] = Size(_rounded(wider * sinks.fingers, 0.01), sinks.l, sinks.fingers,
                                          sinks.count)
     steps = ", ".join(f"{width:g} um: {current:.1f} uA" for width, current, *_ in history)
@@ -255,10 +373,10 @@ def _search(table, name, l, density):
         raise TableError(f"{name} at l {l:g}: {error}") from None
 
 
-def _points(loaded, currents, sizes):
+def _points(loaded, currents, sizes, kit="sky130"):
     tail, sink = currents["tail"], currents["sink"]
     drains = {"pair": tail / 2, "sink": sink, "mirror": sink - tail / 2}
-    kinds = fcota.kinds()
+    kinds = fcota.kinds(design_of(kit).kit)
     found = {}
     for role, name in ROLES.items():
         size = sizes[name]
@@ -277,16 +395,17 @@ def _points(loaded, currents, sizes):
     return found
 
 
-def operating_points(tables_folder, corner, currents=None, sizes=None):
+def operating_points(tables_folder, corner, currents=None, sizes=None, kit="sky130"):
     """Points of the pair M1, sink M3 and mirror M7; currents in uA, keys tail and sink.
 
     Without sizes, the devices are those that widths() gives at the schematic's tail.
     """
-    loaded = load(tables_folder, corner)
+    design = design_of(kit)
+    loaded = load(tables_folder, corner, kit)
     if sizes is None:
-        tt = loaded if corner == "tt" else load(tables_folder, "tt")
-        sizes = widths(tt, SCHEMATIC["tail"])
-    return _points(loaded, {**SCHEMATIC, **(currents or {})}, sizes)
+        tt = loaded if corner == "tt" else load(tables_folder, "tt", kit)
+        sizes = widths(tt, design.schematic["tail"], kit=kit)
+    return _points(loaded, {**design.schematic, **(currents or {})}, sizes, kit)
 
 
 # --------------------------------------------------------------------
@@ -312,8 +431,8 @@ def eq5(gm1, gm4, gm10, temperature_c):
     return math.sqrt(16 * kt / (3 * gm1) * (1 + (gm4 + gm10) / gm1)) * 1e9
 
 
-def eq5_at(points, corner):
-    return eq5(points["pair"].gm, points["sink"].gm, points["mirror"].gm, CORNERS[corner])
+def eq5_at(points, corner, kit="sky130"):
+    return eq5(points["pair"].gm, points["sink"].gm, points["mirror"].gm, corners_of(kit)[corner])
 
 
 def worst(figures):
@@ -330,21 +449,27 @@ def worst(figures):
 # Sizing
 # --------------------------------------------------------------------
 
-def size(tables_folder, target_nv=TARGET, budget_ua=300.0, steps=STEPS, cascode_ua=CASCODE, bias_ua=BIAS):
+def size(tables_folder, target_nv=None, budget_ua=300.0, steps=None, cascode_ua=None, bias_ua=None, kit="sky130"):
     """The smallest tail current whose noise at the worst corner meets target_nv within budget_ua."""
-    loaded = {corner: load(tables_folder, corner) for corner in CORNERS}
+    design = design_of(kit)
+    target_nv = design.target if target_nv is None else target_nv
+    steps = design.steps if steps is None else steps
+    cascode_ua = design.cascode if cascode_ua is None else cascode_ua
+    bias_ua = design.bias if bias_ua is None else bias_ua
+    names = corners_of(kit)
+    loaded = {corner: load(tables_folder, corner, kit) for corner in names}
     best = None
     for tail in sorted(steps):
         total = tail + 2 * cascode_ua + bias_ua
         if total > budget_ua:
             break
         currents = {"tail": tail, "sink": tail / 2 + cascode_ua}
-        sizes = widths(loaded["tt"], tail, cascode_ua)
-        points = {corner: _points(loaded[corner], currents, sizes) for corner in CORNERS}
-        noise = {corner: predicted_noise(points[corner]) for corner in CORNERS}
+        sizes = widths(loaded["tt"], tail, cascode_ua, kit)
+        points = {corner: _points(loaded[corner], currents, sizes, kit) for corner in names}
+        noise = {corner: predicted_noise(points[corner]) for corner in names}
         corner = worst(noise)
         found = Sizing(tail, currents["sink"], cascode_ua, total, noise,
-                       {corner: eq5_at(points[corner], corner) for corner in CORNERS}, corner, points, sizes)
+                       {corner: eq5_at(points[corner], corner, kit) for corner in names}, corner, points, sizes)
         if noise[corner] <= target_nv:
             return found
         if best is None or noise[corner] < best.noise[best.worst]:
@@ -358,39 +483,42 @@ def size(tables_folder, target_nv=TARGET, budget_ua=300.0, steps=STEPS, cascode_
                       f"tail {best.tail:g} uA, {best.total:g} uA in all")
 
 
-def design(tables_folder, work, target_nv=TARGET, budget_ua=300.0):
+def design(tables_folder, work, target_nv=None, budget_ua=300.0, kit="sky130"):
     """The sizing and every device size, the tail reference trimmed in ngspice."""
-    chosen = size(tables_folder, target_nv, budget_ua)
-    chosen.sizes, chosen.trim = trim(chosen.sizes, chosen.tail, work)
+    chosen = size(tables_folder, target_nv, budget_ua, kit=kit)
+    chosen.sizes, chosen.trim = trim(chosen.sizes, chosen.tail, work, kit=kit)
     return chosen
 
 
-def write(path, sizes):
-    return fcota.write(path, sizes, CC, generator="zamtile/design/sizing.py")
+def write(path, sizes, kit="sky130"):
+    design = design_of(kit)
+    return fcota.write(path, sizes, design.capacitors, generator="zamtile/design/sizing.py", kit=design.kit)
 
 
 # --------------------------------------------------------------------
 # Command line
 # --------------------------------------------------------------------
 
-def size_table(sizes):
+def size_table(sizes, kit="sky130"):
     lines = [f"{'device':<8}{'W (um)':>9}{'L (um)':>8}{'fingers':>9}{'instances':>11}{'total (um)':>12}"]
     for name, size in sizes.items():
         lines.append(f"{name:<8}{size.w:>9g}{size.l:>8g}{size.fingers:>9}{size.count:>11}{size.total:>12g}")
-    lines.append(f"{'CC':<8}{CC.w:>9g}{CC.l:>8g}{'':>9}{CC.count:>11}")
+    for name, units in design_of(kit).capacitors.items():
+        lines.append(f"{name:<8}{units.w:>9g}{units.l:>8g}{'':>9}{units.count:>11}")
     return "\n".join(lines)
 
 
-def report(tables_folder, chosen):
-    lines = [f"schematic currents: tail {SCHEMATIC['tail']:g} uA, sink {SCHEMATIC['sink']:g} uA", ""]
+def report(tables_folder, chosen, kit="sky130"):
+    design = design_of(kit)
+    lines = [f"schematic currents: tail {design.schematic['tail']:g} uA, sink {design.schematic['sink']:g} uA", ""]
     lines.append(f"{'corner':<8}{'device':<8}{'gm (mS)':>10}{'gm/Id':>8}{'vdsat (mV)':>12}")
     figures = []
-    for corner in CORNERS:
-        points = operating_points(tables_folder, corner, sizes=chosen.sizes)
+    for corner in corners_of(kit):
+        points = operating_points(tables_folder, corner, sizes=chosen.sizes, kit=kit)
         for point in points.values():
             lines.append(f"{corner:<8}{point.device:<8}{point.gm * 1e3:>10.3f}"
                          f"{point.gm_id:>8.2f}{point.vdsat * 1e3:>12.0f}")
-        figures.append((corner, predicted_noise(points), eq5_at(points, corner)))
+        figures.append((corner, predicted_noise(points), eq5_at(points, corner, kit)))
 
     lines += ["", f"{'corner':<8}{'tables (nV/rtHz)':>18}{'Eq. 5 (nV/rtHz)':>18}{'ratio':>8}"]
     for corner, predicted, thermal in figures:
@@ -400,10 +528,11 @@ def report(tables_folder, chosen):
                   f"{chosen.noise[chosen.worst]:.3f} nV/rtHz at {chosen.worst}"]
     if chosen.trim:
         rounds = ", ".join(f"{width:g} um: {current:.1f} uA" for width, current, *_ in chosen.trim)
-        lines.append(f"MB2 and MB4 trimmed at tt ({rounds})")
+        followers = " and ".join(["MB2", *design.tail_shares])
+        lines.append(f"{followers} trimmed at tt ({rounds})")
         rounds = ", ".join(f"{finger:g} um: {current:.1f} uA" for *_, finger, current in chosen.trim)
         lines.append(f"sink fingers trimmed at tt ({rounds})")
-    lines += ["", size_table(chosen.sizes)]
+    lines += ["", size_table(chosen.sizes, kit)]
     return "\n".join(lines)
 
 
@@ -411,18 +540,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m zamtile.design.sizing",
                                      description="Sizes fcota from the device tables and writes its schematic.")
     parser.add_argument("tables", help="folder of the device tables, as build/tables/sky130")
-    parser.add_argument("--target", type=float, default=TARGET, help="input noise at 1 MHz, nV/rtHz")
+    parser.add_argument("--kit", default="sky130", help="sky130 or sg13g2 (default sky130)")
+    parser.add_argument("--target", type=float, help="input noise at 1 MHz, nV/rtHz (default: the kit's)")
     parser.add_argument("--budget", type=float, default=300.0, help="supply current, uA")
     parser.add_argument("--write", type=Path, help="schematic to write, as xschem/sky130/fcota.sch")
     parser.add_argument("--work", type=Path, default=Path("build/sizing"), help="folder of the trim runs")
     arguments = parser.parse_args(argv)
     try:
+        kit = design_of(arguments.kit).kit
         if arguments.write:
-            chosen = design(arguments.tables, arguments.work, arguments.target, arguments.budget)
-            write(arguments.write, chosen.sizes)
+            chosen = design(arguments.tables, arguments.work, arguments.target, arguments.budget, kit)
+            write(arguments.write, chosen.sizes, kit)
         else:
-            chosen = size(arguments.tables, arguments.target, arguments.budget)
-        print(report(arguments.tables, chosen))
+            chosen = size(arguments.tables, arguments.target, arguments.budget, kit=kit)
+        print(report(arguments.tables, chosen, kit))
     except (SizingError, TableError, ToolError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
