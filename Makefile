@@ -67,7 +67,11 @@ $(TABLES) &: zamtile/design/sweeps.py zamtile/design/ngspice.py | $(VENV)/.ready
 # Amplifier schematic and testbenches
 # --------------------------------------------------------------------
 
-NETLISTS := $(patsubst xschem/sky130/%.sch,build/xschem/sky130/%.spice,$(wildcard xschem/sky130/*.sch))
+# each kit's name for the PDK variable and the folder of its xschemrc
+PDK_NAME_sky130 := sky130A
+PDK_NAME_sg13g2 := ihp-sg13g2
+SCHEMATIC_KITS  := sky130 sg13g2
+NETLISTS        := $(foreach kit,$(SCHEMATIC_KITS),$(patsubst xschem/$(kit)/%.sch,build/xschem/$(kit)/%.spice,$(wildcard xschem/$(kit)/*.sch)))
 
 netlists: $(NETLISTS)
 
@@ -83,11 +87,12 @@ study: build/xschem/sky130/fcota.spice | $(VENV)/.ready
 	$(VENV)/bin/python -m zamtile.design.study $< --output build/study/sky130 --workers $(WORKERS) > build/study/sky130.txt
 	cat build/study/sky130.txt
 
-# the cell is netlisted as a subcircuit, a testbench as a deck
-build/xschem/sky130/%.spice: xschem/sky130/%.sch xschem/sky130/fcota.sch xschem/sky130/fcota.sym
+# the cell is netlisted as a subcircuit, a testbench as a deck; the stem is KIT/NAME
+.SECONDEXPANSION:
+build/xschem/%.spice: xschem/%.sch xschem/$$(*D)/fcota.sch xschem/$$(*D)/fcota.sym
 	mkdir -p $(@D)
-	cd xschem/sky130 && PDK=sky130A xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
-		--tcl "set top_is_subckt $(if $(filter fcota,$*),1,0)" -o $(CURDIR)/$(@D) $*.sch
+	cd xschem/$(*D) && PDK=$(PDK_NAME_$(*D)) xschem -n -s -q -x --rcfile $(PDK_ROOT)/$(PDK_NAME_$(*D))/libs.tech/xschem/xschemrc \
+		--tcl "set top_is_subckt $(if $(filter fcota,$(*F)),1,0)" -o $(CURDIR)/$(@D) $(*F).sch
 	test -s $@
 
 # --------------------------------------------------------------------

@@ -11,7 +11,7 @@ Two commands do the whole set-up on a fresh machine, the Python environment in `
 | `make signoff` | builds every case and runs `signoff run signoff/$(BLOCK)_$(KIT).toml` (KIT=sky130 BLOCK=csa by default) |
 | `make build`   | draws every primitive case, the block example and fcota into build/KIT    |
 | `make check-layout` | builds every case and block and runs `zamtile check` on each (Section 8) |
-| `make netlists` | netlists xschem/sky130/fcota.sch and its testbenches into build/xschem/sky130 |
+| `make netlists` | netlists fcota.sch and its testbenches of each kit, xschem/sky130 and xschem/sg13g2, into build/xschem/sky130 and build/xschem/sg13g2 |
 | `make sizing`  | sizes fcota from the device tables, writes every device size into xschem/sky130/fcota.sch (doc/fcota.rst, Section 2) and the pair_fingers fault again |
 | `make study`   | prints every device's operating point at tt and ss_hot, the output range against the sense step's band at every corner, and the fit of vcm, into build/study/sky130.txt |
 | `make tables`  | sweeps nfet_01v8 and pfet_01v8 at tt and ss_hot in ngspice once, into build/tables/sky130 (296 s on two cores for 44 runs, doc/ci.rst Table 6) |
