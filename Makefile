@@ -78,10 +78,12 @@ NETLISTS        := $(foreach kit,$(SCHEMATIC_KITS),$(patsubst xschem/$(kit)/%.sc
 netlists: $(NETLISTS)
 
 # The sizing rewrites the committed schematic only when asked, because its trim runs ngspice.
-# tests/test_fcota.py sizes it again and fails if the two differ.
-sizing: $(call tables_of,sky130)
-	$(VENV)/bin/python -m zamtile.design.sizing build/tables/sky130 --write xschem/sky130/fcota.sch --work build/sizing
-	$(VENV)/bin/python tests/faults/pair_fingers.py
+# tests/test_fcota.py sizes it again and fails if the two differ. The planted pair_fingers
+# fault is written from the SKY130 schematic.
+sizing: $(call tables_of,$(KIT))
+	$(VENV)/bin/python -m zamtile.design.sizing build/tables/$(KIT) --kit $(KIT) --write xschem/$(KIT)/fcota.sch \
+		--work build/sizing/$(KIT)
+	$(if $(filter sky130,$(KIT)),$(VENV)/bin/python tests/faults/pair_fingers.py)
 
 # operating points at tt and ss_hot, and the output range at every corner
 study: build/xschem/sky130/fcota.spice | $(VENV)/.ready
