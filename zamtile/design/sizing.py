@@ -528,8 +528,7 @@ def report(tables_folder, chosen, kit="sky130"):
                   f"{chosen.noise[chosen.worst]:.3f} nV/rtHz at {chosen.worst}"]
     if chosen.trim:
         rounds = ", ".join(f"{width:g} um: {current:.1f} uA" for width, current, *_ in chosen.trim)
-        followers = " and ".join(["MB2", *design.tail_shares])
-        lines.append(f"{followers} trimmed at tt ({rounds})")
+        lines.append(f"MB2 and its shares {', '.join(design.tail_shares)} trimmed at tt ({rounds})")
         rounds = ", ".join(f"{finger:g} um: {current:.1f} uA" for *_, finger, current in chosen.trim)
         lines.append(f"sink fingers trimmed at tt ({rounds})")
     lines += ["", size_table(chosen.sizes, kit)]
