@@ -77,17 +77,25 @@ sizing: tables
 	$(VENV)/bin/python -m zamtile.design.sizing build/tables/sky130 --write xschem/sky130/fcota.sch --work build/sizing
 	$(VENV)/bin/python tests/faults/pair_fingers.py
 
-# operating points at tt and ss_hot, and the output range at every corner
-study: build/xschem/sky130/fcota.spice | $(VENV)/.ready
+# operating points at tt and ss_hot, and the output range at every corner; on SG13G2 also the
+# closed-loop step at every corner and the boost amplifiers' gain
+study: build/xschem/$(KIT)/fcota.spice | $(VENV)/.ready
 	mkdir -p build/study
-	$(VENV)/bin/python -m zamtile.design.study $< --output build/study/sky130 --workers $(WORKERS) > build/study/sky130.txt
-	cat build/study/sky130.txt
+	$(VENV)/bin/python -m zamtile.design.study $< --kit $(KIT) --output build/study/$(KIT) --workers $(WORKERS) \
+		> build/study/$(KIT).txt
+	cat build/study/$(KIT).txt
 
 # the cell is netlisted as a subcircuit, a testbench as a deck
 build/xschem/sky130/%.spice: xschem/sky130/%.sch xschem/sky130/fcota.sch xschem/sky130/fcota.sym
 	mkdir -p $(@D)
 	cd xschem/sky130 && PDK=sky130A xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
 		--tcl "set top_is_subckt $(if $(filter fcota,$*),1,0)" -o $(CURDIR)/$(@D) $*.sch
+	test -s $@
+
+build/xschem/sg13g2/fcota.spice: xschem/sg13g2/fcota.sch xschem/sg13g2/fcota.sym
+	mkdir -p $(@D)
+	cd xschem/sg13g2 && PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
+		--tcl "set top_is_subckt 1" -o $(CURDIR)/$(@D) fcota.sch
 	test -s $@
 
 # --------------------------------------------------------------------

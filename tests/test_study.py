@@ -14,6 +14,7 @@ from zamtile.errors import ToolError
 from zamtile.design.study import Corner
 
 TT = Corner("tt", "tt", 1.8, 27)
+SKY130 = study.KITS["sky130"]
 
 SMALL = """\
 .subckt fcota vdd vss inp inn out ibias
@@ -26,7 +27,7 @@ XCC_0 out vss sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
 
 
 def op_output(devices=("M0", "MB0"), idd="2.8e-04", extra=""):
-    lines = [f"IDD {idd}"] + [f"NODE {node} 0.5" for node in study.NODES]
+    lines = [f"IDD {idd}"] + [f"NODE {node} 0.5" for node in SKY130.nodes]
     lines += [f"DEVICE {name} 1e-05 2e-04 0.9 0.6 0.1" for name in devices]
     return "\n".join(lines) + extra + "\nDONE\n"
 
@@ -47,7 +48,8 @@ def range_output(corner, gain=80.0, skip=None, offset=0.0, rest="REST 1.0128 0.2
 def test_corners_of_the_configuration_with_its_limits_first():
     found = study.corners()
     assert list(found) == ["tt", "ss_hot", "ff_cold", "ss_cold"]
-    assert found["ss_cold"] == Corner("ss_cold", "ss", 1.62, -40.0)
+    assert found["ss_cold"] == Corner("ss_cold", "ss", 1.62, -40.0, "high")
+    assert found["tt"].cap == "typ"
 
 
 def test_missing_configuration_fails(tmp_path):
@@ -108,7 +110,7 @@ def test_operating_point_deck_scales_the_first_instance(tmp_path):
     deck = study.op_deck(path, TT, study.devices(path), "/pdk")
     assert deck.startswith("* fcota operating point at tt\n")
     assert ".lib /pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt" in deck
-    assert f".include {Path(study.LEVELS).resolve()}" in deck and "Vcm cm 0 {vcm}" in deck
+    assert f".include {Path(SKY130.levels).resolve()}" in deck and "Vcm cm 0 {vcm}" in deck
     assert "let id_M0 = abs(@m.x1.xm0_0.msky130_fd_pr__pfet_01v8[id]) * 2" in deck
     assert "let gm_MB0 = @m.x1.xmb0.msky130_fd_pr__nfet_01v8[gm] * 1" in deck
 
@@ -369,7 +371,7 @@ def test_every_testbench_takes_its_levels_from_the_parameter_file():
     assert {path.stem for path in BENCHES} >= {"ac", "noise", "op", "swing"}
     for path in BENCHES:
         text = path.read_text()
-        assert f'value=".include {study.LEVELS}\n' in text, path
+        assert f'value=".include {SKY130.levels}\n' in text, path
         assert "vdd/2" not in text and ".param vcm" not in text and ".param band" not in text, path
 
 
