@@ -85,11 +85,13 @@ sizing: $(call tables_of,$(KIT))
 		--work build/sizing/$(KIT)
 	$(if $(filter sky130,$(KIT)),$(VENV)/bin/python tests/faults/pair_fingers.py)
 
-# operating points at tt and ss_hot, and the output range at every corner
-study: build/xschem/sky130/fcota.spice | $(VENV)/.ready
+# operating points at tt and ss_hot, and the output range at every corner; on SG13G2 also the
+# closed-loop step at every corner and the boost amplifiers' gain
+study: build/xschem/$(KIT)/fcota.spice | $(VENV)/.ready
 	mkdir -p build/study
-	$(VENV)/bin/python -m zamtile.design.study $< --output build/study/sky130 --workers $(WORKERS) > build/study/sky130.txt
-	cat build/study/sky130.txt
+	$(VENV)/bin/python -m zamtile.design.study $< --kit $(KIT) --output build/study/$(KIT) --workers $(WORKERS) \
+		> build/study/$(KIT).txt
+	cat build/study/$(KIT).txt
 
 # the cell is netlisted as a subcircuit, a testbench as a deck; the stem is KIT/NAME
 .SECONDEXPANSION:
@@ -97,6 +99,12 @@ build/xschem/%.spice: xschem/%.sch xschem/$$(*D)/fcota.sch xschem/$$(*D)/fcota.s
 	mkdir -p $(@D)
 	cd xschem/$(*D) && PDK=$(PDK_NAME_$(*D)) xschem -n -s -q -x --rcfile $(PDK_ROOT)/$(PDK_NAME_$(*D))/libs.tech/xschem/xschemrc \
 		--tcl "set top_is_subckt $(if $(filter fcota,$(*F)),1,0)" -o $(CURDIR)/$(@D) $(*F).sch
+	test -s $@
+
+build/xschem/sg13g2/fcota.spice: xschem/sg13g2/fcota.sch xschem/sg13g2/fcota.sym
+	mkdir -p $(@D)
+	cd xschem/sg13g2 && PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
+		--tcl "set top_is_subckt 1" -o $(CURDIR)/$(@D) fcota.sch
 	test -s $@
 
 # --------------------------------------------------------------------

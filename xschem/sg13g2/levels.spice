@@ -2,9 +2,9 @@
 * levels.spice    rest level and swing band of the fcota testbenches
 * ----------------------------------------------------------------------
 
-* Rest level of out, a line in vdd through the middle of the output range, 0.59 V at the
-* lowest supply of the corners and 0.67 V at the highest. A fit of the range after a
-* design change sets the two constants below again.
+* Rest level of out, a line in vdd through the middle of the amplifier's output range at
+* the lowest and at the highest supply of the corners. make study KIT=sg13g2 prints the fit
+* again after a design change, and the two constants below are set from it.
 .param vcm_base  = 0.23
 .param vcm_slope = 0.333
 .param vcm       = 'vcm_base + vcm_slope * vdd'
