@@ -321,10 +321,10 @@ def test_trim_just_past_the_tolerance_goes_on(tt, monkeypatch, tmp_path):
 NOISE_CORNERS = ("tt", "ss_hot")
 
 
-def netlisted(name, root=ROOT):
+def netlisted(name, root=ROOT, kit="sky130"):
     """A netlist of make netlists, refused when it is missing or older than its schematic."""
-    path = root / "build" / "xschem" / "sky130" / f"{name}.spice"
-    source = root / "xschem" / "sky130" / f"{name}.sch"
+    path = root / "build" / "xschem" / kit / f"{name}.spice"
+    source = root / "xschem" / kit / f"{name}.sch"
     if not path.is_file() or path.stat().st_mtime < source.stat().st_mtime:
         pytest.fail(f"{path} is missing or older than {source.name}; run make netlists")
     return path

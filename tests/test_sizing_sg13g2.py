@@ -3,9 +3,12 @@
 # ----------------------------------------------------------------------
 
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
+
+from test_sizing import netlisted, vn_1mhz
 
 from zamtile.blocks import fcota
 from zamtile.design import sizing
@@ -134,3 +137,43 @@ def test_kit_nokit_is_refused(built):
 def test_command_line_refuses_kit_nokit(built, capsys):
     assert sizing.main([str(built), "--kit", "nokit"]) == 1
     assert "no sizing on kit 'nokit'" in capsys.readouterr().err
+
+
+# --------------------------------------------------------------------
+# Prediction against .noise of the whole schematic
+# --------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def trimmed(built, tmp_path_factory):
+    """The sizes of the committed schematic (tests/test_fcota.py holds the two alike)."""
+    return sizing.design(built, tmp_path_factory.mktemp("trim"), kit=KIT)
+
+
+@pytest.fixture(scope="module")
+def measured_noise():
+    netlisted("fcota", kit=KIT)
+    netlisted("noise", kit=KIT)
+    found = {}
+    for corner in ("tt", "ss_hot"):
+        result = subprocess.run(["signoff", "sim", "signoff/csa_sg13g2.toml", "noise", "--corner", corner,
+                                 "--schematic"], cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0:
+            pytest.fail(f"signoff sim noise at {corner} ended with {result.returncode}:\n"
+                        f"{(result.stdout + result.stderr)[-1000:]}")
+        found[corner] = vn_1mhz(result.stdout, corner)
+    return found
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_prediction_near_signoff_noise(built, trimmed, measured_noise, corner):
+    # The tables hold the pair, the sinks and the mirror. The boost amplifiers' noise reaches the
+    # folding nodes through the sinks' and the pair's output conductance and is left out, so the
+    # prediction reads below .noise, by about 8 % at the schematic of the sizing.
+    points = sizing.operating_points(built, corner, sizes=trimmed.sizes, kit=KIT)
+    predicted = sizing.predicted_noise(points)
+    thermal = sizing.eq5_at(points, corner, KIT)
+    measured = measured_noise[corner]
+    print(f"{corner}: tables {predicted:.3f}, Eq. 5 {thermal:.3f}, .noise {measured:.3f} nV/rtHz, "
+          f"tables/.noise {predicted / measured:.3f}, Eq. 5/.noise {thermal / measured:.3f}")
+    assert abs(predicted / measured - 1) <= 0.2, f"{corner}: {predicted:.3f} against {measured:.3f} nV/rtHz"
+    assert predicted < measured and thermal < measured

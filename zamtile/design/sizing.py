@@ -115,9 +115,10 @@ SKY130 = Design("sky130", PAIR, {"CC": CC}, TARGET, SCHEMATIC, STEPS, REFERENCE,
 # SG13G2: the pair runs at L = 0.8 um for its flicker noise, and the tail, the sinks and their
 # references at L = 4 um, where the drain voltage moves their currents least. The cascode
 # branches keep 20 uA at every corner, because MB8 holds MB1 at the sinks' drain voltage. The
-# boost amplifiers and the references vfr and vbr are sized by hand in ngspice: their inputs
-# are long for flicker noise, and their output capacitors CB set each boost loop's
-# unity-gain frequency below the folding-node pole (doc/fcota.rst, Section 9).
+# boost amplifiers and the references vfr and vbr are sized by hand in ngspice. The boosts'
+# output capacitors CB keep each boost loop stable, and CB5, CB6 are small enough that the
+# boosts of M5, M6 stay faster than the closed loop, which would otherwise settle with a slow
+# tail (doc/fcota.rst, Section 9).
 SG13G2_BOOST = {
     **{f"{role}{name}": size for name in ("5", "6") for role, size in
        (("MR", Size(8.0, 2.0, 1, 1)), ("MS", Size(8.0, 2.0, 1, 1)), ("MU", Size(8.0, 8.0, 1, 1)),
@@ -136,7 +137,7 @@ SG13G2_BOOST = {
 SG13G2 = Design(
     kit="sg13g2",
     pair=Size(20.0, 0.8, 2, 36),
-    capacitors={"CC": Units(22.3, 22.3, 10), "CB5": Units(20.0, 20.0, 2), "CB6": Units(20.0, 20.0, 2),
+    capacitors={"CC": Units(22.6, 22.6, 10), "CB5": Units(11.5, 11.5, 2), "CB6": Units(11.5, 11.5, 2),
                 "CB9": Units(16.3, 16.3, 2), "CB10": Units(16.3, 16.3, 2)},
     target=7.0,
     schematic={"tail": 220.0, "sink": 130.0},
