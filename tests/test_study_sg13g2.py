@@ -503,16 +503,20 @@ def tt_loops(tt_runs):
             study.loop_gain(netlist, corner, folder / "ac_held", root, kit=KIT, plain=point))
 
 
-# The boost amplifiers' own unity-gain frequency (about 2 MHz at tt) lies below the loop's
-# crossover (beta f_u, about 4.4 MHz), so a slow doublet leaves a tail that the one-pole figure
-# has no room for; this miss is the design's, and the held case below shows the measurement.
-@pytest.mark.xfail(strict=True, reason="boost amplifiers slower than the loop's crossover leave a settling "
-                                       "tail at tt: measured error about 12 times the one-pole figure")
 def test_step_at_tt_settles_as_one_pole(tt_runs, tt_loops):
     netlist, corner, root, point, folder = tt_runs
     result = study.settling(netlist, corner, tt_loops[0], point, folder / "step", root, kit=KIT)
     print(study.settling_table([result]))
     assert result.matched
+
+
+def test_boosts_are_faster_than_the_closed_loop(tt_runs, tt_loops):
+    # a boost slower than beta f_u leaves a slow doublet in the step (architecture Section 5.5)
+    netlist, corner, root, point, folder = tt_runs
+    crossover = study.BETA * tt_loops[0].ugf
+    for boost in study.KITS[KIT].boosted:
+        found = study.boost_gain(netlist, corner, point, boost, folder / f"boost_speed{boost}", root, KIT)
+        assert found.ugf > crossover, f"boost {boost}: {found.ugf / 1e6:.2f} MHz against {crossover / 1e6:.2f} MHz"
 
 
 def test_step_at_tt_with_the_boosted_gates_held_settles_as_one_pole(tt_runs, tt_loops):

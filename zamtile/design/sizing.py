@@ -116,9 +116,9 @@ SKY130 = Design("sky130", PAIR, {"CC": CC}, TARGET, SCHEMATIC, STEPS, REFERENCE,
 # references at L = 4 um, where the drain voltage moves their currents least. The cascode
 # branches keep 20 uA at every corner, because MB8 holds MB1 at the sinks' drain voltage. The
 # boost amplifiers and the references vfr and vbr are sized by hand in ngspice. The boosts'
-# output capacitors CB keep each boost loop stable, and CB5, CB6 are small enough that the
-# boosts of M5, M6 stay faster than the closed loop, which would otherwise settle with a slow
-# tail (doc/fcota.rst, Section 9).
+# output capacitors CB keep each boost loop stable and small enough that every boost stays
+# faster than the closed loop at beta 0.125, which would otherwise settle with a slow tail
+# (doc/fcota.rst, Section 9).
 SG13G2_BOOST = {
     **{f"{role}{name}": size for name in ("5", "6") for role, size in
        (("MR", Size(8.0, 2.0, 1, 1)), ("MS", Size(8.0, 2.0, 1, 1)), ("MU", Size(8.0, 8.0, 1, 1)),
@@ -138,7 +138,7 @@ SG13G2 = Design(
     kit="sg13g2",
     pair=Size(20.0, 0.8, 2, 36),
     capacitors={"CC": Units(22.6, 22.6, 10), "CB5": Units(11.5, 11.5, 2), "CB6": Units(11.5, 11.5, 2),
-                "CB9": Units(16.3, 16.3, 2), "CB10": Units(16.3, 16.3, 2)},
+                "CB9": Units(6.0, 6.0, 2), "CB10": Units(6.0, 6.0, 2)},
     target=7.0,
     schematic={"tail": 220.0, "sink": 130.0},
     steps=tuple(range(200, 281, 20)),
