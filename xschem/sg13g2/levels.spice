@@ -5,8 +5,8 @@
 * Rest level of out, a line in vdd through the middle of the amplifier's output range at
 * the lowest and at the highest supply of the corners. make study KIT=sg13g2 prints the fit
 * again after a design change, and the two constants below are set from it.
-.param vcm_base  = 0.23
-.param vcm_slope = 0.333
+.param vcm_base  = 0.270
+.param vcm_slope = 0.292
 .param vcm       = 'vcm_base + vcm_slope * vdd'
 
 * Swing that the sense step asks around vcm: Vs x 0.2 pF / CF with Vs = vdd - 0.5 V and
