@@ -87,7 +87,7 @@ Table 1. Findings and their state.
      - On SG13G2 at ss_hot the plain folded cascode reaches only 53.5 to 55.5 dB against 60 dB.
      - Gain-boost the cascodes with small auxiliary amplifiers sharing the 40 uA that the supply row leaves.
      - spec:dc_gain and spec:supply_current at every SG13G2 corner, extracted
-     - open: SG13G2 is not built (csa_sg13g2)
+     - in part, at schematic level: the four cascodes take transistor-level boost amplifiers (datasheet, Section 9.1), and signoff holds the SG13G2 schematic to every amplifier row at its four corners, the gain at 83.13 dB (ss_hot, worst) and the supply at 287.9 uA (ss_hot, worst). With the boosted gates held at their operating point the same schematic reads 55.4 dB at ss_hot, and a hand calculation from each boost amplifier's own gain gives 83.5 dB and 56.3 dB (datasheet, Table 16). The bias, the references and the boosts take 24 uA of the 40 uA. The layout is not drawn (csa_sg13g2 amplifier rows in signoff/pending)
 
 2 Findings of the second plan review
 ------------------------------------
@@ -111,7 +111,7 @@ Table 2. Findings of the second plan review and their state.
      - The settling row of the gain budget used a typical time constant. At ss_hot an SG13G2 amplifier at its own rows leaves 2.7 % of charge-gain error against 2 %.
      - Budget at ss_hot. The SG13G2 amplifier is designed for 70 dB and 25 MHz at ss_hot, beyond its own rows.
      - SG13G2 study of the closed-loop step at every corner; spec:charge_gain at ss_hot on both kits
-     - open: the SG13G2 amplifier and csa are not built (csa_sg13g2 rows and csa_sky130:spec:charge_gain in signoff/pending)
+     - in part: the SG13G2 schematic reaches 83.13 dB and 25.14 MHz at ss_hot, and the study's closed-loop step at beta 0.125 into 2 pF leaves at most 0.08 % of the step 290 ns after it at every corner, against 0.33 % from the one-pole figure at ss_hot, because every boost amplifier is faster than beta f_u (datasheet, Table 17). The gain at vcm -/+ band is 70.58 dB and 70.62 dB at ss_hot. csa and its cv bench are not built (csa_sg13g2:spec:charge_gain, csa_sky130:spec:charge_gain)
    * - DR-13
      - high
      - At ss_hot on SKY130 the sense step moves out 0.2 V below the floor of the 70 dB range, which was 0.40 V wide against the 0.51 V that both signs need.
@@ -135,7 +135,7 @@ Table 2. Findings of the second plan review and their state.
      - Boosts slower than the second pole leave the SG13G2 folding-node pole in place, so raising the phase margin through CC leaves 27.7 MHz at ss_hot, and 15 uA cascode branches lower the margin further.
      - Target 70 dB and 25 MHz at ss_hot, cascode branches at 20 uA, CC sized at ff_cold with the transistor-level boosts.
      - SG13G2 schematic: phase margin at ff_cold and unity-gain frequency at ss_hot; the study's settling figure
-     - open: the SG13G2 amplifier is not built (csa_sg13g2 rows in signoff/pending)
+     - in part, at schematic level: CC (7.66 pF of MIM) is sized at ff_cold with the transistor-level boosts, which gives 61.61 deg at ff_cold and 25.14 MHz at ss_hot. The cascode branches carry 18.6 uA to 20.8 uA at the four corners, because the tail reference works near the sinks' drain voltage (datasheet, Section 9.1). Extraction will take phase margin and unity-gain frequency, as on SKY130 (2.4 deg and 1.0 MHz), so the 1.6 deg of margin at ff_cold is thin. The layout is not drawn (csa_sg13g2 rows in signoff/pending)
    * - DR-17
      - medium
      - The cv bench was to read Vds - Vdsat of M4 and M6 with device probes, which signoff renumbers in the extracted netlist, so a failed probe would void the charge-gain run.
