@@ -29,10 +29,20 @@ def cache(tmp_path_factory, monkeypatch):
     return folder
 
 
-@pytest.fixture(scope="session")
-def netlist():
-    """The xschem netlist of the fcota schematic, as make netlists writes it."""
-    path = Path(__file__).resolve().parent.parent / "build" / "xschem" / "sky130" / "fcota.spice"
+def _fcota_netlist(kit):
+    path = Path(__file__).resolve().parent.parent / "build" / "xschem" / kit / "fcota.spice"
     if not path.is_file():
         pytest.fail(f"{path} is missing; run make netlists")
     return path
+
+
+@pytest.fixture(scope="session")
+def netlist():
+    """The xschem netlist of the SKY130 fcota schematic, as make netlists writes it."""
+    return _fcota_netlist("sky130")
+
+
+@pytest.fixture(scope="session")
+def sg13g2_netlist():
+    """The xschem netlist of the SG13G2 fcota schematic, as make netlists writes it."""
+    return _fcota_netlist("sg13g2")

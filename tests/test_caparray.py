@@ -125,11 +125,13 @@ def test_nominal_capacitance_against_a_hand_calculation(sky130):
     assert primitive.intent["groups"]["C1"]["nominal_ff"] == pytest.approx(7249.71, abs=0.01)
 
 
-def test_compensation_case_is_the_sized_capacitor():
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+def test_compensation_case_is_the_sized_capacitor(name):
     # the case that signoff judges alone is fcota's own CC, as the sizing writes it
     from zamtile.design import sizing
-    case = tomllib.loads((Path(__file__).parent / "cases" / "sky130" / "caparray_cc.toml").read_text())
-    assert (case["units"], case["w"], case["l"]) == ([sizing.CC.count], sizing.CC.w, sizing.CC.l)
+    cc = sizing.design_of(name).capacitors["CC"]
+    case = tomllib.loads((Path(__file__).parent / "cases" / name / "caparray_cc.toml").read_text())
+    assert (case["units"], case["w"], case["l"]) == ([cc.count], cc.w, cc.l)
 
 
 def test_every_port_is_labelled_on_its_track(kit, tmp_path):
@@ -224,7 +226,7 @@ LIBRARIES = {
 
 def test_capacitance_against_ngspice(kit, tmp_path):
     """The nominal capacitance of the compensation capacitor against an ac run of its netlist."""
-    size = {"sky130": 18.85, "sg13g2": 17.3}[kit.name]
+    size = {"sky130": 18.85, "sg13g2": 22.6}[kit.name]
     primitive = zamtile.caparray(kit, units=(10,), w=size, l=size, name="cc")
     written = primitive.write(tmp_path / "cc.gds")
 

@@ -344,20 +344,24 @@ def vn_1mhz(output, corner):
     return value
 
 
-@pytest.fixture(scope="module")
-def measured_noise():
+def signoff_noise(kit, corners):
     """.noise of the whole schematic at 1 MHz, in nV/rtHz, run by signoff on the current netlists."""
-    netlisted("fcota")
-    netlisted("noise")
+    netlisted("fcota", kit=kit)
+    netlisted("noise", kit=kit)
     found = {}
-    for corner in NOISE_CORNERS:
-        result = subprocess.run(["signoff", "sim", "signoff/csa_sky130.toml", "noise", "--corner", corner,
+    for corner in corners:
+        result = subprocess.run(["signoff", "sim", f"signoff/csa_{kit}.toml", "noise", "--corner", corner,
                                  "--schematic"], cwd=ROOT, capture_output=True, text=True)
         if result.returncode != 0:
             pytest.fail(f"signoff sim noise at {corner} ended with {result.returncode}:\n"
                         f"{(result.stdout + result.stderr)[-1000:]}")
         found[corner] = vn_1mhz(result.stdout, corner)
     return found
+
+
+@pytest.fixture(scope="module")
+def measured_noise():
+    return signoff_noise("sky130", NOISE_CORNERS)
 
 
 @pytest.fixture(scope="module")

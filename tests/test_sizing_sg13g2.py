@@ -3,12 +3,11 @@
 # ----------------------------------------------------------------------
 
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from test_sizing import netlisted, vn_1mhz
+from test_sizing import signoff_noise
 
 from zamtile.blocks import fcota
 from zamtile.design import sizing
@@ -151,17 +150,7 @@ def trimmed(built, tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def measured_noise():
-    netlisted("fcota", kit=KIT)
-    netlisted("noise", kit=KIT)
-    found = {}
-    for corner in ("tt", "ss_hot"):
-        result = subprocess.run(["signoff", "sim", "signoff/csa_sg13g2.toml", "noise", "--corner", corner,
-                                 "--schematic"], cwd=ROOT, capture_output=True, text=True)
-        if result.returncode != 0:
-            pytest.fail(f"signoff sim noise at {corner} ended with {result.returncode}:\n"
-                        f"{(result.stdout + result.stderr)[-1000:]}")
-        found[corner] = vn_1mhz(result.stdout, corner)
-    return found
+    return signoff_noise(KIT, ("tt", "ss_hot"))
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot"])

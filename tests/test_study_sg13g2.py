@@ -84,8 +84,8 @@ def test_corners_of_the_configuration_with_their_mim_corners():
 
 def test_level_file_holds_the_fitted_line_and_the_band():
     text = Path(study.KITS[KIT].levels).read_text()
-    assert re.search(r"^\.param vcm_base  = 0\.23$", text, re.MULTILINE)
-    assert re.search(r"^\.param vcm_slope = 0\.333$", text, re.MULTILINE)
+    assert re.search(r"^\.param vcm_base  = 0\.270$", text, re.MULTILINE)
+    assert re.search(r"^\.param vcm_slope = 0\.292$", text, re.MULTILINE)
     assert ".param band      = '(vdd - 0.5) * 0.2 + 0.05'" in text
 
 
@@ -477,15 +477,6 @@ def test_range_at_60_db_is_wider_than_at_70_db():
 # --------------------------------------------------------------------
 # Runs at tt, against the one-pole figure and the hand calculation
 # --------------------------------------------------------------------
-
-@pytest.fixture(scope="session")
-def sg13g2_netlist():
-    """The xschem netlist of the SG13G2 fcota schematic, as make netlists writes it."""
-    path = Path(__file__).resolve().parent.parent / "build" / "xschem" / "sg13g2" / "fcota.spice"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing; run make build/xschem/sg13g2/fcota.spice")
-    return path
-
 
 @pytest.fixture(scope="module")
 def tt_runs(sg13g2_netlist, tmp_path_factory):

@@ -1,6 +1,6 @@
 # zamtile
 
-zamtile is a Python library of matched analog layout primitives (pairs, mirrors, single devices, capacitor arrays, switches and guard rings) for the open SKY130 and SG13G2 kits, and a low-noise switched-capacitor charge amplifier for capacitive MEMS accelerometers built only from those primitives. This release holds the pair (plain or with a cascode row), mirror, single device, MIM capacitor array and guard ring on both kits, blocks that place and route primitives, a layout check that finds a missing guard ring or dummy, which extraction cannot see, and the SKY130 amplifier fcota, sized from ngspice device tables, drawn from the primitives and held to its rows after extraction at four corners (doc/fcota.rst). The SG13G2 amplifier, the front end and the switch are open items in `signoff/pending`.
+zamtile is a Python library of matched analog layout primitives (pairs, mirrors, single devices, capacitor arrays, switches and guard rings) for the open SKY130 and SG13G2 kits, and a low-noise switched-capacitor charge amplifier for capacitive MEMS accelerometers built only from those primitives. This release holds the pair (plain or with a cascode row), mirror, single device, MIM capacitor array and guard ring on both kits, blocks that place and route primitives, a layout check that finds a missing guard ring or dummy, which extraction cannot see, and the amplifier fcota, sized from ngspice device tables of each kit. On SKY130 fcota is drawn from the primitives and held to its rows after extraction at four corners. On SG13G2 its cascodes are gain-boosted, and signoff holds its schematic to every amplifier row at four corners (doc/fcota.rst, Section 9). The SG13G2 layout of fcota, the front end and the switch are open items in `signoff/pending`.
 
 ## 1 Commands
 
@@ -12,8 +12,8 @@ Two commands do the whole set-up on a fresh machine, the Python environment in `
 | `make build`   | draws every primitive case, the block example and fcota into build/KIT    |
 | `make check-layout` | builds every case and block and runs `zamtile check` on each (Section 8) |
 | `make netlists` | netlists fcota.sch and its testbenches of each kit, xschem/sky130 and xschem/sg13g2, into build/xschem/sky130 and build/xschem/sg13g2 |
-| `make sizing`  | sizes fcota from the device tables, writes every device size into xschem/sky130/fcota.sch (doc/fcota.rst, Section 2) and the pair_fingers fault again |
-| `make study`   | prints every device's operating point at tt and ss_hot, the output range against the sense step's band at every corner, and the fit of vcm, into build/study/sky130.txt |
+| `make sizing`  | sizes fcota of KIT from its device tables and writes every device size into xschem/KIT/fcota.sch (doc/fcota.rst, Sections 2 and 9.2); on SKY130 it writes the pair_fingers fault again |
+| `make study`   | prints every device's operating point of KIT's fcota at tt and ss_hot, the output range against the sense step's band at every corner, and the fit of vcm, into build/study/KIT.txt; on SG13G2 also the headroom of the boost devices, the range for 60 dB and 70 dB, the closed-loop step at beta 0.125 and the boost gains against a hand calculation |
 | `make tables`  | sweeps the low-voltage nfet and pfet of KIT (nfet_01v8 and pfet_01v8 on SKY130, sg13_lv_nmos and sg13_lv_pmos on SG13G2) at tt and ss_hot in ngspice once, into build/tables/KIT (44 runs each, 296 s for SKY130 and 7.0 s for SG13G2 on two cores, doc/ci.rst Table 6); `make test` sweeps both kits |
 | `make check`   | builds every case and netlist, runs the layout check, the tables and pytest, runs `signoff run` on every configuration and prints `signoff/pending` |
 
@@ -106,7 +106,7 @@ Table 2. Sizes accepted on each kit.
 
 Magic's generators draw w and l on a 10 nm grid and round a finer size, which would leave layout and schematic apart, so both kits take sizes in 10 nm steps. On SG13G2 this also keeps every finger narrower than 0.3 um clear of the kit's trap of devices without contacts (`signoff help drawn`). A device whose own metal 1 breaks the kit's spacing as Magic draws it is refused too; on SG13G2 this is a finger of 0.16 um at a length of 0.3 um or more. On SKY130, below a gate length of 0.26 um Magic's generator alternates the gate contacts above and below a multi-finger device, so units are then drawn one finger each.
 
-A capacitor array draws capacitors C1, C2, ... of `units` unit cells each in one grid of rows and columns, as near square as the total count allows. Each capacitor has its own two plate ports, top plate `topK` and bottom plate `botK`. With `centroid` set (the default), every capacitor's units are point-symmetric about the array centre, so all the capacitors share one centroid. At most one count can then be odd, and that capacitor takes the centre unit. Where two or more counts are odd, every unit is drawn as two half units of half the area (1,1,4 is drawn as 2,2,8), the longer side of the unit halved and rounded down to the 10 nm step where it falls between two steps. The intent record holds the split and the schematic repeats the half-unit instance, never with `m=`. The ratios of the capacitors are exact in either case. With `dummies` set to 1 or 2, one or two rings of dummy units enclose the grid on all four sides, with both plates on `gnd`, so LVS drops them as shorted dummies. The intent record gives each capacitor's nominal capacitance from the kit symbol's area and edge terms. The case caparray_cc is the amplifier's compensation capacitor CC, ten units with a dummy ring. On SKY130 it is fcota's own CC, 7.250 pF nominal in 18.85 um units, and a test holds it to the sizing's. On SG13G2 it keeps the 4.5 pF of the architecture (4.517 pF in 17.3 um units) until the SG13G2 amplifier is sized. An ngspice ac run of the netlist with the kits' typical models gives 7.231 pF and 4.517 pF (tests/test_caparray.py::test_capacitance_against_ngspice).
+A capacitor array draws capacitors C1, C2, ... of `units` unit cells each in one grid of rows and columns, as near square as the total count allows. Each capacitor has its own two plate ports, top plate `topK` and bottom plate `botK`. With `centroid` set (the default), every capacitor's units are point-symmetric about the array centre, so all the capacitors share one centroid. At most one count can then be odd, and that capacitor takes the centre unit. Where two or more counts are odd, every unit is drawn as two half units of half the area (1,1,4 is drawn as 2,2,8), the longer side of the unit halved and rounded down to the 10 nm step where it falls between two steps. The intent record holds the split and the schematic repeats the half-unit instance, never with `m=`. The ratios of the capacitors are exact in either case. With `dummies` set to 1 or 2, one or two rings of dummy units enclose the grid on all four sides, with both plates on `gnd`, so LVS drops them as shorted dummies. The intent record gives each capacitor's nominal capacitance from the kit symbol's area and edge terms. The case caparray_cc is the amplifier's compensation capacitor CC, ten units with a dummy ring. On SKY130 it is fcota's own CC, 7.250 pF nominal in 18.85 um units, and a test holds it to the sizing's. On SG13G2 it is the SG13G2 fcota's CC, ten 22.6 um units, and the same test holds it to that sizing. An ngspice ac run of the netlist with the kits' typical models agrees with the nominal capacitance within 1 % on both kits (tests/test_caparray.py::test_capacitance_against_ngspice).
 
 Table 3 gives the unit sizes that each kit accepts.
 
