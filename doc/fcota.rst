@@ -319,7 +319,7 @@ The references hold no resistor. vfr, the level that the boosts give the folding
 9.2 Sizing
 ~~~~~~~~~~
 
-The sizing of Section 2 runs on SG13G2 with the design choices of Table 12 (``make sizing KIT=sg13g2``, zamtile/design/sizing.py, table SG13G2), from the SG13G2 device tables (``make tables KIT=sg13g2``: sg13_lv_nmos and sg13_lv_pmos at tt and ss_hot, eleven lengths from 0.13 um to 8 um). Step 1 picks the smallest tail whose table noise at the worst corner meets 7.0 nV/rtHz within 300 uA, with the 24 uA of the bias network, the references and the four boost amplifiers. It picks 220 uA (6.770 nV/rtHz at ss_hot, 284 uA in all), where 200 uA leaves 7.046 nV/rtHz. A target under 6.77 nV/rtHz is refused, because the next step, 240 uA, draws 304 uA. Step 2 sizes the devices of Table 12 by gm/Id at tt, and step 3 trims MB2 (with MB3, MQ5 and MQ6, which run at its density) and the sinks' finger in ngspice at tt, in two rounds (MB2 10 um: 212.4 uA, 9.65 um: 219.8 uA; sink finger 2.3 um: 124.2 uA, 2.41 um: 130.8 uA, 2.39 um: 129.6 uA). The boost amplifiers and the references are sized by hand (Section 9.1).
+The sizing of Section 2 runs on SG13G2 with the design choices of Table 12 (``make sizing KIT=sg13g2``, zamtile/design/sizing.py, table SG13G2), from the SG13G2 device tables (``make tables KIT=sg13g2``: sg13_lv_nmos and sg13_lv_pmos at tt and ss_hot, eleven lengths from 0.13 um to 8 um). Step 1 picks the smallest tail whose table noise at the worst corner meets 7.0 nV/rtHz within 300 uA, with the 24 uA of the bias network, the references and the four boost amplifiers. It picks 220 uA (6.770 nV/rtHz at ss_hot, 284 uA in all), where 200 uA leaves 7.046 nV/rtHz. A target under 6.77 nV/rtHz is refused, because the next step, 240 uA, draws 304 uA. Step 2 sizes the devices of Table 12 by gm/Id at tt, and step 3 trims MB2 (with MB3, MQ5 and MQ6, which run at its density) and the sinks' finger in ngspice at tt, in two rounds (MB2 10 um: 212.4 uA, 9.65 um: 219.8 uA; sink finger 2.3 um: 124.2 uA, 2.41 um: 130.8 uA, 2.39 um: 129.6 uA). The boost amplifiers and the references take fixed sizes, chosen in the ngspice steps of Section 9.7.
 
 Table 12. SG13G2 design choices and sizes, from ``make sizing KIT=sg13g2`` at commit 3e28f24.
 
@@ -425,10 +425,10 @@ The 60 dB range holds the band at every corner, with 29 mV to spare on each side
 
 The study runs the boost amplifiers of M6 and M10 alone, with every outer net held at its operating-point voltage, and reads their inverting gain at 10 Hz and their unity-gain frequency with their own MIM capacitor as the only load. It also runs the whole amplifier with the four boosted gates held at their operating-point voltages (a probe copy of the subcircuit in the study's own decks), and compares both DC gains with a hand calculation, A0 = gm1 (Rn || Rp), with Rn = ro6 + Rf + (gm6 (1 + A6) + gmb6) ro6 Rf, Rf = 1 / (gds4 + gds2), and Rp = ro10 + ro8 + (gm10 (1 + A10) + gmb10) ro10 ro8, from the devices' operating point. Table 16 gives the result from ``make study KIT=sg13g2`` at commit 3e28f24. tests/test_study_sg13g2.py holds simulation and hand calculation within 1.5 dB at tt, with and without the boosts, which catches a factor of 2 (6 dB) or a lost (1 + A) term (about 30 dB).
 
-Table 16. Boost amplifiers and DC gain, simulated and by hand.
+Table 16. Boost amplifiers and DC gain, simulated and calculated.
 
 ======  ===========  ===========  ===========  ===========  =========  =========  =========  =========
-Corner  A6 (dB)      f6 (MHz)     A10 (dB)     f10 (MHz)    Boosted    By hand    Held       By hand
+Corner  A6 (dB)      f6 (MHz)     A10 (dB)     f10 (MHz)    Boosted    Formula    Held       Formula
 ======  ===========  ===========  ===========  ===========  =========  =========  =========  =========
 tt      31.5         5.4          29.4         9.3          90.3 dB    90.3 dB    59.8 dB    60.6 dB
 ss_hot  29.2         4.0          26.3         5.9          83.1 dB    83.4 dB    55.4 dB    56.3 dB
@@ -477,7 +477,7 @@ Every row holds at every corner on the schematic. The phase margin at ff_cold an
 9.7 Design steps
 ~~~~~~~~~~~~~~~~
 
-Table 19 gives each step of the SG13G2 design with the rows at their worst corner: gain, unity-gain frequency and noise at ss_hot, phase margin at ff_cold, and the largest supply current of the four corners. Steps D1 to D11 ran testbench decks in ngspice on netlists written by hand, with ideal sources for vfr and vbr up to D6 and ideal capacitors up to D11, and were not committed. D12 is the first schematic (commit 3e1cfbb). D13 is the sizing's schematic before its capacitors changed, run in a copy of the project and not committed. D14 to D16 went through ``make sizing KIT=sg13g2``, ``make netlists``, ``signoff run signoff/csa_sg13g2.toml`` and ``make study KIT=sg13g2``. The last column gives the worst settling error of the study's closed-loop step where it was run.
+Table 19 gives each step of the SG13G2 design with the rows at their worst corner: gain, unity-gain frequency and noise at ss_hot, phase margin at ff_cold, and the largest supply current of the four corners. Steps D1 to D11 ran testbench decks in ngspice on netlists written for each step, with ideal sources for vfr and vbr up to D6 and ideal capacitors up to D11, and were not committed. D12 is the first schematic (commit 3e1cfbb). D13 is the sizing's schematic before its capacitors changed, run in a copy of the project and not committed. D14 to D16 went through ``make sizing KIT=sg13g2``, ``make netlists``, ``signoff run signoff/csa_sg13g2.toml`` and ``make study KIT=sg13g2``. The last column gives the worst settling error of the study's closed-loop step where it was run.
 
 Table 19. SG13G2 design steps. Gain and UGF at ss_hot (dB, MHz), phase margin at ff_cold (deg), noise at ss_hot (nV/rtHz), largest supply (uA), settling error 290 ns after the step (%).
 

@@ -362,7 +362,7 @@ def test_boost_level_just_inside_its_limit_is_taken():
 
 
 # --------------------------------------------------------------------
-# Headroom and gain by hand
+# Headroom and calculated gain
 # --------------------------------------------------------------------
 
 def device(name, headroom=0.3, gm=5e-4, gds=2e-5, gmb=5e-5):
@@ -530,8 +530,8 @@ def test_gain_at_tt_against_the_hand_calculation(tt_runs, tt_loops):
     boosts = {boost: study.boost_gain(netlist, corner, point, boost, folder / f"boost{boost}", root, KIT)
               for boost in study.KITS[KIT].boosted}
     boosted, plain = study.hand_gain(point, {name: boost.gain for name, boost in boosts.items()}), study.hand_gain(point)
-    print(f"boosted {tt_loops[0].gain:.2f} dB, by hand {boosted.gain_db:.2f} dB; "
-          f"held {tt_loops[1].gain:.2f} dB, by hand {plain.gain_db:.2f} dB")
+    print(f"boosted {tt_loops[0].gain:.2f} dB, calculated {boosted.gain_db:.2f} dB; "
+          f"held {tt_loops[1].gain:.2f} dB, calculated {plain.gain_db:.2f} dB")
     assert all(boost.gain > 1 for boost in boosts.values())
     assert tt_loops[0].gain == pytest.approx(boosted.gain_db, abs=GAIN_MATCH)
     assert tt_loops[1].gain == pytest.approx(plain.gain_db, abs=GAIN_MATCH)

@@ -950,7 +950,7 @@ def plain_subcircuit(netlist, point, kit="sg13g2"):
 
 
 # --------------------------------------------------------------------
-# Output resistance by hand
+# Output resistance from the operating point
 # --------------------------------------------------------------------
 
 def cascode_resistance(cascode, below, boost=0.0):
@@ -1234,7 +1234,7 @@ def main(argv=None):
             print("the same step with the boosted gates held at the operating point")
             print(settling_table(list(held_steps.values())))
             print()
-            print("DC gain in dB with the boosts and with the boosted gates held, simulated and by hand")
+            print("DC gain in dB with the boosts and with the boosted gates held, simulated and calculated")
             rows = []
             for name in REPORTED:
                 measured = {boost: boosts[(name, boost)] for boost in kit.boosted}
