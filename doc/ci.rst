@@ -115,7 +115,27 @@ The device tables take most of the whole run, and they are swept once on a clean
 
 Commit 5d780ff added the SG13G2 device tables, which ``make test`` now sweeps once beside the SKY130 ones. Their row in Table 6 was timed in a clean clone at that commit, with WORKERS=2 on two cores, and the figure is the first of three runs (6.6 s to 9.4 s). The SG13G2 models load in a fraction of a second, so the 44 runs add little to the SKY130 sweeps, whose time is nearly all model loading. The whole ``.ci/run`` was not timed again.
 
-5 Steps not measured yet
+5 SG13G2 amplifier
+------------------
+
+Commits 3e1cfbb to ce6923c added the SG13G2 fcota schematic, its sizing, its four testbenches and its study. ``make check`` netlists the SG13G2 schematic and testbenches, runs their signoff rows at four corners, and runs the tests of the sizing (one trim, two noise runs through ``signoff sim``) and the tt part of the study. Table 7 gives the steps on two cores. ``make sizing`` and ``make study`` are not steps of ``make check``.
+
+Table 7. Measured time of the SG13G2 amplifier, two cores.
+
+==========================================  ===========  ====================================================
+Step                                        Time (s)     Command
+==========================================  ===========  ====================================================
+SG13G2 netlists, fcota and four benches     0.53         ``taskset -c 4,5 make netlists`` stems, at fd9807c
+Sizing with two trim rounds                 5            ``taskset -c 2,3 make sizing KIT=sg13g2`` at ce6923c
+Study, 28 ngspice runs                      544          ``taskset -c 2,3 make study KIT=sg13g2 WORKERS=2`` at ce6923c
+signoff SG13G2, whole                       32.4         ``taskset -c 0,1 signoff run signoff/csa_sg13g2.toml`` at ce6923c
+pytest, 865 tests and 4 listed misses       323          part of the whole run below, at ed0afb7
+Whole ``.ci/run``                           859          ``taskset -c 0,1 bash .ci/run`` on a clean clone at ed0afb7
+==========================================  ===========  ====================================================
+
+The whole run grew by 185 s against Table 6, mostly in pytest (the SG13G2 trim, the noise runs and the tt runs of the study) and the SG13G2 specification rows, and stays within a quarter of the 60 minutes that CI allows. The study's range sweeps take most of its time.
+
+6 Steps not measured yet
 ------------------------
 
-No mismatch sample set and no testbench of csa or of the SG13G2 amplifier exists yet. Their rows of the first budget still stand, and each gets a measured row here when it is built.
+No mismatch sample set and no testbench of csa exists yet. Their rows of the first budget still stand, and each gets a measured row here when it is built.
