@@ -114,7 +114,7 @@ SKY130 = Design("sky130", PAIR, {"CC": CC}, TARGET, SCHEMATIC, STEPS, REFERENCE,
 
 # SG13G2: the pair runs at L = 0.8 um for its flicker noise, and the tail, the sinks and their
 # references at L = 4 um, where the drain voltage moves their currents least. The cascode
-# branches keep 20 uA at every corner, because MB8 holds MB1 at the sinks' drain voltage. The
+# branches stay near 20 uA at every corner, because MB8 holds MB1 near the sinks' drain voltage. The
 # boost amplifiers and the references vfr and vbr take fixed sizes from ngspice runs. The boosts'
 # output capacitors CB keep each boost loop stable and small enough that every boost stays
 # faster than the closed loop at beta 0.125, which would otherwise settle with a slow tail
