@@ -472,7 +472,7 @@ Lower folding node (V)   0.256   0.344   0.202    0.206    -         -          
 vcm (V)                  0.620   0.585   0.655    0.585    -         -                      -
 =======================  ======  ======  =======  =======  ========  =====================  ====================
 
-Every row holds at every corner on the schematic. The phase margin at ff_cold and the unity-gain frequency at ss_hot pull against each other through CC, as on SKY130, and keep 1.61 deg and 0.14 MHz over what the front end needs. Extraction took 2.4 deg and 1.0 MHz on SKY130 (Table 11), so the SG13G2 layout will need its folding nodes drawn as tightly. The sizing's table noise, 5.22 nV/rtHz at tt and 6.78 nV/rtHz at ss_hot, reads 8 % and 9 % below .noise, because the tables leave out the boost amplifiers, whose input noise reaches the folding nodes through the sinks' and the pair's output conductance. tests/test_sizing_sg13g2.py runs the noise testbench with ``signoff sim --schematic`` and holds the prediction within 20 % of .noise, below it. Plain Eq. 5 reads 3.70 and 4.79 nV/rtHz, 0.65 and 0.64 of .noise.
+Every row holds at every corner on the schematic. The phase margin at ff_cold and the unity-gain frequency at ss_hot pull against each other through CC, as on SKY130, and keep 1.61 deg and 0.14 MHz over what the front end needs. Extraction took 2.4 deg and 1.0 MHz on SKY130 (Table 11), so the SG13G2 layout will need its folding nodes drawn as tightly. Probes of the schematic at commit 3e28f24, run with the testbenches' decks on edited netlists and not committed, found no cheap margin: M7, M8 at L = 0.3 um give 63.4 deg at ff_cold but 7.80 nV/rtHz at ss_hot, M5, M6 at 0.3 um give 62.4 deg and 79.8 dB, and the PMOS cascodes' length and width move the margin by 0.3 deg or less. The sizing's table noise, 5.22 nV/rtHz at tt and 6.78 nV/rtHz at ss_hot, reads 8 % and 9 % below .noise, because the tables leave out the boost amplifiers, whose input noise reaches the folding nodes through the sinks' and the pair's output conductance. tests/test_sizing_sg13g2.py runs the noise testbench with ``signoff sim --schematic`` and holds the prediction within 20 % of .noise, below it. Plain Eq. 5 reads 3.70 and 4.79 nV/rtHz, 0.65 and 0.64 of .noise.
 
 9.7 Design steps
 ~~~~~~~~~~~~~~~~
