@@ -101,12 +101,6 @@ build/xschem/%.spice: xschem/%.sch xschem/$$(*D)/fcota.sch xschem/$$(*D)/fcota.s
 		--tcl "set top_is_subckt $(if $(filter fcota,$(*F)),1,0)" -o $(CURDIR)/$(@D) $(*F).sch
 	test -s $@
 
-build/xschem/sg13g2/fcota.spice: xschem/sg13g2/fcota.sch xschem/sg13g2/fcota.sym
-	mkdir -p $(@D)
-	cd xschem/sg13g2 && PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
-		--tcl "set top_is_subckt 1" -o $(CURDIR)/$(@D) fcota.sch
-	test -s $@
-
 # --------------------------------------------------------------------
 # Sign-off and checks
 # --------------------------------------------------------------------

@@ -10,8 +10,6 @@ from pathlib import Path
 import zamtile
 from zamtile.errors import ParameterError, ToolError
 
-LIBRARY = "sky130A/libs.tech/ngspice/sky130.lib.spice"
-
 
 def _kit(kit):
     if isinstance(kit, str):

@@ -19,7 +19,7 @@ from zamtile.errors import ToolError
 BOLTZMANN = 1.380649e-23        # J/K
 KELVIN    = 273.15
 
-CORNERS   = {name: corner.celsius for name, corner in sweeps.CORNERS.items()}   # C, SKY130
+CORNERS   = {name: corner.celsius for name, corner in sweeps.corners("sky130").items()}   # C, SKY130
 DRAIN     = 0.6                                 # |Vds| of every device, V
 TABLE_W   = 10.0                                # um, the width of the swept device
 

@@ -35,8 +35,7 @@ class Kit:
     gain_min: float     # dB, the limit of the range row and of the fit
     limits: tuple       # dB, every gain at which the output range is reported
     servo: str          # element that drives inn from the servo node
-    probe: str          # ngspice path of one device instance
-    figures: tuple      # device parameters read at the operating point
+    extra: tuple        # device parameters read at the operating point beyond id, gm, vgs, vds, vdsat
     nodes: tuple        # nodes printed at the operating point
     boosts: dict = field(default_factory=dict)     # boosted cascode -> its boost amplifier's devices
     boosted: dict = field(default_factory=dict)    # boost whose gain is measured -> (sensed, output node)
@@ -61,8 +60,7 @@ KITS = {
         gain_min   = 70.0,
         limits     = (70.0,),
         servo      = "Es{suffix} {inn} 0 {servo} 0 1",
-        probe      = "@m.{top}.x{instance}.m{model}",
-        figures    = ("id", "gm", "vgs", "vds", "vdsat"),
+        extra      = (),
         nodes      = SKY130_NODES,
     ),
     "sg13g2": Kit(
@@ -74,8 +72,7 @@ KITS = {
         gain_min   = 60.0,
         limits     = (60.0, 70.0),
         servo      = "Bs{suffix} {inn} 0 V=0.25+0.4*tanh((v({servo})-0.25)/0.4)",
-        probe      = "@n.{top}.x{instance}.n{model}",
-        figures    = ("ids", "gm", "vgs", "vds", "vdss", "gds", "gmb", "cgg"),
+        extra      = ("gds", "gmb", "cgg"),
         nodes      = SG13G2_NODES,
         boosts     = {"5": NMOS_BOOST, "6": NMOS_BOOST, "9": PMOS_BOOST, "10": PMOS_BOOST},
         boosted    = {"6": ("fold2", "vcn2"), "10": ("b", "vcp2")},
@@ -216,7 +213,8 @@ def _probes(found, kit="sky130", top="x1"):
     probes = {}
     for name, (count, model) in found.items():
         instance = name.lower() if count == 1 else f"{name.lower()}_0"
-        probes[name] = (count, kit.probe.format(top=top, instance=instance, model=model))
+        path = zamtile.kit(kit.name).simulation["device_path"]
+        probes[name] = (count, "@" + path.format(instance=f"{top}.x{instance}", model=model))
     return probes
 
 
@@ -279,7 +277,9 @@ def op_deck(netlist, corner, found, pdk_root, level_file=None, kit="sky130"):
     lines += ["op", "let idd = -i(vdd)", 'echo "IDD $&idd"']
     for node in kit.nodes:
         lines.append(f'echo "NODE {node} $&v({_node_path(node)})"')
-    current, gm, vgs, vds, vdsat, *extra = kit.figures
+    simulation = zamtile.kit(kit.name).simulation
+    current, gm, vgs, vds, vdsat, extra = (simulation["current"], "gm", "vgs", "vds", simulation["saturation"],
+                                           kit.extra)
     for name, (count, probe) in _probes(found, kit).items():
         lines += [
             f"let id_{name} = abs({probe}[{current}]) * {count}",
@@ -358,7 +358,7 @@ def parse_op(output, corner, names, kit="sky130"):
             (nodes[node],) = ngspice.numbers(value, 1)
         elif kind == "DEVICE":
             name, values = _split(rest)
-            figures = ngspice.numbers(values, len(kit.figures))
+            figures = ngspice.numbers(values, 5 + len(kit.extra))
             current, gm = figures[:2]
             if current <= 0 or gm <= 0:
                 raise ToolError(f"{name} at {corner}: current {current:g} A, gm {gm:g} S")

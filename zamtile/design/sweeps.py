@@ -42,9 +42,6 @@ PLANS = {
 
 @dataclass(frozen=True)
 class Family:
-    path: str           # the device inside the kit's subcircuit, as ngspice names it
-    current: str        # operating-point name of the drain current
-    saturation: str     # operating-point name of the saturation voltage
     noise: str          # noise vector of one source
     channel: tuple      # noise sources of the channel's thermal noise
 
@@ -56,8 +53,8 @@ class Family:
 # sum equals PSP's own operating-point sid. "ididedge" is the edge transistor's channel
 # noise, zero while the kit's models keep swedge = 0.
 FAMILIES = {
-    "sky130": Family("m.xm1.m{model}", "id", "vdsat", "onoise.{path}.{source}", ("id",)),
-    "sg13g2": Family("n.xm1.n{model}", "ids", "vdss", "onoise_{path}_{source}",
+    "sky130": Family("onoise.{path}.{source}", ("id",)),
+    "sg13g2": Family("onoise_{path}_{source}",
                      ("idid", "igig", "ididedge")),
 }
 
@@ -72,10 +69,6 @@ class Corner:
 def corners(kit):
     """The kit's table corners by name."""
     return {name: Corner(*values) for name, values in zamtile.kit(kit).simulation["table_corners"].items()}
-
-
-# the sizing reads the SKY130 corners from here
-CORNERS = corners("sky130")
 
 
 @dataclass(frozen=True)
@@ -136,7 +129,8 @@ def instance(run):
 def deck(run, pdk_root):
     corner = run.settings
     family = FAMILIES[run.kit]
-    path = family.path.format(model=run.model)
+    simulation = zamtile.kit(run.kit).simulation
+    path = simulation["device_path"].format(instance="xm1", model=run.model)
     probe = f"@{path}"
     sign = "-" if run.device == "pfet" else ""
     thermal = " + ".join(family.noise.format(path=path, source=source) + "^2" for source in family.channel)
@@ -163,10 +157,10 @@ def deck(run, pdk_root):
         f"  foreach vgs {' '.join(run.gates)}",
         f"    alter VG dc = {sign}$vgs",
         "    op",
-        f"    let id = abs({probe}[{family.current}])",
+        f"    let id = abs({probe}[{simulation['current']}])",
         f"    let gm = {probe}[gm]",
         f"    let gds = {probe}[gds]",
-        f"    let vdsat = abs({probe}[{family.saturation}])",
+        f"    let vdsat = abs({probe}[{simulation['saturation']}])",
         f"    let cgg = {probe}[cgg]",
         f"    let vgsm = abs({probe}[vgs])",
         f"    let vdsm = abs({probe}[vds])",

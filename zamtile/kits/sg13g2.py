@@ -217,4 +217,7 @@ SIMULATION = {
                       "osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'",
                       "osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi'"],
     "table_corners": {"tt": ("tt", 27, 1.2), "ss_hot": ("ss", 125, 1.08)},
+    "device_path":   "n.{instance}.n{model}",
+    "current":       "ids",
+    "saturation":    "vdss",
 }

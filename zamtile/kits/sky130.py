@@ -203,10 +203,14 @@ GENERATOR_OPTIONS = {"guard": 0, "botc": 1, "topc": 0, "full_metal": 1}
 # Simulation
 # --------------------------------------------------------------------
 
-# Model sections by process corner; the device tables sweep at the corners of TABLE_CORNERS
-# (process, temperature in C, supply in V).
+# Model sections by process corner; the device tables sweep at the corners of table_corners
+# (process, temperature in C, supply in V). A MOS device of a subcircuit instance is reached
+# in ngspice by the path, with its drain current and saturation voltage under these names.
 SIMULATION = {
     "libraries":     ["$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice {process}"],
     "init":          ["set ngbehavior=hsa", "set ng_nomodcheck"],
     "table_corners": {"tt": ("tt", 27, 1.8), "ss_hot": ("ss", 125, 1.62)},
+    "device_path":   "m.{instance}.m{model}",
+    "current":       "id",
+    "saturation":    "vdsat",
 }
