@@ -73,6 +73,8 @@ build/tables/%/nfet_tt.csv build/tables/%/nfet_ss_hot.csv build/tables/%/pfet_tt
 PDK_NAME_sky130 := sky130A
 PDK_NAME_sg13g2 := ihp-sg13g2
 SCHEMATIC_KITS  := sky130 sg13g2
+# schematics netlisted as subcircuits; every other schematic is a testbench deck
+CELLS           := fcota csa
 NETLISTS        := $(foreach kit,$(SCHEMATIC_KITS),$(patsubst xschem/$(kit)/%.sch,build/xschem/$(kit)/%.spice,$(wildcard xschem/$(kit)/*.sch)))
 
 netlists: $(NETLISTS)
@@ -95,10 +97,10 @@ study: build/xschem/$(KIT)/fcota.spice | $(VENV)/.ready
 
 # the cell is netlisted as a subcircuit, a testbench as a deck; the stem is KIT/NAME
 .SECONDEXPANSION:
-build/xschem/%.spice: xschem/%.sch xschem/$$(*D)/fcota.sch xschem/$$(*D)/fcota.sym
+build/xschem/%.spice: xschem/%.sch $$(wildcard xschem/$$(*D)/fcota.s?? xschem/$$(*D)/csa.s??)
 	mkdir -p $(@D)
 	cd xschem/$(*D) && PDK=$(PDK_NAME_$(*D)) xschem -n -s -q -x --rcfile $(PDK_ROOT)/$(PDK_NAME_$(*D))/libs.tech/xschem/xschemrc \
-		--tcl "set top_is_subckt $(if $(filter fcota,$(*F)),1,0)" -o $(CURDIR)/$(@D) $(*F).sch
+		--tcl "set top_is_subckt $(if $(filter $(CELLS),$(*F)),1,0)" -o $(CURDIR)/$(@D) $(*F).sch
 	test -s $@
 
 # --------------------------------------------------------------------

@@ -36,10 +36,20 @@ class Capacitor:
     l: float
 
 
-def symbol_pins(kit, symbol, expected):
-    """Pin name -> (x, y) of a kit symbol, read from the .sym file."""
-    root = Path(kit.path(kit.xschemrc)).parent
-    text = (root / symbol).read_text()
+@dataclass
+class Subcircuit:
+    """An instance of a project cell, by its symbol beside the schematic."""
+    name: str
+    symbol: str         # as the schematic names it, relative to its own folder
+    path: Path          # the .sym file
+    nets: dict          # pin -> net
+
+
+def symbol_pins(kit, symbol, expected, path=None):
+    """Pin name -> (x, y) of a symbol, read from the .sym file (a kit symbol unless path is given)."""
+    if path is None:
+        path = Path(kit.path(kit.xschemrc)).parent / symbol
+    text = Path(path).read_text()
     pins = {}
     for match in re.finditer(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)", text, re.MULTILINE):
         x0, y0, x1, y1 = (float(value) for value in match.groups()[:4])
@@ -50,7 +60,9 @@ def symbol_pins(kit, symbol, expected):
 
 
 def _instance(kit, device):
-    """Symbol, attributes and pin nets of one device or capacitor."""
+    """Symbol, attributes and pin nets of one device, capacitor or subcircuit."""
+    if isinstance(device, Subcircuit):
+        return device.symbol, "", device.nets
     if isinstance(device, Capacitor):
         capacitor = kit.capacitor
         sizes = capacitor["attributes"].format(w=_number(device.w), l=_number(device.l))
@@ -71,10 +83,10 @@ def write(kit, path, devices, ports, generator=None):
     lines = [header]
     for index, device in enumerate(devices):
         symbol, sizes, nets = _instance(kit, device)
-        pins = symbol_pins(kit, symbol, nets)
+        pins = symbol_pins(kit, symbol, nets, getattr(device, "path", None))
         x = (index % 8) * PITCH
         y = (index // 8) * PITCH
-        attributes = f"name={device.name} {sizes}"
+        attributes = f"name={device.name} {sizes}".rstrip()
         lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{{attributes}}}")
         for pin, (dx, dy) in pins.items():
             flip = 1 if dx < 0 else 0

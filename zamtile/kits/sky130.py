@@ -145,6 +145,32 @@ DEVICES = {
         "size_step": 0.01,
         "shared_contact_l": 0.26,
     },
+    "nmos_lvt": {
+        "model":     "sky130_fd_pr__nfet_01v8_lvt",
+        "generator": "sky130::sky130_fd_pr__nfet_01v8_lvt",
+        "symbol":    "sky130_fd_pr/nfet_01v8_lvt.sym",
+        "symbol_model": "nfet_01v8_lvt",
+        "well":      None,
+        "implant":   "nsdm",
+        "tap":       "ptap",
+        "min_w":     0.42,
+        "min_l":     0.15,
+        "size_step": 0.01,
+        "shared_contact_l": 0.26,
+    },
+    "pmos_lvt": {
+        "model":     "sky130_fd_pr__pfet_01v8_lvt",
+        "generator": "sky130::sky130_fd_pr__pfet_01v8_lvt",
+        "symbol":    "sky130_fd_pr/pfet_01v8_lvt.sym",
+        "symbol_model": "pfet_01v8_lvt",
+        "well":      "nwell",
+        "implant":   "psdm",
+        "tap":       "ntap",
+        "min_w":     0.42,
+        "min_l":     0.35,
+        "size_step": 0.01,
+        "shared_contact_l": 0.26,
+    },
 }
 
 # --------------------------------------------------------------------
