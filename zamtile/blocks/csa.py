@@ -84,10 +84,36 @@ SIZES = {
 # the unit of every MIM capacitor of the front end and of the testbench's sense capacitors
 UNITS = {"sky130": (6.9, 6.9)}
 
+# What each switch passes and drives, for the sizing rules. Levels are names of the front
+# end's levels at a corner (vref, vcm, vsp, vsn, vf) or vcm - band and vcm + band, the output's
+# range (band as in the fcota testbenches). load is the capacitance that the switch charges,
+# time the part of its phase in which it must settle (ns), and behind the capacitance in
+# series with a loop switch, which sets its pole; None outside the loop.
+@dataclass(frozen=True)
+class Role:
+    levels: tuple       # the lowest and highest level passed, or the levels passed
+    load: float         # pF
+    time: float         # ns
+    behind: float       # pF, or None
+
+
+ROLES = {
+    # inn jumps towards vf when the mass joins it at the start of clear, and the electrode
+    # swap at 45 to 55 ns must settle by the end of clear
+    "reset":     Role(("vref", "vf"), 4.7, 95, None),
+    "vcm":       Role(("vcm - band", "vcm + band"), 1.0, 150, None),
+    # CF in series with the input node: CS1 + CS2 and the pair's 0.7 pF
+    "loop":      Role(("vcm - band", "vcm + band"), 1.0, 240, 0.82),
+    "hold":      Role(("vcm - band", "vcm + band"), 0.5, 240, None),
+    "mass":      Role(("vref", "vf"), 4.0, 95, 4.0),
+    "force":     Role(("vref", "vf"), 4.0, 280, None),
+    "electrode": Role(("vsn", "vsp"), 2.1, 290, None),
+}
+
 
 def switch_devices(kit, size, name, a, b, control):
     """The four devices of one switch, named and wired for the front end."""
-    devices = zamtile.prims.switch.devices(kit, size.wn, size.wp, size.l, size.fingers)
+    devices = zamtile.prims.switch.switch_devices(kit, size.wn, size.wp, size.l, size.fingers)
     nets = {"a": a, "b": b, "on": control, "vdd": "vdd", "vss": "vss", "onb": f"{name.lower()}_onb"}
     return [schematic.Device(f"{name}_{device.name}", device.kind, nets[device.drain], nets[device.gate],
                              nets[device.source], nets[device.body], device.w, device.l, device.nf)

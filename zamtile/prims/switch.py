@@ -9,7 +9,7 @@ from zamtile import schematic
 KINDS = {"sky130": ("nmos_lvt", "pmos_lvt"), "sg13g2": ("nmos", "pmos")}
 
 
-def devices(kit, wn, wp, l, fingers):
+def switch_devices(kit, wn, wp, l, fingers=1):
     nmos, pmos = KINDS[kit.name]
     inverter = max(1, math.ceil(fingers / 4))
     return [
