@@ -19,7 +19,15 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 WORKERS ?= 2
 tables_of = $(foreach device,nfet pfet,$(foreach corner,tt ss_hot,build/tables/$(1)/$(device)_$(corner).csv))
 
-.PHONY: setup build tables sizing study netlists signoff check check-layout test bench pending clean
+# each kit's name for the PDK variable and the folder of its xschemrc
+PDK_NAME_sky130 := sky130A
+PDK_NAME_sg13g2 := ihp-sg13g2
+SCHEMATIC_KITS  := sky130 sg13g2
+# schematics netlisted as subcircuits; every other schematic is a testbench deck
+CELLS           := fcota csa
+NETLISTS        := $(foreach kit,$(SCHEMATIC_KITS),$(patsubst xschem/$(kit)/%.sch,build/xschem/$(kit)/%.spice,$(wildcard xschem/$(kit)/*.sch)))
+
+.PHONY: setup build tables sizing csa study netlists signoff check check-layout test bench pending clean
 
 # --------------------------------------------------------------------
 # Python environment
@@ -36,7 +44,7 @@ $(VENV)/.ready: pyproject.toml
 # Layouts and netlists
 # --------------------------------------------------------------------
 
-build: $(CASES) $(BLOCKS)
+build: $(CASES) $(BLOCKS) $(NETLISTS)
 
 build/%.gds: tests/cases/%.toml $(wildcard tests/cases/*/*.toml) $(SOURCES) $(VENV)/.ready
 	$(ZAMTILE) case $< -o $@ > /dev/null
@@ -69,14 +77,6 @@ build/tables/%/nfet_tt.csv build/tables/%/nfet_ss_hot.csv build/tables/%/pfet_tt
 # Amplifier schematic and testbenches
 # --------------------------------------------------------------------
 
-# each kit's name for the PDK variable and the folder of its xschemrc
-PDK_NAME_sky130 := sky130A
-PDK_NAME_sg13g2 := ihp-sg13g2
-SCHEMATIC_KITS  := sky130 sg13g2
-# schematics netlisted as subcircuits; every other schematic is a testbench deck
-CELLS           := fcota csa
-NETLISTS        := $(foreach kit,$(SCHEMATIC_KITS),$(patsubst xschem/$(kit)/%.sch,build/xschem/$(kit)/%.spice,$(wildcard xschem/$(kit)/*.sch)))
-
 netlists: $(NETLISTS)
 
 # The sizing rewrites the committed schematic only when asked, because its trim runs ngspice.
@@ -86,6 +86,12 @@ sizing: $(call tables_of,$(KIT))
 	$(VENV)/bin/python -m zamtile.design.sizing build/tables/$(KIT) --kit $(KIT) --write xschem/$(KIT)/fcota.sch \
 		--work build/sizing/$(KIT)
 	$(if $(filter sky130,$(KIT)),$(VENV)/bin/python tests/faults/pair_fingers.py)
+
+# The front end's schematic is written from zamtile/blocks/csa.py, and the planted cf_large
+# fault from that schematic; tests/test_csa.py fails if either differs from a fresh write.
+csa: $(VENV)/.ready
+	$(VENV)/bin/python -m zamtile.blocks.csa --kit $(KIT) --write xschem/$(KIT)/csa.sch
+	$(if $(filter sky130,$(KIT)),$(VENV)/bin/python tests/faults/cf_large.py)
 
 # operating points at tt and ss_hot, and the output range at every corner; on SG13G2 also the
 # closed-loop step at every corner and the boost amplifiers' gain
@@ -113,7 +119,7 @@ signoff: build netlists
 check-layout: build
 	$(ZAMTILE) check $(CASES) $(BLOCKS)
 
-test: $(VENV)/.ready $(call tables_of,sky130) $(call tables_of,sg13g2)
+test: $(VENV)/.ready $(call tables_of,sky130) $(call tables_of,sg13g2) $(NETLISTS)
 	$(VENV)/bin/python -m pytest -q
 
 pending:

@@ -53,6 +53,8 @@ op
 let diff = v(x1.fold1) - v(x1.fold2)
 let vfold_v = (v(x1.fold1) + v(x1.fold2) - abs(diff)) / 2
 print vfold_v
+let vos_mv = (v(inn) - v(inp)) * 1000
+print vos_mv
 ac dec 20 1 1g
 meas ac gain_db find vdb(out) at=10
 meas ac ugf when vdb(out)=0
