@@ -11,6 +11,7 @@ from zamtile.prims.device import device
 from zamtile.prims.guard import guard
 from zamtile.prims.mirror import mirror
 from zamtile.prims.pair import pair
+from zamtile.prims.switch import switch
 
 __all__ = ["Block", "Instance", "ParameterError", "Pin", "Primitive", "ToolError", "caparray", "device", "guard",
-           "kit", "mirror", "pair"]
+           "kit", "mirror", "pair", "switch"]

@@ -106,6 +106,7 @@ class Level:
     matched: list
     dummies: list           # (box, side, record)
     ring: dict = None       # kind, outer and inner box, cell
+    rings: list = field(default_factory=list)     # rings around some groups alone, each with its groups
 
 
 @dataclass
@@ -170,6 +171,15 @@ class Intent:
         left, bottom, right, top = (int(round(value / self.dbu)) for value in values)
         return db.Box(left + shift[0], bottom + shift[1], right + shift[0], top + shift[1])
 
+    def ring(self, record, where, shift, cell):
+        kind = self.need(record, "kind", "name", where)
+        outer = self.box(self.need(record, "outer", "box", where), shift)
+        width = int(round(self.need(record, "width", "number", where) / self.dbu))
+        inner = outer.enlarged(-width, -width)
+        if width <= 0 or inner.empty() or inner.width() <= 0 or inner.height() <= 0:
+            raise self.garbled(f"{where} is wider than its outline")
+        return {"kind": kind, "outer": outer, "inner": inner, "cell": cell}
+
     def read(self, record, where, shift, levels):
         cell = self.need(record, "cell", "name", where)
         kit = self.need(record, "kit", "name", where)
@@ -206,14 +216,19 @@ class Intent:
 
         ring = self.need(record, "ring", "maybe", where)
         if ring is not None:
-            kind = self.need(ring, "kind", "name", f"{where}.ring")
-            outer = self.box(self.need(ring, "outer", "box", f"{where}.ring"), shift)
-            width = int(round(self.need(ring, "width", "number", f"{where}.ring") / self.dbu))
-            inner = outer.enlarged(-width, -width)
-            if width <= 0 or inner.empty() or inner.width() <= 0 or inner.height() <= 0:
-                raise self.garbled(f"{where}.ring is wider than its outline")
-            ring = {"kind": kind, "outer": outer, "inner": inner, "cell": cell}
-        levels.append(Level(cell, groups, matched, dummies, ring))
+            ring = self.ring(ring, f"{where}.ring", shift, cell)
+
+        # a primitive of two parts, such as a switch, has a ring around each part's groups
+        rings = []
+        for index, entry in enumerate(self.need(record, "rings", "list", where) if "rings" in record else []):
+            place = f"{where}.rings[{index}]"
+            part = self.ring(entry, place, shift, cell)
+            names = self.need(entry, "groups", "list", place)
+            if not names or not all(isinstance(name, str) and name in groups for name in names):
+                raise self.garbled(f"{place}.groups is not a list of its groups")
+            part["groups"] = names
+            rings.append(part)
+        levels.append(Level(cell, groups, matched, dummies, ring, rings))
 
         inside = self.need(record, "inner", "maybe", where) if "inner" in record else None
         if inside is not None:
@@ -400,13 +415,18 @@ def _level_rows(intent, drawn, instance, level, rings, nanometre):
         else:
             row.found += 1
 
-    # guard rings
-    for boxes, row in zip(units, rows):
-        if not rings:
+    # guard rings, those of one part around its own groups alone
+    for names, boxes, row in zip(sets, units, rows):
+        judged = [(ring, boxes) for ring in rings]
+        for ring in level.rings:
+            inside = [box for name in names if name in ring["groups"] for box, _ in level.groups[name][2]]
+            if inside:
+                judged.append((ring, inside))
+        if not judged:
             continue
         row.ring = "closed"
-        for ring in rings:
-            if not drawn.encloses(ring, boxes):
+        for ring, enclosed in judged:
+            if not drawn.encloses(ring, enclosed):
                 row.ring = "missing"
                 row.fail(f"guard ring missing (no closed {ring['kind']} ring of {ring['cell']} around it)")
     return rows

@@ -18,6 +18,7 @@ DEFAULTS = {
     "device": {"device": "nmos", "w": 1.0, "l": 1.0, "fingers": 2, "units": 1, "dummies": 1, "guard": "ring"},
     "guard":  {"kind": "ptap", "width": 0.5, "box": "10,10", "net": "b", "around": None},
     "caparray": {"units": "1,1", "w": 5.0, "l": 5.0, "centroid": True, "dummies": 1},
+    "switch": {"wn": 1.0, "wp": 2.0, "l": 0.15, "fingers": 1, "dummies": 1, "guard": "ring"},
 }
 
 
@@ -71,7 +72,8 @@ def _help(kind, option):
         "device": "nmos or pmos",
         "w": "unit width, um" if kind == "caparray" else "width of one finger, um",
         "l": "unit length, um" if kind == "caparray" else "channel length, um",
-        "fingers": "fingers per device" if kind == "pair" else "fingers per unit",
+        "fingers": {"pair": "fingers per device", "switch": "fingers of each gate device, MN and MP"}.get(
+            kind, "fingers per unit"),
         "pattern": "ABAB, ABBA or two-row" if kind == "pair" else "ABBA or ABAB",
         "dummies": "rings of dummy units around the array" if kind == "caparray"
                    else "dummy units at each row end",
@@ -90,6 +92,8 @@ def _help(kind, option):
         "units": "units of the device, each of --fingers fingers" if kind == "device"
                  else "unit count of each capacitor, as 1,1,4",
         "centroid": "every capacitor point-symmetric about the array centre",
+        "wn": "NMOS width of one finger, um",
+        "wp": "PMOS width of one finger, um",
     }
     return words[option]
 

@@ -12,6 +12,7 @@ from zamtile.errors import ToolError
 
 HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 PITCH = 200
+ALIAS = "zamtile_netlist_"
 
 
 @dataclass
@@ -96,19 +97,31 @@ def netlist(kit, schematic, lvs=True):
     output = schematic.with_suffix(".spice")
     if output.exists():
         output.unlink()
-    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", kit.path(kit.xschemrc),
-               "--tcl", f"set top_is_subckt 1; set lvs_netlist {int(lvs)}",
-               "-o", str(schematic.parent), str(schematic)]
-    result = subprocess.run(command, cwd=schematic.parent, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL, env=kit.environment())
-    if result.returncode != 0 or not output.exists():
-        raise ToolError(f"xschem did not netlist {schematic.name}: {result.stderr.strip()[-400:]}")
-    text = output.read_text()
-    if f".subckt {schematic.stem}" not in text:
-        raise ToolError(f"xschem wrote no subcircuit {schematic.stem} in {output.name}")
+
+    # xschem takes the port order of a top subcircuit from any library symbol of the same name
+    # (its devices library holds switch.sym), so a copy under a name of its own is netlisted
+    alias = schematic.with_name(f"{ALIAS}{schematic.stem}.sch")
+    produced = alias.with_suffix(".spice")
+    try:
+        shutil.copyfile(schematic, alias)
+        command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", kit.path(kit.xschemrc),
+                   "--tcl", f"set top_is_subckt 1; set lvs_netlist {int(lvs)}",
+                   "-o", str(schematic.parent), str(alias)]
+        result = subprocess.run(command, cwd=schematic.parent, capture_output=True, text=True,
+                                stdin=subprocess.DEVNULL, env=kit.environment())
+        if result.returncode != 0 or not produced.exists():
+            raise ToolError(f"xschem did not netlist {schematic.name}: {result.stderr.strip()[-400:]}")
+        text = produced.read_text()
+    finally:
+        alias.unlink(missing_ok=True)
+        produced.unlink(missing_ok=True)
 
     # the schematic's absolute path would make equal calls write unequal netlists
     kept = [line for line in text.splitlines() if not line.startswith("** sch_path:")]
+    headers = [index for index, line in enumerate(kept) if line.split()[:2] == [".subckt", alias.stem]]
+    if len(headers) != 1 or sum(alias.stem in line for line in kept) != 1:
+        raise ToolError(f"xschem wrote no subcircuit {schematic.stem} in {output.name}")
+    kept[headers[0]] = kept[headers[0]].replace(alias.stem, schematic.stem, 1)
     output.write_text("\n".join(kept) + "\n")
     return output
 
