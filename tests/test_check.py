@@ -508,3 +508,101 @@ def test_one_bad_file_among_good_ones_gives_status_2(sky130, tmp_path, capsys):
     shutil.copy(gds, tmp_path / "lone.gds")
     assert cli.main(["check", str(gds), str(tmp_path / "lone.gds")]) == 2
     assert "lone.json: intent record missing" in capsys.readouterr().err
+
+
+# --------------------------------------------------------------------
+# Switch: a ring around each part
+# --------------------------------------------------------------------
+
+def built_switch(kit, tmp_path, name="switch_cell"):
+    primitive = zamtile.switch(kit, 1, 2, kit.device("nmos")["min_l"], fingers=2, dummies=1, name=name)
+    return primitive, primitive.write(tmp_path / f"{name}.gds")
+
+
+def erase_ring_tap(kit, primitive, ring):
+    band = db.Region(db.DBox(*ring["outer"]).to_itype(kit.dbu))
+    band -= band.sized(-kit.um(ring["width"]))
+    shapes = primitive.cell.shapes(primitive.layout.layer(*kit.layer("tap")))
+    for shape in list(shapes.each()):
+        if not (db.Region(shape.polygon) & band).is_empty():
+            shapes.erase(shape)
+
+
+def test_built_switch_passes_with_both_rings(kit, tmp_path):
+    _, written = built_switch(kit, tmp_path)
+    report = check(written["gds"])
+    assert report.passed, report.failures
+    assert {row.group: row.ring for row in report.rows} == {group: "closed" for group in ("MN", "MP", "MIN", "MIP")}
+
+
+@pytest.mark.parametrize("part, groups", [(0, ("MIN", "MN")), (1, ("MIP", "MP"))])
+def test_switch_without_the_ring_of_one_part_names_its_groups(kit, tmp_path, part, groups):
+    primitive, _ = built_switch(kit, tmp_path)
+    ring = primitive.intent["rings"][part]
+    erase_ring_tap(kit, primitive, ring)
+    report = check(rewrite(primitive, tmp_path / "open", "switch_cell"))
+    assert sorted(report.failures) == [f"switch_cell: group {group}: guard ring missing "
+                                       f"(no closed {ring['kind']} ring of switch_cell around it)" for group in groups]
+
+
+def test_ring_of_the_other_part_does_not_count(kit, tmp_path):
+    """Each group is judged against its own part's ring; the other ring lies wholly beside it."""
+    primitive, _ = built_switch(kit, tmp_path)
+    record = json.loads(json.dumps(primitive.intent))
+    record["rings"][0]["groups"], record["rings"][1]["groups"] = ["MIP"], ["MN"]
+    gds = rewrite(primitive, tmp_path / "swapped", "switch_cell")
+    gds.with_suffix(".json").write_text(json.dumps(record))
+    report = check(gds)
+    assert sorted(report.failures) == [f"switch_cell: group {group}: guard ring missing (no closed {kind} ring of "
+                                       f"switch_cell around it)" for group, kind in (("MIP", "ptap"), ("MN", "ntap"))]
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_switch_without_one_dummy_gate_of_either_part_fails(kit, tmp_path, kind):
+    primitive, _ = built_switch(kit, tmp_path)
+    # the first dummy of each part's record is moved to the front, so that erase_dummy_gate takes it
+    order = [dummy for dummy in primitive.intent["dummies"]]
+    ring = primitive.intent["rings"][0 if kind == "nmos" else 1]
+    inside = [dummy for dummy in order if ring["outer"][1] < dummy["box"][1] < ring["outer"][3]]
+    primitive.intent["dummies"] = [inside[0]] + [dummy for dummy in order if dummy is not inside[0]]
+    dummy = erase_dummy_gate(kit, primitive)
+    report = check(rewrite(primitive, tmp_path / "bare", "switch_cell"))
+    group = "MN" if kind == "nmos" else "MIP"
+    assert report.failures == [f"switch_cell: group {group}: dummy {dummy['side']} 1 missing "
+                               f"(row 0, slot {dummy['slot']})"]
+
+
+GARBLED_RINGS = [
+    (lambda record: record.update(rings={"kind": "ptap"}), "intent.rings is not a list"),
+    (lambda record: record["rings"][0].pop("groups"), "intent.rings[0] has no 'groups'"),
+    (lambda record: record["rings"][1].update(groups=[]), "intent.rings[1].groups is not a list of its groups"),
+    (lambda record: record["rings"][0].update(groups=["MN", "MX"]),
+     "intent.rings[0].groups is not a list of its groups"),
+    (lambda record: record["rings"][1].update(groups="MP"), "intent.rings[1].groups is not a list"),
+    (lambda record: record["rings"][0].update(width=100), "intent.rings[0] is wider than its outline"),
+    (lambda record: record["rings"][1].update(outer=[0, 0, 1]), "intent.rings[1].outer is not a box"),
+    (lambda record: record["rings"][0].pop("kind"), "intent.rings[0] has no 'kind'"),
+]
+
+
+@pytest.mark.parametrize("spoil, words", GARBLED_RINGS)
+def test_garbled_part_rings_give_status_2(sky130, tmp_path, capsys, spoil, words):
+    _, written = built_switch(sky130, tmp_path)
+    record = json.loads(written["json"].read_text())
+    spoil(record)
+    written["json"].write_text(json.dumps(record))
+    assert cli.main(["check", str(written["gds"])]) == 2
+    captured = capsys.readouterr()
+    error = captured.err.splitlines()
+    assert len(error) == 1 and error[0].startswith("zamtile: ") and words in error[0], error
+    assert captured.out == ""
+
+
+def test_switch_in_a_block_is_judged_with_its_own_rings(kit, tmp_path):
+    switch, _ = built_switch(kit, tmp_path)
+    block = Block(kit)
+    block.place(switch, 2.0, 3.0)
+    report = check(block.write(tmp_path))
+    assert report.passed, report.failures
+    assert {(row.instance, row.group) for row in report.rows} == {
+        ("switch_cell", group) for group in ("MN", "MP", "MIN", "MIP")}

@@ -142,6 +142,41 @@ def test_written_paths_are_printed_alike(tmp_path, output):
     assert all((tmp_path / (stem + suffix)).is_file() for suffix in SUFFIXES)
 
 
+def test_switch_api_command_line_and_case_write_equal_files(kit, tmp_path):
+    least = kit.device("nmos")["min_l"]
+    zamtile.switch(kit, wn=1.5, wp=3, l=least, fingers=5, dummies=2, guard="none", name="switch_cell").write(
+        tmp_path / "api" / "switch_cell.gds")
+    result = run("prim", "switch", "--kit", kit.name, "--wn", "1.5", "--wp", "3", "--l", str(least), "--fingers", "5",
+                 "--dummies", "2", "--guard", "none", "-o", str(tmp_path / "cli" / "switch_cell.gds"))
+    assert result.returncode == 0, result.stderr
+    case = tmp_path / "switch_cell.toml"
+    case.write_text(f'primitive = "switch"\nkit = "{kit.name}"\nwn = 1.5\nwp = 3\nl = {least}\nfingers = 5\n'
+                    'dummies = 2\nguard = "none"\n')
+    result = run("case", str(case), "-o", str(tmp_path / "case" / "switch_cell.gds"))
+    assert result.returncode == 0, result.stderr
+    for suffix in SUFFIXES:
+        api = (tmp_path / "api" / f"switch_cell{suffix}").read_bytes()
+        assert api == (tmp_path / "cli" / f"switch_cell{suffix}").read_bytes(), suffix
+        assert api == (tmp_path / "case" / f"switch_cell{suffix}").read_bytes(), suffix
+
+
+def test_switch_defaults_match(sky130, tmp_path):
+    zamtile.switch(sky130, wn=1, wp=2, l=0.15, name="switch").write(tmp_path / "api" / "switch.gds")
+    result = run("prim", "switch", "-o", str(tmp_path / "cli" / "switch.gds"))
+    assert result.returncode == 0, result.stderr
+    for suffix in SUFFIXES:
+        assert (tmp_path / "api" / f"switch{suffix}").read_bytes() == \
+            (tmp_path / "cli" / f"switch{suffix}").read_bytes(), suffix
+
+
+def test_cell_named_like_an_xschem_symbol_keeps_its_ports(tmp_path):
+    """xschem's devices library holds switch.sym, whose pins must not become the cell's ports."""
+    result = run("prim", "switch", "-o", str(tmp_path / "switch.gds"))
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "switch.spice").read_text().splitlines()[0] == ".subckt switch a b on vdd vss"
+    assert sorted(path.name for path in tmp_path.iterdir()) == [f"switch{suffix}" for suffix in sorted(SUFFIXES)]
+
+
 def test_pair_defaults_match(sky130, tmp_path):
     zamtile.pair(sky130, w=1, l=0.5, name="pair").write(tmp_path / "api" / "pair.gds")
     result = run("prim", "pair", "-o", str(tmp_path / "cli" / "pair.gds"))
@@ -238,6 +273,31 @@ BAD = [
     (["prim", "device", "--device", "npn"], "device", "nmos, pmos"),
     (["prim", "device", "--guard", "moat"], "guard", "ring, none"),
     (["prim", "device", "--w", "21.92", "--fingers", "1"], "w", "at most 21.91 um"),
+    (["prim", "switch", "--kit", "nokit"], "kit", "sky130"),
+    (["prim", "switch", "--wn", "0"], "wn", "positive"),
+    (["prim", "switch", "--wp", "-1"], "wp", "positive"),
+    (["prim", "switch", "--l", "-0.15"], "l", "positive"),
+    (["prim", "switch", "--wn", "wide"], "wn", "positive number"),
+    (["prim", "switch", "--wn", "0.41"], "wn", "at least 0.42"),
+    (["prim", "switch", "--wp", "0.41"], "wp", "at least 0.42"),
+    (["prim", "switch", "--l", "0.14"], "l", "at least 0.15"),
+    (["prim", "switch", "--wn", "1.005"], "wn", "multiple of 0.01 um on sky130"),
+    (["prim", "switch", "--wp", "2.005"], "wp", "multiple of 0.01 um on sky130"),
+    (["prim", "switch", "--l", "0.155"], "l", "multiple of 0.01 um on sky130"),
+    (["prim", "switch", "--kit", "sg13g2", "--wn", "0.14"], "wn", "at least 0.15"),
+    (["prim", "switch", "--kit", "sg13g2", "--wp", "0.14"], "wp", "at least 0.15"),
+    (["prim", "switch", "--kit", "sg13g2", "--l", "0.12"], "l", "at least 0.13"),
+    (["prim", "switch", "--kit", "sg13g2", "--l", "0.135"], "l", "multiple of 0.01 um on sg13g2"),
+    (["prim", "switch", "--fingers", "0"], "fingers", "whole number of at least 1"),
+    (["prim", "switch", "--fingers", "2.5"], "fingers", "whole number of at least 1"),
+    (["prim", "switch", "--dummies", "-1"], "dummies", "whole number of at least 0"),
+    (["prim", "switch", "--guard", "moat"], "guard", "ring, none"),
+    (["prim", "switch", "--wn", "21.92", "--fingers", "2"], "wn", "at most 21.91 um"),
+    (["prim", "switch", "--wp", "21.69", "--fingers", "2"], "wp", "at most 21.68 um"),
+    (["prim", "switch", "--kit", "sg13g2", "--wn", "31.96", "--fingers", "2"], "wn", "at most 31.95 um"),
+    (["prim", "switch", "--kit", "sg13g2", "--wp", "31.83", "--fingers", "2"], "wp", "at most 31.82 um"),
+    (["prim", "switch", "--kit", "sg13g2", "--wn", "0.16", "--l", "1"], "wn", "metal 1 space inside the device"),
+    (["prim", "switch", "--kit", "sg13g2", "--wp", "0.16", "--l", "0.3"], "wp", "metal 1 space inside the device"),
 ]
 
 

@@ -1,6 +1,6 @@
 # zamtile
 
-zamtile is a Python library of matched analog layout primitives (pairs, mirrors, single devices, capacitor arrays, switches and guard rings) for the open SKY130 and SG13G2 kits, and a low-noise switched-capacitor charge amplifier for capacitive MEMS accelerometers built only from those primitives. This release holds the pair (plain or with a cascode row), mirror, single device, MIM capacitor array and guard ring on both kits, blocks that place and route primitives, a layout check that finds a missing guard ring or dummy, which extraction cannot see, and the amplifier fcota, sized from ngspice device tables of each kit. On SKY130 fcota is drawn from the primitives and held to its rows after extraction at four corners. On SG13G2 its cascodes are gain-boosted, and signoff holds its schematic to every amplifier row at four corners (doc/fcota.rst, Section 9). The SG13G2 layout of fcota, the front end and the switch are open items in `signoff/pending`.
+zamtile is a Python library of matched analog layout primitives (pairs, mirrors, single devices, capacitor arrays, switches and guard rings) for the open SKY130 and SG13G2 kits, and a low-noise switched-capacitor charge amplifier for capacitive MEMS accelerometers built only from those primitives. This release holds the pair (plain or with a cascode row), mirror, single device, MIM capacitor array, transmission-gate switch and guard ring on both kits, blocks that place and route primitives, a layout check that finds a missing guard ring or dummy, which extraction cannot see, and the amplifier fcota, sized from ngspice device tables of each kit. On SKY130 fcota is drawn from the primitives and held to its rows after extraction at four corners. On SG13G2 its cascodes are gain-boosted, and signoff holds its schematic to every amplifier row at four corners (doc/fcota.rst, Section 9). The SG13G2 layout of fcota and the front end are open items in `signoff/pending`.
 
 ## 1 Commands
 
@@ -61,6 +61,7 @@ zamtile prim guard  --kit sky130 --kind ntap --width 0.5 --box 20,12
 zamtile prim pair   --kit sg13g2 --w 4 --l 0.5 --fingers 8 --pattern ABBA --guard ring
 zamtile prim caparray --kit sky130 --units 1,1,4 --centroid
 zamtile prim device --kit sky130 --device pmos --w 13.5 --l 1 --fingers 4 --units 8
+zamtile prim switch --kit sky130 --wn 7 --wp 7 --l 0.15 --fingers 20
 zamtile case tests/cases/sg13g2/pair_input.toml
 zamtile check build/sky130/pair_input.gds build/sky130/caparray_request.gds
 ```
@@ -79,6 +80,7 @@ Table 1. Primitives.
 | mirror    | device, w, l, ratio m:n, fingers (per unit), pattern (ABBA, ABAB), dummies, guard, cascode_w, cascode_l | in, out, s, b (and vc with a cascode) |
 | device    | device, w, l, fingers (per unit), units, dummies, guard         | d, g, s, b             |
 | caparray  | units (count of each capacitor, as 1,1,4), w, l (of one unit), centroid, dummies (rings) | top1, bot1, top2, bot2, ..., gnd |
+| switch    | wn, wp (of one finger), l, fingers (of MN and of MP), dummies, guard | a, b, on, vdd, vss     |
 | guard     | kind (ptap, ntap), width, box or around, net                     | net, and the enclosed primitive's ports |
 
 A pair's finger count is a multiple of 2 for ABAB, 4 for ABBA and 8 for two-row. A mirror places diode A and output B in units of equal size, in a row that is mirror-symmetric about its centre for ABBA. Where both counts are odd, every unit is split into two half units, and the intent record holds the split. With cascode sizes, the mirror becomes a wide-swing cascode mirror: the cascode row sits above the mirror row, A's and B's gates are tied to `in` at the cascode's drain, and the cascodes take their gate from `vc`.
@@ -87,9 +89,11 @@ With cascode sizes, a pair gains a row of cascodes AC and BC above A and B, whic
 
 A device is one transistor for a bias network, such as a diode that sets a cascode gate or a tail source. It is drawn as `units` units of `fingers` fingers each in one row, with `dummies` dummy units at each end, and its schematic holds one device of total width w times fingers times units. Its one group A promises no common centroid, so the layout check reports its dummies and ring but judges no offset. At the short lengths where units are drawn one finger each, given below for SKY130, the intent record holds the split, as a mirror's does. Case device_tail draws the tail source M0 of fcota on SKY130 (pmos, w = 13.5 um, l = 1 um, 4 fingers, 8 units), and cases device_vcn and device_vcp its bias diodes MB3 and MB5.
 
+A switch is a transmission gate for the front end, with its own inverter, so that one active-high control line `on` drives it. MN (NMOS, body `vss`) and MP (PMOS, body `vdd`) join `a` and `b`. The inverter MIN and MIP drives MP's gate from `on` on the inner net `onb`, and takes the switch's length and finger widths with ceil(fingers / 4) fingers, at least one. The NMOS devices sit in a lower part in their own p-tap ring, and the PMOS devices in an upper part in an n-tap ring inside their well. Each part is drawn as the rows of a primitive, one row a device with its dummies at both ends tied to the part's rail. The nets `a`, `b`, `on` and `onb` leave each part on their metal 2 tracks over the ring's right side and are joined by metal 1 columns to the right of both parts. With `guard="none"` each part has open tap strips in place of its ring. The four schematic devices, with total widths, come from `zamtile.prims.switch.switch_devices(kit, wn, wp, l, fingers)`, which draws nothing, so that a schematic writer can list a switch's devices. The latch-up limit below refuses a finger beyond it under `wn` or `wp`. Case switch_loop is the widest switch of the front end (7 um by 20 fingers on SKY130, 4.5 um by 4 fingers on SG13G2), and case switch_widest a switch of 200 um a device on SKY130 and 40 um on SG13G2.
+
 Dummies are whole devices at each row end with gate, source and drain tied to the body `b`, so LVS drops them as shorted dummies. A ring is the body contact of the primitive and carries `b`. A pair, mirror or device drawn with `guard="none"` has no closed ring, but its body is still tapped: tap strips below, above and to the left of the rows, and a tap bar between rows, carry `b` and its label, so the cell is DRC and LVS clean on its own and can be enclosed by a guard ring of the cell that places it. An n-tap guard ring sits in an n-well of its own width, so it can enclose NMOS as well as PMOS. Around a primitive that has a well of its own, the n-tap ring keeps the spacing of wells on different nets (1.27 um on SKY130, 1.8 um on SG13G2). A p-tap ring shares the substrate with any NMOS body inside it, so around such a primitive its net must be that body's port `b`, and elsewhere a ring's net must differ from every port of the primitive that it encloses. A ring around an empty box holds no device, so signoff's LVS cannot judge it (a `tool:` row of `signoff/pending`), and a test shows instead that each layer of the ring is one closed piece under its label.
 
-Table 2 gives the sizes that each kit accepts. A finger so wide that the middle of its diffusion would lie beyond the kit's latch-up distance from the taps above and below its row is refused, and the message gives the widest finger that the primitive can take. With one gate track and the source and drain tracks of a pair this is about 20 um on SKY130 and 30 um on SG13G2, and about 22 um and 32 um for a device.
+Table 2 gives the sizes that each kit accepts. A finger so wide that the middle of its diffusion would lie beyond the kit's latch-up distance from the taps above and below its row is refused, and the message gives the widest finger that the primitive can take. With one gate track and the source and drain tracks of a pair this is about 20 um on SKY130 and 30 um on SG13G2, and about 22 um and 32 um for a device or a switch.
 
 Table 2. Sizes accepted on each kit.
 
@@ -180,7 +184,7 @@ In a capacitor array every unit, dummies included, has one stub from its top pla
 
 ## 8 Layout check
 
-`zamtile check FILE.gds ...` reads each layout and its intent record FILE.json, which the primitive call writes from its parameters and never from the drawing. It prints one row for each matched group (A/B of a pair, A/B and AC/BC of a cascode pair or mirror, C1/C2/... of a capacitor array, and the lone group A of a device): the centroid offset, the dummies of the intent found in the drawing, and whether a closed guard ring encloses the group. The centroid of a device group is the area centroid of its gate shapes (poly over diffusion), and of a capacitor the centroid of its MIM shapes. The offset of a group is the largest distance between the centroids of two of its members, so an ABAB pair of four units on pitch p has an offset of exactly p. Every dummy position of the intent is looked for, on all four sides of a capacitor array. A ring counts as closed only where no gap in its tap joins the inside to the outside.
+`zamtile check FILE.gds ...` reads each layout and its intent record FILE.json, which the primitive call writes from its parameters and never from the drawing. It prints one row for each matched group (A/B of a pair, A/B and AC/BC of a cascode pair or mirror, C1/C2/... of a capacitor array, the lone group A of a device, and MN, MP, MIN and MIP of a switch): the centroid offset, the dummies of the intent found in the drawing, and whether a closed guard ring encloses the group. The centroid of a device group is the area centroid of its gate shapes (poly over diffusion), and of a capacitor the centroid of its MIM shapes. The offset of a group is the largest distance between the centroids of two of its members, so an ABAB pair of four units on pitch p has an offset of exactly p. Every dummy position of the intent is looked for, on all four sides of a capacitor array. A ring counts as closed only where no gap in its tap joins the inside to the outside. A primitive of two parts, such as the switch, lists its rings under `rings`, each with the groups that it must enclose, and each group is judged against its own part's ring alone.
 
 The intent record of a block holds the record of each placed primitive with the offset of its origin in the top cell. Each placed primitive's groups are checked with its own ring and dummies, never a neighbour's, in rows named by instance (`pair A/B`), and a ring in the block's own record must enclose every placed primitive.
 
