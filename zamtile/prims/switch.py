@@ -96,11 +96,12 @@ def switch(kit, wn, wp, l, fingers=1, dummies=1, guard="ring", name="switch"):
     cell = layout.create_cell(name)
     closed = guard == "ring"
 
-    # NMOS part at the origin, the PMOS part drawn apart and moved above it
+    # NMOS part at the origin, the PMOS part drawn apart and moved up until its well lies one
+    # clearance above the NMOS ring
     parts = {}
     parts["nmos"] = _part(kit, layout, cell, "nmos", rows["nmos"], closed, 0.0)
-    well_grow = kit.rule("enclosure", "nwell_tap")
-    lift = parts["nmos"].ring[3] + kit.rule("clearance") + well_grow + kit.rule("clearance") + RING_WIDTH
+    clearance = kit.rule("clearance")
+    lift = parts["nmos"].ring[3] + clearance + kit.rule("enclosure", "nwell_tap") + clearance + RING_WIDTH
     parts["pmos"] = _part(kit, layout, cell, "pmos", rows["pmos"], closed, _grid(kit, lift))
 
     for kind in PARTS:
