@@ -12,6 +12,7 @@ import pytest
 import zamtile
 from zamtile import cli
 from zamtile.check import check
+from zamtile.prims.switch import least_length
 
 PITCH = 2000        # unit pitch of the hand-drawn cells, nm
 UNIT  = 1000        # side of one hand-drawn unit, nm
@@ -468,6 +469,18 @@ def _wrong_type(gds):
     gds.with_suffix(".json").write_text(json.dumps(record))
 
 
+def _unknown_device(gds):
+    record = json.loads(gds.with_suffix(".json").read_text())
+    record["groups"]["A"]["device"] = "nmos_hvt"
+    gds.with_suffix(".json").write_text(json.dumps(record))
+
+
+def _unknown_kit(gds):
+    record = json.loads(gds.with_suffix(".json").read_text())
+    record["kit"] = "nokit"
+    gds.with_suffix(".json").write_text(json.dumps(record))
+
+
 def _other_cell(gds):
     record = json.loads(gds.with_suffix(".json").read_text())
     record["cell"] = "elsewhere"
@@ -482,6 +495,8 @@ def _other_cell(gds):
     (_no_groups_key, "has no 'groups'"),
     (_wrong_type, "is not a box"),
     (_other_cell, "cell elsewhere"),
+    (_unknown_device, "device is 'nmos_hvt', not one of"),
+    (_unknown_kit, "kit: 'nokit' is not allowed"),
 ])
 def test_what_cannot_be_judged_gives_status_2(sky130, tmp_path, capsys, spoil, words):
     probe = Probe(sky130)
@@ -491,6 +506,17 @@ def test_what_cannot_be_judged_gives_status_2(sky130, tmp_path, capsys, spoil, w
     assert cli.main(["check", str(gds)]) == 2
     error = capsys.readouterr().err.splitlines()
     assert len(error) == 1 and error[0].startswith("zamtile: ") and words in error[0]
+
+
+@pytest.mark.parametrize("moved, offset", [((0, 0), 0.0), ((3, 0), 1.5)])
+def test_low_threshold_groups_are_judged_by_their_gates(sky130, tmp_path, moved, offset):
+    probe = Probe(sky130)
+    for slot, group in enumerate("ABBA"):
+        probe.unit(group, slot, moved=moved if slot == 0 else (0, 0), device="nmos_lvt")
+    probe.intent["matched"].append(["A", "B"])
+    report = check(probe.write(tmp_path))
+    assert [row.offset for row in report.rows] == [pytest.approx(offset)]
+    assert report.passed == (offset < 1)
 
 
 def test_a_crash_gives_status_2(sky130, tmp_path, capsys, monkeypatch):
@@ -515,7 +541,7 @@ def test_one_bad_file_among_good_ones_gives_status_2(sky130, tmp_path, capsys):
 # --------------------------------------------------------------------
 
 def built_switch(kit, tmp_path, name="switch_cell"):
-    primitive = zamtile.switch(kit, 1, 2, kit.device("nmos")["min_l"], fingers=2, dummies=1, name=name)
+    primitive = zamtile.switch(kit, 1, 2, least_length(kit), fingers=2, dummies=1, name=name)
     return primitive, primitive.write(tmp_path / f"{name}.gds")
 
 

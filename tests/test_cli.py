@@ -9,6 +9,7 @@ import pytest
 
 import zamtile
 from zamtile import cli
+from zamtile.prims.switch import least_length
 
 SUFFIXES = (".gds", ".sch", ".spice", ".json")
 
@@ -143,7 +144,7 @@ def test_written_paths_are_printed_alike(tmp_path, output):
 
 
 def test_switch_api_command_line_and_case_write_equal_files(kit, tmp_path):
-    least = kit.device("nmos")["min_l"]
+    least = least_length(kit)
     zamtile.switch(kit, wn=1.5, wp=3, l=least, fingers=5, dummies=2, guard="none", name="switch_cell").write(
         tmp_path / "api" / "switch_cell.gds")
     result = run("prim", "switch", "--kit", kit.name, "--wn", "1.5", "--wp", "3", "--l", str(least), "--fingers", "5",
@@ -161,7 +162,7 @@ def test_switch_api_command_line_and_case_write_equal_files(kit, tmp_path):
 
 
 def test_switch_defaults_match(sky130, tmp_path):
-    zamtile.switch(sky130, wn=1, wp=2, l=0.15, name="switch").write(tmp_path / "api" / "switch.gds")
+    zamtile.switch(sky130, wn=1, wp=2, l=0.35, name="switch").write(tmp_path / "api" / "switch.gds")
     result = run("prim", "switch", "-o", str(tmp_path / "cli" / "switch.gds"))
     assert result.returncode == 0, result.stderr
     for suffix in SUFFIXES:
@@ -205,6 +206,7 @@ BAD = [
     (["prim", "pair", "--fingers", "0"], "fingers", "whole number"),
     (["prim", "pair", "--pattern", "AABB"], "pattern", "ABAB, ABBA, two-row"),
     (["prim", "pair", "--device", "npn"], "device", "nmos, pmos"),
+    (["prim", "pair", "--device", "nmos_lvt"], "device", "nmos, pmos"),
     (["prim", "pair", "--dummies", "-1"], "dummies", "whole number of at least 0"),
     (["prim", "pair", "--guard", "moat"], "guard", "ring, none"),
     (["prim", "mirror", "--ratio", "1:0"], "ratio", "m:n"),
@@ -280,10 +282,10 @@ BAD = [
     (["prim", "switch", "--wn", "wide"], "wn", "positive number"),
     (["prim", "switch", "--wn", "0.41"], "wn", "at least 0.42"),
     (["prim", "switch", "--wp", "0.41"], "wp", "at least 0.42"),
-    (["prim", "switch", "--l", "0.14"], "l", "at least 0.15"),
+    (["prim", "switch", "--l", "0.34"], "l", "at least 0.35"),
     (["prim", "switch", "--wn", "1.005"], "wn", "multiple of 0.01 um on sky130"),
     (["prim", "switch", "--wp", "2.005"], "wp", "multiple of 0.01 um on sky130"),
-    (["prim", "switch", "--l", "0.155"], "l", "multiple of 0.01 um on sky130"),
+    (["prim", "switch", "--l", "0.355"], "l", "multiple of 0.01 um on sky130"),
     (["prim", "switch", "--kit", "sg13g2", "--wn", "0.14"], "wn", "at least 0.15"),
     (["prim", "switch", "--kit", "sg13g2", "--wp", "0.14"], "wp", "at least 0.15"),
     (["prim", "switch", "--kit", "sg13g2", "--l", "0.12"], "l", "at least 0.13"),
@@ -292,7 +294,7 @@ BAD = [
     (["prim", "switch", "--fingers", "2.5"], "fingers", "whole number of at least 1"),
     (["prim", "switch", "--dummies", "-1"], "dummies", "whole number of at least 0"),
     (["prim", "switch", "--guard", "moat"], "guard", "ring, none"),
-    (["prim", "switch", "--wn", "21.92", "--fingers", "2"], "wn", "at most 21.91 um"),
+    (["prim", "switch", "--wn", "21.87", "--fingers", "2"], "wn", "at most 21.86 um"),
     (["prim", "switch", "--wp", "21.69", "--fingers", "2"], "wp", "at most 21.68 um"),
     (["prim", "switch", "--kit", "sg13g2", "--wn", "31.96", "--fingers", "2"], "wn", "at most 31.95 um"),
     (["prim", "switch", "--kit", "sg13g2", "--wp", "31.83", "--fingers", "2"], "wp", "at most 31.82 um"),

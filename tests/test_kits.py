@@ -60,6 +60,14 @@ def test_kit_files_name_the_same_roles(kit):
         assert name in kit.layers
 
 
+def test_device_entries_share_their_keys_and_name_known_layers(kit):
+    assert len({frozenset(model) for model in kit.devices.values()}) == 1
+    assert len(kit.switch_devices) == 2 and set(kit.switch_devices) <= set(kit.devices)
+    for model in kit.devices.values():
+        for layer in (model["well"], model["implant"], model["threshold"]):
+            assert layer is None or layer in kit.layers
+
+
 def test_unknown_kit_names_every_known_kit():
     with pytest.raises(zamtile.ParameterError) as raised:
         zamtile.kit("nokit")

@@ -208,6 +208,16 @@ def test_another_primitive_under_a_placed_name_is_refused(sky130):
         zamtile.pair(sky130, w=1, l=0.5, fingers=4, name="top").place(top, 0, 80)
 
 
+@pytest.mark.parametrize("device", ["nmos_lvt", "pmos_lvt"])
+def test_low_threshold_devices_are_the_switch_alone(sky130, device):
+    for call in (lambda: zamtile.pair(sky130, w=1, l=0.5, fingers=4, device=device),
+                 lambda: zamtile.mirror(sky130, w=1, l=1, device=device),
+                 lambda: zamtile.device(sky130, w=1, l=1, device=device)):
+        with pytest.raises(zamtile.ParameterError) as error:
+            call()
+        assert error.value.parameter == "device" and "allowed: nmos, pmos" in str(error.value)
+
+
 @pytest.mark.parametrize("value", ["--3", "4.5", "four", "", True])
 def test_garbled_counts_are_refused(sky130, value):
     with pytest.raises(zamtile.ParameterError, match="fingers"):

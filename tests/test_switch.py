@@ -10,7 +10,7 @@ import pytest
 import zamtile
 from test_primitives import gate_region, group_area, netlist_devices
 from zamtile.check import check
-from zamtile.prims.switch import switch_devices
+from zamtile.prims.switch import least_length, switch_devices
 
 
 # --------------------------------------------------------------------
@@ -18,15 +18,16 @@ from zamtile.prims.switch import switch_devices
 # --------------------------------------------------------------------
 
 def test_device_list_names_and_nets(kit):
-    least = kit.device("nmos")["min_l"]
+    least = least_length(kit)
     listed = {device.name: device for device in switch_devices(kit, 1.0, 2.0, least, 5)}
     assert list(listed) == ["MN", "MP", "MIN", "MIP"]
     terminals = {name: (device.kind, device.drain, device.gate, device.source, device.body)
                  for name, device in listed.items()}
-    assert terminals == {"MN":  ("nmos", "b",   "on",  "a",   "vss"),
-                         "MP":  ("pmos", "b",   "onb", "a",   "vdd"),
-                         "MIN": ("nmos", "onb", "on",  "vss", "vss"),
-                         "MIP": ("pmos", "onb", "on",  "vdd", "vdd")}
+    nmos, pmos = kit.switch_devices
+    assert terminals == {"MN":  (nmos, "b",   "on",  "a",   "vss"),
+                         "MP":  (pmos, "b",   "onb", "a",   "vdd"),
+                         "MIN": (nmos, "onb", "on",  "vss", "vss"),
+                         "MIP": (pmos, "onb", "on",  "vdd", "vdd")}
     expected = {"MN": (5.0, least, 5), "MP": (10.0, least, 5), "MIN": (2.0, least, 2), "MIP": (4.0, least, 2)}
     for name, (width, length, fingers) in expected.items():
         assert (listed[name].w, listed[name].l, listed[name].nf) == pytest.approx((width, length, fingers))
@@ -34,18 +35,19 @@ def test_device_list_names_and_nets(kit):
 
 @pytest.mark.parametrize("fingers, inverter", [(1, 1), (4, 1), (5, 2), (20, 5)])
 def test_inverter_fingers(sky130, fingers, inverter):
-    listed = {device.name: device for device in switch_devices(sky130, 0.5, 0.5, 0.15, fingers)}
+    listed = {device.name: device for device in switch_devices(sky130, 0.5, 0.5, 0.35, fingers)}
     assert listed["MIN"].nf == listed["MIP"].nf == inverter
     assert listed["MIN"].w == pytest.approx(0.5 * inverter)
 
 
 @pytest.mark.parametrize("parameters, name", [
-    (dict(wn=0.41, wp=1, l=0.15, fingers=1), "wn"),
-    (dict(wn=1, wp=0.41, l=0.15, fingers=1), "wp"),
-    (dict(wn=1, wp=1, l=0.14, fingers=1), "l"),
-    (dict(wn=1.005, wp=1, l=0.15, fingers=1), "wn"),
-    (dict(wn=1, wp=1, l=0.15, fingers=0), "fingers"),
-    (dict(wn="wide", wp=1, l=0.15, fingers=1), "wn"),
+    (dict(wn=0.41, wp=1, l=0.35, fingers=1), "wn"),
+    (dict(wn=1, wp=0.41, l=0.35, fingers=1), "wp"),
+    (dict(wn=1, wp=1, l=0.34, fingers=1), "l"),
+    (dict(wn=1, wp=1, l=0.15, fingers=1), "l"),
+    (dict(wn=1.005, wp=1, l=0.35, fingers=1), "wn"),
+    (dict(wn=1, wp=1, l=0.35, fingers=0), "fingers"),
+    (dict(wn="wide", wp=1, l=0.35, fingers=1), "wn"),
 ])
 def test_device_list_refuses_bad_sizes(sky130, parameters, name):
     with pytest.raises(zamtile.ParameterError) as error:
@@ -58,14 +60,36 @@ def test_device_list_refuses_bad_sizes(sky130, parameters, name):
 # --------------------------------------------------------------------
 
 def least(kit):
-    return kit.device("nmos")["min_l"]
+    return least_length(kit)
+
+
+def test_least_length_is_the_longer_of_the_two_devices(sky130):
+    sg13g2 = zamtile.kit("sg13g2")
+    assert sky130.switch_devices == ("nmos_lvt", "pmos_lvt")
+    assert sg13g2.switch_devices == ("nmos", "pmos")
+    assert least_length(sky130) == 0.35 and least_length(sg13g2) == 0.13
+    assert sky130.device("nmos_lvt")["min_l"] < sky130.device("pmos_lvt")["min_l"]
+
+
+def test_least_length_takes_the_larger_in_either_order(sky130, monkeypatch):
+    short = dict(sky130.device("nmos_lvt"), min_l=0.2)
+    long = dict(sky130.device("nmos_lvt"), min_l=0.5)
+    for first, second in ((short, long), (long, short)):
+        monkeypatch.setitem(sky130.devices, "nmos_lvt", first)
+        monkeypatch.setitem(sky130.devices, "pmos_lvt", second)
+        assert least_length(sky130) == 0.5
+        with pytest.raises(zamtile.ParameterError) as error:
+            switch_devices(sky130, 1, 1, 0.49)
+        assert error.value.parameter == "l" and "at least 0.5 um" in str(error.value)
+        switch_devices(sky130, 1, 1, 0.5)
 
 
 SETS = [
-    lambda kit: dict(wn=kit.device("nmos")["min_w"], wp=kit.device("pmos")["min_w"], l=least(kit)),
+    lambda kit: dict(wn=kit.device(kit.switch_devices[0])["min_w"], wp=kit.device(kit.switch_devices[1])["min_w"],
+                     l=least(kit)),
     lambda kit: dict(wn=1, wp=2, l=least(kit), fingers=5),
     lambda kit: dict(wn=1.5, wp=3, l=0.5, fingers=6, dummies=2),
-    lambda kit: dict(wn=2, wp=1, l=0.3, fingers=4, dummies=0, guard="none"),
+    lambda kit: dict(wn=2, wp=1, l=0.4, fingers=4, dummies=0, guard="none"),
 ]
 
 
@@ -80,7 +104,7 @@ def test_drawn_gate_area_equals_netlist(kit, tmp_path, sizes):
     for group in ("MN", "MP", "MIN", "MIP"):
         width, length, _ = netlist[group]
         record = intent["groups"][group]
-        assert record["device"] == ("nmos" if group in ("MN", "MIN") else "pmos")
+        assert record["device"] == kit.switch_devices[0 if group in ("MN", "MIN") else 1]
         assert group_area(kit, gates, record["units"]) == pytest.approx(width * length, rel=1e-6), group
     fingers = parameters.get("fingers", 1)
     assert netlist["MN"][0] == pytest.approx(parameters["wn"] * fingers)
@@ -99,7 +123,7 @@ def test_written_netlist_holds_the_four_devices_and_their_nets(kit, tmp_path):
     lines = written["spice"].read_text().splitlines()
     assert ".subckt switch a b on vdd vss" in lines
     terminals = {line.split()[0][1:]: line.split()[1:6] for line in lines if line[:1] in ("X", "M")}
-    nmos, pmos = (kit.device(kind)["model"] for kind in ("nmos", "pmos"))
+    nmos, pmos = (kit.device(kind)["model"] for kind in kit.switch_devices)
     assert terminals["MN"] == ["b", "on", "a", "vss", nmos]
     assert terminals["MP"] == ["b", "onb", "a", "vdd", pmos]
     assert terminals["MIN"] == ["onb", "on", "vss", "vss", nmos]
@@ -118,10 +142,29 @@ def test_inverter_is_drawn_with_a_quarter_of_the_fingers(kit, fingers, inverter)
     assert (devices["MIN"], devices["MIP"]) == (inverter, inverter)
 
 
-def test_short_channel_units_are_drawn_one_finger_each(sky130):
-    record = zamtile.switch(sky130, 1, 1, 0.15, fingers=5).intent["groups"]
-    assert [len(record[group]["units"]) for group in ("MN", "MP", "MIN", "MIP")] == [5, 5, 2, 2]
-    assert {record[group]["fingers_per_unit"] for group in record} == {1}
+def test_units_keep_every_finger_at_the_least_length(sky130):
+    # the least l of the low-threshold pair lies above the length where the generator
+    # alternates the gate contacts
+    record = zamtile.switch(sky130, 1, 1, least(sky130), fingers=5).intent["groups"]
+    assert [len(record[group]["units"]) for group in ("MN", "MP", "MIN", "MIP")] == [1, 1, 1, 1]
+    assert [record[group]["fingers_per_unit"] for group in ("MN", "MP", "MIN", "MIP")] == [5, 5, 2, 2]
+
+
+def test_low_threshold_layer_is_one_shape_a_row_over_every_gate(sky130):
+    primitive = zamtile.switch(sky130, 1, 2, least(sky130), fingers=3, dummies=2)
+    marker = db.Region(primitive.cell.begin_shapes_rec(primitive.layout.layer(*sky130.layer("lvtn")))).merged()
+    poly, diff = (db.Region(primitive.cell.begin_shapes_rec(primitive.layout.layer(*sky130.layer(name))))
+                  for name in sky130.gate)
+    gates = (poly & diff).merged()
+    assert (gates - marker).is_empty()
+    # five units a row with their dummies, of three fingers for MN and MP and one for the inverter
+    assert sorted(gates.interacting(db.Region(piece)).count() for piece in marker.each()) == [5, 5, 15, 15]
+
+
+def test_standard_kit_switch_draws_no_low_threshold_layer():
+    sg13g2 = zamtile.kit("sg13g2")
+    assert "lvtn" not in sg13g2.layers
+    assert all(sg13g2.device(kind)["threshold"] is None for kind in sg13g2.switch_devices)
 
 
 # --------------------------------------------------------------------
@@ -197,7 +240,7 @@ def test_built_switch_passes_the_layout_check(kit, tmp_path):
 # Parameters
 # --------------------------------------------------------------------
 
-@pytest.mark.parametrize("kit_name, parameter, widest", [("sky130", "wn", 21.91), ("sky130", "wp", 21.68),
+@pytest.mark.parametrize("kit_name, parameter, widest", [("sky130", "wn", 21.86), ("sky130", "wp", 21.68),
                                                           ("sg13g2", "wn", 31.95), ("sg13g2", "wp", 31.82)])
 def test_widest_finger_passes_and_one_step_more_is_refused(kit_name, parameter, widest):
     kit = zamtile.kit(kit_name)
@@ -211,7 +254,7 @@ def test_widest_finger_passes_and_one_step_more_is_refused(kit_name, parameter, 
 
 def test_unknown_kit_is_refused():
     with pytest.raises(zamtile.ParameterError) as error:
-        zamtile.switch(zamtile.kit("nokit"), 1, 1, 0.15)
+        zamtile.switch(zamtile.kit("nokit"), 1, 1, 0.35)
     assert error.value.parameter == "kit"
 
 
@@ -223,7 +266,7 @@ def test_unknown_kit_is_refused():
 ])
 def test_switch_refuses_bad_counts_and_guards(sky130, parameters, name):
     with pytest.raises(zamtile.ParameterError) as error:
-        zamtile.switch(sky130, 1, 1, 0.15, **parameters)
+        zamtile.switch(sky130, 1, 1, 0.35, **parameters)
     assert error.value.parameter == name
 
 

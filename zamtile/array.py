@@ -111,12 +111,13 @@ def draw(kit, layout, cell, rows, nets, body, tap, well=None, closed=True, ring_
 
         row_left = _grid((array_width - pitch * len(row.units)) / 2, grid)
 
-        # one implant over the whole row, so no narrow gap is left between units
-        implant = kit.device(row.spec.kind)["implant"]
-        if implant and implant in device.extents:
-            extent = device.extents[implant]
-            pen.box(implant, row_left + pitch / 2 + extent.left, centre_y + extent.bottom,
-                    row_left + pitch * (len(row.units) - 0.5) + extent.right, centre_y + extent.top)
+        # one implant and one threshold shape over the whole row, so no narrow gap is left between units
+        model = kit.device(row.spec.kind)
+        for layer in (model["implant"], model["threshold"]):
+            if layer and layer in device.extents:
+                extent = device.extents[layer]
+                pen.box(layer, row_left + pitch / 2 + extent.left, centre_y + extent.bottom,
+                        row_left + pitch * (len(row.units) - 0.5) + extent.right, centre_y + extent.top)
         for slot, unit in enumerate(row.units):
             x = _grid(row_left + pitch * (slot + 0.5), grid)
             cell.insert(db.CellInstArray(target.cell_index(), db.Trans(kit.um(x), kit.um(centre_y))))

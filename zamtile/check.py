@@ -16,7 +16,7 @@ from zamtile.errors import ParameterError
 
 LIMIT   = 1         # largest centroid offset of a promised common centroid, nm
 MARGIN  = 1000      # frame around everything checked, in database units
-DEVICES = ("nmos", "pmos", "mim")
+CAPACITOR = "mim"
 COLUMNS = ("cell", "kit", "group", "centroid", "offset (nm)", "dummies", "ring", "verdict")
 
 
@@ -123,6 +123,10 @@ class Intent:
         self.dbu = dbu
         self.cell = self.need(record, "cell", "name", "intent")
         self.kit = self.need(record, "kit", "name", "intent")
+        try:
+            self.devices = sorted(zamtile.kit(self.kit).devices) + [CAPACITOR]
+        except ParameterError as error:
+            raise CheckError(f"{path}: {error}") from None
         top = Tree(None, [])
         self.read(record, "intent", (0, 0), top.levels)
         self.trees = [top]
@@ -190,8 +194,8 @@ class Intent:
         for name, group in self.need(record, "groups", "object", where).items():
             place = f"{where}.groups.{name}"
             device = self.need(group, "device", "name", place)
-            if device not in DEVICES:
-                raise self.garbled(f"{place}.device is {device!r}, not one of {', '.join(DEVICES)}")
+            if device not in self.devices:
+                raise self.garbled(f"{place}.device is {device!r}, not one of {', '.join(self.devices)}")
             common = self.need(group, "common_centroid", "flag", place)
             units = self.need(group, "units", "list", place)
             if not units:
@@ -266,7 +270,7 @@ class Drawn:
 
     def shapes(self, device):
         """Gate area of a MOS device, or the MIM plate of a capacitor."""
-        if device == "mim":
+        if device == CAPACITOR:
             return self.layer("mim")
         if "gate" not in self._regions:
             poly, diff = (self.layer(name) for name in self.kit.gate)

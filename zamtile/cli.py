@@ -18,7 +18,7 @@ DEFAULTS = {
     "device": {"device": "nmos", "w": 1.0, "l": 1.0, "fingers": 2, "units": 1, "dummies": 1, "guard": "ring"},
     "guard":  {"kind": "ptap", "width": 0.5, "box": "10,10", "net": "b", "around": None},
     "caparray": {"units": "1,1", "w": 5.0, "l": 5.0, "centroid": True, "dummies": 1},
-    "switch": {"wn": 1.0, "wp": 2.0, "l": 0.15, "fingers": 1, "dummies": 1, "guard": "ring"},
+    "switch": {"wn": 1.0, "wp": 2.0, "l": 0.35, "fingers": 1, "dummies": 1, "guard": "ring"},
 }
 
 

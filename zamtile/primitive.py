@@ -17,6 +17,7 @@ from zamtile.drawing import Drawing
 from zamtile.errors import ParameterError
 
 GUARDS     = ("ring", "none")
+CORE       = ("nmos", "pmos")       # the devices that pair, mirror and device offer
 RING_WIDTH = 0.5
 
 

@@ -22,6 +22,7 @@ class Kit:
     gate: tuple = field(repr=False)
     rules: dict = field(repr=False)
     devices: dict = field(repr=False)
+    switch_devices: tuple = field(repr=False)
     taps: dict = field(repr=False)
     magicrc: str = field(repr=False)
     xschemrc: str = field(repr=False)
@@ -75,6 +76,7 @@ def kit(name):
         gate=module.GATE,
         rules=module.RULES,
         devices=module.DEVICES,
+        switch_devices=module.SWITCH_DEVICES,
         taps=module.TAPS,
         magicrc=module.MAGICRC,
         xschemrc=module.XSCHEMRC,

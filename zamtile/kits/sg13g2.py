@@ -131,6 +131,7 @@ DEVICES = {
         "symbol_model": "sg13_lv_nmos",
         "well":      None,
         "implant":   None,
+        "threshold": None,
         "tap":       "ptap",
         "min_w":     0.15,
         "min_l":     0.13,
@@ -144,6 +145,7 @@ DEVICES = {
         "symbol_model": "sg13_lv_pmos",
         "well":      "nwell",
         "implant":   "psd",
+        "threshold": None,
         "tap":       "ntap",
         "min_w":     0.15,
         "min_l":     0.13,
@@ -151,6 +153,9 @@ DEVICES = {
         "shared_contact_l": 0.0,
     },
 }
+
+# the kit's only core devices
+SWITCH_DEVICES = ("nmos", "pmos")
 
 # --------------------------------------------------------------------
 # MIM capacitor and the metals that reach its plates

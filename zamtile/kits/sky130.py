@@ -31,6 +31,7 @@ LAYERS = {
     "nsdm":     (93, 44, "nsdm.drawing"),
     "psdm":     (94, 20, "psdm.drawing"),
     "npc":      (95, 20, "npc.drawing"),
+    "lvtn":     (125, 44, "lvtn.drawing"),
     "li_label": (67, 5,  "li1.label"),
     "m1_label": (68, 5,  "met1.label"),
     "m2_label": (69, 5,  "met2.label"),
@@ -55,6 +56,7 @@ RULES = {
         "m1":    0.14,
         "m2":    0.14,
         "npc":   0.27,
+        "lvtn":  0.38,
         "licon": 0.17,
         "mcon":  0.19,
         "via1":  0.17,
@@ -126,6 +128,7 @@ DEVICES = {
         "symbol_model": "nfet_01v8",
         "well":      None,
         "implant":   "nsdm",
+        "threshold": None,
         "tap":       "ptap",
         "min_w":     0.42,
         "min_l":     0.15,
@@ -139,13 +142,47 @@ DEVICES = {
         "symbol_model": "pfet_01v8",
         "well":      "nwell",
         "implant":   "psdm",
+        "threshold": None,
         "tap":       "ntap",
         "min_w":     0.42,
         "min_l":     0.15,
         "size_step": 0.01,
         "shared_contact_l": 0.26,
     },
+    "nmos_lvt": {
+        "model":     "sky130_fd_pr__nfet_01v8_lvt",
+        "generator": "sky130::sky130_fd_pr__nfet_01v8_lvt",
+        "symbol":    "sky130_fd_pr/nfet_01v8_lvt.sym",
+        "symbol_model": "nfet_01v8_lvt",
+        "well":      None,
+        "implant":   "nsdm",
+        "threshold": "lvtn",
+        "tap":       "ptap",
+        "min_w":     0.42,
+        "min_l":     0.15,
+        "size_step": 0.01,
+        "shared_contact_l": 0.26,
+    },
+    # the kit has no pfet_01v8_lvt model below l = 0.35 um
+    "pmos_lvt": {
+        "model":     "sky130_fd_pr__pfet_01v8_lvt",
+        "generator": "sky130::sky130_fd_pr__pfet_01v8_lvt",
+        "symbol":    "sky130_fd_pr/pfet_01v8_lvt.sym",
+        "symbol_model": "pfet_01v8_lvt",
+        "well":      "nwell",
+        "implant":   "psdm",
+        "threshold": "lvtn",
+        "tap":       "ntap",
+        "min_w":     0.42,
+        "min_l":     0.35,
+        "size_step": 0.01,
+        "shared_contact_l": 0.26,
+    },
 }
+
+# The switch is drawn with the low-threshold devices, because a gate of the standard devices
+# leaves a dead band near mid-supply at ss_cold.
+SWITCH_DEVICES = ("nmos_lvt", "pmos_lvt")
 
 # --------------------------------------------------------------------
 # MIM capacitor and the metals that reach its plates

@@ -4,13 +4,13 @@
 
 from zamtile import devices, schematic
 from zamtile.array import Row
-from zamtile.primitive import (GUARDS, build, check_choice, check_count, check_size, fingers_per_unit, make_unit,
+from zamtile.primitive import (CORE, GUARDS, build, check_choice, check_count, check_size, fingers_per_unit, make_unit,
                                with_dummies)
 
 
 def device(kit, w, l, fingers=2, units=1, device="nmos", dummies=1, guard="ring", name="device"):
     """A lone transistor in one row of equal units; w per finger, fingers per unit."""
-    device = check_choice("device", device, sorted(kit.devices))
+    device = check_choice("device", device, CORE)
     w = check_size(kit, device, "w", w, "min_w")
     l = check_size(kit, device, "l", l, "min_l")
     fingers = check_count("fingers", fingers)

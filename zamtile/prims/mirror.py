@@ -5,7 +5,7 @@
 from zamtile import devices, schematic
 from zamtile.array import Row
 from zamtile.errors import ParameterError
-from zamtile.primitive import (GUARDS, build, check_choice, check_count, check_size, fingers_per_unit, make_unit,
+from zamtile.primitive import (CORE, GUARDS, build, check_choice, check_count, check_size, fingers_per_unit, make_unit,
                                parse_ratio, spread, symmetric_order, with_dummies)
 
 PATTERNS = ("ABBA", "ABAB")
@@ -14,7 +14,7 @@ PATTERNS = ("ABBA", "ABAB")
 def mirror(kit, w, l, ratio="1:1", fingers=2, device="nmos", pattern="ABBA", dummies=1, guard="ring",
            cascode_w=None, cascode_l=None, name="mirror"):
     """Current mirror, diode A and output B in equal units, optionally with a wide-swing cascode."""
-    device = check_choice("device", device, sorted(kit.devices))
+    device = check_choice("device", device, CORE)
     w = check_size(kit, device, "w", w, "min_w")
     l = check_size(kit, device, "l", l, "min_l")
     first, second = parse_ratio(ratio)

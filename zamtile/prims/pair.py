@@ -5,7 +5,7 @@
 from zamtile import devices, schematic
 from zamtile.array import Row
 from zamtile.errors import ParameterError
-from zamtile.primitive import (GUARDS, build, check_choice, check_count, check_size, fingers_per_unit, make_unit,
+from zamtile.primitive import (CORE, GUARDS, build, check_choice, check_count, check_size, fingers_per_unit, make_unit,
                                with_dummies)
 
 PATTERNS     = {"ABAB": 2, "ABBA": 4, "two-row": 8}
@@ -18,7 +18,7 @@ def pair(kit, w, l, fingers=4, device="nmos", pattern="ABBA", dummies=1, guard="
 
     With both cascode sizes, cascodes AC and BC sit in a second row above A and B, in the same order.
     """
-    device = check_choice("device", device, sorted(kit.devices))
+    device = check_choice("device", device, CORE)
     w = check_size(kit, device, "w", w, "min_w")
     l = check_size(kit, device, "l", l, "min_l")
     pattern = check_choice("pattern", pattern, list(PATTERNS))

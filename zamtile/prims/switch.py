@@ -22,6 +22,7 @@ PARTS = {
     "nmos": {"body": "vss", "rows": ["MN", "MIN"], "tracks": ["a", "b", "onb", "vss", "on"]},
     "pmos": {"body": "vdd", "rows": ["MIP", "MP"], "tracks": ["onb", "vdd", "a", "b", "on"]},
 }
+WIDTHS = {"nmos": "wn", "pmos": "wp"}
 
 
 # --------------------------------------------------------------------
@@ -32,11 +33,22 @@ def inverter_fingers(fingers):
     return max(1, math.ceil(fingers / FINGERS_PER_INVERTER_FINGER))
 
 
+def device_kinds(kit):
+    """The kit's device of each part, the inverter's included."""
+    nmos, pmos = kit.switch_devices
+    return {"nmos": nmos, "pmos": pmos}
+
+
+def least_length(kit):
+    return max(kit.device(kind)["min_l"] for kind in kit.switch_devices)
+
+
 def _sizes(kit, wn, wp, l, fingers):
-    wn = check_size(kit, "nmos", "wn", wn, "min_w")
-    wp = check_size(kit, "pmos", "wp", wp, "min_w")
-    least = "nmos" if kit.device("nmos")["min_l"] >= kit.device("pmos")["min_l"] else "pmos"
-    l = check_size(kit, least, "l", l, "min_l")
+    kinds = device_kinds(kit)
+    wn = check_size(kit, kinds["nmos"], "wn", wn, "min_w")
+    wp = check_size(kit, kinds["pmos"], "wp", wp, "min_w")
+    longest = max(kit.switch_devices, key=lambda kind: kit.device(kind)["min_l"])
+    l = check_size(kit, longest, "l", l, "min_l")
     fingers = check_count("fingers", fingers)
     return wn, wp, l, fingers
 
@@ -49,11 +61,12 @@ def switch_devices(kit, wn, wp, l, fingers=1):
     """
     wn, wp, l, fingers = _sizes(kit, wn, wp, l, fingers)
     inverter = inverter_fingers(fingers)
+    nmos, pmos = kit.switch_devices
     return [
-        schematic.Device("MN",  "nmos", "b",   "on",  "a",   "vss", round(wn * fingers, 4),  l, fingers),
-        schematic.Device("MP",  "pmos", "b",   "onb", "a",   "vdd", round(wp * fingers, 4),  l, fingers),
-        schematic.Device("MIN", "nmos", "onb", "on",  "vss", "vss", round(wn * inverter, 4), l, inverter),
-        schematic.Device("MIP", "pmos", "onb", "on",  "vdd", "vdd", round(wp * inverter, 4), l, inverter),
+        schematic.Device("MN",  nmos, "b",   "on",  "a",   "vss", round(wn * fingers, 4),  l, fingers),
+        schematic.Device("MP",  pmos, "b",   "onb", "a",   "vdd", round(wp * fingers, 4),  l, fingers),
+        schematic.Device("MIN", nmos, "onb", "on",  "vss", "vss", round(wn * inverter, 4), l, inverter),
+        schematic.Device("MIP", pmos, "onb", "on",  "vdd", "vdd", round(wp * inverter, 4), l, inverter),
     ]
 
 
@@ -71,23 +84,23 @@ def switch(kit, wn, wp, l, fingers=1, dummies=1, guard="ring", name="switch"):
     dummies = check_count("dummies", dummies, least=0)
     guard = check_choice("guard", guard, GUARDS)
     devices_by_name = {device.name: device for device in listed}
-    width_parameter = {"nmos": "wn", "pmos": "wp"}
+    kinds = device_kinds(kit)
 
     # units of every device: one finger each where the generator would alternate its gate contacts
     rows, specs = {}, []
-    for kind, part in PARTS.items():
-        rows[kind] = []
+    for role, part in PARTS.items():
+        rows[role] = []
         for group in part["rows"]:
             device = devices_by_name[group]
             width = device.w / device.nf
-            unit_fingers = fingers_per_unit(kit, kind, device.nf, l)
-            spec = devices.DeviceSpec(kind, round(width, 4), l, unit_fingers)
+            unit_fingers = fingers_per_unit(kit, device.kind, device.nf, l)
+            spec = devices.DeviceSpec(device.kind, round(width, 4), l, unit_fingers)
             source, drain = device.source, device.drain
             units = [Unit(group, unit_terminals(unit_fingers, source, drain), device.gate)
                      for _ in range(device.nf // unit_fingers)]
             dummy = Unit(DUMMY, [part["body"]] * (unit_fingers + 1), part["body"])
             units = [dummy] * dummies + units + [dummy] * dummies
-            rows[kind].append(Row(spec, units, width_parameter[kind]))
+            rows[role].append(Row(spec, units, WIDTHS[role]))
             specs.append(spec)
     devices.generate(kit, sorted(set(specs), key=lambda spec: spec.key(kit)))
 
@@ -104,16 +117,16 @@ def switch(kit, wn, wp, l, fingers=1, dummies=1, guard="ring", name="switch"):
     lift = parts["nmos"].ring[3] + clearance + kit.rule("enclosure", "nwell_tap") + clearance + RING_WIDTH
     parts["pmos"] = _part(kit, layout, cell, "pmos", rows["pmos"], closed, _grid(kit, lift))
 
-    for kind in PARTS:
-        drawn = parts[kind]
-        for row in rows[kind]:
+    for role in PARTS:
+        drawn = parts[role]
+        for row in rows[role]:
             # the SG13G2 generator puts the gate contacts of a 0.16 um finger too close to its source
             # and drain, and no routing can mend that, so such a device is refused
             if devices.metal_too_close(kit, drawn.devices[row.spec.key(kit)]):
                 raise ParameterError(row.width_parameter, row.spec.w,
                                      f"a finger width at which Magic's generator on {kit.name} keeps "
                                      f"the metal 1 space inside the device")
-        check_latchup(kit, rows[kind], drawn.reach)
+        check_latchup(kit, rows[role], drawn.reach)
 
     columns = _columns(kit, layout, cell, parts)
 
@@ -127,38 +140,38 @@ def switch(kit, wn, wp, l, fingers=1, dummies=1, guard="ring", name="switch"):
 
     # schematic devices, the dummies of each part tied to its rail
     dummy_devices, units, counted = [], [], {}
-    for kind in PARTS:
-        body = PARTS[kind]["body"]
-        for placed in parts[kind].units:
-            spec = rows[kind][placed.row].spec
+    for role in PARTS:
+        body = PARTS[role]["body"]
+        for placed in parts[role].units:
+            spec = rows[role][placed.row].spec
             if placed.group == DUMMY:
-                dummy = schematic.Device(f"MD{len(dummy_devices)}", kind, body, body, body, body,
+                dummy = schematic.Device(f"MD{len(dummy_devices)}", kinds[role], body, body, body, body,
                                          round(spec.w * spec.nf, 4), spec.l, spec.nf)
                 dummy_devices.append(dummy)
                 continue
-            unit = rows[kind][placed.row].units[placed.slot]
+            unit = rows[role][placed.row].units[placed.slot]
             index = counted.get(placed.group, 0)
             counted[placed.group] = index + 1
-            units.append((placed.group, schematic.Device(f"{placed.group}_{index}", kind, unit.terminals[1],
+            units.append((placed.group, schematic.Device(f"{placed.group}_{index}", kinds[role], unit.terminals[1],
                                                          unit.gate, unit.terminals[0], body,
                                                          round(spec.w * spec.nf, 4), spec.l, spec.nf)))
     units += [(DUMMY, dummy) for dummy in dummy_devices]
 
     # intent record, each part's groups inside their own ring
     groups, dummy_records, rings, strips = {}, [], [], []
-    for kind in PARTS:
-        drawn = parts[kind]
+    for role in PARTS:
+        drawn = parts[role]
         for placed in drawn.units:
             if placed.group == DUMMY:
                 dummy_records.append(dict(placement(placed), side=placed.side))
                 continue
-            spec = rows[kind][placed.row].spec
-            group = groups.setdefault(placed.group, {"device": kind, "w": spec.w, "l": spec.l,
+            spec = rows[role][placed.row].spec
+            group = groups.setdefault(placed.group, {"device": kinds[role], "w": spec.w, "l": spec.l,
                                                      "fingers_per_unit": spec.nf, "common_centroid": False,
                                                      "units": []})
             group["units"].append(placement(placed))
-        taps = {"kind": kit.device(kind)["tap"], "outer": [round(value, 4) for value in drawn.ring],
-                "width": RING_WIDTH, "groups": list(PARTS[kind]["rows"])}
+        taps = {"kind": kit.device(kinds[role])["tap"], "outer": [round(value, 4) for value in drawn.ring],
+                "width": RING_WIDTH, "groups": list(PARTS[role]["rows"])}
         if closed:
             rings.append(taps)
         else:
@@ -180,11 +193,11 @@ def switch(kit, wn, wp, l, fingers=1, dummies=1, guard="ring", name="switch"):
 # Drawing
 # --------------------------------------------------------------------
 
-def _part(kit, layout, cell, kind, rows, closed, lift):
+def _part(kit, layout, cell, role, rows, closed, lift):
     """One part drawn by the array code in a scratch cell, then moved up by lift um into cell."""
-    part = PARTS[kind]
-    model = kit.device(kind)
-    scratch = layout.create_cell(f"{cell.name}_{kind}")
+    part = PARTS[role]
+    model = kit.device(device_kinds(kit)[role])
+    scratch = layout.create_cell(f"{cell.name}_{role}")
     drawn = array.draw(kit, layout, scratch, rows, part["tracks"], part["body"], model["tap"], well=model["well"],
                        closed=closed, ring_width=RING_WIDTH)
     scratch.transform(db.Trans(0, kit.um(lift)))

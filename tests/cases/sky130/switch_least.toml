@@ -6,7 +6,7 @@ primitive = "switch"
 kit       = "sky130"
 wn        = 0.42
 wp        = 0.42
-l         = 0.15
+l         = 0.35
 fingers   = 1
 dummies   = 1
 guard     = "ring"

@@ -1,13 +1,13 @@
 # ----------------------------------------------------------------------
-# switch_loop.toml    widest switch of the front end
+# switch_loop.toml    front-end switch inside the amplifier loop
 # ----------------------------------------------------------------------
 
-# the CF switch inside the amplifier loop, 140 um a device; may change once the front end is sized
+# the CF switch, as the front end sizes it
 primitive = "switch"
 kit       = "sky130"
-wn        = 7
-wp        = 7
-l         = 0.15
-fingers   = 20
+wn        = 4
+wp        = 4
+l         = 0.35
+fingers   = 1
 dummies   = 1
 guard     = "ring"

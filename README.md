@@ -61,7 +61,7 @@ zamtile prim guard  --kit sky130 --kind ntap --width 0.5 --box 20,12
 zamtile prim pair   --kit sg13g2 --w 4 --l 0.5 --fingers 8 --pattern ABBA --guard ring
 zamtile prim caparray --kit sky130 --units 1,1,4 --centroid
 zamtile prim device --kit sky130 --device pmos --w 13.5 --l 1 --fingers 4 --units 8
-zamtile prim switch --kit sky130 --wn 7 --wp 7 --l 0.15 --fingers 20
+zamtile prim switch --kit sky130 --wn 4 --wp 4 --l 0.35 --fingers 1
 zamtile case tests/cases/sg13g2/pair_input.toml
 zamtile check build/sky130/pair_input.gds build/sky130/caparray_request.gds
 ```
@@ -89,7 +89,7 @@ With cascode sizes, a pair gains a row of cascodes AC and BC above A and B, whic
 
 A device is one transistor for a bias network, such as a diode that sets a cascode gate or a tail source. It is drawn as `units` units of `fingers` fingers each in one row, with `dummies` dummy units at each end, and its schematic holds one device of total width w times fingers times units. Its one group A promises no common centroid, so the layout check reports its dummies and ring but judges no offset. At the short lengths where units are drawn one finger each, given below for SKY130, the intent record holds the split, as a mirror's does. Case device_tail draws the tail source M0 of fcota on SKY130 (pmos, w = 13.5 um, l = 1 um, 4 fingers, 8 units), and cases device_vcn and device_vcp its bias diodes MB3 and MB5.
 
-A switch is a transmission gate for the front end, with its own inverter, so that one active-high control line `on` drives it. MN (NMOS, body `vss`) and MP (PMOS, body `vdd`) join `a` and `b`. The inverter MIN and MIP drives MP's gate from `on` on the inner net `onb`, and takes the switch's length and finger widths with ceil(fingers / 4) fingers, at least one. The NMOS devices sit in a lower part in their own p-tap ring, and the PMOS devices in an upper part in an n-tap ring inside their well. Each part is drawn as the rows of a primitive, one row a device with its dummies at both ends tied to the part's rail. The nets `a`, `b`, `on` and `onb` leave each part on their metal 2 tracks over the ring's right side and are joined by metal 1 columns to the right of both parts. With `guard="none"` each part has open tap strips in place of its ring. The four schematic devices, with total widths, come from `zamtile.prims.switch.switch_devices(kit, wn, wp, l, fingers)`, which draws nothing, so that a schematic writer can list a switch's devices. The latch-up limit below refuses a finger beyond it under `wn` or `wp`. Case switch_loop is the widest switch of the front end (7 um by 20 fingers on SKY130, 4.5 um by 4 fingers on SG13G2), and case switch_widest a switch of 200 um a device on SKY130 and 40 um on SG13G2.
+A switch is a transmission gate for the front end, with its own inverter, so that one active-high control line `on` drives it. MN (NMOS, body `vss`) and MP (PMOS, body `vdd`) join `a` and `b`. The inverter MIN and MIP drives MP's gate from `on` on the inner net `onb`, and takes the switch's length and finger widths with ceil(fingers / 4) fingers, at least one. The NMOS devices sit in a lower part in their own p-tap ring, and the PMOS devices in an upper part in an n-tap ring inside their well. Each part is drawn as the rows of a primitive, one row a device with its dummies at both ends tied to the part's rail. The nets `a`, `b`, `on` and `onb` leave each part on their metal 2 tracks over the ring's right side and are joined by metal 1 columns to the right of both parts. With `guard="none"` each part has open tap strips in place of its ring. On SKY130 the switch is drawn with the low-threshold devices (nfet_01v8_lvt and pfet_01v8_lvt), because a gate of the standard devices leaves a dead band near mid-supply at ss_cold, and its least l is 0.35 um, the shortest that the pfet_01v8_lvt is modelled at. Their lvtn layer is drawn as one shape over each row, as the implants are. The pair, mirror and device offer the standard devices alone. The four schematic devices, with total widths, come from `zamtile.prims.switch.switch_devices(kit, wn, wp, l, fingers)`, which draws nothing, so that a schematic writer can list a switch's devices. The latch-up limit below refuses a finger beyond it under `wn` or `wp`. On SKY130 the cases switch_loop (4 um by one finger), switch_electrode (8 um by one finger), switch_reset (8 um by two fingers) and switch_hold (0.5 um by one finger), all at l = 0.35 um, carry the sizes of the front end, and switch_widest takes the widest fingers accepted (21.86 um for MN and 21.68 um for MP, 10 fingers). On SG13G2 case switch_loop is 4.5 um by 4 fingers, and switch_widest a switch of 40 um a device.
 
 Dummies are whole devices at each row end with gate, source and drain tied to the body `b`, so LVS drops them as shorted dummies. A ring is the body contact of the primitive and carries `b`. A pair, mirror or device drawn with `guard="none"` has no closed ring, but its body is still tapped: tap strips below, above and to the left of the rows, and a tap bar between rows, carry `b` and its label, so the cell is DRC and LVS clean on its own and can be enclosed by a guard ring of the cell that places it. An n-tap guard ring sits in an n-well of its own width, so it can enclose NMOS as well as PMOS. Around a primitive that has a well of its own, the n-tap ring keeps the spacing of wells on different nets (1.27 um on SKY130, 1.8 um on SG13G2). A p-tap ring shares the substrate with any NMOS body inside it, so around such a primitive its net must be that body's port `b`, and elsewhere a ring's net must differ from every port of the primitive that it encloses. A ring around an empty box holds no device, so signoff's LVS cannot judge it (a `tool:` row of `signoff/pending`), and a test shows instead that each layer of the ring is one closed piece under its label.
 
@@ -100,8 +100,9 @@ Table 2. Sizes accepted on each kit.
 | Item                          | SKY130                          | SG13G2                            |
 |-------------------------------|---------------------------------|-----------------------------------|
 | Devices                       | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 | sg13_lv_nmos, sg13_lv_pmos |
+| Devices of the switch         | sky130_fd_pr__nfet_01v8_lvt, sky130_fd_pr__pfet_01v8_lvt | sg13_lv_nmos, sg13_lv_pmos |
 | Least finger width w          | 0.42 um                         | 0.15 um                           |
-| Least gate length l           | 0.15 um                         | 0.13 um                           |
+| Least gate length l           | 0.15 um (0.35 um for the switch) | 0.13 um                          |
 | Step of w and l               | 10 nm                           | 10 nm                             |
 | Latch-up distance to a tap    | 15 um (LU.2, LU.3)              | 20 um (LU.a, LU.b)                |
 | Least p-tap ring width        | 0.41 um                         | 0.30 um                           |
