@@ -16,7 +16,7 @@ from zamtile.errors import ParameterError
 
 LIMIT   = 1         # largest centroid offset of a promised common centroid, nm
 MARGIN  = 1000      # frame around everything checked, in database units
-DEVICES = ("nmos", "pmos", "mim")
+CAPACITOR = "mim"
 COLUMNS = ("cell", "kit", "group", "centroid", "offset (nm)", "dummies", "ring", "verdict")
 
 
@@ -106,6 +106,7 @@ class Level:
     matched: list
     dummies: list           # (box, side, record)
     ring: dict = None       # kind, outer and inner box, cell
+    rings: list = field(default_factory=list)     # rings around some groups alone, each with its groups
 
 
 @dataclass
@@ -122,6 +123,10 @@ class Intent:
         self.dbu = dbu
         self.cell = self.need(record, "cell", "name", "intent")
         self.kit = self.need(record, "kit", "name", "intent")
+        try:
+            self.devices = sorted(zamtile.kit(self.kit).devices) + [CAPACITOR]
+        except ParameterError as error:
+            raise CheckError(f"{path}: {error}") from None
         top = Tree(None, [])
         self.read(record, "intent", (0, 0), top.levels)
         self.trees = [top]
@@ -170,6 +175,15 @@ class Intent:
         left, bottom, right, top = (int(round(value / self.dbu)) for value in values)
         return db.Box(left + shift[0], bottom + shift[1], right + shift[0], top + shift[1])
 
+    def ring(self, record, where, shift, cell):
+        kind = self.need(record, "kind", "name", where)
+        outer = self.box(self.need(record, "outer", "box", where), shift)
+        width = int(round(self.need(record, "width", "number", where) / self.dbu))
+        inner = outer.enlarged(-width, -width)
+        if width <= 0 or inner.empty() or inner.width() <= 0 or inner.height() <= 0:
+            raise self.garbled(f"{where} is wider than its outline")
+        return {"kind": kind, "outer": outer, "inner": inner, "cell": cell}
+
     def read(self, record, where, shift, levels):
         cell = self.need(record, "cell", "name", where)
         kit = self.need(record, "kit", "name", where)
@@ -180,8 +194,8 @@ class Intent:
         for name, group in self.need(record, "groups", "object", where).items():
             place = f"{where}.groups.{name}"
             device = self.need(group, "device", "name", place)
-            if device not in DEVICES:
-                raise self.garbled(f"{place}.device is {device!r}, not one of {', '.join(DEVICES)}")
+            if device not in self.devices:
+                raise self.garbled(f"{place}.device is {device!r}, not one of {', '.join(self.devices)}")
             common = self.need(group, "common_centroid", "flag", place)
             units = self.need(group, "units", "list", place)
             if not units:
@@ -206,14 +220,19 @@ class Intent:
 
         ring = self.need(record, "ring", "maybe", where)
         if ring is not None:
-            kind = self.need(ring, "kind", "name", f"{where}.ring")
-            outer = self.box(self.need(ring, "outer", "box", f"{where}.ring"), shift)
-            width = int(round(self.need(ring, "width", "number", f"{where}.ring") / self.dbu))
-            inner = outer.enlarged(-width, -width)
-            if width <= 0 or inner.empty() or inner.width() <= 0 or inner.height() <= 0:
-                raise self.garbled(f"{where}.ring is wider than its outline")
-            ring = {"kind": kind, "outer": outer, "inner": inner, "cell": cell}
-        levels.append(Level(cell, groups, matched, dummies, ring))
+            ring = self.ring(ring, f"{where}.ring", shift, cell)
+
+        # a primitive of two parts, such as a switch, has a ring around each part's groups
+        rings = []
+        for index, entry in enumerate(self.need(record, "rings", "list", where) if "rings" in record else []):
+            place = f"{where}.rings[{index}]"
+            part = self.ring(entry, place, shift, cell)
+            names = self.need(entry, "groups", "list", place)
+            if not names or not all(isinstance(name, str) and name in groups for name in names):
+                raise self.garbled(f"{place}.groups is not a list of its groups")
+            part["groups"] = names
+            rings.append(part)
+        levels.append(Level(cell, groups, matched, dummies, ring, rings))
 
         inside = self.need(record, "inner", "maybe", where) if "inner" in record else None
         if inside is not None:
@@ -251,7 +270,7 @@ class Drawn:
 
     def shapes(self, device):
         """Gate area of a MOS device, or the MIM plate of a capacitor."""
-        if device == "mim":
+        if device == CAPACITOR:
             return self.layer("mim")
         if "gate" not in self._regions:
             poly, diff = (self.layer(name) for name in self.kit.gate)
@@ -400,13 +419,18 @@ def _level_rows(intent, drawn, instance, level, rings, nanometre):
         else:
             row.found += 1
 
-    # guard rings
-    for boxes, row in zip(units, rows):
-        if not rings:
+    # guard rings, those of one part around its own groups alone
+    for names, boxes, row in zip(sets, units, rows):
+        judged = [(ring, boxes) for ring in rings]
+        for ring in level.rings:
+            inside = [box for name in names if name in ring["groups"] for box, _ in level.groups[name][2]]
+            if inside:
+                judged.append((ring, inside))
+        if not judged:
             continue
         row.ring = "closed"
-        for ring in rings:
-            if not drawn.encloses(ring, boxes):
+        for ring, enclosed in judged:
+            if not drawn.encloses(ring, enclosed):
                 row.ring = "missing"
                 row.fail(f"guard ring missing (no closed {ring['kind']} ring of {ring['cell']} around it)")
     return rows
