@@ -19,7 +19,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 WORKERS ?= 2
 tables_of = $(foreach device,nfet pfet,$(foreach corner,tt ss_hot,build/tables/$(1)/$(device)_$(corner).csv))
 
-.PHONY: setup build tables sizing study netlists signoff check check-layout test bench pending clean
+.PHONY: setup build tables sizing study switches netlists signoff check check-layout test bench pending clean
 
 # --------------------------------------------------------------------
 # Python environment
@@ -94,6 +94,13 @@ study: build/xschem/$(KIT)/fcota.spice | $(VENV)/.ready
 	$(VENV)/bin/python -m zamtile.design.study $< --kit $(KIT) --output build/study/$(KIT) --workers $(WORKERS) \
 		> build/study/$(KIT).txt
 	cat build/study/$(KIT).txt
+
+# on-resistance of the front-end switches at every corner, and the sizing rules at ss_cold; the
+# table is printed before the exit status of a missed rule is passed on
+switches: build/xschem/$(KIT)/fcota.spice build/xschem/$(KIT)/ac.spice | $(VENV)/.ready
+	mkdir -p build/switches
+	$(VENV)/bin/python -m zamtile.design.switches --kit $(KIT) --output build/switches/$(KIT) --workers $(WORKERS) \
+		> build/switches/$(KIT).txt; status=$$?; cat build/switches/$(KIT).txt; exit $$status
 
 # the cell is netlisted as a subcircuit, a testbench as a deck; the stem is KIT/NAME
 .SECONDEXPANSION:
