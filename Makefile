@@ -27,7 +27,7 @@ SCHEMATIC_KITS  := sky130 sg13g2
 CELLS           := fcota csa
 NETLISTS        := $(foreach kit,$(SCHEMATIC_KITS),$(patsubst xschem/$(kit)/%.sch,build/xschem/$(kit)/%.spice,$(wildcard xschem/$(kit)/*.sch)))
 
-.PHONY: setup build tables sizing csa study netlists signoff check check-layout test bench pending clean
+.PHONY: setup build tables sizing csa study switches netlists signoff check check-layout test bench pending clean
 
 # --------------------------------------------------------------------
 # Python environment
@@ -100,6 +100,13 @@ study: build/xschem/$(KIT)/fcota.spice | $(VENV)/.ready
 	$(VENV)/bin/python -m zamtile.design.study $< --kit $(KIT) --output build/study/$(KIT) --workers $(WORKERS) \
 		> build/study/$(KIT).txt
 	cat build/study/$(KIT).txt
+
+# on-resistance of the front-end switches at every corner, and the sizing rules at ss_cold; the
+# table is printed before the exit status of a missed rule is passed on
+switches: build/xschem/$(KIT)/fcota.spice build/xschem/$(KIT)/ac.spice | $(VENV)/.ready
+	mkdir -p build/switches
+	$(VENV)/bin/python -m zamtile.design.switches --kit $(KIT) --output build/switches/$(KIT) --workers $(WORKERS) \
+		> build/switches/$(KIT).txt; status=$$?; cat build/switches/$(KIT).txt; exit $$status
 
 # the cell is netlisted as a subcircuit, a testbench as a deck; the stem is KIT/NAME
 .SECONDEXPANSION:
