@@ -66,7 +66,7 @@ class SwitchSize:
     fingers: int
 
 
-# Sizes at ss_cold (doc/csa.rst, Section 3): seven time constants of each load within its
+# Sizes at ss_cold (front-end datasheet, Section 3): seven time constants of each load within its
 # phase at the highest on-resistance of the levels passed, and the loop switches' poles five
 # times above beta f_u.
 SIZES = {
