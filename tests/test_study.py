@@ -364,7 +364,7 @@ def test_fit_without_a_range_or_a_second_supply_fails():
 # Testbenches
 # --------------------------------------------------------------------
 
-BENCHES = sorted(path for path in Path("xschem/sky130").glob("*.sch") if path.name != "fcota.sch")
+BENCHES = sorted(path for path in Path("xschem/sky130").glob("*.sch") if path.stem not in ("fcota", "csa"))
 
 
 def test_every_testbench_takes_its_levels_from_the_parameter_file():
