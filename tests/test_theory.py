@@ -119,42 +119,42 @@ def write_values(tmp_path, lines):
 
 def test_values_are_read_by_corner_and_netlist(tmp_path):
     path = write_values(tmp_path, [
-        "dc_gain,tt cload=2p,79.5,dB,extracted",
-        "unity_gain_frequency,tt cload=2p,24.0,MHz,extracted",
+        "dc_gain,tt cload=2p,79.5,dB,layout",
+        "unity_gain_frequency,tt cload=2p,24.0,MHz,layout",
         "dc_gain,tt cload=2p,80.0,dB,schematic",
         "unity_gain_frequency,tt cload=2p,25.0,MHz,schematic",
-        "phase_margin,tt cload=2p,70,deg,extracted",
+        "phase_margin,tt cload=2p,70,deg,layout",
     ])
-    assert theory.read_values(path, "extracted") == {"tt": (79.5, 24e6)}
+    assert theory.read_values(path, "layout") == {"tt": (79.5, 24e6)}
     assert theory.read_values(path, "schematic") == {"tt": (80.0, 25e6)}
 
 
 @pytest.mark.parametrize("lines, message", [
-    (["dc_gain,tt cload=2p,79.5,dB,extracted"], "unity_gain_frequency missing at tt"),
-    (["dc_gain,tt cload=2p,high,dB,extracted",
-      "unity_gain_frequency,tt cload=2p,24.0,MHz,extracted"], "is not a number"),
-    (["dc_gain,tt cload=2p,79.5,V,extracted",
-      "unity_gain_frequency,tt cload=2p,24.0,MHz,extracted"], "not dB"),
-    (["phase_margin,tt cload=2p,70,deg,extracted"], "no dc_gain"),
+    (["dc_gain,tt cload=2p,79.5,dB,layout"], "unity_gain_frequency missing at tt"),
+    (["dc_gain,tt cload=2p,high,dB,layout",
+      "unity_gain_frequency,tt cload=2p,24.0,MHz,layout"], "is not a number"),
+    (["dc_gain,tt cload=2p,79.5,V,layout",
+      "unity_gain_frequency,tt cload=2p,24.0,MHz,layout"], "not dB"),
+    (["phase_margin,tt cload=2p,70,deg,layout"], "no dc_gain"),
 ])
 def test_garbled_or_missing_values_fail(tmp_path, lines, message):
     with pytest.raises(TheoryError, match=message):
-        theory.read_values(write_values(tmp_path, lines), "extracted")
+        theory.read_values(write_values(tmp_path, lines), "layout")
 
 
 def test_values_that_are_no_table_or_no_file_fail(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("dc_gain 79.5\n")
     with pytest.raises(TheoryError, match="not a values table"):
-        theory.read_values(path, "extracted")
+        theory.read_values(path, "layout")
     with pytest.raises(TheoryError, match="cannot be read"):
-        theory.read_values(tmp_path / "absent.csv", "extracted")
+        theory.read_values(tmp_path / "absent.csv", "layout")
 
 
 def test_command_prints_the_budget_and_fails_on_a_bad_table(tmp_path, capsys):
     path = write_values(tmp_path, [
-        "dc_gain,ss_hot cload=2p,75.9,dB,extracted",
-        "unity_gain_frequency,ss_hot cload=2p,21.3,MHz,extracted",
+        "dc_gain,ss_hot cload=2p,75.9,dB,layout",
+        "unity_gain_frequency,ss_hot cload=2p,21.3,MHz,layout",
     ])
     assert theory.main([str(path)]) == 0
     printed = capsys.readouterr().out

@@ -139,7 +139,7 @@ def main(argv=None):
                                      description="Finite-gain and settling terms of the charge-gain budget.")
     parser.add_argument("values", help="values.csv of a signoff run of the amplifier rows")
     parser.add_argument("--kit", default="sky130", choices=sorted(PAIR_INPUT))
-    parser.add_argument("--netlist", default="extracted", choices=("schematic", "extracted"))
+    parser.add_argument("--netlist", default="layout", choices=("schematic", "layout"))
     parser.add_argument("--cf", type=float, default=1e-12)
     parser.add_argument("--csense", type=float, default=2e-12, help="each sense capacitor, F")
     arguments = parser.parse_args(argv)
