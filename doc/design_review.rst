@@ -45,13 +45,13 @@ Table 1. Findings and their state.
      - Tying out to inn at vref in clear and drive puts M4 and M6 in triode, and autozero lands vha near the output floor. A servo from out to inn in the ac bench measures the gain at vref.
      - Reset inn to vref and CF's output plate to vcm through their own switches, and hold out at vcm in the ac and noise benches.
      - cv bench at every corner prints vha - vcm and the Vds - Vdsat of M4 and M6
-     - in part: the ac and noise testbenches hold out at vcm with inp at vref through a DC servo (doc/fcota.rst, Section 5). csa and its cv bench are not built (csa_sky130:spec:charge_gain)
+     - covered at schematic level on SKY130: in csa, inn is reset to vref (SR1, SR2) and CF's output plate to vcm (SV1, SV2) in clear and drive, and out is joined to CF only in autozero and sense (SL1, SL2). The cv testbench prints vha - vcm from -4.7 mV to +8.2 mV at the four corners, and the least Vds of M4 and M6 at the end of both sampled phases, which stay 85 mV to 94 mV and at least 214 mV above their Vdsat (front-end datasheet, Tables 6 and 7, signoff run at commit a6ad398). csa has no layout yet (csa_sky130:spec:charge_gain)
    * - DR-5
      - high
      - Switches passing levels near vcm reach 571 kOhm a um on SKY130 and 167 kOhm on SG13G2 at ss, -40 C and low supply, and the charge gain is 22 % off. No CI corner was slow and cold.
      - Electrodes swing between vsn and vsp only, every switch is sized at ss, -40 C and low supply for seven time constants, and ss_cold is a corner of both configurations.
      - spec:charge_gain at ss_cold on both kits
-     - in part: ss_cold is a corner of signoff/csa_sky130.toml and signoff lists it with the locked corners. The charge_gain row waits for csa (csa_sky130:spec:charge_gain)
+     - covered at schematic level on SKY130: the electrodes pass only vsp and vsn, every switch is sized at ss_cold by make switches (zamtile/design/switches.py), and charge_gain reads +0.14 % at ss_cold on the schematic, within -0.21 % to +0.22 % at the four corners (front-end datasheet, Tables 4 and 6, signoff run at commit a6ad398). The standard devices leave a dead band at ss_cold (1.1 MOhm um at 0.9 V in the kit's combined models), so the SKY130 switch is drawn with the low-threshold devices, whose peak is 21 kOhm um (datasheet, Section 3). csa has no layout yet, and SG13G2 has no csa (csa_sky130:spec:charge_gain, csa_sg13g2:spec:charge_gain)
    * - DR-6
      - high
      - Cutting nf alone at fixed total W leaves gm1 and the noise unchanged, the patch touched only the schematic, and an odd ABBA finger count after the cut crashed the build.
@@ -117,19 +117,19 @@ Table 2. Findings of the second plan review and their state.
      - At ss_hot on SKY130 the sense step moves out 0.2 V below the floor of the 70 dB range, which was 0.40 V wide against the 0.51 V that both signs need.
      - The 70 dB range holds vcm plus and minus ((vdd - 0.6 V) x 0.2 + 0.05 V) at every corner, vcm at its middle, the folding nodes lower.
      - fcota study of the range against the band; the cv bench's Vds of M4 and M6; spec:charge_gain at ss_hot
-     - in part: the swing testbench holds out at vcm - band and vcm + band, and the project's rows swing_low and swing_high hold the extracted fcota to 70 dB there at every corner, worst 73.19 dB and 74.67 dB at ss_hot (datasheet, Table 11). vcm = 0.56 V + vdd/4, and the study finds the range 41 mV beyond the band on each side at ss_hot (datasheet, Table 7), after the folding nodes came down and vcp moved to a self-cascode (datasheet, Section 6). csa and its cv bench are not built (csa_sky130:spec:charge_gain)
+     - covered at schematic level on SKY130: besides the swing rows (73.19 dB and 74.67 dB at ss_hot on the extracted fcota, fcota datasheet, Table 11) and the study's range, the cv testbench takes out from vcm down to 0.77 V at ss_hot for the negative step, and M6 keeps 303 mV of Vds there against 89 mV of Vdsat, M4 466 mV against 376 mV (front-end datasheet, Table 7). charge_gain reads -0.21 % at ss_hot on the schematic (signoff run at commit a6ad398). csa has no layout yet (csa_sky130:spec:charge_gain)
    * - DR-14
      - high
      - The switch between CF's output plate and out, sized for seven time constants of 1 pF, puts a pole inside the loop near its crossover at ss_cold.
      - Every switch inside the loop keeps its pole five times above beta f_u at ss_cold.
      - spec:charge_gain at ss_cold on both kits; datasheet table of each loop switch's pole
-     - open: csa and the switch are not built (csa_sky130:spec:charge_gain, zamtile:prim:switch)
+     - covered at schematic level on SKY130: at ss_cold, beta f_u = 0.1754 x 32.25 MHz = 5.66 MHz, and the loop switches SL1, SL2 (4 um, 4.83 kOhm at their peak) put their pole at 40.2 MHz and the mass switches SM1 to SM3 at 65.9 MHz, against 28.3 MHz (front-end datasheet, Table 4, make switches KIT=sky130 at commit 3eeff58). charge_gain reads +0.14 % at ss_cold on the schematic (signoff run at commit a6ad398). csa has no layout yet (csa_sky130:spec:charge_gain)
    * - DR-15
      - high
      - With one input line a phase, the electrodes cannot change state 50 ns into clear, and a static force of about a quarter of full scale remains.
      - Two electrode-state inputs, ena and enb, driven by the testbench.
      - project row force_pct at every corner
-     - open: csa is not built (csa_sky130:spec:charge_gain)
+     - covered at schematic level on SKY130: csa has the ports ena and enb, and the cv testbench drives them with the split of the front-end datasheet, Table 3. force_pct reads 0.35 % to 0.72 % at the four corners, worst at ss_hot (signoff run at commit a6ad398). csa has no layout yet (csa_sky130:spec:force_pct)
    * - DR-16
      - high
      - Boosts slower than the second pole leave the SG13G2 folding-node pole in place, so raising the phase margin through CC leaves 27.7 MHz at ss_hot, and 15 uA cascode branches lower the margin further.
@@ -141,12 +141,12 @@ Table 2. Findings of the second plan review and their state.
      - The cv bench was to read Vds - Vdsat of M4 and M6 with device probes, which signoff renumbers in the extracted netlist, so a failed probe would void the charge-gain run.
      - The cv bench reads net voltages only (fold2, and out - fold2); fcota's layout labels fold1, fold2 and out in its top cell.
      - cv bench on csa with the extracted fcota prints vds_sink_mv and vds_cascode_mv at every corner
-     - in part: fcota's layout labels fold1, fold2 and out in its top cell, once each with the six ports (tests/test_fcota_layout.py::test_ports_and_probed_nodes_are_labelled_once_in_the_top_cell), and signoff's extracted netlist keeps those net names; the ac testbench reads vfold_v from fold1 and fold2 on the extracted netlist at every corner (datasheet, Table 11). The cv bench is not built (csa_sky130:spec:charge_gain)
+     - in part: fcota's layout labels fold1, fold2 and out in its top cell, once each with the six ports (tests/test_fcota_layout.py::test_ports_and_probed_nodes_are_labelled_once_in_the_top_cell), and signoff's extracted netlist keeps those net names; the ac testbench reads vfold_v from fold1 and fold2 on the extracted netlist at every corner (datasheet, Table 11). The cv testbench reads v(xp.x1.fold2), v(xp.out) and their difference only, and prints vds_sink_mv and vds_cascode_mv at every corner on the schematic (front-end datasheet, Table 7). Its run with the extracted fcota waits for csa's layout (csa_sky130:spec:charge_gain)
 
 3 Cases of the second review
 ----------------------------
 
-A second reading of the plan raised two cases against the front end, without simulation. Each was checked with the shortest calculation or single-gate ngspice run that shows it, and doc/review3/README.rst holds the commands and figures. The front end is not built, so each case ends in a rule that csa must follow, and the row csa_sky130:spec:charge_gain in ``signoff/pending`` names both. Table 3 gives the result of each.
+A second reading of the plan raised two cases against the front end, without simulation. Each was checked with the shortest calculation or single-gate ngspice run that shows it, and the note "Static force on the proof mass and mid-supply switches" (doc/review3) holds the commands and figures. Each case ended in a rule that csa must follow. Table 3 gives the result of each, and Table 3a what covers each rule in the SKY130 front end at schematic level.
 
 Table 3. Cases of the second review.
 
@@ -167,10 +167,26 @@ Table 3. Cases of the second review.
      - Held for a 1 um gate (343 kOhm at vcm and 1.21 MOhm at 0.875 V on SKY130, 169 kOhm on SG13G2), wrong for the rest. Gates at vsp and vsn stay below 9 kOhm a um. Seven time constants of 2 pF need 56 um on SKY130 and 8 um on SG13G2, adding at most 5.4 % of the load, so no bootstrapped switch is needed.
      - Every switch that passes vcm, the output or vf is sized at ss_cold for the highest on-resistance over the levels it passes, which on SKY130 lies up to 150 mV above vcm, and is simulated at exactly its drawn W and finger count.
 
+Table 3a. Rules of the second review in the SKY130 front end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 44
+
+   * - ID
+     - Covered by
+     - State
+   * - RV-1
+     - csa's electrodes are joined to vsp and vsn only (SE1 to SE4, tests/test_csa.py::test_electrodes_pass_only_vsp_and_vsn). With the mass at vref they spend 355 ns in each state, gaps counted (front-end datasheet, Table 3). Drive holds them at (vsp, vsn), so zero force in drive falls at (vsp + vsn)/2 = vdd/2, which the cv testbench gives vf. The project row force_pct holds the mean force with the mass at vref within 1 % of full scale.
+     - met on the schematic at the four corners, 0.72 % at ss_hot (signoff run at commit a6ad398). The residue comes from the mass settling to vref at the start of clear and from the sense step, which moves the mass by Vs (CS1 - CS2)/(CS1 + CS2) until the loop settles. Open for the layout (csa_sky130:spec:force_pct)
+   * - RV-2
+     - make switches (zamtile/design/switches.py) runs each role's gate at its drawn W, L and nf at every corner over the levels that it passes, and checks 7 R_max (C_load + C_term/2) against its time at ss_cold (tests/test_switches.py).
+     - met at ss_cold by every role, the least margin that of the hold switches (158 ns against 240 ns), with the low-threshold devices (front-end datasheet, Table 4, make switches KIT=sky130 at commit 3eeff58)
+
 4 Random draws of primitive parameters
 --------------------------------------
 
-Random parameter sets were drawn for every primitive on both kits, built with ``zamtile prim`` and judged by ``signoff run --only drc,lvs,pex``. The single device and the cascode pair were drawn with seeds 7, 8 and 9 (uniform, near the least sizes, and at the edges: least sizes, one finger, the widest accepted finger), 120 accepted sets of each on each kit, and all 480 were clean. Random blocks of two or three primitives joined by connect were drawn with seed 7, and 6 of 20 failed; RD-11 to RD-17 come from those and from the block case crowded, and 80 blocks drawn with seeds 7 to 10 after the repairs were clean. Each finding below was reproduced by the command given, and each is mended in the library and covered by a case that signoff judges or by a pytest. The first finding came from two draws on SKY130 (seeds 1222 and 771) at commit 15bcc34, the others from draws on both kits while the SG13G2 kit was added. Table 4 lists them.
+Random parameter sets were drawn for every primitive on both kits, built with ``zamtile prim`` and judged by ``signoff run --only drc,lvs,pex``. The single device and the cascode pair were drawn with seeds 7, 8 and 9 (uniform, near the least sizes, and at the edges: least sizes, one finger, the widest accepted finger), 120 accepted sets of each on each kit, and all 480 were clean. Random blocks of two or three primitives joined by connect were drawn with seed 7, and 6 of 20 failed; RD-11 to RD-17 come from those and from the block case crowded, and 80 blocks drawn with seeds 7 to 10 after the repairs were clean. Each finding below was reproduced by the command given, and each is mended in the library and covered by a case that signoff judges or by a pytest. The first finding came from two draws on SKY130 (seeds 1222 and 771) at commit 15bcc34, the others from draws on both kits while the SG13G2 kit was added. The switch was drawn with seed 11 on both kits with the standard devices (40 accepted sets a kit, 1 to 24 fingers, dummies 0 to 2, both guards, the least and the widest accepted fingers), and with seed 12 on SKY130 after it moved to the low-threshold devices (40 accepted sets of 45). All 120 were clean, so the switch added no finding. One fault was found while it was built: a cell named switch, the command's default name, was netlisted with the port order of xschem's own switch.sym, which holds a symbol of that name. The netlist is now written under a prefixed alias and renamed (tests/test_cli.py::test_cell_named_like_an_xschem_symbol_keeps_its_ports). Table 4 lists the findings of the draws.
 
 Table 4. Findings of the random draws.
 
