@@ -135,7 +135,27 @@ Whole ``.ci/run``                           859          ``taskset -c 0,1 bash .
 
 The whole run grew by 185 s against Table 6, mostly in pytest (the SG13G2 trim, the noise runs and the tt runs of the study) and the SG13G2 specification rows, and stays within a quarter of the 60 minutes that CI allows. The study's range sweeps take most of its time.
 
-6 Steps not measured yet
+6 Switch and front end
+----------------------
+
+Commits 1e21faa to 63a3dde added the switch primitive on both kits, the SKY130 front end csa at schematic level with its cv testbench, the switch study and the planted fault cf_large. ``make check`` draws eight SKY130 and five SG13G2 switch cases, runs the cv testbench at four corners and the fault, and runs the tests of the switch, the study's one real role run at two corners, the cv figures at tt and the theory. ``make switches`` is not a step of ``make check``. Table 8 gives the steps on two cores.
+
+Table 8. Measured time of the switch and the front end, two cores.
+
+==========================================  ===========  ====================================================
+Step                                        Time (s)     Command
+==========================================  ===========  ====================================================
+cv testbench, four corners, schematic       37.8         ``taskset -c 4,5 signoff sim signoff/csa_sky130.toml cv --schematic`` at 1f6a7c3
+SKY130 faults, four, cf_large included      103          ``taskset -c 4,5 signoff run signoff/csa_sky130.toml --only faults`` at 1f6a7c3
+Switch study, 28 ngspice runs               154          ``make switches KIT=sky130 WORKERS=2`` at 3eeff58
+signoff SKY130, whole                       SKY130_WHOLE ``taskset -c 0,1 bash .ci/run`` on a clean clone, its signoff step, at CI_COMMIT
+signoff SG13G2, whole                       SG13G2_WHOLE the same run
+Whole ``.ci/run``                           CI_WHOLE     ``taskset -c 0,1 bash .ci/run`` on a clean clone at CI_COMMIT
+==========================================  ===========  ====================================================
+
+The cv testbench takes about 30 s a corner on one core, two front ends of 64 switch devices and fcota over six cycles, and the fault cf_large runs it again at four corners after its rebuild.
+
+7 Steps not measured yet
 ------------------------
 
-No mismatch sample set and no testbench of csa exists yet. Their rows of the first budget still stand, and each gets a measured row here when it is built.
+No mismatch sample set and no offset testbench of csa exists yet, and csa has no layout, so the cv testbench has not run with an extracted netlist. Their rows of the first budget still stand, and each gets a measured row here when it is built.

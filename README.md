@@ -1,6 +1,6 @@
 # zamtile
 
-zamtile is a Python library of matched analog layout primitives (pairs, mirrors, single devices, capacitor arrays, switches and guard rings) for the open SKY130 and SG13G2 kits, and a low-noise switched-capacitor charge amplifier for capacitive MEMS accelerometers built only from those primitives. This release holds the pair (plain or with a cascode row), mirror, single device, MIM capacitor array, transmission-gate switch and guard ring on both kits, blocks that place and route primitives, a layout check that finds a missing guard ring or dummy, which extraction cannot see, and the amplifier fcota, sized from ngspice device tables of each kit. On SKY130 fcota is drawn from the primitives and held to its rows after extraction at four corners. On SG13G2 its cascodes are gain-boosted, and signoff holds its schematic to every amplifier row at four corners (doc/fcota.rst, Section 9). The SG13G2 layout of fcota and the front end are open items in `signoff/pending`.
+zamtile is a Python library of matched analog layout primitives (pairs, mirrors, single devices, capacitor arrays, switches and guard rings) for the open SKY130 and SG13G2 kits, and a low-noise switched-capacitor charge amplifier for capacitive MEMS accelerometers built only from those primitives. This release holds the pair (plain or with a cascode row), mirror, single device, MIM capacitor array, transmission-gate switch and guard ring on both kits, blocks that place and route primitives, a layout check that finds a missing guard ring or dummy, which extraction cannot see, and the amplifier fcota, sized from ngspice device tables of each kit. On SKY130 fcota is drawn from the primitives and held to its rows after extraction at four corners. On SG13G2 its cascodes are gain-boosted, and signoff holds its schematic to every amplifier row at four corners (doc/fcota.rst, Section 9). The SKY130 front end csa, sixteen switches of the primitive around fcota with CF, CHa and CHs of MIM units, is held on its schematic to the charge_gain row and the project's force_pct row at four corners (doc/csa.rst). The layout of csa, the SG13G2 layout of fcota and the SG13G2 front end are open items in `signoff/pending`.
 
 ## 1 Commands
 
@@ -11,9 +11,11 @@ Two commands do the whole set-up on a fresh machine, the Python environment in `
 | `make signoff` | builds every case and runs `signoff run signoff/$(BLOCK)_$(KIT).toml` (KIT=sky130 BLOCK=csa by default) |
 | `make build`   | draws every primitive case, the block example and fcota into build/KIT    |
 | `make check-layout` | builds every case and block and runs `zamtile check` on each (Section 8) |
-| `make netlists` | netlists fcota.sch and its testbenches of each kit, xschem/sky130 and xschem/sg13g2, into build/xschem/sky130 and build/xschem/sg13g2 |
+| `make netlists` | netlists fcota.sch, csa.sch and their testbenches of each kit, xschem/sky130 and xschem/sg13g2, into build/xschem/sky130 and build/xschem/sg13g2 |
 | `make sizing`  | sizes fcota of KIT from its device tables and writes every device size into xschem/KIT/fcota.sch (doc/fcota.rst, Sections 2 and 9.2); on SKY130 it writes the pair_fingers fault again |
 | `make study`   | prints every device's operating point of KIT's fcota at tt and ss_hot, the output range against the sense step's band at every corner, and the fit of vcm, into build/study/KIT.txt; on SG13G2 also the headroom of the boost devices, the range for 60 dB and 70 dB, the closed-loop step at beta 0.125 and the boost gains against a hand calculation |
+| `make csa`    | writes the front end's schematic xschem/KIT/csa.sch from zamtile/blocks/csa.py, and on SKY130 the planted fault cf_large from it |
+| `make switches` | runs each front-end switch role of KIT at its drawn size over the levels that it passes at every corner, and checks the settling and loop-pole rules at ss_cold, into build/switches/KIT.txt (doc/csa.rst, Section 3) |
 | `make tables`  | sweeps the low-voltage nfet and pfet of KIT (nfet_01v8 and pfet_01v8 on SKY130, sg13_lv_nmos and sg13_lv_pmos on SG13G2) at tt and ss_hot in ngspice once, into build/tables/KIT (44 runs each, 296 s for SKY130 and 7.0 s for SG13G2 on two cores, doc/ci.rst Table 6); `make test` sweeps both kits |
 | `make check`   | builds every case and netlist, runs the layout check, the tables and pytest, runs `signoff run` on every configuration and prints `signoff/pending` |
 
