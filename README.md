@@ -9,7 +9,7 @@ Two commands do the whole set-up on a fresh machine, the Python environment in `
 | Command        | Does                                                                         |
 |----------------|------------------------------------------------------------------------------|
 | `make signoff` | builds every case and runs `signoff run signoff/$(BLOCK)_$(KIT).toml` (KIT=sky130 BLOCK=csa by default) |
-| `make build`   | draws every primitive case, the block example and fcota into build/KIT    |
+| `make build`   | draws every primitive case, the block example and fcota into build/KIT, and netlists every schematic |
 | `make check-layout` | builds every case and block and runs `zamtile check` on each (Section 8) |
 | `make netlists` | netlists fcota.sch, csa.sch and their testbenches of each kit, xschem/sky130 and xschem/sg13g2, into build/xschem/sky130 and build/xschem/sg13g2 |
 | `make sizing`  | sizes fcota of KIT from its device tables and writes every device size into xschem/KIT/fcota.sch (doc/fcota.rst, Sections 2 and 9.2); on SKY130 it writes the pair_fingers fault again |
