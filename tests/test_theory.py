@@ -13,7 +13,7 @@ VALUES_HEADER = "row,where,value,unit,netlist\n"
 
 
 # --------------------------------------------------------------------
-# Worked by hand
+# Calculated from the formulas
 # --------------------------------------------------------------------
 
 def test_output_step_of_the_cv_testbench_at_tt():
