@@ -148,12 +148,13 @@ Step                                        Time (s)     Command
 cv testbench, four corners, schematic       37.8         ``taskset -c 4,5 signoff sim signoff/csa_sky130.toml cv --schematic`` at 1f6a7c3
 SKY130 faults, four, cf_large included      103          ``taskset -c 4,5 signoff run signoff/csa_sky130.toml --only faults`` at 1f6a7c3
 Switch study, 28 ngspice runs               154          ``make switches KIT=sky130 WORKERS=2`` at 3eeff58
-signoff SKY130, whole                       SKY130_WHOLE ``taskset -c 0,1 bash .ci/run`` on a clean clone, its signoff step, at CI_COMMIT
-signoff SG13G2, whole                       SG13G2_WHOLE the same run
-Whole ``.ci/run``                           CI_WHOLE     ``taskset -c 0,1 bash .ci/run`` on a clean clone at CI_COMMIT
+signoff SKY130, sum of its checks           258          drc 18, lvs 43, pex 43, spec 64, faults 90, in the whole run below
+signoff SG13G2, sum of its checks           87           drc 16, lvs 20, pex 20, spec 28, faults 3, the same run
+pytest, 1084 tests and 4 listed misses      335          part of the whole run below
+Whole ``.ci/run``                           831          ``taskset -c 0,1 bash .ci/run`` on a clean clone at e4dc927
 ==========================================  ===========  ====================================================
 
-The cv testbench takes about 30 s a corner on one core, two front ends of 64 switch devices and fcota over six cycles, and the fault cf_large runs it again at four corners after its rebuild.
+The whole run stays within a quarter of the 60 minutes that CI allows. The cv testbench takes about 30 s a corner on one core, two front ends of 64 switch devices and fcota over six cycles, and the fault cf_large runs it again at four corners after its rebuild.
 
 7 Steps not measured yet
 ------------------------
