@@ -232,6 +232,17 @@ def check_latchup(kit, rows, reach):
                              f"{limit:g} um of a tap on {kit.name}")
 
 
+def check_finger_metal(kit, rows, drawn):
+    """Refuses a finger width at which the generator's own metal 1 breaks its spacing."""
+    for row in rows:
+        # the SG13G2 generator puts the gate contacts of a 0.16 um finger too close to its source
+        # and drain, and no routing can mend that, so such a device is refused
+        if devices.metal_too_close(kit, drawn.devices[row.spec.key(kit)]):
+            raise ParameterError(row.width_parameter, row.spec.w,
+                                 f"a finger width at which Magic's generator on {kit.name} keeps "
+                                 f"the metal 1 space inside the device")
+
+
 def fingers_per_unit(kit, device, fingers, length):
     """Fingers of one drawn unit: one where the generator would alternate the gate contacts."""
     if fingers > 1 and length < kit.device(device)["shared_contact_l"] - 1e-9:
@@ -257,13 +268,7 @@ def build(kit, kind, name, parameters, rows, net_order, ports, schematic_devices
     tap = model["tap"]
     drawn = array.draw(kit, layout, cell, rows, net_order, "b", tap, well=model["well"],
                        closed=guard_kind == "ring", ring_width=RING_WIDTH)
-    for row in rows:
-        # the SG13G2 generator puts the gate contacts of a 0.16 um finger too close to its source
-        # and drain, and no routing can mend that, so such a device is refused
-        if devices.metal_too_close(kit, drawn.devices[row.spec.key(kit)]):
-            raise ParameterError(row.width_parameter, row.spec.w,
-                                 f"a finger width at which Magic's generator on {kit.name} keeps "
-                                 f"the metal 1 space inside the device")
+    check_finger_metal(kit, rows, drawn)
     check_latchup(kit, rows, drawn.reach)
 
     # port labels on the first track of each net, the body on the ring or strips

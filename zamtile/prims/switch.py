@@ -9,9 +9,8 @@ import klayout.db as db
 from zamtile import array, devices, schematic
 from zamtile.array import DUMMY, Row, Unit, unit_terminals
 from zamtile.drawing import Drawing
-from zamtile.errors import ParameterError
-from zamtile.primitive import (GUARDS, RING_WIDTH, Primitive, check_choice, check_count, check_latchup, check_size,
-                               fingers_per_unit, placement)
+from zamtile.primitive import (GUARDS, RING_WIDTH, Primitive, check_choice, check_count, check_finger_metal,
+                               check_latchup, check_size, fingers_per_unit, placement)
 
 FINGERS_PER_INVERTER_FINGER = 4
 PORTS   = ["a", "b", "on", "vdd", "vss"]
@@ -118,15 +117,8 @@ def switch(kit, wn, wp, l, fingers=1, dummies=1, guard="ring", name="switch"):
     parts["pmos"] = _part(kit, layout, cell, "pmos", rows["pmos"], closed, _grid(kit, lift))
 
     for role in PARTS:
-        drawn = parts[role]
-        for row in rows[role]:
-            # the SG13G2 generator puts the gate contacts of a 0.16 um finger too close to its source
-            # and drain, and no routing can mend that, so such a device is refused
-            if devices.metal_too_close(kit, drawn.devices[row.spec.key(kit)]):
-                raise ParameterError(row.width_parameter, row.spec.w,
-                                     f"a finger width at which Magic's generator on {kit.name} keeps "
-                                     f"the metal 1 space inside the device")
-        check_latchup(kit, rows[role], drawn.reach)
+        check_finger_metal(kit, rows[role], parts[role])
+        check_latchup(kit, rows[role], parts[role].reach)
 
     columns = _columns(kit, layout, cell, parts)
 
