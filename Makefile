@@ -13,7 +13,7 @@ ZAMTILE := $(VENV)/bin/python -m zamtile
 SOURCES := $(wildcard zamtile/*.py zamtile/kits/*.py zamtile/prims/*.py zamtile/blocks/*.py)
 CASES   := $(patsubst tests/cases/%.toml,build/%.gds,$(wildcard tests/cases/*/*.toml))
 BLOCKS  := build/sky130/ota.gds build/sg13g2/ota.gds build/sky130/crowded.gds build/sg13g2/crowded.gds \
-           build/sky130/fcota.gds
+           build/sky130/nested.gds build/sg13g2/nested.gds build/sky130/fcota.gds build/sky130/csa.gds
 CONFIGS := $(wildcard signoff/csa_*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 WORKERS ?= 2
@@ -57,9 +57,17 @@ build/%/ota.gds: tests/blocks/ota.py $(SOURCES) $(VENV)/.ready
 build/%/crowded.gds: tests/blocks/crowded.py $(SOURCES) $(VENV)/.ready
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python tests/blocks/crowded.py $* $@
 
+# the ota example placed whole in a parent beside a switch
+build/%/nested.gds: tests/blocks/nested.py tests/blocks/ota.py $(SOURCES) $(VENV)/.ready
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python tests/blocks/nested.py $* $@
+
 # fcota's layout takes every size from the netlist of its schematic
 build/sky130/fcota.gds: build/xschem/sky130/fcota.spice $(SOURCES) $(VENV)/.ready
 	$(VENV)/bin/python -m zamtile.blocks.fcota $< -o $@
+
+# csa places fcota whole, both drawn from the netlists of their schematics
+build/sky130/csa.gds: build/xschem/sky130/csa.spice build/xschem/sky130/fcota.spice $(SOURCES) $(VENV)/.ready
+	$(VENV)/bin/python -m zamtile.blocks.csa --kit sky130 --layout $(word 1,$^) $(word 2,$^) -o $@
 
 # --------------------------------------------------------------------
 # Device tables

@@ -2,15 +2,19 @@
 # test_block.py    placing and routing primitives in a block
 # ----------------------------------------------------------------------
 
+import importlib
 import json
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 import zamtile
+from zamtile import cli
+from zamtile.check import check
 from zamtile.errors import ParameterError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -360,3 +364,177 @@ def test_readme_shows_the_example():
     readme = (ROOT / "README.md").read_text()
     body = EXAMPLE.read_text().split("\n\n", 1)[1].strip()
     assert body in readme
+
+
+# --------------------------------------------------------------------
+# Blocks placed whole
+# --------------------------------------------------------------------
+
+NESTED = ROOT / "tests" / "blocks" / "nested.py"
+OTA_NETS = {"vdd": "vdd", "vss": "vss", "inp": "inp", "inn": "inn", "out": "out", "tail": "tail"}
+
+
+@pytest.fixture
+def cases(monkeypatch):
+    """The block scripts, imported as make runs them, with their own folder on the path."""
+    monkeypatch.syspath_prepend(str(NESTED.parent))
+    return importlib.import_module("ota"), importlib.import_module("nested")
+
+
+def write_nested(kit, folder):
+    output = folder / "nested.gds"
+    result = subprocess.run([sys.executable, str(NESTED), kit.name, str(output)], capture_output=True, text=True,
+                            cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    return output
+
+
+def netlisted(spice):
+    """name -> nets, model and sizes of every device line of a netlist (X on SKY130, M on SG13G2)."""
+    return {words[0][1:]: words[1:] for words in (line.split() for line in spice.read_text().splitlines())
+            if words and words[0][0] in "XM"}
+
+
+def test_nested_block_writes_its_views(kit, tmp_path, cases):
+    ota, _ = cases
+    output = write_nested(kit, tmp_path)
+    for suffix in (".gds", ".sch", ".spice", ".json"):
+        assert output.with_suffix(suffix).is_file(), suffix
+
+    # every device of the ota's own netlist under the instance's name, its inner net with the prefix
+    own = netlisted(ota.draw(kit).write(tmp_path / "ota" / "ota.gds")["spice"])
+    found = netlisted(output.with_suffix(".spice"))
+    for name, words in own.items():
+        assert found[f"amp_{name}"] == ["amp_x" if word == "x" else word for word in words[:4]] + words[4:], name
+    assert found["amp_ota_pair_B_0"][:4] == ["out", "inn", "tail", "vss"]
+    assert found["nested_switch_MN"][:4] == ["hold", "on", "out", "vss"]
+    assert len(found) == len(own) + 12
+
+
+def test_check_names_the_groups_of_a_placed_block_through_it(kit, tmp_path, capsys):
+    output = write_nested(kit, tmp_path)
+    report = check(output)
+    assert report.passed, report.failures
+    assert [(row.instance, row.group, row.ring) for row in report.rows][:2] == [
+        ("amp/ota_pair", "A/B", "closed"), ("amp/ota_load", "A/B", "closed")]
+    assert {row.instance for row in report.rows[2:]} == {"nested_switch"}
+
+    assert cli.main(["check", str(output)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split()[:4] for line in lines[1:3]] == [["nested", kit.name, "amp/ota_pair", "A/B"],
+                                                         ["nested", kit.name, "amp/ota_load", "A/B"]]
+
+
+def test_check_finds_the_ring_of_a_pair_deleted_inside_a_placed_block(kit, tmp_path, capsys):
+    output = write_nested(kit, tmp_path)
+    record = json.loads(output.with_suffix(".json").read_text())
+    (pair,) = [item for item in record["instances"][0]["intent"]["instances"] if item["name"] == "ota_pair"]
+    ring = pair["intent"]["ring"]
+
+    # the ring's tap taken out of the pair's own cell, in a copy of the GDS
+    layout = db.Layout()
+    layout.read(str(output))
+    band = db.Region(db.DBox(*ring["outer"]).to_itype(layout.dbu))
+    band -= band.sized(-kit.um(ring["width"]))
+    shapes = layout.cell("ota_pair").shapes(layout.layer(*kit.layer("tap")))
+    erased = [shape for shape in shapes.each() if not (db.Region(shape.polygon) & band).is_empty()]
+    assert erased
+    for shape in erased:
+        shapes.erase(shape)
+    folder = tmp_path / "open"
+    folder.mkdir()
+    layout.write(str(folder / "nested.gds"))
+    (folder / "nested.json").write_text(json.dumps(record))
+
+    report = check(folder / "nested.gds")
+    assert report.failures == [f"nested: amp/ota_pair: group A/B: guard ring missing "
+                               f"(no closed {ring['kind']} ring of ota_pair around it)"]
+    assert {row.instance: row.ring for row in report.rows if row.instance.startswith("amp/")} == {
+        "amp/ota_pair": "missing", "amp/ota_load": "closed"}
+    assert cli.main(["check", str(folder / "nested.gds")]) == 1
+    (row,) = [line for line in capsys.readouterr().out.splitlines() if "guard ring" in line]
+    assert "amp/ota_pair" in row
+
+
+def test_route_keeps_its_space_to_the_metal3_of_a_placed_block(kit, cases):
+    _, nested = cases
+    block = nested.nested(kit)
+    (amp,) = [instance for instance in block.instances if instance.name == "amp"]
+    riser = amp.pin("out").box
+    low, high = riser[1] + 5, riser[1] + 8
+    before = shape_count(block)
+    drawn = block.drawn["m3"]["hold"].dup()
+
+    # across the ota's out riser, and beside it just inside the space
+    with pytest.raises(ParameterError, match="m3 clear of the primitives' own m3 of other nets"):
+        block.wire("hold", "m3", riser[0] - 0.5, low, riser[2] + 0.5, low)
+    beside = riser[2] + kit.rule("space", "m3") + kit.rule("route_width", "m3") / 2
+    with pytest.raises(ParameterError, match="m3 clear of the primitives' own m3 of other nets"):
+        block.wire("hold", "m3", beside - kit.rule("grid"), low, beside - kit.rule("grid"), high)
+    assert shape_count(block) == before
+    assert (block.drawn["m3"]["hold"] ^ drawn).is_empty()
+
+    block.wire("hold", "m3", beside, low, beside, high)
+    assert shape_count(block) != before
+
+
+def test_placed_block_needs_a_net_for_every_port(kit, cases):
+    ota, _ = cases
+    parent = zamtile.Block(kit, "parent", ["out"])
+    nets = {port: net for port, net in OTA_NETS.items() if port != "tail"}
+    with pytest.raises(ParameterError) as refused:
+        parent.add(ota.draw(kit), 0, 0, nets, name="amp")
+    message = str(refused.value)
+    assert "\n" not in message and "missing ['tail'], unknown []" in message
+    assert parent.instances == []
+
+
+def test_block_with_an_unlabelled_port_cannot_be_placed(kit):
+    child, pair, load = two(kit, "child")
+    child.connect("x", [pair.pin("da"), load.pin("in")], x=3)
+    child.label("x", "m3", *child.point("x", "m3"))
+    parent = zamtile.Block(kit, "parent", ["x"])
+    with pytest.raises(ParameterError, match=r"ports: \['vss'\]") as refused:
+        parent.add(child, 0, 0, {"x": "x", "vss": "vss"}, name="inner")
+    assert "\n" not in str(refused.value) and "every port of child labelled" in str(refused.value)
+    assert parent.instances == []
+
+
+def test_device_names_of_a_placed_block_are_refused(kit, cases):
+    ota, _ = cases
+    parent = zamtile.Block(kit, "parent", ["out"])
+    with pytest.raises(ParameterError, match="devices: 'A'.*no device names for a placed block"):
+        parent.add(ota.draw(kit), 0, 0, OTA_NETS, name="amp", devices={"A": "M1"})
+    assert parent.instances == []
+
+
+def test_another_block_under_a_placed_name_is_refused(kit, cases):
+    ota, _ = cases
+    other, pair, load = two(kit, "ota")
+    other.connect("x", [pair.pin("da"), load.pin("in")], x=3)
+    other.connect("vss", [pair.pin("b")], x=3)
+    for net in ("x", "vss"):
+        other.label(net, "m3", *other.point(net, "m3"))
+    parent = zamtile.Block(kit, "parent", ["out"])
+    parent.add(ota.draw(kit), 0, 0, OTA_NETS, name="amp")
+    with pytest.raises(ParameterError, match="a name not yet given to another primitive here"):
+        parent.add(other, 60, 0, {"x": "x", "vss": "vss"}, name="small")
+
+
+def test_placed_block_with_its_substrate_on_an_inner_net_is_refused(kit):
+    child = zamtile.Block(kit, "child", ["d"])
+    sink = child.add(nmos(kit, "child_sink"), 0, 0, {"d": "d", "g": "gnd", "s": "gnd", "b": "gnd"})
+    child.connect("d", [sink.pin("d")], x=2)
+    child.label("d", "m3", *child.point("d", "m3"))
+    parent = zamtile.Block(kit, "parent", ["vss"])
+    parent.add(nmos(kit, "parent_sink"), 0, 0, device_nets("vss"))
+    with pytest.raises(ParameterError, match=r"ports: \['gnd'\].*the substrate net of child among its ports"):
+        parent.add(child, 30, 0, {"d": "d"}, name="inner")
+    assert [instance.name for instance in parent.instances] == ["parent_sink"]
+
+
+def test_readme_shows_the_nested_block():
+    lines = NESTED.read_text().splitlines()
+    first = lines.index("    # the ota at the origin, the switch 3 um to its right")
+    last = next(index for index, line in enumerate(lines) if line.startswith('    block.connect("out"'))
+    assert textwrap.dedent("\n".join(lines[first:last + 1])) in (ROOT / "README.md").read_text()

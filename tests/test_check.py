@@ -404,6 +404,13 @@ def test_ring_of_the_block_encloses_every_instance(sky130, tmp_path, gap):
             "block: mirror: group A/B: guard ring missing (no closed ptap ring of block around it)"]
 
 
+def nested_without_name(record):
+    """The record placed as a block of its own, whose first instance has lost its name."""
+    nested = json.loads(json.dumps(record))
+    nested["instances"][0].pop("name")
+    return nested
+
+
 GARBLED_BLOCKS = [
     (lambda record, instances: record.update(instances={item["name"]: item for item in instances}),
      "intent.instances is not a list"),
@@ -418,8 +425,8 @@ GARBLED_BLOCKS = [
      "intent.instances[1].intent is on kit sg13g2, the cell on sky130"),
     (lambda record, instances: instances[0]["intent"].update(kit="nokit"),
      "intent.instances[0].intent is on kit nokit, the cell on sky130"),
-    (lambda record, instances: instances[0].update(intent=json.loads(json.dumps(record))),
-     "intent.instances[0].intent is a block, not a primitive"),
+    (lambda record, instances: instances[0].update(intent=nested_without_name(record)),
+     "intent.instances[0].intent.instances[0] has no 'name'"),
     (lambda record, instances: instances.clear(), "nothing to check, a block with no instance and no group"),
 ]
 

@@ -13,11 +13,12 @@ from zamtile import schematic
 from zamtile.array import DUMMY
 from zamtile.drawing import Drawing
 from zamtile.errors import ParameterError
-from zamtile.primitive import write_views
+from zamtile.primitive import Primitive, write_views
 
 # cut between each metal and the one above
 CUTS = {("m1", "m2"): "via1", ("m2", "m3"): "via2", ("m3", "m4"): "via3"}
 ORDER = ("m1", "m2", "m3", "m4")
+BLOCK = "block"         # kind of a placed block's stand-in primitive
 
 
 @dataclass(frozen=True)
@@ -109,10 +110,16 @@ class Block:
     def add(self, primitive, x, y, nets, name=None, devices=None):
         """Places primitive with the lower left corner of its bounding box at (x, y) um.
 
-        nets maps every port of the primitive to a block net, and may name its inner nets too;
-        devices maps a group of the primitive (A, B, AC, C1, ...) to the device name that the
-        block's netlist gives its units.
+        primitive may also be a block that the library has built, placed whole with its ports,
+        its pins on the labelled port shapes and its intent record. nets maps every port to a
+        block net, and may name inner nets too; devices maps a group of a primitive (A, B, AC,
+        C1, ...) to the device name that the block's netlist gives its units.
         """
+        if isinstance(primitive, Block):
+            if devices:
+                raise ParameterError("devices", sorted(devices)[0], "no device names for a placed block, "
+                                                                    "whose devices keep their own")
+            primitive = primitive.placeable()
         name = name or primitive.name
         if any(instance.name == name for instance in self.instances):
             raise ParameterError("name", name, "a name not yet placed in this block")
@@ -194,7 +201,7 @@ class Block:
             # wells: the notch rule on one net, the wider space between nets
             for port, box in primitive.wells:
                 for other_port, other_box in other.primitive.wells:
-                    same = nets[port] == other.nets[other_port]
+                    same = nets.get(port, f"{name}_{port}") == other.net(other_port)
                     space = kit.rule("well_notch" if same else "well_space")
                     gap = _distance(_moved(box, origin), _moved(other_box, other.origin))
                     if gap < space - 1e-9:
@@ -422,6 +429,10 @@ class Block:
         """Every drawn unit as a block instance, dummies included, nets in block names."""
         found = []
         for instance in self.instances:
+            if instance.primitive.kind == BLOCK:
+                found += [_renamed(unit, f"{instance.name}_{unit.name}", instance.net)
+                          for _, unit in instance.primitive.units]
+                continue
             counts = {}
             for group, _ in instance.primitive.units:
                 counts[group] = counts.get(group, 0) + 1
@@ -450,6 +461,51 @@ class Block:
                                "nets": instance.nets, "intent": instance.primitive.intent}
                               for instance in self.instances]}
 
+    # ----------------------------------------------------------------
+    # Placement in another block
+    # ----------------------------------------------------------------
+
+    def placeable(self):
+        """The block as a primitive of kind block, for placing whole in another block.
+
+        Its pins are the shapes under its port labels, and every port must have one.
+        """
+        unlabelled = [port for port in self.ports if port not in self.labels]
+        if unlabelled:
+            raise ParameterError("ports", unlabelled, f"every port of {self.name} labelled before it is placed")
+        # the largest shape under the label first, then every other shape of the port's net
+        pins = {}
+        for port in self.ports:
+            layer, x, y = self.labels[port]
+            under = [box for box in self.boxes.get(layer, {}).get(port, [])
+                     if box[0] - 1e-9 <= x <= box[2] + 1e-9 and box[1] - 1e-9 <= y <= box[3] + 1e-9]
+            first = (layer, max(under, key=lambda box: (box[2] - box[0]) * (box[3] - box[1])))
+            rest = [(metal, box) for metal in self.metals for box in self.boxes.get(metal, {}).get(port, [])]
+            pins[port] = [first] + [pin for index, pin in enumerate(rest) if pin != first and pin not in rest[:index]]
+        wells = [(instance.net(port), _moved(box, instance.origin))
+                 for instance in self.instances for port, box in instance.primitive.wells]
+        devices = self.devices()
+        # what the parent compares before it takes a cell of this name as already placed
+        intent = self.intent()
+        box = self.cell.dbbox()
+        intent["parameters"] = {"block": self.name, "box": [box.left, box.bottom, box.right, box.top],
+                                "devices": [repr(device) for device in devices]}
+        return Primitive(self.kit, BLOCK, self.name, intent["parameters"], self.layout, self.cell, devices,
+                         list(self.ports), intent, self.substrate(), [(BLOCK, unit) for unit in devices], pins, wells)
+
+    def substrate(self):
+        """The port that every body in the substrate shares, or None where no body lies in it.
+
+        A substrate net that is no port is refused, because the parent could not join it to its own.
+        """
+        nets = {instance.nets[instance.primitive.substrate] for instance in self.instances
+                if instance.primitive.substrate}
+        if not nets:
+            return None
+        if len(nets) > 1 or not nets <= set(self.ports):
+            raise ParameterError("ports", sorted(nets), f"the substrate net of {self.name} among its ports")
+        return next(iter(nets))
+
     def write(self, path):
         """Writes FILE.gds, FILE.sch, FILE.spice and FILE.json for path FILE.gds."""
         unlabelled = [port for port in self.ports if port not in self.labels]
@@ -458,6 +514,14 @@ class Block:
         if Path(path).name != f"{self.name}.gds":
             raise ParameterError("output", str(path), f"a file named {self.name}.gds")
         return write_views(self.kit, path, self.layout, self.devices(), self.ports, self.intent())
+
+
+def _renamed(unit, label, net):
+    """A unit of a placed block under its name in the parent, its nets in the parent's names."""
+    if isinstance(unit, schematic.Capacitor):
+        return schematic.Capacitor(label, net(unit.top), net(unit.bottom), unit.w, unit.l)
+    return schematic.Device(label, unit.kind, net(unit.drain), net(unit.gate), net(unit.source), net(unit.body),
+                            unit.w, unit.l, unit.nf)
 
 
 def _terminals(unit):

@@ -133,27 +133,30 @@ class Intent:
         if "instances" in record:
             self.read_instances(record, top)
 
-    def read_instances(self, record, top):
-        instances = self.need(record, "instances", "list", "intent")
+    def read_instances(self, record, top, prefix="", base=(0, 0), where="intent"):
+        instances = self.need(record, "instances", "list", where)
         if not instances and not any(level.groups for level in top.levels):
             raise CheckError(f"{self.path}: nothing to check, a block with no instance and no group")
 
         # the block's own ring encloses every primitive placed in it, as a guard's ring its inner one
-        outer = [top.levels[0].ring] if top.levels[0].ring else []
+        outer = top.outer + ([top.levels[0].ring] if top.levels[0].ring else [])
         first = {}
         for index, instance in enumerate(instances):
-            where = f"intent.instances[{index}]"
-            name = self.need(instance, "name", "name", where)
+            place = f"{where}.instances[{index}]"
+            name = self.need(instance, "name", "name", place)
             if name in first:
-                raise self.garbled(f"{where} repeats the name {name!r} of intent.instances[{first[name]}]")
+                raise self.garbled(f"{place} repeats the name {name!r} of {where}.instances[{first[name]}]")
             first[name] = index
-            offset = self.need(instance, "offset", "shift", where)
-            inside = self.need(instance, "intent", "object", where)
-            if "instances" in inside:
-                raise self.garbled(f"{where}.intent is a block, not a primitive")
-            tree = Tree(name, [], outer)
-            self.read(inside, f"{where}.intent", self.shift(offset, (0, 0)), tree.levels)
+            offset = self.need(instance, "offset", "shift", place)
+            inside = self.need(instance, "intent", "object", place)
+            tree = Tree(prefix + name, [], outer)
+            shift = self.shift(offset, base)
+            self.read(inside, f"{place}.intent", shift, tree.levels)
             self.trees.append(tree)
+
+            # a block placed whole: its primitives in rows named through it, as fcota/pair
+            if "instances" in inside:
+                self.read_instances(inside, tree, f"{prefix}{name}/", shift, f"{place}.intent")
 
     def garbled(self, problem):
         return CheckError(f"{self.path}: garbled intent record, {problem}")

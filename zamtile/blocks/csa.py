@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# csa.py    charge amplifier front end, topology and schematic
+# csa.py    charge amplifier front end, topology, schematic and layout
 # ----------------------------------------------------------------------
 
 import argparse
@@ -10,6 +10,8 @@ from pathlib import Path
 import zamtile
 import zamtile.prims.switch
 from zamtile import schematic
+from zamtile.block import Pin
+from zamtile.blocks import fcota
 
 PORTS = ["vdd", "vss", "ibias", "vref", "vcm", "vsp", "vsn", "vf", "clear", "autozero", "sense", "drive",
          "ena", "enb", "top", "bot", "mass", "vha", "vhs"]
@@ -146,14 +148,239 @@ def write(path, kit="sky130", generator="zamtile/blocks/csa.py"):
     return Path(path)
 
 
+# --------------------------------------------------------------------
+# Netlist
+# --------------------------------------------------------------------
+
+def read_sizes(kit, netlist):
+    """Switch sizes by role and capacitor units by name, read from the xschem netlist of csa.
+
+    Every switch must hold the four devices that the switch primitive draws at the size that
+    its MN and MP give, and every capacitor's units one size.
+    """
+    found = fcota.read_netlist(netlist, cell="csa", ports=PORTS, subcircuits=("fcota",))
+    sizes = {}
+    for name, role, *_ in SWITCHES:
+        try:
+            mn, mp = found[f"{name}_MN"], found[f"{name}_MP"]
+        except KeyError:
+            raise ValueError(f"{netlist}: switch {name} has no MN or MP") from None
+        if mn.l != mp.l or mn.nf != mp.nf:
+            raise ValueError(f"{netlist}: MN and MP of {name} differ in length or fingers")
+        size = SwitchSize(round(mn.w / mn.nf, 4), round(mp.w / mp.nf, 4), mn.l, mn.nf)
+        expected = switch_devices(kit, size, name, "a", "b", "on")
+        drawn = {device.name: device for device in expected}
+        for device in drawn.values():
+            there = found.get(device.name)
+            if there is None or (there.w, there.l, there.nf) != (device.w, device.l, device.nf):
+                raise ValueError(f"{netlist}: {device.name} is not the switch primitive's device at {size}")
+        if sizes.setdefault(role, size) != size:
+            raise ValueError(f"{netlist}: the {role} switches differ in size")
+    capacitors = {}
+    for name, *_ in CAPACITORS:
+        units = [device for key, device in found.items() if key.rsplit("_", 1)[0] == name]
+        if not units or len({(unit.w, unit.l) for unit in units}) != 1:
+            raise ValueError(f"{netlist}: capacitor {name} has no units or units of two sizes")
+        capacitors[name] = Units(units[0].w, units[0].l, len(units))
+    return sizes, capacitors
+
+
+@dataclass(frozen=True)
+class Units:
+    w: float            # um
+    l: float            # um
+    count: int
+
+
+# --------------------------------------------------------------------
+# Layout
+# --------------------------------------------------------------------
+
+GAP   = 2.0         # um between neighbouring primitives of the switch row
+PITCH = 1.5         # um between trunks of the buses
+
+# Nets of the bus between fcota and the switch row, from fcota up. inn lies lowest, so that no
+# other trunk lies between its riser from the amplifier and its own trunk. A held sample lies
+# between lines at a fixed level, so that neither out nor the other sample couples into it.
+LOWER = ("inn", "vref", "cfo", "out", "vcm", "vha", "vss", "vhs", "vf", "mass", "vdd")
+
+# Phase and electrode lines run in the bus above the row, on the side away from inn
+UPPER = ("clear", "autozero", "sense", "drive", "ena", "enb", "top", "bot", "vsp", "vsn")
+
+# the switch row from left to right, CF among the switches that join inn
+ROW = ("SV1", "SV2", "SL1", "SL2", "CF", "SM1", "SM2", "SM3", "SR1", "SR2", "SF",
+       "SE1", "SE2", "SE3", "SE4", "SHA", "SHS", "CHA", "CHS")
+
+# arrays of the row and the capacitors that each holds. CHa and CHs keep arrays of their own,
+# because interleaved units couple the two samples through the wiring between their plates.
+ARRAYS = {"CF": ("CF",), "CHA": ("CHA",), "CHS": ("CHS",)}
+
+
+def layout(kit, netlist, amplifier_netlist):
+    """csa drawn from the switch and caparray primitives around fcota placed whole."""
+    sizes, capacitors = read_sizes(kit, netlist)
+    amplifier, _ = fcota.layout(kit, amplifier_netlist)
+    block = zamtile.Block(kit, "csa", PORTS)
+    placed = {}
+
+    # --------------------------------------------------------------
+    # Floorplan
+    # --------------------------------------------------------------
+
+    # fcota at the bottom, the lower bus over it, then the row of switches and capacitors
+    amp = placed["x1"] = block.add(amplifier, 0, 0, dict(AMPLIFIER), name="x1")
+    lower = {net: amp.bbox[3] + 2.5 + index * PITCH for index, net in enumerate(LOWER)}
+    row = lower[LOWER[-1]] + 4.0
+
+    switches = {name: (role, a, b, control) for name, role, a, b, control in SWITCHES}
+    plates = {name: (top, bottom) for name, top, bottom, _ in CAPACITORS}
+    primitives = {}
+    for role, size in sizes.items():
+        primitives[role] = zamtile.switch(kit, wn=size.wn, wp=size.wp, l=size.l, fingers=size.fingers,
+                                          name=f"csa_{role}")
+    x = 0.0
+    for name in ROW:
+        if name in switches:
+            role, a, b, control = switches[name]
+            nets = {"a": a, "b": b, "on": control, "vdd": "vdd", "vss": "vss"}
+            placed[name] = block.add(primitives[role], x, row, nets, name=name.lower(),
+                                     devices={"MN": f"{name}_MN", "MP": f"{name}_MP",
+                                              "MIN": f"{name}_MIN", "MIP": f"{name}_MIP"})
+        else:
+            held = ARRAYS[name]
+            units = [capacitors[held[0]]] + [capacitors[other] for other in held[1:]]
+            if len({(unit.w, unit.l) for unit in units}) != 1:
+                raise ValueError(f"the capacitors of array {name} differ in unit size")
+            # CHa and CHs each hold an odd count, so they are interleaved without a common centroid,
+            # which would split every unit in two
+            array = zamtile.caparray(kit, units=[unit.count for unit in units], w=units[0].w, l=units[0].l,
+                                     dummies=1, centroid=len(held) == 1, name=f"csa_{name.lower()}")
+            nets = {"gnd": "vss"}
+            for index, capacitor in enumerate(held, 1):
+                nets[f"top{index}"], nets[f"bot{index}"] = plates[capacitor]
+            if nets["top1"] == "inn":
+                # CF's top-plate spine over the amplifier's inn riser, so that inn runs straight up
+                spine = [box for layer, box in array.pins["top1"] if layer == "m1"][-1]
+                reach = (spine[0] + spine[2]) / 2 - array.cell.dbbox().left
+                target = amp.pin("inn").centre[0] - reach
+                if target < x:
+                    raise ValueError("the switches left of CF reach past the amplifier's inn riser")
+                x = target
+            placed[name] = block.add(array, x, row, nets, name=name.lower(),
+                                     devices={f"C{index}": capacitor for index, capacitor in enumerate(held, 1)})
+        x = placed[name].bbox[2] + (2 * GAP if name in ("SHS", "CHA") else GAP)
+    upper = {net: max(instance.bbox[3] for instance in placed.values()) + 2.5 + index * PITCH
+             for index, net in enumerate(UPPER)}
+
+    # --------------------------------------------------------------
+    # Risers
+    # --------------------------------------------------------------
+
+    pins = {net: [] for net in LOWER + UPPER}
+    places = {net: [] for net in LOWER + UPPER}
+
+    def riser(pin, place):
+        pins[pin.net].append(pin)
+        places[pin.net].append(place)
+
+    # the amplifier's pins: inn and vref straight up from the input pair, out from its riser
+    # between the sinks and the mirror, the supplies from their rails
+    riser(amp.pin("inn"), None)
+    riser(amp.pin("inp"), None)
+    out = max(amp.pins("out"), key=lambda pin: pin.box[3] - pin.box[1])
+    riser(out, out.box[3] - 0.25)
+    riser(amp.pin("vdd"), amp.pin("vdd").box[0] + 68.0)
+    vss = [pin for pin in amp.pins("vss") if pin.layer == "m3" and pin.box[3] - pin.box[1] > 10][-1]
+    riser(vss, vss.box[3] - 0.25)
+
+    for name in ROW:
+        instance = placed[name]
+        left = instance.origin[0]
+        if name in ARRAYS:
+            # spines carried down on metal 1 under the array, then up the stack to the bus; a net
+            # of a single row has no spine, so its track is carried out to the left of the array
+            outside = 0
+            for port in instance.primitive.ports:
+                spines = [pin for pin in instance.pins(port) if pin.layer == "m1"]
+                if spines:
+                    column = spines[-1].centre[0]
+                    level = instance.bbox[1] - 1.0
+                    block.wire(spines[-1].net, "m1", column, level, column, spines[-1].box[1] + 0.25)
+                    block.stack(spines[-1].net, "m1", "m3", column, level)
+                else:
+                    track = instance.pin(port, 0)
+                    outside += 1
+                    column = instance.bbox[0] - 1.5 * outside
+                    level = track.centre[1]
+                    block.wire(track.net, "m2", column, level, track.box[0] + 0.25, level)
+                    block.stack(track.net, "m2", "m3", column, level)
+                half = kit.rule("route_width", "m3") / 2
+                riser(Pin(instance.name, port, instance.nets[port], "m3",
+                          (column - half, level - half, column + half, level + half)), None)
+            continue
+
+        electrode = switches[name][0] == "electrode"
+        riser(instance.pin("a", 1 if electrode else 0), left + 0.5)
+        riser(instance.pin("b", 1 if electrode else 0), left + 2.0)
+        riser(instance.pin("vss", 0), left + 4.5)
+        riser(instance.pin("vdd", 0), left + 6.0)
+        column = instance.pins("on")[-1]
+        riser(column, column.box[3] - 0.25)
+
+    # --------------------------------------------------------------
+    # Trunks
+    # --------------------------------------------------------------
+
+    for net in LOWER + UPPER:
+        trunk = lower.get(net, upper.get(net))
+        block.connect(net, pins[net], x=places[net], trunk=trunk)
+
+    # ibias straight down from the amplifier's bias trunk, to a pad under the block
+    bias = amp.pin("ibias")
+    column = bias.box[0] + 6.6
+    block.connect("ibias", [bias], x=column)
+    block.wire("ibias", "m3", column, bias.centre[1], column, amp.bbox[1] - 2.0)
+
+    # --------------------------------------------------------------
+    # Labels: the ports, and the nodes that the benches probe
+    # --------------------------------------------------------------
+
+    for net in PORTS:
+        layer = "m4" if block.boxes.get("m4", {}).get(net) else "m3"
+        block.label(net, layer, *block.point(net, layer))
+    for net in ("inn", "cfo", "out"):
+        block.label(net, "m4", *block.point(net, "m4"))
+    return block, placed
+
+
+# --------------------------------------------------------------------
+# Command line
+# --------------------------------------------------------------------
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m zamtile.blocks.csa",
-                                     description="Writes the front-end schematic of a kit.")
+                                     description="Writes the front-end schematic of a kit, or draws its layout.")
     parser.add_argument("--kit", default="sky130", choices=sorted(SIZES))
-    parser.add_argument("--write", required=True, metavar="FILE.sch")
+    parser.add_argument("--write", metavar="FILE.sch", help="writes the schematic from the topology")
+    parser.add_argument("--layout", nargs=2, metavar=("CSA.spice", "FCOTA.spice"),
+                        help="draws the layout from the xschem netlists of csa and fcota")
+    parser.add_argument("-o", "--output", type=Path, help="FILE.gds of the layout, with its other views beside it")
     arguments = parser.parse_args(argv)
-    write(arguments.write, arguments.kit)
-    print(arguments.write)
+    if bool(arguments.write) == bool(arguments.layout):
+        parser.error("give exactly one of --write and --layout")
+    if arguments.write:
+        write(arguments.write, arguments.kit)
+        print(arguments.write)
+        return 0
+    output = arguments.output or Path("build") / arguments.kit / "csa.gds"
+    try:
+        block, _ = layout(zamtile.kit(arguments.kit), *arguments.layout)
+        written = block.write(output)
+    except (ValueError, zamtile.ParameterError, zamtile.ToolError) as error:
+        print(f"csa: {error}", file=sys.stderr)
+        return 1
+    for path in written.values():
+        print(path)
     return 0
 
 

@@ -226,8 +226,12 @@ def joined_lines(text):
     return lines
 
 
-def read_netlist(path):
-    """Every instance of the fcota subcircuit in an xschem netlist, continuation lines joined."""
+def read_netlist(path, cell="fcota", ports=PORTS, subcircuits=()):
+    """Every device of a subcircuit in an xschem netlist, continuation lines joined.
+
+    Instances of the cells named in subcircuits, the project's own blocks placed inside, are
+    left out, so that each block reads only the devices it draws itself.
+    """
     try:
         text = Path(path).read_text()
     except FileNotFoundError:
@@ -239,9 +243,9 @@ def read_netlist(path):
         if not fields:
             continue
         if fields[0].lower() == ".subckt":
-            inside = fields[1] == "fcota"
-            if inside and fields[2:] != PORTS:
-                raise ValueError(f"{path}: fcota ports {fields[2:]}, expected {PORTS}")
+            inside = fields[1] == cell
+            if inside and fields[2:] != ports:
+                raise ValueError(f"{path}: {cell} ports {fields[2:]}, expected {ports}")
             continue
         if fields[0].lower() == ".ends":
             inside = False
@@ -250,6 +254,8 @@ def read_netlist(path):
             continue
         values = dict(field.split("=", 1) for field in fields if "=" in field)
         positional = [field for field in fields if "=" not in field]
+        if positional[-1] in subcircuits:
+            continue
         try:
             if len(positional) == 6:
                 nets, model = tuple(positional[1:5]), positional[5]
@@ -264,7 +270,7 @@ def read_netlist(path):
             raise ValueError(f"{path}: cannot read the instance line {line[:80]!r}") from None
         found[instance.name] = instance
     if not found:
-        raise ValueError(f"{path}: no instance in a subcircuit fcota")
+        raise ValueError(f"{path}: no instance in a subcircuit {cell}")
     return found
 
 

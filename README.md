@@ -149,34 +149,55 @@ A route is drawn whole or not at all. It is refused with `ParameterError` where 
 
 `write` writes FILE.gds, FILE.sch, FILE.spice and FILE.json. The schematic repeats every drawn unit as an instance, dummies included, with the block's net names. The intent record holds each placed primitive's own record and its offset, so `zamtile check` judges every matched group of every primitive against its own ring and dummies.
 
-The script below (tests/blocks/ota.py) places an NMOS pair and its PMOS mirror load and joins them. `make build` runs it on both kits, and signoff judges the cell ota in DRC, LVS and extraction on both. The amplifier fcota is drawn the same way (zamtile/blocks/fcota.py, doc/fcota.rst Section 7). The block crowded (tests/blocks/crowded.py) places its primitives at the least gaps that `add` accepts and routes at the least spaces, and signoff judges it on both kits too.
+The script below (tests/blocks/ota.py) places an NMOS pair and its PMOS mirror load and joins them. Its function `draw(kit)` returns the block, so that another block can place it, and run as a script it writes the four views. `make build` runs it on both kits, and signoff judges the cell ota in DRC, LVS and extraction on both. The amplifier fcota is drawn the same way (zamtile/blocks/fcota.py, doc/fcota.rst Section 7). The block crowded (tests/blocks/crowded.py) places its primitives at the least gaps that `add` accepts and routes at the least spaces, and signoff judges it on both kits too.
 
 ```python
 import sys
 
 import zamtile
 
-kit = zamtile.kit(sys.argv[1])
-block = zamtile.Block(kit, "ota", ports=["vdd", "vss", "inp", "inn", "out", "tail"])
 
-# the pair at the origin, its load 3 um above it
-pair = block.add(zamtile.pair(kit, w=2, l=0.5, fingers=4, name="ota_pair"), 0, 0,
-                 nets={"da": "x", "db": "out", "ga": "inp", "gb": "inn", "s": "tail", "b": "vss"})
-load = block.add(zamtile.mirror(kit, w=2, l=1, device="pmos", name="ota_load"), 0, pair.bbox[3] + 3,
-                 nets={"in": "x", "out": "out", "s": "vdd", "b": "vdd"})
+def draw(kit):
+    block = zamtile.Block(kit, "ota", ports=["vdd", "vss", "inp", "inn", "out", "tail"])
 
-# metal 3 risers from each pin, at 2 um steps along the tracks
-block.connect("x", [pair.pin("da"), load.pin("in")], x=3)
-block.connect("out", [pair.pin("db"), load.pin("out")], x=5)
-block.connect("vdd", [load.pin("s"), load.pin("b", 1)], x=7)
-for net, pin, x in (("inp", pair.pin("ga"), 3), ("inn", pair.pin("gb"), 5), ("tail", pair.pin("s"), 9),
-                    ("vss", pair.pin("b"), 9)):
-    block.connect(net, [pin], x=x)
+    # the pair at the origin, its load 3 um above it
+    pair = block.add(zamtile.pair(kit, w=2, l=0.5, fingers=4, name="ota_pair"), 0, 0,
+                     nets={"da": "x", "db": "out", "ga": "inp", "gb": "inn", "s": "tail", "b": "vss"})
+    load = block.add(zamtile.mirror(kit, w=2, l=1, device="pmos", name="ota_load"), 0, pair.bbox[3] + 3,
+                     nets={"in": "x", "out": "out", "s": "vdd", "b": "vdd"})
 
-# every port labelled on its metal 3
-for net in block.ports:
-    block.label(net, "m3", *block.point(net, "m3"))
-block.write(sys.argv[2])
+    # metal 3 risers from each pin, at 2 um steps along the tracks
+    block.connect("x", [pair.pin("da"), load.pin("in")], x=3)
+    block.connect("out", [pair.pin("db"), load.pin("out")], x=5)
+    block.connect("vdd", [load.pin("s"), load.pin("b", 1)], x=7)
+    for net, pin, x in (("inp", pair.pin("ga"), 3), ("inn", pair.pin("gb"), 5), ("tail", pair.pin("s"), 9),
+                        ("vss", pair.pin("b"), 9)):
+        block.connect(net, [pin], x=x)
+
+    # every port labelled on its metal 3
+    for net in block.ports:
+        block.label(net, "m3", *block.point(net, "m3"))
+    return block
+
+
+if __name__ == "__main__":
+    draw(zamtile.kit(sys.argv[1])).write(sys.argv[2])
+```
+
+A block that the library has built is placed in another block as a primitive is. `add(block, x, y, nets, name)` copies its cell whole into the parent's layout, and `pin(port)` of the placed block is the shape under the port's label, so every port must be labelled before the block is placed. In the parent's netlist each device of the placed block is named NAME_DEVICE (amp_ota_pair_A_0) and each inner net NAME_NET (amp_x), and `devices` is refused, because the devices keep their own names. The parent's intent record nests the placed block's record, and `zamtile check` names its rows through the instance (amp/ota_pair). The parent's routes keep the spacing to every shape of the placed block, its own metal 3 and metal 4 included. The script tests/blocks/nested.py places the ota beside a switch and joins the switch's `a` to the ota's `out`, as below. `make build` runs it on both kits, and signoff judges the cell nested in DRC, LVS and extraction on both.
+
+```python
+# the ota at the origin, the switch 3 um to its right
+amp = block.add(draw(kit), 0, 0, name="amp",
+                nets={"vdd": "vdd", "vss": "vss", "inp": "inp", "inn": "inn", "out": "out", "tail": "tail"})
+switch = block.add(zamtile.switch(kit, wn=1, wp=1, l=least_length(kit), fingers=1, name="nested_switch"),
+                   amp.bbox[2] + 3, 0, nets={"a": "out", "b": "hold", "on": "on", "vdd": "vdd", "vss": "vss"})
+
+# out from the ota's riser to the spine of a, on a metal 4 line level with both ends
+out = amp.pin("out")
+spine = switch.pin("a", -1)
+level = out.box[1] + 3
+block.connect("out", [out, spine], x=[level, level], trunk=level)
 ```
 
 ## 7 Layout
