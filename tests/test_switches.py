@@ -16,10 +16,20 @@ from zamtile.prims.switch import switch_devices
 
 LOOP = csa.ROLES["loop"]
 SIZE = csa.SwitchSize(4, 4, 0.35, 1)
+F_U  = 30e6
+
+# R_max at the loop-pole rule's limit, 1 / (2 pi C_behind 5 beta f_u), with beta 1/5.7 at cpar = 0
+# and 1/7.7 at cpar = 2 pF
+LIMITS = {
+    ("loop", 0.0): 1 / (2 * math.pi * (4.7 / 5.7) * 1e-12 * 5 * F_U / 5.7),
+    ("loop", 2.0): 1 / (2 * math.pi * (6.7 / 7.7) * 1e-12 * 5 * F_U / 7.7),
+    ("mass", 0.0): 1 / (2 * math.pi * 4e-12 * 5 * F_U / 5.7),
+    ("mass", 2.0): 1 / (2 * math.pi * 6e-12 * 5 * F_U / 7.7),
+}
 
 
-def measurement(resistance, terminal=20e-15, corner="ss_cold"):
-    return switches.Measurement("loop", corner, SIZE, 0.7, 1.2, ((0.7, resistance / 2), (0.9, resistance)),
+def measurement(resistance, terminal=20e-15, corner="ss_cold", role="loop"):
+    return switches.Measurement(role, corner, SIZE, 0.7, 1.2, ((0.7, resistance / 2), (0.9, resistance)),
                                 terminal)
 
 
@@ -46,6 +56,23 @@ def test_pole_by_hand():
 
 def test_beta_by_hand():
     assert switches.beta() == pytest.approx(1 / 5.7, rel=1e-9)
+    assert switches.beta(2.0) == pytest.approx(1 / 7.7, rel=1e-9)
+
+
+def test_capacitance_behind_by_hand():
+    # CF in series with 4.7 pF and 6.7 pF, and the sense capacitors with C_P
+    assert switches.behind("loop", 0.0) == pytest.approx(4.7 / 5.7, rel=1e-9)
+    assert switches.behind("loop", 2.0) == pytest.approx(6.7 / 7.7, rel=1e-9)
+    assert switches.behind("mass", 0.0) == pytest.approx(4.0, rel=1e-9)
+    assert switches.behind("mass", 2.0) == pytest.approx(6.0, rel=1e-9)
+
+
+def test_capacitance_behind_matches_the_front_end_roles():
+    # csa.ROLES gives it at cpar = 0 to 10 fF
+    inside = [name for name, role in csa.ROLES.items() if role.behind is not None]
+    assert inside == ["loop", "mass"]
+    for name in inside:
+        assert switches.behind(name, 0.0) == pytest.approx(csa.ROLES[name].behind, abs=0.005)
 
 
 # --------------------------------------------------------------------
@@ -61,19 +88,74 @@ def test_seven_time_constants(factor, held):
     assert result.passed is held
 
 
+@pytest.mark.parametrize("role_name, cpar", list(LIMITS))
 @pytest.mark.parametrize("factor, held", [(0.999, True), (1.001, False)])
-def test_loop_pole(factor, held):
-    bandwidth = 5e6
-    limit = 1 / (2 * math.pi * 0.82e-12 * 5 * bandwidth)
-    result = switches.verdict(measurement(limit * factor), LOOP, bandwidth)
+def test_loop_pole_at_each_cpar(role_name, cpar, factor, held):
+    result = switches.verdict(measurement(LIMITS[(role_name, cpar)] * factor, role=role_name),
+                              csa.ROLES[role_name], F_U, cpars=(cpar,))
     assert result.settles
     assert result.pole_clear is held
     assert result.passed is held
 
 
+# The loop switch's limit at 2 pF lies 28 % above its limit at 0, and the mass switch's limit at 0
+# lies 11 % above its limit at 2 pF, so each is past one limit only.
+@pytest.mark.parametrize("role_name, cpar, other", [("loop", 0.0, 2.0), ("mass", 2.0, 0.0)])
+def test_switch_past_its_limit_at_one_cpar_fails(role_name, cpar, other):
+    result = switches.verdict(measurement(LIMITS[(role_name, cpar)] * 1.001, role=role_name),
+                              csa.ROLES[role_name], F_U)
+    assert {each.cpar: each.clear for each in result.poles} == {cpar: False, other: True}
+    assert result.misses == [f"DR-14 at {cpar:g} pF"]
+    assert not result.passed
+
+
+# pole / beta f_u goes as 1 / (C_behind beta): for the loop switch 0.8246 x 0.1754 = 0.1447 at 0 pF
+# and 0.8701 x 0.1299 = 0.1130 at 2 pF, so it binds at 0; for the mass switch 4 x 0.1754 = 0.7018
+# and 6 x 0.1299 = 0.7792, so it binds at 2 pF
+@pytest.mark.parametrize("cpars", [(0.0, 2.0), (2.0, 0.0)])
+@pytest.mark.parametrize("role_name, binds", [("loop", 0.0), ("mass", 2.0)])
+def test_binding_cpar_in_either_order(role_name, binds, cpars):
+    result = switches.verdict(measurement(1e3, role=role_name), csa.ROLES[role_name], F_U, cpars)
+    assert [each.cpar for each in result.poles] == list(cpars)
+    assert result.binding.cpar == binds
+
+
+def test_binding_pole_in_both_orders():
+    tight, loose = switches.Pole(0.0, 1.0, 30e6, 5e6), switches.Pole(2.0, 1.0, 40e6, 5e6)
+    assert switches.binding([tight, loose]) is tight
+    assert switches.binding([loose, tight]) is tight
+
+
+def test_binding_of_equal_poles_is_the_first():
+    first, second = switches.Pole(0.0, 1.0, 30e6, 5e6), switches.Pole(2.0, 1.0, 30e6, 5e6)
+    assert switches.binding([first, second]) is first
+
+
+def test_binding_of_no_pole_fails():
+    with pytest.raises(ToolError, match="no loop pole"):
+        switches.binding([])
+
+
 def test_switch_outside_the_loop_has_no_pole():
     result = switches.verdict(measurement(1e3), csa.ROLES["hold"], 1e6)
-    assert result.pole is None and result.pole_clear
+    assert result.poles == () and result.pole_clear and result.binding is None
+
+
+@pytest.mark.parametrize("cpar", [-1e-3, math.nan, math.inf, "2p", None, True])
+def test_garbled_cpar_fails(cpar):
+    with pytest.raises(ToolError, match="C_P of"):
+        switches.verdict(measurement(1e3), LOOP, F_U, cpars=(0.0, cpar))
+
+
+def test_no_cpar_fails():
+    with pytest.raises(ToolError, match="no C_P"):
+        switches.verdict(measurement(1e3), LOOP, F_U, cpars=())
+
+
+def test_role_inside_the_loop_without_its_capacitance_fails():
+    role = csa.Role(LOOP.levels, 1.0, 240.0, 0.5)
+    with pytest.raises(ToolError, match="no capacitance behind role 'hold'"):
+        switches.verdict(measurement(1e3, role="hold"), role, F_U)
 
 
 def test_rules_only_at_ss_cold():
@@ -81,9 +163,9 @@ def test_rules_only_at_ss_cold():
         switches.verdict(measurement(1e3, corner="tt"), LOOP, 1e6)
 
 
-@pytest.mark.parametrize("bandwidth", [0.0, -1e6, math.nan])
-def test_unusable_loop_bandwidth_fails(bandwidth):
-    with pytest.raises(ToolError, match="beta f_u"):
+@pytest.mark.parametrize("bandwidth", [0.0, -1e6, math.nan, math.inf, "30e6"])
+def test_unusable_unity_gain_frequency_fails(bandwidth):
+    with pytest.raises(ToolError, match="f_u of"):
         switches.verdict(measurement(1e3), LOOP, bandwidth)
 
 
@@ -208,20 +290,28 @@ def test_unknown_kit_refused_on_the_command_line(capsys):
     assert "nokit" in capsys.readouterr().err
 
 
-def test_missed_rule_fails_the_command(monkeypatch, tmp_path, capsys):
+# Each switch's R_max 1 % past its limit at the cpar where it binds. Its pole there is the limit's
+# 5 beta f_u over 1.01, and at the other cpar it scales with the ratio of C_behind.
+@pytest.mark.parametrize("role_name, cpar, rows", [
+    ("loop", 0.0, [("0", "0.1754", "0.825", "26.1", "26.3", "4.95", "miss DR-14, binds"),
+                   ("2", "0.1299", "0.870", "24.7", "19.5", "6.34", "pass")]),
+    ("mass", 2.0, [("0", "0.1754", "4.000", "28.9", "26.3", "5.50", "pass"),
+                   ("2", "0.1299", "6.000", "19.3", "19.5", "4.95", "miss DR-14, binds")]),
+])
+def test_missed_rule_fails_the_command(role_name, cpar, rows, monkeypatch, tmp_path, capsys):
     def fake(kit, role, corner, folder, root, size):
-        # the loop switch's pole 1 % short of five times beta f_u, with 30 MHz for f_u
-        limit = 1 / (2 * math.pi * LOOP.behind * 1e-12 * 5 * switches.beta() * 30e6)
-        value = limit * 1.01 if role == "loop" else 1e3
+        value = LIMITS[(role_name, cpar)] * 1.01 if role == role_name else 1e3
         return switches.Measurement(role, corner.name, size, 0.7, 1.2, ((0.7, value),), 20e-15)
 
     monkeypatch.setattr(switches, "measure", fake)
-    monkeypatch.setattr(switches, "unity_gain", lambda kit: 30e6)
+    monkeypatch.setattr(switches, "unity_gain", lambda kit: F_U)
     monkeypatch.setattr(ngspice, "pdk_root", lambda kit: "/none")
     assert switches.main(["--output", str(tmp_path), "--workers", "1"]) == 1
     printed = capsys.readouterr().out
-    assert re.search(r"^loop .* miss DR-14$", printed, re.MULTILINE)
-    assert "missed at ss_cold: loop" in printed
+    assert re.search(rf"^{role_name} .* miss DR-14 at {cpar:g} pF$", printed, re.MULTILINE)
+    poles = printed.split("\nLoop poles")[1].split("\n\n")[0].splitlines()[2:]
+    assert [tuple(line.split(maxsplit=7)[1:]) for line in poles if line.split()[0] == role_name] == rows
+    assert f"missed at ss_cold: {role_name}" in printed
 
 
 # --------------------------------------------------------------------

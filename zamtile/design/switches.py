@@ -26,6 +26,7 @@ MARGIN    = 5           # least ratio of a loop switch's pole to beta f_u (DR-14
 CF        = 1.0         # pF
 CS        = 4.0         # pF, CS1 + CS2
 CIN       = 0.7         # pF, the input pair's gate
+CPARS     = (0.0, 2.0)  # pF on the mass node, C_P of the two charge-gain rows (DR-26)
 RULES_AT  = "ss_cold"
 
 
@@ -84,8 +85,27 @@ def swept(kit, role):
 # Figures and rules
 # --------------------------------------------------------------------
 
-def beta():
-    return CF / (CF + CS + CIN)
+def _capacitance(cpar):
+    if isinstance(cpar, bool) or not isinstance(cpar, (int, float)) or not 0 <= cpar < math.inf:
+        raise ToolError(f"C_P of {cpar!r} pF on the mass node")
+    return float(cpar)
+
+
+def beta(cpar=0.0):
+    return CF / (CF + CS + CIN + _capacitance(cpar))
+
+
+def behind(role_name, cpar=0.0):
+    """pF in series with a loop switch with C_P of cpar pF on the mass node."""
+    cpar = _capacitance(cpar)
+    if role_name == "mass":
+        return CS + cpar
+
+    # CF in series with the input node, which holds the mass node while the mass switch is closed
+    if role_name == "loop":
+        node = CS + CIN + cpar
+        return CF * node / (CF + node)
+    raise ToolError(f"no capacitance behind role {role_name!r} inside the loop")
 
 
 def time_constant(resistance, load, terminal):
@@ -131,10 +151,34 @@ class Measurement:
 
 
 @dataclass(frozen=True)
+class Pole:
+    cpar: float             # pF on the mass node
+    behind: float           # pF
+    frequency: float        # Hz
+    loop_bandwidth: float   # Hz, beta f_u with this cpar
+
+    @property
+    def ratio(self):
+        return self.frequency / self.loop_bandwidth
+
+    @property
+    def clear(self):
+        return self.frequency >= MARGIN * self.loop_bandwidth
+
+
+def binding(poles):
+    """The Pole of the least ratio to beta f_u; of equal ones, the first."""
+    poles = list(poles)
+    if not poles:
+        raise ToolError("no loop pole to pick from")
+    return min(poles, key=lambda each: each.ratio)
+
+
+@dataclass(frozen=True)
 class Verdict:
     measurement: Measurement
     role: csa.Role
-    loop_bandwidth: float   # Hz, beta f_u at the rule corner
+    poles: tuple            # Pole at each cpar, none outside the loop
 
     @property
     def tau(self):
@@ -149,26 +193,38 @@ class Verdict:
         return self.settling <= self.role.time * 1e-9
 
     @property
-    def pole(self):
-        if self.role.behind is None:
-            return None
-        return pole(self.measurement.resistance, self.role.behind * 1e-12)
+    def pole_clear(self):
+        return all(each.clear for each in self.poles)
 
     @property
-    def pole_clear(self):
-        return self.pole is None or self.pole >= MARGIN * self.loop_bandwidth
+    def binding(self):
+        return binding(self.poles) if self.poles else None
+
+    @property
+    def misses(self):
+        found = [] if self.settles else ["RV-2"]
+        return found + [f"DR-14 at {each.cpar:g} pF" for each in self.poles if not each.clear]
 
     @property
     def passed(self):
         return self.settles and self.pole_clear
 
 
-def verdict(measurement, role, loop_bandwidth):
-    if not loop_bandwidth > 0 or not math.isfinite(loop_bandwidth):
-        raise ToolError(f"beta f_u of {loop_bandwidth!r} Hz cannot judge a pole")
+def verdict(measurement, role, unity_gain, cpars=CPARS):
+    """Both rules of one switch; a switch inside the loop is judged at every cpar."""
+    if isinstance(unity_gain, bool) or not isinstance(unity_gain, (int, float)) or not 0 < unity_gain < math.inf:
+        raise ToolError(f"f_u of {unity_gain!r} Hz cannot judge a pole")
     if measurement.corner != RULES_AT:
         raise ToolError(f"the rules hold at {RULES_AT}, not at {measurement.corner}")
-    return Verdict(measurement, role, loop_bandwidth)
+    if not cpars:
+        raise ToolError("no C_P on the mass node to judge a pole at")
+    poles = []
+    if role.behind is not None:
+        for cpar in cpars:
+            capacitance = behind(measurement.role, cpar)
+            poles.append(Pole(float(cpar), capacitance, pole(measurement.resistance, capacitance * 1e-12),
+                              beta(cpar) * unity_gain))
+    return Verdict(measurement, role, tuple(poles))
 
 
 # --------------------------------------------------------------------
@@ -375,10 +431,10 @@ def measure(kit, role_name, corner, folder, pdk_root=None, size=None):
 # Tables
 # --------------------------------------------------------------------
 
-def _row(cells, columns, verdict=False):
+def _row(cells, columns, verdict=False, names=2):
     """Names to the left and figures to the right; a verdict stands two spaces after the figures."""
     figures = cells[:-1] if verdict else cells
-    line = "".join(f"{cell:<{width}}" if index < 2 else f"{cell:>{width}}"
+    line = "".join(f"{cell:<{width}}" if index < names else f"{cell:>{width}}"
                    for index, (cell, width) in enumerate(zip(figures, columns)))
     return line + f"  {cells[-1]}" if verdict else line
 
@@ -395,22 +451,37 @@ def _where(measurement, role):
     return "inside"
 
 
-def rules_table(verdicts, loop_bandwidth):
+def _verdict(misses):
+    return "miss " + ", ".join(misses) if misses else "pass"
+
+
+def rules_table(verdicts):
     titles = ("role", "switches", "MN W/L/nf", "MP W/L/nf", "R_max at", "level (V)", "R_max (kOhm)",
-              "C_term (fF)", "tau (ns)", "7 tau (ns)", "time (ns)", "pole (MHz)", "5 beta f_u (MHz)", "verdict")
-    widths = (11, 16, 14, 14, 14, 11, 14, 13, 10, 12, 11, 12, 18)
+              "C_term (fF)", "tau (ns)", "7 tau (ns)", "time (ns)", "verdict")
+    widths = (11, 16, 14, 14, 14, 11, 14, 13, 10, 12, 11)
     lines = [_row(titles, widths, verdict=True)]
     for item in verdicts:
         measurement, role = item.measurement, item.role
-        pole_cells = ("-", "-") if item.pole is None else (f"{item.pole / 1e6:.1f}",
-                                                           f"{MARGIN * loop_bandwidth / 1e6:.1f}")
-        misses = [name for name, held in (("RV-2", item.settles), ("DR-14", item.pole_clear)) if not held]
         cells = (measurement.role, " ".join(switches_of(measurement.role)), *_devices(measurement.size),
                  _where(measurement, role), f"{measurement.level:.3f}",
                  f"{measurement.resistance / 1e3:.2f}", f"{measurement.terminal * 1e15:.1f}",
-                 f"{item.tau * 1e9:.2f}", f"{item.settling * 1e9:.1f}", f"{role.time:g}", *pole_cells,
-                 "pass" if not misses else "miss " + ", ".join(misses))
+                 f"{item.tau * 1e9:.2f}", f"{item.settling * 1e9:.1f}", f"{role.time:g}", _verdict(item.misses))
         lines.append(_row(cells, widths, verdict=True))
+    return "\n".join(lines)
+
+
+def poles_table(verdicts):
+    titles = ("role", "cpar (pF)", "beta", "C_behind (pF)", "pole (MHz)", "5 beta f_u (MHz)",
+              "pole / beta f_u", "verdict")
+    widths = (11, 10, 8, 15, 12, 18, 17)
+    lines = [_row(titles, widths, verdict=True, names=1)]
+    for item in verdicts:
+        for each in item.poles:
+            held = _verdict([] if each.clear else ["DR-14"])
+            cells = (item.measurement.role, f"{each.cpar:g}", f"{beta(each.cpar):.4f}", f"{each.behind:.3f}",
+                     f"{each.frequency / 1e6:.1f}", f"{MARGIN * each.loop_bandwidth / 1e6:.1f}",
+                     f"{each.ratio:.2f}", held + (", binds" if each is item.binding else ""))
+            lines.append(_row(cells, widths, verdict=True, names=1))
     return "\n".join(lines)
 
 
@@ -468,16 +539,18 @@ def main(argv=None):
                     for role in roles for name, corner in found.items()}
             f_u = bandwidth.result()
             measurements = {key: future.result() for key, future in runs.items()}
-        loop_bandwidth = beta() * f_u
-        verdicts = [verdict(measurements[(role, RULES_AT)], csa.ROLES[role], loop_bandwidth) for role in roles]
+        verdicts = [verdict(measurements[(role, RULES_AT)], csa.ROLES[role], f_u) for role in roles]
     except ToolError as error:
         print(f"switches: {error}", file=sys.stderr)
         return 1
 
     others = [name for name in found if name != RULES_AT] + [RULES_AT]
-    print(f"{kit.name} front-end switches at {RULES_AT}: beta = {beta():.4f} (CF {CF:g} pF, CS1 + CS2 {CS:g} pF, "
-          f"C_in {CIN:g} pF), f_u = {f_u / 1e6:.2f} MHz, beta f_u = {loop_bandwidth / 1e6:.2f} MHz")
-    print(rules_table(verdicts, loop_bandwidth))
+    print(f"{kit.name} front-end switches at {RULES_AT}: f_u = {f_u / 1e6:.2f} MHz, CF {CF:g} pF, "
+          f"CS1 + CS2 {CS:g} pF, C_in {CIN:g} pF")
+    print(rules_table(verdicts))
+    print()
+    print(f"Loop poles at {RULES_AT} with C_P on the mass node, beta = CF / (CF + CS1 + CS2 + C_P + C_in)")
+    print(poles_table(verdicts))
     print()
     print("R_max (kOhm) at every corner")
     print(corners_table(measurements, others))

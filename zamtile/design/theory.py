@@ -10,6 +10,7 @@ from pathlib import Path
 
 SETTLING_TIME = 290e-9      # s, the sense phase less its non-overlap gap
 PAIR_INPUT    = {"sky130": 0.7e-12, "sg13g2": 2.5e-12}     # F, the input pair's gate capacitance
+MASS_NODE     = 2e-12       # F, C_P on the mass node of the row charge_gain_cp
 
 
 class TheoryError(ValueError):
@@ -121,7 +122,10 @@ def read_values(path, netlist):
         corner = (line["where"] or "").split(" ")[0]
         if not corner:
             raise TheoryError(f"{path}:{number}: no corner in {line['where']!r}")
-        found.setdefault(corner, {})[line["row"]] = value
+        rows = found.setdefault(corner, {})
+        if line["row"] in rows:
+            raise TheoryError(f"{path}:{number}: a second {line['row']} at {corner} ({netlist})")
+        rows[line["row"]] = value
 
     figures = {}
     for corner, rows in found.items():
@@ -142,18 +146,29 @@ def main(argv=None):
     parser.add_argument("--netlist", default="layout", choices=("schematic", "layout"))
     parser.add_argument("--cf", type=float, default=1e-12)
     parser.add_argument("--csense", type=float, default=2e-12, help="each sense capacitor, F")
+    parser.add_argument("--cpar", type=float, default=MASS_NODE,
+                        help="C_P on the mass node for the second budget, F (default 2e-12)")
     arguments = parser.parse_args(argv)
+    cpars = (0.0, arguments.cpar)
     try:
-        beta = feedback_factor(arguments.cf, arguments.csense, arguments.csense, PAIR_INPUT[arguments.kit])
-        terms, worst = budget(read_values(arguments.values, arguments.netlist), beta)
+        figures = read_values(arguments.values, arguments.netlist)
+        betas = [feedback_factor(arguments.cf, arguments.csense, arguments.csense, PAIR_INPUT[arguments.kit], cp)
+                 for cp in cpars]
+        budgets = [budget(figures, beta) for beta in betas]
     except TheoryError as error:
         print(f"theory: {error}", file=sys.stderr)
         return 2
-    print(f"beta = {beta:.4f}, settling time {SETTLING_TIME * 1e9:.0f} ns, {arguments.netlist} netlist")
-    print(f"{'corner':<10}{'gain (%)':>10}{'settling (%)':>14}{'sum (%)':>10}")
-    for corner, (gain, settling, total) in terms.items():
-        print(f"{corner:<10}{gain:>10.3f}{settling:>14.3f}{total:>10.3f}")
-    print(f"worst: {worst}")
+
+    # one group of columns for each C_P
+    titles = [f"cpar = {cp * 1e12:g} pF" for cp in cpars]
+    print(f"beta = {betas[0]:.4f} at {titles[0]}, {betas[1]:.4f} at {titles[1]}, "
+          f"settling time {SETTLING_TIME * 1e9:.0f} ns, {arguments.netlist} netlist")
+    print(f"{'':<10}" + "".join(f"{title:>34}" for title in titles))
+    print(f"{'corner':<10}" + f"{'gain (%)':>10}{'settling (%)':>14}{'sum (%)':>10}" * len(cpars))
+    for corner in figures:
+        print(f"{corner:<10}" + "".join(f"{gain:>10.3f}{settling:>14.3f}{total:>10.3f}"
+                                        for gain, settling, total in (terms[corner] for terms, _ in budgets)))
+    print("worst: " + ", ".join(f"{worst} at {title}" for (_, worst), title in zip(budgets, titles)))
     return 0
 
 
