@@ -171,3 +171,18 @@ def test_command_line_refuses_a_missing_netlist_with_one_line(tmp_path, capsys):
     error = capsys.readouterr().err.splitlines()
     assert len(error) == 1 and "no such netlist" in error[0]
     assert not (tmp_path / "csa.gds").exists()
+
+
+def wiring_length(block, net):
+    return sum(max(box[2] - box[0], box[3] - box[1]) for layer in ("m3", "m4")
+               for box in block.boxes.get(layer, {}).get(net, []))
+
+
+@pytest.mark.xfail(strict=True, reason="inn joins fcota, CF and five switches across the row, about 350 um of "
+                                       "metal 3 and metal 4, while vha joins one switch and its array in about "
+                                       "75 um; the floorplan keeps inn straight and unshared, not shortest")
+def test_inn_has_the_shortest_wiring_of_the_block(built):
+    _, block, _, _ = built
+    nets = {net for layer in ("m3", "m4") for net in block.boxes.get(layer, {})}
+    lengths = {net: wiring_length(block, net) for net in nets}
+    assert min(lengths, key=lengths.get) == "inn", sorted(lengths.items(), key=lambda item: item[1])[:4]

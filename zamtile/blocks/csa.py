@@ -216,6 +216,24 @@ ROW = ("SV1", "SV2", "SL1", "SL2", "CF", "SM1", "SM2", "SM3", "SR1", "SR2", "SF"
 ARRAYS = {"CF": ("CF",), "CHA": ("CHA",), "CHS": ("CHS",)}
 
 
+def plate_columns(array):
+    """Where each port of a capacitor array leaves it downwards, in um from its left edge.
+
+    A port with a metal 1 spine leaves along the spine; one of a single row has no spine, so
+    its track is carried out to a column left of the array, 1.5 um apart.
+    """
+    left = array.cell.dbbox().left
+    columns, outside = {}, 0
+    for port in array.ports:
+        spines = [box for layer, box in array.pins[port] if layer == "m1"]
+        if spines:
+            columns[port] = (spines[-1][0] + spines[-1][2]) / 2 - left
+        else:
+            outside += 1
+            columns[port] = -1.5 * outside
+    return columns
+
+
 def layout(kit, netlist, amplifier_netlist):
     """csa drawn from the switch and caparray primitives around fcota placed whole."""
     sizes, capacitors = read_sizes(kit, netlist)
@@ -259,10 +277,8 @@ def layout(kit, netlist, amplifier_netlist):
             for index, capacitor in enumerate(held, 1):
                 nets[f"top{index}"], nets[f"bot{index}"] = plates[capacitor]
             if nets["top1"] == "inn":
-                # CF's top-plate spine over the amplifier's inn riser, so that inn runs straight up
-                spine = [box for layer, box in array.pins["top1"] if layer == "m1"][-1]
-                reach = (spine[0] + spine[2]) / 2 - array.cell.dbbox().left
-                target = amp.pin("inn").centre[0] - reach
+                # CF's top-plate riser over the amplifier's inn riser, so that inn runs straight up
+                target = amp.pin("inn").centre[0] - plate_columns(array)["top1"]
                 if target < x:
                     raise ValueError("the switches left of CF reach past the amplifier's inn riser")
                 x = target
@@ -290,7 +306,8 @@ def layout(kit, netlist, amplifier_netlist):
     out = max(amp.pins("out"), key=lambda pin: pin.box[3] - pin.box[1])
     riser(out, out.box[3] - 0.25)
     riser(amp.pin("vdd"), amp.pin("vdd").box[0] + 68.0)
-    vss = [pin for pin in amp.pins("vss") if pin.layer == "m3" and pin.box[3] - pin.box[1] > 10][-1]
+    vss = max((pin for pin in amp.pins("vss") if pin.layer == "m3" and pin.box[3] - pin.box[1] > 10),
+              key=lambda pin: pin.box[0])
     riser(vss, vss.box[3] - 0.25)
 
     for name in ROW:
@@ -299,18 +316,15 @@ def layout(kit, netlist, amplifier_netlist):
         if name in ARRAYS:
             # spines carried down on metal 1 under the array, then up the stack to the bus; a net
             # of a single row has no spine, so its track is carried out to the left of the array
-            outside = 0
-            for port in instance.primitive.ports:
+            for port, offset in plate_columns(instance.primitive).items():
+                column = instance.bbox[0] + offset
                 spines = [pin for pin in instance.pins(port) if pin.layer == "m1"]
                 if spines:
-                    column = spines[-1].centre[0]
                     level = instance.bbox[1] - 1.0
                     block.wire(spines[-1].net, "m1", column, level, column, spines[-1].box[1] + 0.25)
                     block.stack(spines[-1].net, "m1", "m3", column, level)
                 else:
                     track = instance.pin(port, 0)
-                    outside += 1
-                    column = instance.bbox[0] - 1.5 * outside
                     level = track.centre[1]
                     block.wire(track.net, "m2", column, level, track.box[0] + 0.25, level)
                     block.stack(track.net, "m2", "m3", column, level)
