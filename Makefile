@@ -27,7 +27,7 @@ SCHEMATIC_KITS  := sky130 sg13g2
 CELLS           := fcota csa
 NETLISTS        := $(foreach kit,$(SCHEMATIC_KITS),$(patsubst xschem/$(kit)/%.sch,build/xschem/$(kit)/%.spice,$(wildcard xschem/$(kit)/*.sch)))
 
-.PHONY: setup build tables sizing csa study switches netlists signoff check check-layout test bench pending clean
+.PHONY: setup build tables sizing csa study switches netlists signoff check check-layout test bench overlap pending clean
 
 # --------------------------------------------------------------------
 # Python environment
@@ -143,7 +143,13 @@ pending:
 
 check: build netlists check-layout test
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
-	@$(MAKE) --no-print-directory pending
+	@$(MAKE) --no-print-directory overlap pending
+
+# The charge-gain rows of the last SKY130 run with CF's plate overlap counted once. A miss (status
+# 1) is printed, because signoff/pending lists those rows; an input that cannot be read fails.
+overlap: $(VENV)/.ready
+	@status=0; $(VENV)/bin/python -m zamtile.design.overlap build/sky130/csa.gds \
+		build/signoff/csa_sky130/spec/values.csv || status=$$?; test $$status -le 1
 
 bench: $(VENV)/.ready
 	$(VENV)/bin/python -m zamtile.bench

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import json
+import math
 import os
 import re
 import subprocess
@@ -15,9 +16,11 @@ import klayout.db as db
 import pytest
 
 import zamtile
-from zamtile import check
+from zamtile import check, devices
 from zamtile.prims import caparray as capacitor_array
 from zamtile.errors import ParameterError
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def centre_of(units):
@@ -157,6 +160,245 @@ def test_one_odd_count_takes_the_centre(sky130):
     assert primitive.intent["split"] is None
     single = primitive.intent["groups"]["C1"]["units"]
     assert len(single) == 1 and (single[0]["row"], single[0]["slot"]) == (2, 2)
+
+
+# --------------------------------------------------------------------
+# Plate wiring
+# --------------------------------------------------------------------
+
+def regions(kit, path):
+    """Merged region of a kit layer in the top cell of path, in database units."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+
+    def region(name):
+        index = layout.find_layer(*kit.layer(name))
+        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+    return region
+
+
+def um(kit, box):
+    return db.Box(*(kit.um(value) for value in box))
+
+
+def places(primitive):
+    return [unit for group in primitive.intent["groups"].values() for unit in group["units"]] + \
+        primitive.intent["dummies"]
+
+
+def channels(kit, primitive):
+    """Track nets of the channel under each row, from the row down."""
+    track = kit.capacitor["track"]
+    levels = [((box[1] + box[3]) / 2, net) for net, pins in primitive.pins.items()
+              for layer, box in pins if layer == track]
+    bottoms = sorted({unit["box"][1] for unit in places(primitive)})
+    found = {}
+    for row, bottom in enumerate(bottoms):
+        floor = bottoms[row - 1] if row else -math.inf
+        found[row] = [net for level, net in sorted(levels, reverse=True) if floor < level < bottom]
+    return found
+
+
+def test_end_contact_alone_is_left_out(kit):
+    spec = devices.CapacitorSpec(5.0, 5.0)
+    devices.generate(kit, [spec])
+    unit = devices.load_capacitor(kit, spec)
+    capacitor = kit.capacitor
+
+    def region(cell, name):
+        index = cell.layout().find_layer(*kit.layer(name))
+        return db.Region() if index is None else db.Region(cell.shapes(index)).merged()
+
+    mim = region(unit.cell, "mim")
+    metal, cuts = region(unit.cell, capacitor["top"]), region(unit.cell, capacitor["top_via"])
+    kept = capacitor_array._without_end_contact(kit, unit)
+    kept_metal, kept_cuts = region(kept.cell, capacitor["top"]), region(kept.cell, capacitor["top_via"])
+
+    # the top plate and every cut under it stay whole, and nothing of the top metal lies off the MIM
+    assert (kept_metal ^ metal.interacting(mim)).is_empty()
+    assert (kept_cuts ^ cuts.interacting(metal.interacting(mim))).is_empty()
+    assert (kept_metal - mim).is_empty()
+    assert kept.extents[capacitor["top"]] == kept_metal.bbox().to_dtype(kit.dbu)
+
+    # Magic's SKY130 unit draws the strip and its via3 column; the SG13G2 unit has none to lose
+    if kit.name == "sky130":
+        assert not (metal - mim).is_empty() and kept_cuts.count() < cuts.count()
+    else:
+        assert (kept_metal ^ metal).is_empty() and (kept_cuts ^ cuts).is_empty()
+
+
+def test_no_top_metal_beside_the_plates_but_the_stubs(kit, tmp_path):
+    """Off the MIM the top metal holds one stub a unit, down from its plate into the channel."""
+    primitive = zamtile.caparray(kit, units=(1, 3), centroid=False, name="stubs")
+    primitive.write(tmp_path / "stubs.gds")
+    region = regions(kit, tmp_path / "stubs.gds")
+    mim = region("mim")
+    outside = region(kit.capacitor["top"]) - mim
+    boxes = [um(kit, unit["box"]) for unit in places(primitive)]
+
+    stubs = [polygon.bbox() for polygon in outside.each()]
+    owners = [[box for box in boxes if stub.top == box.bottom and box.left <= stub.left and stub.right <= box.right]
+              for stub in stubs]
+    assert all(len(owner) == 1 for owner in owners)
+    assert sorted((owner[0].left, owner[0].bottom) for owner in owners) == \
+        sorted((box.left, box.bottom) for box in boxes)
+
+    # the only cut of the top via off the MIM is the one at the foot of each stub
+    cuts = region(kit.capacitor["top_via"]) - mim
+    assert cuts.count() == len(boxes)
+    assert (cuts - outside).is_empty()
+
+
+@pytest.mark.parametrize("units, centroid, dummies", [((1, 1, 4), True, 1), ((2, 4), False, 0)])
+def test_tracks_run_bottom_plates_gnd_top_plates(kit, units, centroid, dummies):
+    primitive = zamtile.caparray(kit, units=units, centroid=centroid, dummies=dummies, name="order")
+    names = list(primitive.intent["groups"])
+    rows = {}
+    for name, group in primitive.intent["groups"].items():
+        for unit in group["units"]:
+            rows.setdefault(unit["row"], set()).add(name)
+    for dummy in primitive.intent["dummies"]:
+        rows.setdefault(dummy["row"], set()).add(None)
+
+    found = channels(kit, primitive)
+    assert sorted(found) == sorted(rows)
+    for row, present in rows.items():
+        expected = ([f"bot{index}" for index, name in enumerate(names, 1) if name in present] +
+                    (["gnd"] if None in present else []) +
+                    [f"top{index}" for index, name in enumerate(names, 1) if name in present])
+        assert found[row] == expected, f"row {row}"
+
+    # spines outwards from the array: top plates, gnd, bottom plates, for every net on two rows or more
+    spine = kit.capacitor["spine"]
+    columns = sorted(((box[0] + box[2]) / 2, net) for net, pins in primitive.pins.items()
+                     for layer, box in pins if layer == spine)
+    order = ([f"top{index}" for index in range(1, len(names) + 1)] + (["gnd"] if dummies else []) +
+             [f"bot{index}" for index in range(1, len(names) + 1)])
+    spined = [net for net in order if sum(net in row for row in found.values()) > 1]
+    assert [net for _, net in columns] == spined
+    assert len(spined) >= 2 * len(names) - 2 + dummies
+
+
+def test_no_bottom_plate_stub_crosses_a_top_plate_track(kit, tmp_path):
+    primitive = zamtile.caparray(kit, units=(1, 1, 4), centroid=True, name="crossing")
+    primitive.write(tmp_path / "crossing.gds")
+    region = regions(kit, tmp_path / "crossing.gds")
+
+    # each bottom plate merges with its stub, apart from the top stubs' pads on the same metal
+    plates = region(kit.capacitor["bottom"]).interacting(region("mim"))
+    tracks = db.Region([um(kit, box) for net, pins in primitive.pins.items() if net.startswith("top")
+                        for layer, box in pins if layer == kit.capacitor["track"]])
+    assert not tracks.is_empty()
+    assert (plates & tracks).is_empty()
+
+
+def test_every_capacitor_lands_alike_in_every_unit(kit):
+    """In the request's array the stubs of one plate reach their track at one depth in every unit."""
+    primitive = zamtile.caparray(kit, units=(1, 1, 4), centroid=True, name="alike")
+    track = kit.capacitor["track"]
+    for index, group in enumerate(primitive.intent["groups"].values(), 1):
+        for net in (f"top{index}", f"bot{index}"):
+            levels = [(box[1] + box[3]) / 2 for layer, box in primitive.pins[net] if layer == track]
+            depths = {round(unit["box"][1] - max(level for level in levels if level < unit["box"][1]), 4)
+                      for unit in group["units"]}
+            assert len(depths) == 1, f"{net}: {sorted(depths)}"
+
+
+# --------------------------------------------------------------------
+# Plate-to-plate capacitance of the wiring, from signoff's extraction
+# --------------------------------------------------------------------
+
+def plate_overlap_af(path=None):
+    """aF/um2 of metal 4 over metal 3 in the typical extraction of Magic's SKY130 tech file.
+
+    The file gives the value once for each group of variants, and the typical one is the
+    group that holds the unnamed variant ().
+    """
+    path = path or Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
+    if not Path(path).is_file():
+        pytest.fail(f"{path} is missing")
+    variants, found = ["()"], []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["variants"]:
+            variants = "".join(words[1:]).split(",")
+        elif words[:5] == ["defaultoverlap", "allm4", "metal4", "allm3", "metal3"] and \
+                ("()" in variants or "*" in variants):
+            found.append(words[5:])
+    if len(found) != 1 or len(found[0]) != 1 or not re.fullmatch(r"\d+(\.\d+)?", found[0][0]):
+        pytest.fail(f"{path} gives no single typical metal 4 to metal 3 overlap: {found}")
+    return float(found[0][0])
+
+
+def capacitance_between(netlist, first, second):
+    """Sum in fF of the extracted capacitors between two nets, in either order."""
+    total, seen = 0.0, False
+    for line in netlist.splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0].upper().startswith("C") and {words[1], words[2]} == {first, second}:
+            total += float(words[3]) * 1e15
+            seen = True
+    if not seen:
+        raise ValueError(f"no capacitor between {first} and {second}")
+    return total
+
+
+def test_overlap_of_the_typical_variants_alone(tmp_path):
+    tech = tmp_path / "sky130A.tech"
+    tech.write_text("extract\n variants (),(orig)\n defaultoverlap allm4 metal4 allm3 metal3 84.03\n"
+                    " variants (hrhc)\n defaultoverlap allm4 metal4 allm3 metal3 57.6\nend\n")
+    assert plate_overlap_af(tech) == 84.03
+    tech.write_text("extract\n variants (hrhc)\n defaultoverlap allm4 metal4 allm3 metal3 57.6\nend\n")
+    with pytest.raises(pytest.fail.Exception):
+        plate_overlap_af(tech)
+    tech.write_text("extract\n variants (),(orig)\n defaultoverlap allm4 metal4 allm3 metal3 high\nend\n")
+    with pytest.raises(pytest.fail.Exception):
+        plate_overlap_af(tech)
+
+
+def test_capacitance_between_reads_both_orders_and_refuses_none():
+    netlist = "Cw0 bot1 top1 3.1e-14\nCw1 top1 bot1 1.2e-15\nCw2 top1 gnd 9e-15\n"
+    assert capacitance_between(netlist, "top1", "bot1") == pytest.approx(32.2)
+    with pytest.raises(ValueError):
+        capacitance_between(netlist, "bot1", "gnd")
+
+
+def test_plate_wiring_of_the_feedback_capacitor(sky130, tmp_path):
+    """CF's size, ten 6.9 um units with a ring: wiring between the plates under 15 fF.
+
+    Magic also counts metal 4 over metal 3 under every top plate, so that term is taken off.
+    The rest holds about 9.4 fF of the top plates' edges over their own bottom plates, which no
+    layout removes, and 2.6 fF of wiring. With the generator's end-contact strip and the top-plate
+    track first in each channel the same array leaves 27.7 fF.
+    """
+    primitive = zamtile.caparray(sky130, units=(10,), w=6.9, l=6.9, dummies=1, name="plates")
+    written = primitive.write(tmp_path / "plates.gds")
+    config = tmp_path / "plates.toml"
+    config.write_text("\n".join([
+        'include = "signoff/csa_sky130.limits.toml"',
+        'name = "caparray_plates"',
+        "[[cell]]",
+        'name      = "plates"',
+        f'layout    = "{written["gds"]}"',
+        f'schematic = "{written["spice"]}"',
+    ]) + "\n")
+    try:
+        result = subprocess.run(["signoff", "extract", str(config), "plates", "--to", str(tmp_path / "extracted")],
+                                cwd=ROOT, capture_output=True, text=True)
+    except FileNotFoundError as error:
+        pytest.fail(f"signoff extract cannot run: {error}")
+    extracted = tmp_path / "extracted" / "plates.spice"
+    assert result.returncode == 0 and extracted.is_file(), (result.stdout + result.stderr)[-1000:]
+    between = capacitance_between(extracted.read_text(), "top1", "bot1")
+
+    region = regions(sky130, written["gds"])
+    units = db.Region([um(sky130, unit["box"]) for unit in primitive.intent["groups"]["C1"]["units"]])
+    plates = region("m4") & region("mim") & units
+    area = plates.area() * sky130.dbu ** 2
+    wiring = between - area * plate_overlap_af() / 1000
+    print(f"top1 to bot1 {between:.2f} fF, {area:.1f} um2 of plate, wiring {wiring:.2f} fF")
+    assert 0 < wiring < 15
 
 
 # --------------------------------------------------------------------

@@ -305,7 +305,6 @@ def layout(kit, netlist, amplifier_netlist):
     riser(amp.pin("inp"), None)
     out = max(amp.pins("out"), key=lambda pin: pin.box[3] - pin.box[1])
     riser(out, out.box[3] - 0.25)
-    riser(amp.pin("vdd"), amp.pin("vdd").box[0] + 68.0)
     vss = max((pin for pin in amp.pins("vss") if pin.layer == "m3" and pin.box[3] - pin.box[1] > 10),
               key=lambda pin: pin.box[0])
     riser(vss, vss.box[3] - 0.25)
@@ -333,13 +332,25 @@ def layout(kit, netlist, amplifier_netlist):
                           (column - half, level - half, column + half, level + half)), None)
             continue
 
+        # a and b risers at the two ends of their tracks, so that a held sample couples little to out
         electrode = switches[name][0] == "electrode"
+        track = instance.pin("b", 1 if electrode else 0)
         riser(instance.pin("a", 1 if electrode else 0), left + 0.5)
-        riser(instance.pin("b", 1 if electrode else 0), left + 2.0)
-        riser(instance.pin("vss", 0), left + 4.5)
-        riser(instance.pin("vdd", 0), left + 6.0)
+        riser(track, track.box[2] - 0.5)
+        riser(instance.pin("vss", 0), track.box[2] + 1.0)
+        riser(instance.pin("vdd", 0), track.box[2] + 2.5)
         column = instance.pins("on")[-1]
         riser(column, column.box[3] - 0.25)
+
+    # the amplifier's supply rises where its rail lies farthest from every riser of the row
+    rail = amp.pin("vdd")
+    def riser_x(pin, place):
+        along = pin.box[2] - pin.box[0] >= pin.box[3] - pin.box[1]
+        return place if along and place is not None else pin.centre[0]
+
+    taken = [riser_x(pin, place) for net in LOWER for pin, place in zip(pins[net], places[net])]
+    spots = [rail.box[0] + 1.0 + 0.5 * step for step in range(int((rail.box[2] - rail.box[0] - 2.0) / 0.5) + 1)]
+    riser(rail, max(spots, key=lambda spot: min(abs(spot - other) for other in taken)))
 
     # --------------------------------------------------------------
     # Trunks

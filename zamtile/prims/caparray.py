@@ -2,6 +2,7 @@
 # caparray.py    MIM capacitor array with a dummy ring
 # ----------------------------------------------------------------------
 
+import dataclasses
 import math
 import re
 
@@ -145,7 +146,7 @@ def caparray(kit, units=(1, 1), w=5.0, l=5.0, centroid=True, dummies=1, name="ca
 
     spec = devices.CapacitorSpec(unit_w, unit_l)
     devices.generate(kit, [spec])
-    unit = devices.load_capacitor(kit, spec)
+    unit = _without_end_contact(kit, devices.load_capacitor(kit, spec))
 
     layout = db.Layout()
     layout.dbu = kit.dbu
@@ -187,6 +188,59 @@ def _record(place):
 # --------------------------------------------------------------------
 # Drawing
 # --------------------------------------------------------------------
+
+def _without_end_contact(kit, unit):
+    """The unit with no top-plate metal or cut that touches no MIM.
+
+    Magic's SKY130 generator contacts the bottom plate a second time, on metal 4 with a via3
+    column at the right end of the unit. The array reaches that plate on its own metal 3 stub,
+    and the strip beside the top plate would only add capacitance between the plates.
+    """
+    capacitor = kit.capacitor
+
+    def layer(name):
+        return unit.layout.find_layer(*kit.layer(name))
+
+    def region(name):
+        index = layer(name)
+        return db.Region() if index is None else db.Region(unit.cell.shapes(index)).merged()
+
+    mim = region("mim")
+    metal = region(capacitor["top"])
+    cuts = region(capacitor["top_via"])
+    strip = metal.not_interacting(mim)
+    if strip.is_empty():
+        return unit
+
+    # cuts under the strip alone go with it
+    kept_metal = metal - strip
+    kept_cuts = cuts.interacting(kept_metal)
+    extents = dict(unit.extents)
+    for name, kept in ((capacitor["top"], kept_metal), (capacitor["top_via"], kept_cuts)):
+        shapes = unit.cell.shapes(layer(name))
+        shapes.clear()
+        shapes.insert(kept)
+        extents.pop(name, None)
+        if not kept.is_empty():
+            extents[name] = kept.bbox().to_dtype(kit.dbu)
+    return dataclasses.replace(unit, extents=extents)
+
+
+def _track_order(names, nets, present):
+    """Nets of a channel from its row down: bottom plates, gnd, top plates.
+
+    gnd then lies between the two plates of every capacitor, and no bottom-plate stub
+    crosses a top-plate track on its way down.
+    """
+    bottoms = [nets[name][1] for name in names if name in present]
+    tops = [nets[name][0] for name in names if name in present]
+    return bottoms + ([GROUND] if None in present else []) + tops
+
+
+def _spine_order(names, nets):
+    """Spines from the array outwards: top plates, gnd, bottom plates."""
+    return [nets[name][0] for name in names] + [GROUND] + [nets[name][1] for name in names]
+
 
 def _draw(kit, layout, cell, unit, rows, columns, grid, rings, nets):
     """Places the units and routes both plates of each to tracks under its row.
@@ -245,11 +299,8 @@ def _draw(kit, layout, cell, unit, rows, columns, grid, rings, nets):
                         else "left" if column < rings else "right")
             places.append({"group": group, "row": row, "slot": column, "side": side})
     names = list(nets)
-    row_nets = []
-    for row in range(all_rows):
-        present = {place["group"] for place in places if place["row"] == row}
-        listed = [net for name in names if name in present for net in nets[name]]
-        row_nets.append(listed + ([GROUND] if None in present else []))
+    row_nets = [_track_order(names, nets, {place["group"] for place in places if place["row"] == row})
+                for row in range(all_rows)]
     slots = max(len(listed) for listed in row_nets)
     pitch_y = _step_up(mim.height() + above + (slots - 1) * track_pitch + below)
 
@@ -290,7 +341,7 @@ def _draw(kit, layout, cell, unit, rows, columns, grid, rings, nets):
     right_edge = (all_columns - 1) * pitch_x + max(box.right for box in unit.extents.values())
     column = right_edge + kit.rule("clearance") + track_width / 2
     spine_x = {}
-    ordered = [net for name in names for net in nets[name]] + [GROUND]
+    ordered = _spine_order(names, nets)
     for net in ordered:
         if net in tracks and len(tracks[net]) > 1:
             spine_x[net] = _grid(column, grid_step)

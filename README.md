@@ -204,7 +204,7 @@ block.connect("out", [out, spine], x=[level, level], trunk=level)
 
 Magic draws each device cell in batch with the kit's `gencell`, one process for all devices of a call, and caches it under `build/cache/KIT` by a hash of generator and parameters. klayout.db places the unit cells on a common pitch, row by row. Every row has a gate channel below it and a source and drain channel above it, both on metal 2, reached by metal 1 stripes and stubs. Nets that appear in more than one row are joined by metal 1 spines at the right of the array. Between rows a tap bar joined to the ring keeps every diffusion within the latch-up distance of a tap. Each bar is contacted up to metal 1 and joins the left side of the ring, and it stops short of the spines, which it would otherwise cross. The drawing code takes every layer, rule and contact stack from the kit file (zamtile/kits/sky130.py, zamtile/kits/sg13g2.py), and a test compares each layer number with the kit's own KLayout layer table.
 
-In a capacitor array every unit, dummies included, has one stub from its top plate and one from its bottom plate, at the same place in every unit, down into the channel below its row. There each stub lands on the track of its net, so every unit sees the same wiring except for the length of its two stubs. The tracks run on metal 2 on SKY130 and Metal4 on SG13G2, and spines on metal 1 (SKY130) or Metal3 (SG13G2) at the right of the array join each net's tracks. The unit pitch keeps every metal 3 shape that is not a unit's own bottom plate 1.34 um from its capm on SKY130 (capm.11), and TopMetal1 0.6 um from any MIM that it does not cover on SG13G2 (MIM.e).
+In a capacitor array every unit, dummies included, has one stub from its top plate and one from its bottom plate, at the same place in every unit, down into the channel below its row. There each stub lands on the track of its net, so every unit sees the same wiring except for the length of its two stubs. The tracks run on metal 2 on SKY130 and Metal4 on SG13G2, and spines on metal 1 (SKY130) or Metal3 (SG13G2) at the right of the array join each net's tracks. From the row down, a channel holds the bottom-plate tracks, then `gnd`, then the top-plate tracks, and the spines stand top plates first, then `gnd`, then bottom plates, outwards from the array. A grounded track and spine thus lie between the two plates of every capacitor of an array with dummies, and no bottom-plate stub crosses a top-plate track. Magic's SKY130 unit also contacts its bottom plate on metal 4, with a via3 column, at its right end. The array leaves that strip out, because it reaches the bottom plate on its own metal 3 stub and the strip would only add capacitance between the plates. The SG13G2 unit has no such strip. The unit pitch keeps every metal 3 shape that is not a unit's own bottom plate 1.34 um from its capm on SKY130 (capm.11), and TopMetal1 0.6 um from any MIM that it does not cover on SG13G2 (MIM.e).
 
 ## 8 Layout check
 
