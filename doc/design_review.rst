@@ -117,19 +117,19 @@ Table 2. Findings of the second plan review and their state.
      - At ss_hot on SKY130 the sense step moves out 0.2 V below the floor of the 70 dB range, which was 0.40 V wide against the 0.51 V that both signs need.
      - The 70 dB range holds vcm plus and minus ((vdd - 0.6 V) x 0.2 + 0.05 V) at every corner, vcm at its middle, the folding nodes lower.
      - fcota study of the range against the band; the cv bench's Vds of M4 and M6; spec:charge_gain at ss_hot
-     - covered at schematic level on SKY130: besides the swing rows (73.19 dB and 74.67 dB at ss_hot on the extracted fcota, fcota datasheet, Table 11) and the study's range, the cv testbench takes out from vcm down to 0.77 V at ss_hot for the negative step, and M6 keeps 303 mV of Vds there against 89 mV of Vdsat, M4 466 mV against 376 mV (front-end datasheet, Table 7). charge_gain reads -0.21 % at ss_hot on the schematic (signoff run at commit a6ad398). csa has no layout yet (csa_sky130:spec:charge_gain)
+     - covered at schematic level on SKY130: besides the swing rows (73.19 dB and 74.67 dB at ss_hot on the extracted fcota, fcota datasheet, Table 11) and the study's range, the cv testbench takes out from vcm down to 0.77 V at ss_hot for the negative step, and M6 keeps 303 mV of Vds there against 89 mV of Vdsat, M4 466 mV against 376 mV (front-end datasheet, Table 7). charge_gain reads -0.21 % at ss_hot on the schematic (signoff run at commit a6ad398). After extraction the headroom testbench reads 465 mV for M4 and 314 mV for M6 at ss_hot (front-end datasheet, Table 9, commit f98c21f), while charge_gain is missed for the reasons of the front-end datasheet, Section 8 (csa_sky130:spec:charge_gain)
    * - DR-14
      - high
      - The switch between CF's output plate and out, sized for seven time constants of 1 pF, puts a pole inside the loop near its crossover at ss_cold.
      - Every switch inside the loop keeps its pole five times above beta f_u at ss_cold.
      - spec:charge_gain at ss_cold on both kits; datasheet table of each loop switch's pole
-     - covered at schematic level on SKY130: at ss_cold, beta f_u = 0.1754 x 32.25 MHz = 5.66 MHz, and the loop switches SL1, SL2 (4 um, 4.83 kOhm at their peak) put their pole at 40.2 MHz and the mass switches SM1 to SM3 at 65.9 MHz, against 28.3 MHz (front-end datasheet, Table 4, make switches KIT=sky130 at commit 3eeff58). charge_gain reads +0.14 % at ss_cold on the schematic (signoff run at commit a6ad398). csa has no layout yet (csa_sky130:spec:charge_gain)
+     - covered at schematic level on SKY130: at ss_cold, beta f_u = 0.1754 x 32.25 MHz = 5.66 MHz, and the loop switches SL1, SL2 (4 um, 4.83 kOhm at their peak) put their pole at 40.2 MHz and the mass switches SM1 to SM3 at 65.9 MHz, against 28.3 MHz (front-end datasheet, Table 4, make switches KIT=sky130 at commit 3eeff58). charge_gain reads +0.14 % at ss_cold on the schematic (signoff run at commit a6ad398), and -4.77 % after extraction, its best corner, where CF's plate capacitance and the hold switch's coupling, not the loop switches, take the gain (front-end datasheet, Section 8, commit f98c21f; csa_sky130:spec:charge_gain)
    * - DR-15
      - high
      - With one input line a phase, the electrodes cannot change state 50 ns into clear, and a static force of about a quarter of full scale remains.
      - Two electrode-state inputs, ena and enb, driven by the testbench.
      - project row force_pct at every corner
-     - covered at schematic level on SKY130: csa has the ports ena and enb, and the cv testbench drives them with the split of the front-end datasheet, Table 3. force_pct reads 0.35 % to 0.72 % at the four corners, worst at ss_hot (signoff run at commit a6ad398). csa has no layout yet (csa_sky130:spec:force_pct)
+     - covered at schematic level on SKY130: csa has the ports ena and enb, and the cv testbench drives them with the split of the front-end datasheet, Table 3. force_pct reads 0.35 % to 0.72 % at the four corners on the schematic, worst at ss_hot (signoff run at commit a6ad398), and 0.33 % to 0.72 % on the extracted csa, worst at ss_hot (signoff run at commit f98c21f)
    * - DR-16
      - high
      - Boosts slower than the second pole leave the SG13G2 folding-node pole in place, so raising the phase margin through CC leaves 27.7 MHz at ss_hot, and 15 uA cascode branches lower the margin further.
@@ -141,7 +141,7 @@ Table 2. Findings of the second plan review and their state.
      - The cv bench was to read Vds - Vdsat of M4 and M6 with device probes, which signoff renumbers in the extracted netlist, so a failed probe would void the charge-gain run.
      - The cv bench reads net voltages only (fold2, and out - fold2); fcota's layout labels fold1, fold2 and out in its top cell.
      - cv bench on csa with the extracted fcota prints vds_sink_mv and vds_cascode_mv at every corner
-     - in part: fcota's layout labels fold1, fold2 and out in its top cell, once each with the six ports (tests/test_fcota_layout.py::test_ports_and_probed_nodes_are_labelled_once_in_the_top_cell), and signoff's extracted netlist keeps those net names; the ac testbench reads vfold_v from fold1 and fold2 on the extracted netlist at every corner (datasheet, Table 11). The cv testbench reads v(xp.x1.fold2), v(xp.out) and their difference only, and prints vds_sink_mv and vds_cascode_mv at every corner on the schematic (front-end datasheet, Table 7). Its run with the extracted fcota waits for csa's layout (csa_sky130:spec:charge_gain)
+     - in part: fcota's layout labels fold1, fold2 and out in its top cell, once each with the six ports (tests/test_fcota_layout.py::test_ports_and_probed_nodes_are_labelled_once_in_the_top_cell), and signoff's extracted netlist keeps those net names; the ac testbench reads vfold_v from fold1 and fold2 on the extracted netlist at every corner (datasheet, Table 11). The cv testbench reads v(xp.x1.fold2), v(xp.out) and their difference only, and prints vds_sink_mv and vds_cascode_mv at every corner on the schematic (front-end datasheet, Table 7). Inside csa fcota is a subcell, so these figures moved to the headroom testbench (DR-22), which reads them on the extracted csa at every corner (front-end datasheet, Table 9, commit f98c21f)
 
 3 Cases of the second review
 ----------------------------
@@ -178,12 +178,84 @@ Table 3a. Rules of the second review in the SKY130 front end.
      - State
    * - RV-1
      - csa's electrodes are joined to vsp and vsn only (SE1 to SE4, tests/test_csa.py::test_electrodes_pass_only_vsp_and_vsn). With the mass at vref they spend 355 ns in each state, gaps counted (front-end datasheet, Table 3). Drive holds them at (vsp, vsn), so zero force in drive falls at (vsp + vsn)/2 = vdd/2, which the cv testbench gives vf. The project row force_pct holds the mean force with the mass at vref within 1 % of full scale.
-     - met on the schematic at the four corners, 0.72 % at ss_hot (signoff run at commit a6ad398). The residue comes from the mass settling to vref at the start of clear and from the sense step, which moves the mass by Vs (CS1 - CS2)/(CS1 + CS2) until the loop settles. Open for the layout (csa_sky130:spec:force_pct)
+     - met on the schematic at the four corners, 0.72 % at ss_hot (signoff run at commit a6ad398), and 0.72 % at ss_hot after extraction (signoff run at commit f98c21f). The residue comes from the mass settling to vref at the start of clear and from the sense step, which moves the mass by Vs (CS1 - CS2)/(CS1 + CS2) until the loop settles
    * - RV-2
      - make switches (zamtile/design/switches.py) runs each role's gate at its drawn W, L and nf at every corner over the levels that it passes, and checks 7 R_max (C_load + C_term/2) against its time at ss_cold (tests/test_switches.py).
      - met at ss_cold by every role, the least margin that of the hold switches (158 ns against 240 ns), with the low-threshold devices (front-end datasheet, Table 4, make switches KIT=sky130 at commit 3eeff58)
 
-4 Random draws of primitive parameters
+4 Findings of the third review
+------------------------------
+
+After the SKY130 amplifier was signed off after extraction and the SKY130 front end was built at schematic level, the front end and the SG13G2 amplifier schematic were reviewed with scratch ngspice decks, and the plan changes that followed were read once more. The findings DR-18 to DR-26 and their fixes are those of "Design review of the first release", Section 4, Table 4. Table 2a keeps each with its state in this project.
+
+Table 2a. Findings of the third review and their state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 26 24 20 18
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+     - State
+   * - DR-18
+     - high
+     - The cv bench assumed nothing on the mass node, while the off-chip sensor brings C_P. The schematic lost 1.25 % at ss_hot with 2 pF and 3.32 % with 4 pF.
+     - cv bench parameter cpar, project row charge_gain_cp at 2 pF at every corner after extraction, and the tolerated C_P stated. DR-14 is worked at 2 pF.
+     - spec:charge_gain_cp on both kits; a cpar sweep at ss_hot in the datasheet
+     - in part on SKY130: the cv testbench takes cpar on every mass node, and charge_gain_cp is met on the schematic at every corner, worst -1.27 % at ss_hot (front-end datasheet, Table 7). After extraction it is missed, -6.43 % at ss_hot (signoff run at commit f98c21f; csa_sky130:spec:charge_gain_cp). The cpar sweep is in the front-end datasheet, Section 9. SG13G2 not built
+   * - DR-19
+     - medium
+     - The SG13G2 bias has a zero-current state that a ramped supply finds and an operating point never shows.
+     - A start-up device on SG13G2, a startup testbench on both kits with a row on it, and a fault without the device.
+     - spec:startup_current on both kits; fault startup_removed on SG13G2
+     - open: the startup testbench, its row and the fault are not built
+   * - DR-20
+     - medium
+     - The cv bench repeated one step every cycle, so a memory term cancelled in the slope.
+     - Two more front ends with the sign alternating every cycle, gain_error_alt_pct and the project row charge_gain_alt.
+     - spec:charge_gain_alt on both kits
+     - in part on SKY130: xa and xb alternate their step, and charge_gain_alt is met on the schematic, worst +0.28 % at ss_hot. The first layout put CHa and CHs in one interleaved array, whose wiring coupled the two samples by 20 fF and moved the alternating gain 7 % away from the constant one. With an array each and shielded lines the two agree within 0.7 % after extraction, where both are missed for the reasons of the front-end datasheet, Section 8 (csa_sky130:spec:charge_gain_alt). SG13G2 not built
+   * - DR-21
+     - medium
+     - The front end had no noise figure, and the hold capacitors' kT/C, which CDS does not cancel, is comparable to Eq. 16's amplifier term.
+     - The noise study models the hold capacitors' kT/C beside the amplifier's and the switches' noise and compares the output with Eq. 16 plus that term.
+     - noise study on both kits
+     - open: the noise study is not built (zamtile:noise_study, zamtile:theory:eq16)
+   * - DR-22
+     - high
+     - fcota placed whole in csa makes fold1 and fold2 a subcell's nets, which a layout fault cannot probe, so cf_large's run of the cv bench would be void.
+     - fold1 and fold2 labelled in csa's top cell, or the Vds figures in a bench that no fault runs; cf_large run on a copy before the layout lands.
+     - faults:cf_large on the extracted csa
+     - in part: the Vds figures moved to the headroom testbench, and the cv testbench probes nothing inside fcota (tests/test_cv.py). On a copy with the fault and the layout of commit b47bb2f the extracted charge_gain read -15.17 % at tt, against -7.04 % without it (signoff sim on the copy). In signoff the fault cannot be shown to turn the row, because charge_gain fails after extraction without it too (csa_sky130:faults:cf_large)
+   * - DR-23
+     - high
+     - A startup row read 20 us after the ramp passes the case of DR-19, and idd cannot see a dead tail.
+     - Row startup_time, the time after the ramp at which idd and v(fold1) are both within 10 % of the operating point, 1 us at most; the start-up device's residual current held to 1 % of its branch; a fault without the device.
+     - spec:startup_time on both kits; fault startup_removed on SG13G2
+     - open: not built
+   * - DR-24
+     - high
+     - The CI budget counted the offset samples once and summed to 64 minutes.
+     - Both kits' samples in the budget, the offset bench at the fewest cycles, the device tables as generated fixtures, the whole run timed on two cores at each new bench.
+     - doc/ci.rst: measured whole run on two cores below 60 minutes
+     - in part: the whole run with the extracted front end was timed on two cores (doc/ci.rst, Section 7). The offset testbench is not built (zamtile:stretch:cds_offset)
+   * - DR-25
+     - medium
+     - The row charge_gain_cp has no one-pole budget that closes, and the schematic probe read twice the budget's settling term.
+     - The measured row decides. On SG13G2 a longer sense phase may be taken within the cycle.
+     - spec:charge_gain_cp at ss_hot on both kits; the datasheet's cpar sweep
+     - in part on SKY130: the budget at cpar = 2 pF sums to 0.76 % at ss_hot on the extracted fcota, and the schematic front end reads -1.27 % there (front-end datasheet, Tables 6 and 7). After extraction the row is missed (csa_sky130:spec:charge_gain_cp)
+   * - DR-26
+     - medium
+     - Working the loop-pole rule at cpar = 2 pF alone loosens it for the loop switch.
+     - The rule is worked at cpar = 0 and at 2 pF, and the switch table lists both.
+     - make switches on both kits; spec:charge_gain at ss_cold
+     - covered on SKY130: make switches KIT=sky130 lists both, the loop switch binding at 0 (40.0 MHz against 28.3 MHz) and the mass switch at 2 pF (43.9 MHz against 20.9 MHz), every verdict passing (front-end datasheet, Table 5a). SG13G2 not built
+
+5 Random draws of primitive parameters
 --------------------------------------
 
 Random parameter sets were drawn for every primitive on both kits, built with ``zamtile prim`` and judged by ``signoff run --only drc,lvs,pex``. The single device and the cascode pair were drawn with seeds 7, 8 and 9 (uniform, near the least sizes, and at the edges: least sizes, one finger, the widest accepted finger), 120 accepted sets of each on each kit, and all 480 were clean. Random blocks of two or three primitives joined by connect were drawn with seed 7, and 6 of 20 failed; RD-11 to RD-17 come from those and from the block case crowded, and 80 blocks drawn with seeds 7 to 10 after the repairs were clean. Each finding below was reproduced by the command given, and each is mended in the library and covered by a case that signoff judges or by a pytest. The first finding came from two draws on SKY130 (seeds 1222 and 771) at commit 15bcc34, the others from draws on both kits while the SG13G2 kit was added. The switch was drawn with seed 11 on both kits with the standard devices (40 accepted sets a kit, 1 to 24 fingers, dummies 0 to 2, both guards, the least and the widest accepted fingers), and with seed 12 on SKY130 after it moved to the low-threshold devices (40 accepted sets of 45). All 120 were clean, so the switch added no finding. One fault was found while it was built: a cell named switch, the command's default name, was netlisted with the port order of xschem's own switch.sym, which holds a symbol of that name. The netlist is now written under a prefixed alias and renamed (tests/test_cli.py::test_cell_named_like_an_xschem_symbol_keeps_its_ports). Table 4 lists the findings of the draws.

@@ -64,10 +64,11 @@ C {lab_pin.sym} 900 330 0 0 {name=l48 lab=topn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=XS2n[20:0] W=6.9 L=6.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1100 270 0 0 {name=l49 lab=massn}
 C {lab_pin.sym} 1100 330 0 0 {name=l50 lab=botn}
-C {code_shown.sym} -900 600 0 0 {name=commands only_toplevel=false value="* no row reads this testbench, so it sets the rate of the charge_gain row itself
-.param fsample = 1meg
-.include xschem/sky130/levels.spice
+C {code_shown.sym} -900 600 0 0 {name=commands only_toplevel=false value=".include xschem/sky130/levels.spice
 .include xschem/sky130/phases.spice
+
+* no row reads this testbench, so it sets the rate of the charge_gain row itself
+.param fsample = 1meg
 .csparam tc        = '1 / rate'
 .csparam edge_time = 'edge'
 .control

@@ -1,6 +1,6 @@
 # zamtile
 
-zamtile is a Python library of matched analog layout primitives (pairs, mirrors, single devices, capacitor arrays, switches and guard rings) for the open SKY130 and SG13G2 kits, and a low-noise switched-capacitor charge amplifier for capacitive MEMS accelerometers built only from those primitives. This release holds the pair (plain or with a cascode row), mirror, single device, MIM capacitor array, transmission-gate switch and guard ring on both kits, blocks that place and route primitives, a layout check that finds a missing guard ring or dummy, which extraction cannot see, and the amplifier fcota, sized from ngspice device tables of each kit. On SKY130 fcota is drawn from the primitives and held to its rows after extraction at four corners. On SG13G2 its cascodes are gain-boosted, and signoff holds its schematic to every amplifier row at four corners (doc/fcota.rst, Section 9). The SKY130 front end csa, sixteen switches of the primitive around fcota with CF, CHa and CHs of MIM units, is held on its schematic to the charge_gain row and the project's force_pct row at four corners (doc/csa.rst). The layout of csa, the SG13G2 layout of fcota and the SG13G2 front end are open items in `signoff/pending`.
+zamtile is a Python library of matched analog layout primitives (pairs, mirrors, single devices, capacitor arrays, switches and guard rings) for the open SKY130 and SG13G2 kits, and a low-noise switched-capacitor charge amplifier for capacitive MEMS accelerometers built only from those primitives. This release holds the pair (plain or with a cascode row), mirror, single device, MIM capacitor array, transmission-gate switch and guard ring on both kits, blocks that place and route primitives, a layout check that finds a missing guard ring or dummy, which extraction cannot see, and the amplifier fcota, sized from ngspice device tables of each kit. On SKY130 fcota is drawn from the primitives and held to its rows after extraction at four corners. On SG13G2 its cascodes are gain-boosted, and signoff holds its schematic to every amplifier row at four corners (doc/fcota.rst, Section 9). The SKY130 front end csa, sixteen switches of the primitive around fcota with CF, CHa and CHs of MIM units, is drawn with fcota placed whole as one block in another, and signoff judges it in DRC, LVS and extraction at four corners. Its schematic meets the charge_gain row and the project's rows force_pct, charge_gain_cp (2 pF on the mass node) and charge_gain_alt (the step alternating every cycle). After extraction force_pct is met and the three charge-gain rows are missed, about 5 % to 6 % low, most of it from capacitance that the extraction counts between CF's plates (doc/csa.rst, Section 8). Those rows, the SG13G2 layout of fcota and the SG13G2 front end are open items in `signoff/pending`.
 
 ## 1 Commands
 
@@ -9,7 +9,7 @@ Two commands do the whole set-up on a fresh machine, the Python environment in `
 | Command        | Does                                                                         |
 |----------------|------------------------------------------------------------------------------|
 | `make signoff` | builds every case and runs `signoff run signoff/$(BLOCK)_$(KIT).toml` (KIT=sky130 BLOCK=csa by default) |
-| `make build`   | draws every primitive case, the block example and fcota into build/KIT, and netlists every schematic |
+| `make build`   | draws every primitive case, the block examples, fcota and csa into build/KIT, and netlists every schematic |
 | `make check-layout` | builds every case and block and runs `zamtile check` on each (Section 8) |
 | `make netlists` | netlists fcota.sch, csa.sch and their testbenches of each kit, xschem/sky130 and xschem/sg13g2, into build/xschem/sky130 and build/xschem/sg13g2 |
 | `make sizing`  | sizes fcota of KIT from its device tables and writes every device size into xschem/KIT/fcota.sch (doc/fcota.rst, Sections 2 and 9.2); on SKY130 it writes the pair_fingers fault again |
@@ -17,7 +17,8 @@ Two commands do the whole set-up on a fresh machine, the Python environment in `
 | `make csa`    | writes the front end's schematic xschem/KIT/csa.sch from zamtile/blocks/csa.py, and on SKY130 the planted fault cf_large from it |
 | `make switches` | runs each front-end switch role of KIT at its drawn size over the levels that it passes at every corner, and checks the settling and loop-pole rules at ss_cold, into build/switches/KIT.txt (doc/csa.rst, Section 3) |
 | `make tables`  | sweeps the low-voltage nfet and pfet of KIT (nfet_01v8 and pfet_01v8 on SKY130, sg13_lv_nmos and sg13_lv_pmos on SG13G2) at tt and ss_hot in ngspice once, into build/tables/KIT (44 runs each, 296 s for SKY130 and 7.0 s for SG13G2 on two cores, doc/ci.rst Table 6); `make test` sweeps both kits |
-| `make check`   | builds every case and netlist, runs the layout check, the tables and pytest, runs `signoff run` on every configuration and prints `signoff/pending` |
+| `make overlap` | prints the charge-gain rows of the last SKY130 signoff run with CF's plate overlap, which the extraction counts twice, counted once (doc/csa.rst, Section 8) |
+| `make check`   | builds every case and netlist, runs the layout check, the tables and pytest, runs `signoff run` on every configuration, `make overlap` and prints `signoff/pending` |
 
 `make check` is the test command, and `.ci/run` calls it. `make bench` prints the time to build the input pair from a cold and from a warm device cache.
 
@@ -184,7 +185,7 @@ if __name__ == "__main__":
     draw(zamtile.kit(sys.argv[1])).write(sys.argv[2])
 ```
 
-A block that the library has built is placed in another block as a primitive is. `add(block, x, y, nets, name)` copies its cell whole into the parent's layout, and `pin(port)` of the placed block is the shape under the port's label, so every port must be labelled before the block is placed. In the parent's netlist each device of the placed block is named NAME_DEVICE (amp_ota_pair_A_0) and each inner net NAME_NET (amp_x), and `devices` is refused, because the devices keep their own names. The parent's intent record nests the placed block's record, and `zamtile check` names its rows through the instance (amp/ota_pair). The parent's routes keep the spacing to every shape of the placed block, its own metal 3 and metal 4 included. The script tests/blocks/nested.py places the ota beside a switch and joins the switch's `a` to the ota's `out`, as below. `make build` runs it on both kits, and signoff judges the cell nested in DRC, LVS and extraction on both.
+A block that the library has built is placed in another block as a primitive is. `add(block, x, y, nets, name)` copies its cell whole into the parent's layout, and `pin(port)` of the placed block is the largest shape under the port's label, with the port's other metal 3 and metal 4 shapes at the next indices, so every port must be labelled before the block is placed. A block whose bodies in the substrate lie on a net that is no port of it is refused, because the parent could not join that net to its own. In the parent's netlist each device of the placed block is named NAME_DEVICE (amp_ota_pair_A_0) and each inner net NAME_NET (amp_x), and `devices` is refused, because the devices keep their own names. The parent's intent record nests the placed block's record, and `zamtile check` names its rows through the instance (amp/ota_pair). The parent's routes keep the spacing to every shape of the placed block, its own metal 3 and metal 4 included. The script tests/blocks/nested.py places the ota beside a switch and joins the switch's `a` to the ota's `out`, as below. `make build` runs it on both kits, and signoff judges the cell nested in DRC, LVS and extraction on both. The front end csa places fcota the same way (zamtile/blocks/csa.py, doc/csa.rst Section 7).
 
 ```python
 # the ota at the origin, the switch 3 um to its right
