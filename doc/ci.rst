@@ -156,7 +156,29 @@ Whole ``.ci/run``                           831          ``taskset -c 0,1 bash .
 
 The whole run stays within a quarter of the 60 minutes that CI allows. The cv testbench takes about 30 s a corner on one core, two front ends of 64 switch devices and fcota over six cycles, and the fault cf_large runs it again at four corners after its rebuild.
 
-7 Steps not measured yet
+7 Front-end layout
+------------------
+
+Commits 42d27c3 to 18b325f drew csa's layout with fcota placed whole, gave the cv testbench four front ends and the mass-node capacitance, added the rows charge_gain_cp and charge_gain_alt and the headroom testbench, and run the cv testbench on the extracted csa. signoff now runs it twice at every corner (cpar = 0 for charge_gain, charge_gain_alt and force_pct, cpar = 2 pF for charge_gain_cp), and the fault cf_large runs it again at four corners after its rebuild. Table 9 gives the steps on two cores, from ``taskset -c 0,1 bash .ci/run`` on a clean clone at commit 18b325f (the times that signoff prints for its checks, and the file times of its run folders), and the layout build from a separate run.
+
+Table 9. Measured time of the front-end layout, two cores.
+
+==========================================  ===========  ====================================================
+Step                                        Time (s)     Command
+==========================================  ===========  ====================================================
+csa layout, fcota drawn inside              29           ``taskset -c 2,3 python -m zamtile.blocks.csa --layout ...`` at f98c21f
+One cv run on the extracted csa, one core   322 to 365   the eight runs of the clean-clone run below
+pytest, 1198 tests and 5 listed misses      534          part of the clean-clone run below
+signoff SG13G2, sum of its checks           77           drc 21, lvs 20, pex 20, spec 33, faults 3, the same run
+signoff SKY130, drc, lvs and pex            190          drc 62, lvs and pex 64 each, the same run
+signoff SKY130, spec                        1446         the amplifier benches and eight extracted cv runs, the same run
+signoff SKY130, faults                      1685         four faults, cf_large's rebuild and four extracted cv runs among them, the same run
+Whole ``.ci/run``                           4162         ``taskset -c 0,1 bash .ci/run`` on a clean clone at 18b325f
+==========================================  ===========  ====================================================
+
+The extracted cv testbench holds four front ends of 64 switch devices, fcota and csa's wiring, and takes five to six minutes on one core, ten times its schematic run. signoff SKY130 therefore spends 24 minutes on two cores on its rows and 28 minutes on its faults, and the whole ``.ci/run`` took 69 minutes on two cores, over the 60 minutes that CI allows. A pytest process of an earlier run that had been stopped held the same two cores for the first 160 s of this run, so the figure is high by at most that. The remedies are a coarser print step of the cv testbench (0.5 ns now, which also sets ngspice's largest step over 6 us) and fewer cycles, each of which moves the figures and must be compared with the present ones first.
+
+8 Steps not measured yet
 ------------------------
 
-No mismatch sample set and no offset testbench of csa exists yet, and csa has no layout, so the cv testbench has not run with an extracted netlist. Their rows of the first budget still stand, and each gets a measured row here when it is built.
+No mismatch sample set and no offset testbench of csa exists yet. Their rows of the first budget still stand, and each gets a measured row here when it is built.
