@@ -211,9 +211,9 @@ UPPER = ("clear", "autozero", "sense", "drive", "ena", "enb", "top", "bot", "vsp
 ROW = ("SV1", "SV2", "SL1", "SL2", "CF", "SM1", "SM2", "SM3", "SR1", "SR2", "SF",
        "SE1", "SE2", "SE3", "SE4", "SHA", "SHS", "CHA", "CHS")
 
-# arrays of the row and the capacitors that each holds. CHa and CHs keep arrays of their own,
-# because interleaved units couple the two samples through the wiring between their plates.
-ARRAYS = {"CF": ("CF",), "CHA": ("CHA",), "CHS": ("CHS",)}
+# Every capacitor is an array of its own. CHa and CHs are kept apart, because interleaved units
+# couple the two samples through the wiring between their plates.
+ARRAYS = {name for name, *_ in CAPACITORS}
 
 
 def plate_columns(array):
@@ -265,26 +265,23 @@ def layout(kit, netlist, amplifier_netlist):
                                      devices={"MN": f"{name}_MN", "MP": f"{name}_MP",
                                               "MIN": f"{name}_MIN", "MIP": f"{name}_MIP"})
         else:
-            held = ARRAYS[name]
-            units = [capacitors[held[0]]] + [capacitors[other] for other in held[1:]]
-            if len({(unit.w, unit.l) for unit in units}) != 1:
-                raise ValueError(f"the capacitors of array {name} differ in unit size")
-            # CHa and CHs each hold an odd count, so they are interleaved without a common centroid,
-            # which would split every unit in two
-            array = zamtile.caparray(kit, units=[unit.count for unit in units], w=units[0].w, l=units[0].l,
-                                     dummies=1, centroid=len(held) == 1, name=f"csa_{name.lower()}")
-            nets = {"gnd": "vss"}
-            for index, capacitor in enumerate(held, 1):
-                nets[f"top{index}"], nets[f"bot{index}"] = plates[capacitor]
-            if nets["top1"] == "inn":
+            top, bottom = plates[name]
+            units = capacitors[name]
+            array = zamtile.caparray(kit, units=[units.count], w=units.w, l=units.l, dummies=1,
+                                     name=f"csa_{name.lower()}")
+            columns = plate_columns(array)
+            if top == "inn":
                 # CF's top-plate riser over the amplifier's inn riser, so that inn runs straight up
-                target = amp.pin("inn").centre[0] - plate_columns(array)["top1"]
+                target = amp.pin("inn").centre[0] - columns["top1"]
                 if target < x:
                     raise ValueError("the switches left of CF reach past the amplifier's inn riser")
                 x = target
-            placed[name] = block.add(array, x, row, nets, name=name.lower(),
-                                     devices={f"C{index}": capacitor for index, capacitor in enumerate(held, 1)})
-        x = placed[name].bbox[2] + (2 * GAP if name in ("SHS", "CHA") else GAP)
+            else:
+                # room for the columns that leave a single-row array on its left
+                x += max(0.0, -min(columns.values()))
+            placed[name] = block.add(array, x, row, {"top1": top, "bot1": bottom, "gnd": "vss"},
+                                     name=name.lower(), devices={"C1": name})
+        x = placed[name].bbox[2] + GAP
     upper = {net: max(instance.bbox[3] for instance in placed.values()) + 2.5 + index * PITCH
              for index, net in enumerate(UPPER)}
 
