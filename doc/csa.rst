@@ -56,7 +56,7 @@ A cycle of 1 us holds the four phases of Table 3 with 10 ns between them. In cle
 
 The electrodes change state 45 ns into clear, where no phase line changes, so the testbench drives two more lines, ena (state A, top at vsp) and enb (state B, top at vsn). With the mass at vref the electrodes then spend 355 ns in each state, each gap counted with the state before it: state B from 0 ns to 55 ns and from 410 ns to 710 ns, state A from 55 ns to 410 ns. The swap inside clear is absorbed by the reset of inn and reaches no sample.
 
-Table 3. Lines of the cv testbench, high from start to end, with 1 ns edges inside.
+Table 3. Lines of the cv testbench, high from start to end.
 
 ========  =====================  ============================
 Line      High (ns)              Electrodes, mass
@@ -68,6 +68,8 @@ drive     710 to 990             state A; mass to vf
 ena       55 to 400, 710 to 990  state A
 enb       0 to 45, 410 to 700    state B
 ========  =====================  ============================
+
+Every edge takes 1 ns inside the high span, except the rising edges of clear and enb, which take the last 1 ns of the cycle before (999 ns to 1000 ns), so both lines are already high when a cycle starts.
 
 Figure 1 shows the last cycle of the cv testbench at tt for the front end with CS1 - CS2 = +0.2 pF. out is free near 1.33 V in clear and drive. At the start of autozero CHa shares its charge with out, and both settle to vcm + 2.5 mV within about 100 ns. The sense step takes out up by 240 mV, and CHs follows within about 80 ns.
 
@@ -190,7 +192,7 @@ force_pct        +-1 %     extracted        0.473              0.722          0.
 vha (mV)         -         extracted        +3.3               +8.9           -9.9     +3.6
 ===============  ========  ===============  =================  =============  =======  ===============
 
-On the schematic every row is met, charge_gain with 1.78 % of margin at ff_cold, charge_gain_cp with 0.74 % at ss_hot, charge_gain_alt with 1.72 % at ss_hot and force_pct with 0.28 % at ss_hot. After extraction force_pct is met with 0.28 % of margin at ss_hot, and the three charge-gain rows are missed by 2.8 % to 4.4 % at every corner, so they stand in ``signoff/pending``. Section 8 traces the loss. The static force comes from the mass settling from vf to vref at the start of clear, while the electrodes are in state B, and from the sense step, which moves the mass by Vs (CS1 - CS2)/(CS1 + CS2) until the loop settles, so the front end with CS1 < CS2 reads the larger figure. With the reset and mass switches at 4 um the figure was 1.32 % at ss_hot (``signoff sim signoff/csa_sky130.toml cv --schematic`` at commit ea09906), and at 16 um it is 0.72 %.
+On the schematic every row is met, charge_gain with 1.78 % of margin at ff_cold, charge_gain_cp with 0.74 % at ss_hot, charge_gain_alt with 1.72 % at ss_hot and force_pct with 0.28 % at ss_hot. After extraction force_pct is met with 0.28 % of margin at ss_hot, and the three charge-gain rows are missed by 2.8 % to 4.4 % at every corner, so they stand in ``signoff/pending``. Section 8 traces the loss. The static force comes from the mass settling from vf to vref at the start of clear, while the electrodes are in state B, and from the sense step, which moves the mass by Vs (CS1 - CS2)/(CS1 + CS2) until the loop settles, so the front end with CS1 < CS2 reads the larger figure. With the reset and mass switches at 4 um the figure was 1.32 % at ss_hot (``signoff sim signoff/csa_sky130.toml cv --schematic`` at commit ea09906), and at 16 um it is 0.72 %. The figure also moves with the timing of the rising edges of clear and enb. In the testbench both edges take the last nanosecond of the cycle before (Table 3), so the mass begins to settle from vf before the window of the figure opens. With those edges inside the high spans the figure reads a larger static force than Table 7 gives.
 
 Table 9 sets the least Vds of M4 and M6 on the schematic beside the study's Vdsat (DR-13), from ``signoff sim signoff/csa_sky130.toml headroom --schematic`` at commit b47bb2f, which reads the same figures as the cv testbench did before the move. The Vdsat at tt and ss_hot are those of ``make study`` (fcota datasheet, Table 5). At ff_cold and ss_cold the study gives Vds - Vdsat at vcm only (fcota datasheet, Table 6), so Vdsat there is the ac testbench's folding node (0.306 V and 0.310 V) less that headroom for M4, and vcm less the folding node less that headroom for M6.
 

@@ -241,7 +241,7 @@ Table 2a. Findings of the third review and their state.
      - The CI budget counted the offset samples once and summed to 64 minutes.
      - Both kits' samples in the budget, the offset bench at the fewest cycles, the device tables as generated fixtures, the whole run timed on two cores at each new bench.
      - doc/ci.rst: measured whole run on two cores below 60 minutes
-     - open: with the cv testbench on the extracted csa, twice at every corner and again under cf_large, the whole run took 69 minutes on two cores (doc/ci.rst, Section 7), before any offset sample. The offset testbench is not built (zamtile:stretch:cds_offset)
+     - open: with the cv testbench on the extracted csa, twice at every corner and again under cf_large, the whole run took 69 minutes on two cores (CI time budget, Section 7), before any offset sample. The extracted front end misses cds_offset at ss_hot under mismatch, and the 40-sample offset testbench is still not built (zamtile:stretch:cds_offset)
    * - DR-25
      - medium
      - The row charge_gain_cp has no one-pole budget that closes, and the schematic probe read twice the budget's settling term.
